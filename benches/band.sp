@@ -7,9 +7,9 @@ Vring_supply vdd vdd_ring 0
 Vdac_sink islow islow_ring 0
 
 * Oscillator core
-Xbias vdd_bias 0 enable settle i_pump i_mid i_ring i_dac i_window bias
-Xring vdd_ring 0 i_ring islow_ring vfast band0 band1 band2 band3 band4 enable clk ring
-Xdac vdd 0 i_dac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 islow dac
+Xbias vdd_bias 0 enable settle i_pump i_mid i_ring i_dac i_window vref bias
+Xring vdd_ring 0 i_ring islow_ring vfast vmid band0 band1 band2 band3 band4 0 0 0 0 enable clk ring
+Xdac vdd 0 i_dac 0 0 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 islow dac
 Cw_i_ring i_ring 0 15f
 Cw_i_dac i_dac 0 15f
 Cw_islow islow 0 15f

@@ -6,7 +6,7 @@ Vss vss 0 0
 Vbuffer vdd vdd_buffer 0
 
 * Bias the blocks
-Xbias vdd vss high low i_pump i_mid i_ring i_dac i_window bias
+Xbias vdd vss high low i_pump i_mid i_ring i_dac i_window vref bias
 XMpump_diode i_pump i_pump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMwindow_diode i_window i_window vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_i_pump i_pump vss 10f
@@ -16,14 +16,14 @@ Cw_i_ring i_ring vss 15f
 Cw_i_dac i_dac vss 15f
 
 * Hold the fast node at the mid-rail through the loop filter
-Xmidrail vdd vss i_mid vmid midrail
+Xmidrail vdd vss i_mid vref vmid midrail
 Xfilter vfast vmid vss filter
 Cw_vmid vmid vss 10f
 Cw_vfast vfast vss 10f
 
 * Place the ring and its DAC at mid code
-Xring vdd vss i_ring islow vfast band0 band1 band2 band3 band4 high clk ring
-Xdac vdd vss i_dac low low low low low low low low low high islow dac
+Xring vdd vss i_ring islow vfast vmid band0 band1 band2 band3 band4 vss vss vss vss high clk ring
+Xdac vdd vss i_dac vss vss low low low low low low low low low high islow dac
 Cw_islow islow vss 15f
 
 * Load clk with the prescaler and the buffer

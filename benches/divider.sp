@@ -32,9 +32,9 @@ Xcontroller fb vss vss vss vdd vdd fb_controller sky130_fd_sc_hd__dfxtp_1
 Cw_fb fb vss 20f
 
 * Set the ring to its fastest setting: band 31, DAC 1023, fast node 1.05 V
-Xbias vdd vss vdd vss i_pump i_mid i_ring i_dac i_window bias
-Xring vdd vss i_ring islow vfast vdd vdd vdd vdd vdd ring_enable ring_clk ring
-Xdac vdd vss i_dac vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd islow dac
+Xbias vdd vss vdd vss i_pump i_mid i_ring i_dac i_window vref bias
+Xring vdd vss i_ring islow vfast vfast vdd vdd vdd vdd vdd vss vss vss vss ring_enable ring_clk ring
+Xdac vdd vss i_dac vss vss vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd islow dac
 Xfilter vfast vfast_hold vss filter
 Vfast_hold vfast_hold 0 1.05
 Cw_i_ring i_ring vss 15f

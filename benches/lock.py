@@ -174,13 +174,13 @@ Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 
 * oscillator with its bias, fast node and loads
-Xbias vdd 0 bias_enable settle i_pump i_mid i_ring i_dac i_window bias
-Xmidrail vdd 0 i_mid vmid midrail
+Xbias vdd 0 bias_enable settle i_pump i_mid i_ring i_dac i_window vref bias
+Xmidrail vdd 0 i_mid vref vmid midrail
 Xpump vdd 0 i_pump pump_enable up upb dn dnb vfast pump
 Xfilter vfast vmid 0 filter
-Xring vdd 0 i_ring islow_ring vfast band0 band1 band2 band3 band4 ring_enable clk ring
+Xring vdd 0 i_ring islow_ring vfast vmid band0 band1 band2 band3 band4 0 0 0 0 ring_enable clk ring
 Vislow islow_ring islow 0
-Xdac vdd 0 i_dac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 islow dac
+Xdac vdd 0 i_dac 0 0 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 islow dac
 Xprescaler vdd 0 clk 0 pclk prescaler
 Xbuffer vdd 0 clk out buffer
 Xload out 0 0 vbench vbench load_out sky130_fd_sc_hd__clkbuf_16
@@ -461,14 +461,14 @@ Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 
 * loop blocks on transistors
-Xbias vdd 0 bias_enable settle i_pump i_mid i_ring i_dac i_window bias
-Xmidrail vdd 0 i_mid vmid midrail
-Xpfd vdd 0 ref fb up upb dn dnb pfd
+Xbias vdd 0 bias_enable settle i_pump i_mid i_ring i_dac i_window vref bias
+Xmidrail vdd 0 i_mid vref vmid midrail
+Xpfd vdd 0 ref fb 0 0 up upb dn dnb pfd
 Xpump vdd 0 i_pump pump_enable up upb dn dnb vfast pump
 Xfilter vfast vmid 0 filter
 Xsampler vdd 0 ref fb early sampler
 Xwindow vdd 0 i_window ref fb flag window
-Xdac vdd 0 i_dac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 islow dac
+Xdac vdd 0 i_dac 0 0 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 islow dac
 Xoscillator vdd 0 islow vfast fb oscillator_fit
 Cw_ref ref 0 15f
 Cw_fb fb 0 20f

@@ -21,7 +21,7 @@ Cw_ref ref vss 15f
 Cw_fb fb vss 20f
 
 * Bias the blocks
-Xbias vbias vss enable settle i_pump i_mid i_ring i_dac i_window bias
+Xbias vbias vss enable settle i_pump i_mid i_ring i_dac i_window vref bias
 XMwindow_diode i_window i_window vbias vbias sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Venable enable 0 {vdd}
 Vsettle settle 0 0
@@ -30,11 +30,11 @@ Cw_i_mid i_mid vss 10f
 Cw_i_window i_window vss 10f
 
 * Place the proportional path
-Xpfd vdd vss ref fb up upb dn dnb pfd
+Xpfd vdd vss ref fb vss vss up upb dn dnb pfd
 Xpump vdd vss i_pump enable up upb dn dnb pumpout pump
 Vsense pumpout vfast 0
 Xfilter vfast vmid vss filter
-Xmidrail vdd vss i_mid vmid midrail
+Xmidrail vdd vss i_mid vref vmid midrail
 Cw_up up vss 3f
 Cw_upb upb vss 3f
 Cw_dn dn vss 3f
@@ -44,8 +44,8 @@ Cw_vmid vmid vss 10f
 
 * Load the fast node with the ring
 * The DAC sits at mid code and the band comes from the search in the control section.
-Xring vring vss i_ring islow vfast band0 band1 band2 band3 band4 enable clk ring
-Xdac vring vss i_dac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 islow dac
+Xring vring vss i_ring islow vfast vmid band0 band1 band2 band3 band4 vss vss vss vss enable clk ring
+Xdac vring vss i_dac vss vss d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 islow dac
 Xclkload clk vss vss vring vring clkb sky130_fd_sc_hd__inv_2
 Cw_clk clk vss 15f
 Cw_clkb clkb vss 10f

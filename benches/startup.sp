@@ -6,9 +6,9 @@ Rsupply supply vdd 2
 Cdecouple vdd 0 200p
 
 * Oscillator core
-Xbias vdd 0 enable settle i_pump i_mid i_ring i_dac i_window bias
-Xring vdd 0 i_ring islow vfast band0 band1 band2 band3 band4 enable clk ring
-Xdac vdd 0 i_dac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 islow dac
+Xbias vdd 0 enable settle i_pump i_mid i_ring i_dac i_window vref bias
+Xring vdd 0 i_ring islow vfast vmid band0 band1 band2 band3 band4 0 0 0 0 enable clk ring
+Xdac vdd 0 i_dac 0 0 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 islow dac
 Cw_i_ring i_ring 0 15f
 Cw_i_dac i_dac 0 15f
 Cw_islow islow 0 15f

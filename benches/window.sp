@@ -10,7 +10,7 @@ Vss vss 0 0
 
 * Bias the window from the bias block, enabled and out of settle
 * The block's other current outputs sink from diode loads like those of their own blocks.
-Xbias vdd vss vdd vss i_pump i_mid i_ring i_dac i_sink bias
+Xbias vdd vss vdd vss i_pump i_mid i_ring i_dac i_sink vref bias
 Vmeter i_window i_sink 0
 XMpumpload i_pump i_pump vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMmidload i_mid i_mid vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -1,5 +1,5 @@
 * Bias generator
-.subckt bias vdd vss enable settle i_pump i_mid i_ring i_dac i_window
+.subckt bias vdd vss enable settle i_pump i_mid i_ring i_dac i_window vref
 
 * Shut down when disabled
 Xenable_inv enable vss vss vdd vdd enable_b sky130_fd_sc_hd__inv_1
@@ -67,4 +67,9 @@ Cw_amp_tail amp_tail vss 1f $ wire estimate
 Cw_amp_mirror amp_mirror vss 1f $ wire estimate
 Cw_amp_out amp_out vss 2f $ wire estimate
 Cw_sense sense vss 2f $ wire estimate
+* Divide the supply in half for the mid-rail
+XRvref_top vdd vref vss sky130_fd_pr__res_xhigh_po_0p69 l=31 $ 90 kOhm: 10 uA through the divider
+XRvref_bottom vref vss vss sky130_fd_pr__res_xhigh_po_0p69 l=31 $ matches XRvref_top
+XMvref_cap vss vref vss vss sky130_fd_pr__nfet_01v8 w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 20 pF gate
+Cw_vref vref vss 2f $ wire estimate
 .ends

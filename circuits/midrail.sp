@@ -1,18 +1,12 @@
 * Mid-rail reference
 
-.subckt midrail vdd vss i_mid vmid
+.subckt midrail vdd vss i_mid vref vmid
 
 * Mirror the bias current
 XPmid i_mid i_mid vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA at the pump unit's density
 XPlow nlow i_mid vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA
 XNlow nlow nlow vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short: 0.15 V saturation for the tail
 Cw_nlow nlow vss 1f $ wire estimate
-
-* Divide the supply in half
-XRtop vdd vref vss sky130_fd_pr__res_xhigh_po_0p69 l=31 $ 90 kOhm: 10 uA through the divider
-XRbot vref vss vss sky130_fd_pr__res_xhigh_po_0p69 l=31 $ matches XRtop
-XCref vss vref vss vss sky130_fd_pr__nfet_01v8 w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 20 pF gate: filters the divider noise above 180 kHz
-Cw_vref vref vss 2f $ wire estimate
 
 * Compare with the divider
 XBa ba vmid bt vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA, wide for low noise

@@ -1,6 +1,6 @@
 * Tristate phase-frequency detector
 
-.subckt pfd vdd vss ref fb up upb dn dnb
+.subckt pfd vdd vss ref fb force_up force_dn up upb dn dnb
 
 * Catch the ref edge
 * Widths are 2.5 times what speed alone needs, to hold the Up and Down widths within a few ps under mismatch.

@@ -1,13 +1,14 @@
 * recoda loop
 .subckt pll vdd vss ref out fb early flag bias_enable settle pump_enable ring_enable counter_reset
-+ s0 s1 s2 band0 band1 band2 band3 band4 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
++ force_up force_dn s0 s1 s2 band0 band1 band2 band3 band4 kv0 kv1 kv2 kv3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11
 
 * bias and mid-rail
-Xbias vdd vss bias_enable settle i_pump i_mid i_ring i_dac i_window bias
-Xmidrail vdd vss i_mid vmid midrail
+Xbias vdd vss bias_enable settle i_pump i_mid i_ring i_dac i_window vref bias
+Xmidrail vdd vss i_mid vref vmid midrail
 
 * proportional path
-Xpfd vdd vss ref fb up upb dn dnb pfd
+Xpfd vdd vss ref fb force_up force_dn up upb dn dnb pfd
 Xpump vdd vss i_pump pump_enable up upb dn dnb vfast pump
 Xfilter vfast vmid vss filter
 
@@ -16,8 +17,8 @@ Xsampler vdd vss ref fb early sampler
 Xwindow vdd vss i_window ref fb flag window
 
 * oscillator and integral path
-Xring vdd vss i_ring islow vfast band0 band1 band2 band3 band4 ring_enable clk ring
-Xdac vdd vss i_dac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 islow dac
+Xring vdd vss i_ring islow vfast vmid band0 band1 band2 band3 band4 kv0 kv1 kv2 kv3 ring_enable clk ring
+Xdac vdd vss i_dac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 islow dac
 
 * divider
 Xprescaler vdd vss clk mc pclk prescaler
@@ -32,6 +33,7 @@ Cw_fb fb vss 20f
 Cw_clk clk vss 15f
 Cw_vfast vfast vss 10f
 Cw_vmid vmid vss 10f
+Cw_vref vref vss 10f
 Cw_islow islow vss 10f
 Cw_up up vss 3f
 Cw_upb upb vss 3f

@@ -1,5 +1,5 @@
 * Ring oscillator
-.subckt ring vdd vss i_ring islow vfast band0 band1 band2 band3 band4 enable clk
+.subckt ring vdd vss i_ring islow vfast vmid band0 band1 band2 band3 band4 kv0 kv1 kv2 kv3 enable clk
 
 * Sum the control currents into the PMOS diode
 XMsum pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 15 um: about 145 uA at 0.65 V Vsg
@@ -11,15 +11,9 @@ Cw_foot foot vss 2f $ wire estimate
 
 * Fast-path transconductor
 XMfast pbias vfast tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ moderate inversion for Kv
-XMdump vdd vref tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches XMfast
+XMdump vdd vmid tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches XMfast
 XMtail tail i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=30 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 30 bias units: the tail sets Kv
 Cw_tail tail vss 1f $ wire estimate
-
-* Split the supply for the pair reference
-XRupper vdd vref vss sky130_fd_pr__res_xhigh_po_0p35 l=70 $ 520 kOhm: under 2 uA
-XRlower vref vss vss sky130_fd_pr__res_xhigh_po_0p35 l=70 $ matches XRupper
-XMvref vss vref vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.8 pF: divider noise pole near 0.7 MHz
-Cw_vref vref vss 2f $ wire estimate
 
 * Filter the DAC current
 XMslow_diode islow islow vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 um: holds islow near 1.1 V at mid code
