@@ -18,9 +18,12 @@ module recoda_controller (
     output logic        pump_enable,
     output logic        ring_enable,
     output logic        counter_reset,
+    output logic        force_up,
+    output logic        force_dn,
     output logic [2:0]  s,
     output logic [4:0]  band,
-    output logic [9:0]  dac,
+    output logic [3:0]  kv,
+    output logic [11:0] dac,
     output logic        lock,
     output logic        cal_fail
 );
@@ -29,19 +32,39 @@ module recoda_controller (
         RESET   = 3'd0,
         SETTLE  = 3'd1,
         SEARCH  = 3'd2,
-        ACQUIRE = 3'd3,
-        TRACK   = 3'd4,
-        FAILURE = 3'd5
+        GAIN    = 3'd3,
+        ACQUIRE = 3'd4,
+        TRACK   = 3'd5,
+        FAILURE = 3'd6
     } state_t;
 
-    localparam logic [17:0] MID = 18'd131072;  // code 512
+    // Kv law of the ring, Kv(k) = Kv(0) x RATIO^k, and the code that the chord is counted at
+    localparam real KV_RATIO = 1.113;
+    localparam int  K_MEASURE = 7;
+
+    localparam logic [19:0] MID = 20'd524288;  // code 2048
     localparam logic [3:0] FINEST_GEAR = 4'd8;
     localparam logic [1:0] START_ACQUIRE = 2'd1;
     localparam logic [1:0] START_TRACK = 2'd2;
     localparam logic [2:0] DEFAULT_SWALLOW = 3'd2;  // N = 16, 1 GHz
-    localparam logic [6:0] SETTLE_LAST = 7'd63;
-    localparam logic [6:0] WINDOW_OPEN = 7'd7;
-    localparam logic [6:0] WINDOW_CLOSE = 7'd71;
+    localparam logic [7:0] DEFAULT_KV_TARGET = 8'd52;
+    localparam logic [12:0] SETTLE_LAST = 13'd63;
+    localparam logic [12:0] OPEN_AT = 13'd7;
+    localparam logic [12:0] ACQUIRE_LAST = 13'd4095;
+    localparam logic [6:0] QUIET_LENGTH = 7'd64;
+
+    // Register addresses
+    localparam logic [3:0] ADDR_CONTROL = 4'd0;
+    localparam logic [3:0] ADDR_BAND = 4'd1;
+    localparam logic [3:0] ADDR_KV = 4'd2;
+    localparam logic [3:0] ADDR_PRESET_LOW = 4'd3;
+    localparam logic [3:0] ADDR_PRESET_HIGH = 4'd4;
+    localparam logic [3:0] ADDR_GEAR = 4'd5;
+    localparam logic [3:0] ADDR_KV_TARGET = 4'd6;
+    localparam logic [3:0] ADDR_STATUS = 4'd8;
+    localparam logic [3:0] ADDR_DAC = 4'd9;
+    localparam logic [3:0] ADDR_CODES = 4'd10;
+    localparam logic [3:0] ADDR_CHORD = 4'd11;
 
     state_t      state;
     state_t      state_next;
@@ -50,36 +73,58 @@ module recoda_controller (
     logic        early_sampled;
     logic        flag_sampled;
 
+    // Register block
     logic [2:0]  swallow_setting;
     logic [1:0]  start_state;
-    logic        override_enable;
+    logic        band_override;
+    logic        kv_override;
     logic [4:0]  override_band;
+    logic [3:0]  override_kv;
     logic [15:0] preset_low;
-    logic [1:0]  preset_high;
+    logic [3:0]  preset_high;
     logic [3:0]  start_gear;
-
+    logic [7:0]  kv_target;
     logic [2:0]  swallow_next;
     logic        swallow_change;
-    logic        swallow_load;
+    logic        swallow_apply;
+    logic        preset_start;
+
+    // Sequencer
+    logic [12:0] timer;
+    logic [12:0] timer_next;
+    logic [2:0]  comparison;
+    logic [2:0]  comparison_next;
+    logic [6:0]  quiet;
+    logic [6:0]  quiet_next;
     logic        retry_used;
     logic        retry_next;
-    logic [6:0]  cycle_count;
-    logic [6:0]  cycle_next;
-    logic        counting;
-    logic        register_clock;
-    logic        count_clock;
-    logic        quiet_done;
+    logic        dropout;
+    logic        lock_held;
+    logic        stalled;
+    logic [8:0]  close_at;
     logic        window_open;
     logic        window_close;
+    logic        force_up_next;
+    logic        force_dn_next;
 
+    // Counts
+    logic [8:0]  fb_count;
+    logic [8:0]  count_start;
+    logic [8:0]  measured;
+    logic [8:0]  up_count;
+    logic [8:0]  chord;
+    logic [9:0]  chord_difference;
+    logic [8:0]  chord_next;
+    logic        kv_done;
+    logic [3:0]  kv_chosen;
+    logic [3:0]  kv_next;
+
+    // Band and integrator control
     logic        search_start;
-    logic        search_done;
     logic        band_load;
     logic [4:0]  band_load_value;
-    logic [7:0]  fb_count;
-
     logic        integrator_load;
-    logic [17:0] integrator_load_value;
+    logic [19:0] integrator_load_value;
     logic [3:0]  integrator_load_gear;
     logic        integrator_run;
     logic [3:0]  gear;
@@ -114,234 +159,305 @@ module recoda_controller (
         end
     end
 
-    // Write registers on their own gated clock
-    recoda_clock_gate register_gate (
-        .clock      (ref_clk),
-        .enable     (reg_write),
-        .gated_clock(register_clock)
-    );
-
-    always_ff @(posedge register_clock or negedge reset_n) begin
+    // Write registers on the reference clock
+    // A gated write clock never resets under Verilator when reset is held from
+    // time zero, so every register here runs on ref_clk with a write enable.
+    always_ff @(posedge ref_clk or negedge reset_n) begin
         if (!reset_n) begin
             swallow_setting <= DEFAULT_SWALLOW;
             start_state     <= '0;
-            override_enable <= 1'b0;
+            band_override   <= 1'b0;
+            kv_override     <= 1'b0;
             override_band   <= 5'd16;
+            override_kv     <= 4'(K_MEASURE);
             preset_low      <= MID[15:0];
-            preset_high     <= MID[17:16];
+            preset_high     <= MID[19:16];
             start_gear      <= '0;
+            kv_target       <= DEFAULT_KV_TARGET;
         end else if (reg_write) begin
             case (reg_addr)
-                4'd0: begin
+                ADDR_CONTROL: begin
                     swallow_setting <= reg_wdata[2:0];
                     start_state     <= reg_wdata[5:4];
-                    override_enable <= reg_wdata[8];
+                    band_override   <= reg_wdata[8];
+                    kv_override     <= reg_wdata[9];
                 end
-                4'd1: override_band <= reg_wdata[4:0];
-                4'd2: preset_low <= reg_wdata;
-                4'd3: preset_high <= reg_wdata[1:0];
-                4'd4: start_gear <= reg_wdata[3:0];
+                ADDR_BAND:        override_band <= reg_wdata[4:0];
+                ADDR_KV:          override_kv <= reg_wdata[3:0];
+                ADDR_PRESET_LOW:  preset_low <= reg_wdata;
+                ADDR_PRESET_HIGH: preset_high <= reg_wdata[3:0];
+                ADDR_GEAR:        start_gear <= reg_wdata[3:0];
+                ADDR_KV_TARGET:   kv_target <= reg_wdata[7:0];
                 default: ;
             endcase
         end
     end
 
-    assign swallow_next   = (reg_write && reg_addr == 4'd0) ? reg_wdata[2:0] : swallow_setting;
-    assign swallow_change = reg_write && reg_addr == 4'd0 && reg_wdata[2:0] != s;
+    assign preset_start   = start_state == START_ACQUIRE || start_state == START_TRACK;
+    assign swallow_next   = (reg_write && reg_addr == ADDR_CONTROL) ? reg_wdata[2:0] : swallow_setting;
+    assign swallow_change = reg_write && reg_addr == ADDR_CONTROL && reg_wdata[2:0] != s;
+
+    // S reaches the counter when settle ends and when a change restarts the search
+    assign swallow_apply = (state == SETTLE && state_next != SETTLE)
+                         || (swallow_change && state != RESET && state != SETTLE);
 
     // Read registers
     always_comb begin
         case (reg_addr)
-            4'd0:    reg_rdata = {7'd0, override_enable, 2'd0, start_state, 1'b0, swallow_setting};
-            4'd1:    reg_rdata = {11'd0, override_band};
-            4'd2:    reg_rdata = preset_low;
-            4'd3:    reg_rdata = {14'd0, preset_high};
-            4'd4:    reg_rdata = {12'd0, start_gear};
-            4'd8:    reg_rdata = {4'd0, gear, 1'b0, state, 2'd0, cal_fail, lock};
-            4'd9:    reg_rdata = {6'd0, dac};
-            4'd10:   reg_rdata = {11'd0, band};
-            default: reg_rdata = '0;
+            ADDR_CONTROL:     reg_rdata = {6'd0, kv_override, band_override, 2'd0, start_state, 1'b0, swallow_setting};
+            ADDR_BAND:        reg_rdata = {11'd0, override_band};
+            ADDR_KV:          reg_rdata = {12'd0, override_kv};
+            ADDR_PRESET_LOW:  reg_rdata = preset_low;
+            ADDR_PRESET_HIGH: reg_rdata = {12'd0, preset_high};
+            ADDR_GEAR:        reg_rdata = {12'd0, start_gear};
+            ADDR_KV_TARGET:   reg_rdata = {8'd0, kv_target};
+            ADDR_STATUS:      reg_rdata = {4'd0, gear, 1'b0, state, 1'b0, retry_used, cal_fail, lock};
+            ADDR_DAC:         reg_rdata = {4'd0, dac};
+            ADDR_CODES:       reg_rdata = {4'd0, kv, 3'd0, band};
+            ADDR_CHORD:       reg_rdata = {7'd0, chord};
+            default:          reg_rdata = '0;
         endcase
     end
+
+    // Time the count windows
+    // Search counts 32 cycles in its first three comparisons and 64 in the last
+    // three, and gain counts 128 each way, every window after 8 to settle.
+    always_comb begin
+        if (state == GAIN) close_at = 9'd135;
+        else if (comparison < 3'd3) close_at = 9'd39;
+        else close_at = 9'd71;
+    end
+
+    assign window_open  = (state == SEARCH || state == GAIN) && timer == OPEN_AT;
+    assign window_close = (state == SEARCH || state == GAIN) && timer == {4'd0, close_at};
+    assign measured     = fb_count - count_start;
 
     // Choose the next state
     always_comb begin
         state_next            = state;
+        timer_next            = timer + 13'd1;
+        comparison_next       = comparison;
+        quiet_next            = '0;
+        retry_next            = retry_used;
         search_start          = 1'b0;
-        swallow_load          = 1'b0;
         band_load             = 1'b0;
         band_load_value       = band;
         integrator_load       = 1'b0;
         integrator_load_value = MID;
         integrator_load_gear  = start_gear;
-        retry_next            = retry_used;
+        kv_next               = kv;
 
         case (state)
             RESET: begin
-                band_load       = 1'b1;
-                band_load_value = 5'd16;
-                integrator_load = 1'b1;
-                retry_next      = 1'b0;
+                timer_next = '0;
+                retry_next = 1'b0;
                 if (enable_synced) begin
-                    if (start_state == START_ACQUIRE || start_state == START_TRACK) begin
-                        state_next            = ACQUIRE;
-                        swallow_load          = 1'b1;
+                    state_next = SETTLE;
+                    if (preset_start) begin
+                        band_load             = 1'b1;
                         band_load_value       = override_band;
+                        kv_next               = override_kv;
+                        integrator_load       = 1'b1;
                         integrator_load_value = {preset_high, preset_low};
-                        if (start_state == START_TRACK) begin
-                            state_next           = TRACK;
-                            integrator_load_gear = FINEST_GEAR;
-                        end
-                    end else begin
-                        state_next = SETTLE;
+                        if (start_state == START_TRACK) integrator_load_gear = FINEST_GEAR;
                     end
                 end
             end
 
+            // A preset start holds its codes through settle, so that the slow
+            // node has settled on them when the loop starts
             SETTLE: begin
-                integrator_load = 1'b1;
-                if (cycle_count == SETTLE_LAST) begin
-                    state_next   = SEARCH;
-                    search_start = 1'b1;
-                    swallow_load = 1'b1;
+                if (timer == SETTLE_LAST) begin
+                    timer_next = '0;
+                    if (start_state == START_TRACK) begin
+                        state_next = TRACK;
+                    end else if (start_state == START_ACQUIRE) begin
+                        state_next = ACQUIRE;
+                    end else begin
+                        state_next   = SEARCH;
+                        search_start = 1'b1;
+                    end
                 end
             end
 
             SEARCH: begin
-                integrator_load = 1'b1;
-                retry_next      = 1'b0;
-                if (override_enable) begin
-                    state_next      = ACQUIRE;
+                if (band_override) begin
+                    state_next      = GAIN;
                     band_load       = 1'b1;
                     band_load_value = override_band;
-                end else if (search_done) begin
+                end else if (window_close) begin
+                    timer_next      = '0;
+                    comparison_next = comparison + 3'd1;
+                    if (comparison == 3'd5) state_next = GAIN;
+                end
+            end
+
+            GAIN: begin
+                kv_next = 4'(K_MEASURE);
+                if (kv_override) begin
                     state_next = ACQUIRE;
+                    kv_next    = override_kv;
+                end else if (comparison == 3'd2) begin
+                    if (kv_done) begin
+                        state_next = ACQUIRE;
+                        kv_next    = kv_chosen;
+                    end
+                end else if (window_close) begin
+                    timer_next      = '0;
+                    comparison_next = comparison + 3'd1;
                 end
             end
 
             ACQUIRE: begin
+                if (!flag_sampled && gear == FINEST_GEAR) quiet_next = quiet + 7'd1;
                 if (rail_timeout) begin
                     if (!retry_used && band != (rail_high ? 5'd31 : 5'd0)) begin
                         retry_next      = 1'b1;
+                        timer_next      = '0;
+                        quiet_next      = '0;
                         band_load       = 1'b1;
                         band_load_value = rail_high ? band + 5'd1 : band - 5'd1;
                         integrator_load = 1'b1;
                     end else begin
                         state_next = FAILURE;
                     end
-                end else if (gear == FINEST_GEAR && quiet_done) begin
+                end else if (quiet_next == QUIET_LENGTH) begin
                     state_next = TRACK;
+                end else if (timer == ACQUIRE_LAST) begin
+                    state_next = FAILURE;
                 end
             end
 
             TRACK: begin
-                if (window_lost || rail_timeout) begin
-                    state_next      = SEARCH;
-                    search_start    = 1'b1;
-                    integrator_load = 1'b1;
+                if (window_lost || rail_timeout || dropout) begin
+                    state_next   = SEARCH;
+                    search_start = 1'b1;
                 end
             end
 
             default: ;
         endcase
 
-        // A new divide ratio restarts the search, except from failure
-        if (swallow_change && (state == SEARCH || state == ACQUIRE || state == TRACK)) begin
+        // Restart the search on a new divide ratio, but finish settling first
+        if (swallow_change && state != RESET && state != SETTLE) begin
             state_next      = SEARCH;
-            search_start    = 1'b1;
-            swallow_load    = 1'b1;
-            band_load       = 1'b0;
-            integrator_load = 1'b1;
+            search_start = 1'b1;
+            band_load    = 1'b0;
+            retry_next   = 1'b0;
         end
 
         // Fall back to reset while disabled
         if (!enable_synced) begin
             state_next      = RESET;
             search_start    = 1'b0;
-            swallow_load    = 1'b0;
             band_load       = 1'b1;
             band_load_value = 5'd16;
-            integrator_load = 1'b1;
             retry_next      = 1'b0;
         end
+
+        // Start each state's counts afresh, and hold mid code until acquire
+        if (state_next != state || search_start) begin
+            timer_next      = '0;
+            comparison_next = '0;
+        end
+        if (state_next == RESET || state_next == SEARCH || state_next == GAIN) integrator_load = 1'b1;
+        if (state_next == SETTLE && !preset_start) integrator_load = 1'b1;
+        if (state_next == RESET) kv_next = 4'(K_MEASURE);
+        force_up_next = state_next == GAIN && comparison_next == 3'd0 && !kv_override;
+        force_dn_next = state_next == GAIN && comparison_next == 3'd1;
     end
 
     assign integrator_run = (state == ACQUIRE || state == TRACK || state == FAILURE) && !integrator_load;
 
-    // Count settle, window and clean cycles
-    assign quiet_done   = cycle_count[6];
-    assign window_open  = state == SEARCH && cycle_count == WINDOW_OPEN;
-    assign window_close = state == SEARCH && cycle_count == WINDOW_CLOSE;
-
-    always_comb begin
-        cycle_next = cycle_count + 7'd1;
-        if (state_next != state || search_start) cycle_next = '0;
-        else if (window_close) cycle_next = '0;
-        else if (state == ACQUIRE && (flag_sampled || gear != FINEST_GEAR || integrator_load)) cycle_next = '0;
-        else if (state == ACQUIRE && quiet_done) cycle_next = cycle_count;
-        else if (state != SETTLE && state != SEARCH && state != ACQUIRE) cycle_next = '0;
-    end
-
-    assign counting = state == SETTLE || state == SEARCH || state == ACQUIRE || cycle_count != 7'd0;
-
-    recoda_clock_gate count_gate (
-        .clock      (ref_clk),
-        .enable     (counting),
-        .gated_clock(count_clock)
-    );
-
-    always_ff @(posedge count_clock or negedge reset_n) begin
-        if (!reset_n) cycle_count <= '0;
-        else cycle_count <= cycle_next;
-    end
-
-    // Register state and outputs
+    // Register the sequencer and the outputs
     always_ff @(posedge ref_clk or negedge reset_n) begin
         if (!reset_n) begin
             state         <= RESET;
+            timer         <= '0;
+            comparison    <= '0;
+            quiet         <= '0;
             retry_used    <= 1'b0;
+            count_start   <= '0;
+            up_count      <= '0;
+            chord         <= '0;
             s             <= DEFAULT_SWALLOW;
+            kv            <= 4'(K_MEASURE);
             bias_enable   <= 1'b0;
             ring_enable   <= 1'b0;
             settle        <= 1'b1;
             counter_reset <= 1'b1;
             pump_enable   <= 1'b0;
-            lock          <= 1'b0;
+            force_up      <= 1'b0;
+            force_dn      <= 1'b0;
+            lock_held     <= 1'b0;
             cal_fail      <= 1'b0;
         end else begin
             state         <= state_next;
+            timer         <= timer_next;
+            comparison    <= comparison_next;
+            quiet         <= quiet_next;
             retry_used    <= retry_next;
-            if (swallow_load) s <= swallow_next;
+            kv            <= kv_next;
+            if (window_open) count_start <= fb_count;
+            if (window_close && state == GAIN && comparison == 3'd0) up_count <= measured;
+            if (window_close && state == GAIN && comparison == 3'd1) chord <= chord_next;
+            if (swallow_apply) s <= swallow_next;
             bias_enable   <= enable_synced;
             ring_enable   <= enable_synced;
             settle        <= state_next == RESET || state_next == SETTLE;
             counter_reset <= state_next == RESET || state_next == SETTLE;
-            pump_enable   <= state_next == ACQUIRE || state_next == TRACK || state_next == FAILURE;
-            lock          <= state_next == TRACK;
+            pump_enable   <= state_next == GAIN || state_next == ACQUIRE || state_next == TRACK
+                             || state_next == FAILURE;
+            force_up      <= force_up_next;
+            force_dn      <= force_dn_next;
+            lock_held     <= state_next == TRACK;
             cal_fail      <= state_next == FAILURE;
         end
     end
 
-    // Search bands on the fb count
+    // Clear lock at once when the watchdog sees the reference stop
+    always_ff @(posedge ref_clk or posedge stalled) begin
+        if (stalled) dropout <= 1'b1;
+        else dropout <= 1'b0;
+    end
+
+    assign lock = lock_held && !dropout;
+
+    // Count fb and choose the band
     recoda_fb_counter fb_counter (
-        .fb      (fb),
-        .ref_clk (ref_clk),
-        .reset_n (reset_n),
-        .sampling(state == SEARCH),
-        .count   (fb_count)
+        .fb     (fb),
+        .ref_clk(ref_clk),
+        .reset_n(reset_n),
+        .count  (fb_count)
     );
 
     recoda_band_select band_select (
-        .clock       (ref_clk),
-        .reset_n     (reset_n),
-        .start       (search_start),
-        .window_open (window_open),
-        .window_close(window_close),
-        .count       (fb_count),
-        .load        (band_load),
-        .load_band   (band_load_value),
-        .band        (band),
-        .done        (search_done)
+        .clock     (ref_clk),
+        .reset_n   (reset_n),
+        .start     (search_start),
+        .close     (window_close && state == SEARCH),
+        .comparison(comparison),
+        .measured  (measured),
+        .load      (band_load),
+        .load_band (band_load_value),
+        .band      (band)
+    );
+
+    // Pick the Kv code from the chord
+    assign chord_difference = {1'b0, up_count} - {1'b0, measured};
+    assign chord_next       = chord_difference[9] ? 9'd0 : chord_difference[8:0];
+
+    recoda_kv_select #(
+        .RATIO    (KV_RATIO),
+        .K_MEASURE(K_MEASURE)
+    ) kv_select (
+        .clock  (ref_clk),
+        .reset_n(reset_n),
+        .start  (window_close && state == GAIN && comparison == 3'd1),
+        .chord  (chord_next),
+        .target (kv_target),
+        .done   (kv_done),
+        .code   (kv_chosen)
     );
 
     // Integrate the decisions
@@ -361,13 +477,20 @@ module recoda_controller (
         .rail_high   (rail_high)
     );
 
-    // Watch the window flags
+    // Watch the window flags and the reference
     recoda_flag_window flag_window (
         .clock  (ref_clk),
         .reset_n(reset_n),
         .clear  (state != TRACK),
         .flag   (flag_sampled),
         .lost   (window_lost)
+    );
+
+    recoda_watchdog watchdog (
+        .ref_clk(ref_clk),
+        .fb     (fb),
+        .reset_n(reset_n),
+        .stalled(stalled)
     );
 
 endmodule

@@ -12,17 +12,9 @@ module recoda_flag_window (
 
     logic [31:0] history;
     logic [5:0]  count;
-    logic        history_clock;
-
-    // Stop the clock while the history is empty and no flag comes in
-    recoda_clock_gate history_gate (
-        .clock      (clock),
-        .enable     (flag || count != 6'd0),
-        .gated_clock(history_clock)
-    );
 
     // Keep the last 32 flags and their sum
-    always_ff @(posedge history_clock or negedge reset_n) begin
+    always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
             history <= '0;
             count   <= '0;

@@ -10,49 +10,59 @@ module recoda_integrator (
     input  logic        run,
     input  logic        tracking,
     input  logic        load,
-    input  logic [17:0] load_value,
+    input  logic [19:0] load_value,
     input  logic [3:0]  load_gear,
-    output logic [9:0]  code,
+    output logic [11:0] code,
     output logic [3:0]  gear,
     output logic        rail_timeout,
     output logic        rail_high
 );
 
-    localparam logic [17:0] TOP = 18'd261888;  // 1023 x 256
-    localparam logic [17:0] MID = 18'd131072;  // 512 x 256
-    localparam logic [3:0] FINEST_GEAR = 4'd8;
+    localparam logic [19:0] TOP = 20'd1048320;  // 4095 x 256
+    localparam logic [19:0] MID = 20'd524288;   // 2048 x 256
+    localparam logic [3:0] FINEST_GEAR = 4'd8;   // 1/64 DAC step
     localparam logic [3:0] ONE_STEP_GEAR = 4'd2;
+    localparam logic [3:0] BOOST_RUN = 4'd8;
 
-    logic [17:0] accumulator;
+    logic [19:0] accumulator;
     logic [7:0]  residue;
     logic        last_early;
     logic        have_last;
-    logic [5:0]  run_length;
+    logic [3:0]  run_length;
     logic        run_flagged;
     logic [8:0]  rail_count;
 
-    logic [17:0] accumulator_up;
-    logic [17:0] accumulator_down;
+    logic [3:0]  gear_up;
+    logic [3:0]  gear_down;
+    logic [19:0] accumulator_up;
+    logic [19:0] accumulator_down;
     logic [7:0]  residue_up;
     logic [7:0]  residue_down;
-    logic [9:0]  code_up;
-    logic [9:0]  code_down;
+    logic [11:0] code_up;
+    logic [11:0] code_down;
     logic        reversal;
     logic        at_rail;
-    logic        rail_clock;
 
-    recoda_integrator_step candidates (
+    // Halve the step on a reversal
+    assign gear_up   = (have_last && last_early && gear < FINEST_GEAR) ? gear + 4'd1 : gear;
+    assign gear_down = (have_last && !last_early && gear < FINEST_GEAR) ? gear + 4'd1 : gear;
+
+    recoda_integrator_step #(.DOWN(1'b0)) step_up (
         .accumulator     (accumulator),
         .residue         (residue),
-        .gear            (gear),
-        .have_last       (have_last),
-        .last_early      (last_early),
-        .accumulator_up  (accumulator_up),
-        .accumulator_down(accumulator_down),
-        .residue_up      (residue_up),
-        .residue_down    (residue_down),
-        .code_up         (code_up),
-        .code_down       (code_down)
+        .gear            (gear_up),
+        .accumulator_next(accumulator_up),
+        .residue_next    (residue_up),
+        .code_next       (code_up)
+    );
+
+    recoda_integrator_step #(.DOWN(1'b1)) step_down (
+        .accumulator     (accumulator),
+        .residue         (residue),
+        .gear            (gear_down),
+        .accumulator_next(accumulator_down),
+        .residue_next    (residue_down),
+        .code_next       (code_down)
     );
 
     // Take the candidate that the decision picks
@@ -60,11 +70,11 @@ module recoda_integrator (
         if (!reset_n) begin
             accumulator <= MID;
             residue     <= '0;
-            code        <= 10'd512;
+            code        <= 12'd2048;
         end else if (load) begin
             accumulator <= (load_value > TOP) ? TOP : load_value;
             residue     <= '0;
-            code        <= (load_value > TOP) ? 10'd1023 : load_value[17:8];
+            code        <= (load_value > TOP) ? 12'd4095 : load_value[19:8];
         end else if (run) begin
             accumulator <= early ? accumulator_down : accumulator_up;
             residue     <= early ? residue_down : residue_up;
@@ -91,38 +101,30 @@ module recoda_integrator (
             last_early <= early;
             have_last  <= 1'b1;
             if (reversal) begin
-                if (gear < FINEST_GEAR) gear <= gear + 4'd1;
-                run_length  <= 6'd1;
+                gear        <= early ? gear_down : gear_up;
+                run_length  <= 4'd1;
                 run_flagged <= flag;
             end else begin
-                if (run_length != 6'd32) run_length <= run_length + 6'd1;
+                if (run_length != BOOST_RUN) run_length <= run_length + 4'd1;
                 run_flagged <= run_flagged | flag;
 
-                // Boost only a run that the window has flagged
-                // A run of 32 at the finest gear is ordinary convergence when the
-                // phase stays inside the window, so it must not reset the gear.
-                if (tracking && run_length >= 6'd31 && gear > ONE_STEP_GEAR && (run_flagged || flag))
+                // Raise a flagged run in track to one DAC step until it reverses
+                if (tracking && run_length >= BOOST_RUN - 4'd1 && gear > ONE_STEP_GEAR && (run_flagged || flag))
                     gear <= ONE_STEP_GEAR;
             end
         end
     end
 
     // Time the stay at a rail on the clamped code
-    assign at_rail = (code == 10'd0) || (code == 10'd1023);
+    assign at_rail = (code == 12'd0) || (code == 12'd4095);
 
-    recoda_clock_gate rail_gate (
-        .clock      (clock),
-        .enable     (at_rail || rail_count != 9'd0),
-        .gated_clock(rail_clock)
-    );
-
-    always_ff @(posedge rail_clock or negedge reset_n) begin
+    always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) rail_count <= '0;
         else if (load || !run || !at_rail) rail_count <= '0;
         else if (!rail_count[8]) rail_count <= rail_count + 9'd1;
     end
 
     assign rail_timeout = rail_count[8];
-    assign rail_high    = code[9];
+    assign rail_high    = code[11];
 
 endmodule

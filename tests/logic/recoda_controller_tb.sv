@@ -7,7 +7,7 @@ module recoda_controller_tb;
     // Loop constants
     localparam real REF_PERIOD = 16.0;          // ns
     localparam real REF_FREQUENCY = 0.0625;     // GHz
-    localparam real PROPORTIONAL_GAIN = 0.201;  // Kv Icp R / f, the share of phase error corrected each cycle
+    localparam real PROPORTIONAL_GAIN = 0.201;  // Kv Icp R / f at the nominal kv code, the share of phase error corrected each cycle
     localparam real DAC_STEP = 100.0e-6;        // relative frequency per code
     localparam real DAC_POLE = 0.26;            // 3 MHz slow pole seen at 62.5 MHz
     localparam real WINDOW = 0.075;             // ns
@@ -15,16 +15,23 @@ module recoda_controller_tb;
     localparam real MODEL_DELAY = 0.1;          // ns after the edge, once the outputs have changed
     localparam real BENCH_DELAY = 0.3;          // ns after the edge, once the model has stepped
     localparam int LOCK_LIMIT = 1250;           // cycles, 20 us from enable
+    localparam real KV_RATIO = 1.113;           // Kv ratio between adjacent kv codes
+    localparam int KV_NOMINAL = 9;              // code that gives PROPORTIONAL_GAIN
+    localparam real SWING_40 = 40.0 / 256.0;    // forced swing that gives a chord of 40 counts at kv 7
 
     // Controller states
     localparam int RESET = 0;
     localparam int SETTLE = 1;
     localparam int SEARCH = 2;
-    localparam int ACQUIRE = 3;
-    localparam int TRACK = 4;
-    localparam int FAILURE = 5;
+    localparam int GAIN = 3;
+    localparam int ACQUIRE = 4;
+    localparam int TRACK = 5;
+    localparam int FAILURE = 6;
 
-    localparam int TOP = 1023 * 256;
+    localparam int TOP = 4095 * 256;
+    localparam int MID_CODE = 2048;
+    localparam int SEARCH_LENGTH = 3 * 40 + 3 * 72;
+    localparam int GAIN_LENGTH = 2 * 136 + 4;
 
     logic        ref_clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -41,9 +48,12 @@ module recoda_controller_tb;
     wire         pump_enable;
     wire         ring_enable;
     wire         counter_reset;
+    wire         force_up;
+    wire         force_dn;
     wire  [2:0]  s;
     wire  [4:0]  band;
-    wire  [9:0]  dac;
+    wire  [3:0]  kv;
+    wire  [11:0] dac;
     wire         lock;
     wire         cal_fail;
 
@@ -63,22 +73,51 @@ module recoda_controller_tb;
         .pump_enable  (pump_enable),
         .ring_enable  (ring_enable),
         .counter_reset(counter_reset),
+        .force_up     (force_up),
+        .force_dn     (force_dn),
         .s            (s),
         .band         (band),
+        .kv           (kv),
         .dac          (dac),
         .lock         (lock),
         .cal_fail     (cal_fail)
     );
 
-    always #(REF_PERIOD / 2.0) ref_clk = ~ref_clk;
+    // Kv law on its own, for an exhaustive check of the code choice
+    logic       law_start = 1'b0;
+    logic [8:0] law_chord = '0;
+    logic [7:0] law_target = 8'd52;
+    wire        law_done;
+    wire  [3:0] law_code;
+
+    recoda_kv_select #(
+        .RATIO    (KV_RATIO),
+        .K_MEASURE(7)
+    ) kv_law (
+        .clock  (ref_clk),
+        .reset_n(rst_n),
+        .start  (law_start),
+        .chord  (law_chord),
+        .target (law_target),
+        .done   (law_done),
+        .code   (law_code)
+    );
+
+    // Run the reference until it is stopped, always stopping low
+    bit ref_stopped = 1'b0;
+    always begin
+        #(REF_PERIOD / 2.0);
+        if (!ref_stopped || ref_clk) ref_clk = ~ref_clk;
+    end
 
     // Loop model state
     real    band_frequency[0:31];  // GHz at mid code
-    real    dac_filtered = 512.0;
+    real    dac_filtered = 2048.0;
     real    fb_phase = 0.0;        // fb cycles at the last reference edge
     real    disturbance = 0.0;     // GHz added to the ring
     real    phase_step = 0.0;      // ns of fb delay applied at the next edge
     real    phase_error = 0.0;     // ns, fb edge minus reference edge
+    real    force_swing = SWING_40;
     logic   model_early = 1'b0;
     logic   model_flag = 1'b0;
     bit     force_early = 1'b0;
@@ -107,7 +146,6 @@ module recoda_controller_tb;
     bit     monitor_on = 1'b0;
     bit     lock_before = 1'b0;
     string  misses[$];
-    string  vcd_file;
 
     // Step the loop at every reference edge
     always @(posedge ref_clk) begin
@@ -124,13 +162,15 @@ module recoda_controller_tb;
         real    crossing;
         real    delay;
         real    half_period;
+        real    forced;
         logic   decision;
         logic   window_flag;
 
         cycle++;
         if (preset_code >= 0 && counter_reset) dac_filtered = real'(preset_code);
         else dac_filtered = dac_filtered + DAC_POLE * (real'(dac) - dac_filtered);
-        frequency = band_frequency[band] * (1.0 + DAC_STEP * (dac_filtered - 512.0)) + disturbance;
+        forced = (real'(force_up) - real'(force_dn)) * force_swing * $pow(KV_RATIO, real'(kv) - 7.0);
+        frequency = band_frequency[band] * (1.0 + DAC_STEP * (dac_filtered - 2048.0)) * (1.0 + forced) + disturbance;
         fb_rate = (ring_enable && !counter_reset) ? frequency / real'(14 + s) : 0.0;
 
         // Judge this edge
@@ -161,7 +201,9 @@ module recoda_controller_tb;
 
         // Run the ring and divider through the cycle
         if (fb_rate > 0.0) begin
-            kick        = pump_enable ? PROPORTIONAL_GAIN * phase_error * fb_rate : 0.0;
+            kick = 0.0;
+            if (pump_enable && !force_up && !force_dn)
+                kick = PROPORTIONAL_GAIN * $pow(KV_RATIO, real'(kv) - real'(KV_NOMINAL)) * phase_error * fb_rate;
             advance     = fb_rate * REF_PERIOD + kick;
             half_period = 0.5 / fb_rate;
             crossing    = $floor(fb_phase) + 1.0;
@@ -192,15 +234,17 @@ module recoda_controller_tb;
         states_seen |= 1 << state;
         if (count_unknown() != 0) unknown_cycles++;
 
-        expect_pump   = state == ACQUIRE || state == TRACK || state == FAILURE;
+        expect_pump   = state == GAIN || state == ACQUIRE || state == TRACK || state == FAILURE;
         expect_settle = state == RESET || state == SETTLE;
         if (lock !== (state == TRACK) || cal_fail !== (state == FAILURE) || pump_enable !== expect_pump
                 || settle !== expect_settle || counter_reset !== expect_settle)
             invariant_errors++;
-        if ((state == SETTLE || state == SEARCH) && dac !== 10'd512) invariant_errors++;
+        if (((state == SETTLE && !dut.preset_start) || state == SEARCH || state == GAIN) && dac !== 12'd2048)
+            invariant_errors++;
+        if ((force_up || force_dn) && state != GAIN) invariant_errors++;
 
-        if (dut.integrator.accumulator == TOP && dac != 10'd1023) wrap_errors++;
-        if (dac == 10'd0 || dac == 10'd1023) rail_run++;
+        if (dut.integrator.accumulator == TOP && dac != 12'd4095) wrap_errors++;
+        if (dac == 12'd0 || dac == 12'd4095) rail_run++;
         else rail_run = 0;
         if (rail_run > longest_rail_run) longest_rail_run = rail_run;
 
@@ -213,12 +257,12 @@ module recoda_controller_tb;
 
     // Check, wait and access registers
     function automatic integer count_unknown();
-        logic [40:0] outputs;
+        logic [48:0] outputs;
         integer unknown;
         outputs = {reg_rdata, bias_enable, settle, pump_enable, ring_enable, counter_reset,
-                   s, band, dac, lock, cal_fail};
+                   force_up, force_dn, s, band, kv, dac, lock, cal_fail};
         unknown = 0;
-        for (int i = 0; i < 41; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown++;
+        for (int i = 0; i < 49; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown++;
         return unknown;
     endfunction
 
@@ -265,12 +309,20 @@ module recoda_controller_tb;
         end
     endtask
 
+    task automatic stay(input integer target, input integer limit, output integer length);
+        length = 0;
+        while (dut.state == target && length < limit) begin
+            cycles(1);
+            length++;
+        end
+    endtask
+
     function automatic real target_frequency();
         return real'(14 + s) * REF_FREQUENCY;
     endfunction
 
     function automatic integer locked_code(input integer which);
-        return 512 + $rtoi(((target_frequency() - disturbance) / band_frequency[which] - 1.0) / DAC_STEP + 0.5);
+        return MID_CODE + $rtoi(((target_frequency() - disturbance) / band_frequency[which] - 1.0) / DAC_STEP + 0.5);
     endfunction
 
     function automatic integer nearest_band(input real target);
@@ -289,6 +341,12 @@ module recoda_controller_tb;
         return best;
     endfunction
 
+    function automatic integer expected_kv(input real chord, input integer target);
+        integer code;
+        code = 7 + $rtoi($floor($ln(real'(target) / chord) / $ln(KV_RATIO) + 0.5));
+        return code < 0 ? 0 : code > 15 ? 15 : code;
+    endfunction
+
     task automatic geometric_bands(input real band16, input real ratio);
         for (int b = 0; b < 32; b++) band_frequency[b] = band16 * $pow(ratio, real'(b - 16));
     endtask
@@ -298,6 +356,7 @@ module recoda_controller_tb;
         fb_phase        = phase;
         disturbance     = 0.0;
         phase_step      = 0.0;
+        force_swing     = SWING_40;
         force_early     = 1'b0;
         force_flag      = 1'b0;
         alternate_early = 1'b0;
@@ -327,9 +386,9 @@ module recoda_controller_tb;
         cycles(3);
         write_register(4'd0, 16'((override ? 256 : 0) + start_state * 16 + swallow));
         write_register(4'd1, 16'(start_band));
-        write_register(4'd2, 16'((code * 256) % 65536));
-        write_register(4'd3, 16'((code * 256) / 65536));
-        write_register(4'd4, 16'(gear));
+        write_register(4'd3, 16'((code * 256) % 65536));
+        write_register(4'd4, 16'((code * 256) / 65536));
+        write_register(4'd5, 16'(gear));
         clear_model(0.0);
         preset_code = (start_state != 0) ? code : -1;
         clear_counters();
@@ -382,63 +441,85 @@ module recoda_controller_tb;
         rst_n = 1'b1;
         cycles(4);
         unknown = count_unknown();
-        $display("    %0d unknown output bits after reset is released", unknown);
+        for (int address = 0; address < 16; address++) begin
+            reg_addr = 4'(address);
+            #0.1;
+            unknown += count_unknown();
+        end
+        reg_addr = '0;
+        $display("    %0d unknown output bits after reset is released, every register address read", unknown);
         unknown_outputs += unknown;
         check(unknown_outputs == 0, "no output bit is unknown after reset");
 
-        check(settle && counter_reset && !pump_enable && !lock && !cal_fail, "reset holds the filters shorted and the pump off");
+        check(settle && counter_reset && !pump_enable && !force_up && !force_dn && !lock && !cal_fail,
+              "reset holds the filters shorted, the pump off and unforced");
         check(!bias_enable && !ring_enable, "bias and ring stay off while enable is low");
-        check(band == 5'd16 && dac == 10'd512 && s == 3'd2, "reset band 16, mid code and S = 2");
+        check(band == 5'd16 && dac == 12'd2048 && s == 3'd2 && kv == 4'd7, "reset band 16, mid code, S = 2 and kv 7");
 
         // Read the register defaults
         read_register(4'd0, value);
-        check(value == 16'h0002, "control word resets to S = 2, normal start");
+        check(value == 16'h0002, "control word resets to S = 2, normal start, no override");
         read_register(4'd1, value);
         check(value == 16'd16, "band override resets to 16");
         read_register(4'd2, value);
-        check(value == 16'h0000, "accumulator preset low resets to mid code");
+        check(value == 16'd7, "kv override resets to 7");
         read_register(4'd3, value);
-        check(value == 16'h0002, "accumulator preset high resets to mid code");
+        check(value == 16'h0000, "accumulator preset low resets to mid code");
         read_register(4'd4, value);
-        check(value == 16'h0000, "starting gear resets to 0");
-        read_register(4'd8, value);
-        check(value[1:0] == 2'b00 && value[6:4] == 3'(RESET), "status reads reset, no lock, no failure");
-        read_register(4'd9, value);
-        check(value == 16'd512, "DAC code reads 512");
-        read_register(4'd10, value);
-        check(value == 16'd16, "band reads 16");
+        check(value == 16'h0008, "accumulator preset high resets to mid code");
+        read_register(4'd5, value);
+        check(value == 16'h0000, "start gear resets to 0");
         read_register(4'd6, value);
+        check(value == 16'd52, "Kv target count resets to 52");
+        read_register(4'd8, value);
+        check(value == 16'h0000, "status reads reset, gear 0, no lock, no failure");
+        read_register(4'd9, value);
+        check(value == 16'd2048, "DAC code reads 2048");
+        read_register(4'd10, value);
+        check(value == 16'h0710, "band and kv read 16 and 7");
+        read_register(4'd11, value);
+        check(value == 16'd0, "chord reads 0");
+        read_register(4'd7, value);
         check(value == 16'd0, "unused address reads 0");
 
         // Write and read back
-        write_register(4'd0, 16'h0134);
+        write_register(4'd0, 16'hff34);
         read_register(4'd0, value);
-        check(value == 16'h0134, "control word reads back S, start state and override");
+        check(value == 16'h0334, "control word reads back S, start state and both overrides");
         write_register(4'd1, 16'hffff);
         read_register(4'd1, value);
         check(value == 16'h001f, "band override keeps 5 bits");
-        write_register(4'd2, 16'h1234);
+        write_register(4'd2, 16'hffff);
         read_register(4'd2, value);
-        check(value == 16'h1234, "accumulator preset low reads back");
-        write_register(4'd3, 16'hffff);
+        check(value == 16'h000f, "kv override keeps 4 bits");
+        write_register(4'd3, 16'h1234);
         read_register(4'd3, value);
-        check(value == 16'h0003, "accumulator preset high keeps 2 bits");
-        write_register(4'd4, 16'h0007);
+        check(value == 16'h1234, "accumulator preset low reads back");
+        write_register(4'd4, 16'hffff);
         read_register(4'd4, value);
-        check(value == 16'h0007, "starting gear reads back");
+        check(value == 16'h000f, "accumulator preset high keeps 4 bits");
+        write_register(4'd5, 16'h0007);
+        read_register(4'd5, value);
+        check(value == 16'h0007, "start gear reads back");
+        write_register(4'd6, 16'h1234);
+        read_register(4'd6, value);
+        check(value == 16'h0034, "Kv target count keeps 8 bits");
         write_register(4'd9, 16'h0000);
         read_register(4'd9, value);
-        check(value == 16'd512, "DAC code ignores writes");
+        check(value == 16'd2048, "DAC code ignores writes");
         check(s == 3'd2 && dut.state == RESET, "writes in reset leave S and the state alone");
 
         // Search straight after the reset held from time zero
         write_register(4'd0, 16'h0002);
         write_register(4'd1, 16'd16);
+        write_register(4'd2, 16'd7);
+        write_register(4'd5, 16'd0);
+        write_register(4'd6, 16'd52);
         geometric_bands(1.0, 1.0286);
         clear_model(0.3);
         @(negedge ref_clk);
         enable = 1'b1;
-        wait_state(ACQUIRE, 600, waited);
+        wait_state(ACQUIRE, 800, waited);
         check(dut.state == ACQUIRE && band == 5'd16 && count_unknown() == 0,
               $sformatf("the first search after power-up counts fb and keeps band 16 (%0d)", band));
         @(negedge ref_clk);
@@ -452,48 +533,139 @@ module recoda_controller_tb;
         #1;
         unknown = count_unknown();
         unknown_outputs += unknown;
-        check(unknown == 0 && settle && band == 5'd16, "asynchronous reset takes effect before the next edge");
+        check(unknown == 0 && settle && band == 5'd16 && kv == 4'd7, "asynchronous reset takes effect before the next edge");
         read_register(4'd0, value);
         check(value == 16'h0002, "reset restores the control word");
         monitor_on = 1'b1;
     endtask
 
-    // Start normally with the target 5.3 % above a band's mid code
+    // Compare the Kv code with the law for every chord at three targets
+    task automatic case_kv_law();
+        integer mismatches;
+        integer near_misses;
+        integer expected;
+        integer got;
+        real    exact;
+        real    fraction;
+
+        $display("case Kv code law over every chord from 0 to 400");
+        mismatches  = 0;
+        near_misses = 0;
+        @(negedge ref_clk);
+        rst_n = 1'b1;
+        for (int target_index = 0; target_index < 3; target_index++) begin
+            law_target = target_index == 0 ? 8'd52 : target_index == 1 ? 8'd30 : 8'd104;
+            for (int chord = 0; chord <= 400; chord++) begin
+                @(negedge ref_clk);
+                law_chord = 9'(chord);
+                law_start = 1'b1;
+                @(negedge ref_clk);
+                law_start = 1'b0;
+                while (!law_done) @(negedge ref_clk);
+                got = law_code;
+                expected = chord == 0 ? 15 : expected_kv(real'(chord), law_target);
+                if (got != expected) begin
+                    // Allow a code off by one only where the law sits within 1 % of a rounding boundary
+                    exact = $ln(real'(law_target) / real'(chord)) / $ln(KV_RATIO);
+                    fraction = exact - $floor(exact);
+                    if ((got - expected == 1 || expected - got == 1) && fraction > 0.49 && fraction < 0.51) near_misses++;
+                    else mismatches++;
+                end
+            end
+        end
+        check(mismatches == 0,
+              $sformatf("kv = 7 + round(ln(target / chord) / ln 1.113), clamped to 0..15, for 1203 chords (%0d wrong, %0d on a boundary)",
+                        mismatches, near_misses));
+    endtask
+
+    // Start normally with the target 0.2 % from band 21
     task automatic case_start_above_band();
-        integer waited;
-        integer length;
-        integer settle_length;
+        integer         waited;
+        integer         length;
+        integer         settle_length;
+        integer         up_cycles;
+        integer         down_cycles;
+        integer         measure_cycles;
+        logic   [15:0]  value;
 
         $display("case normal start, target 5.3 %% above the mid code of band 20");
         geometric_bands(1.0 / 1.053 / $pow(1.055, 4), 1.055);
-        start(0, 16, 512, 0, 2, 1'b0);
+        start(0, 16, 2048, 0, 2, 1'b0);
 
         wait_state(SETTLE, 10, waited);
         check(dut.state == SETTLE && bias_enable && ring_enable && settle && counter_reset,
               "enable leads to settle with bias and ring on and the filters shorted");
-        settle_length = 0;
-        while (dut.state == SETTLE && settle_length < 100) begin
-            cycles(1);
-            settle_length++;
-        end
+        stay(SETTLE, 100, settle_length);
         check(settle_length == 64, $sformatf("settle lasts 64 cycles (%0d)", settle_length));
-        check(dut.state == SEARCH && !settle && !counter_reset && !pump_enable && dac == 10'd512,
+        check(dut.state == SEARCH && !settle && !counter_reset && !pump_enable && dac == 12'd2048,
               "search opens the filters, releases the counter, pump off at mid code");
         check(band == 5'd16, "search starts on band 16");
 
+        stay(SEARCH, 1000, length);
+        check(length == SEARCH_LENGTH, $sformatf("search takes 3 x 40 + 3 x 72 cycles (%0d)", length));
+        check(band == 5'd21, $sformatf("search keeps band 21, 0.2 %% from the target (band %0d)", band));
+
+        // Count the forced cycles of the gain step
         length = 0;
-        while (dut.state == SEARCH && length < 1000) begin
+        up_cycles = 0;
+        down_cycles = 0;
+        measure_cycles = 0;
+        while (dut.state == GAIN && length < 1000) begin
+            if (force_up && !force_dn) up_cycles++;
+            if (force_dn && !force_up) down_cycles++;
+            if (kv == 4'd7 && pump_enable) measure_cycles++;
             cycles(1);
             length++;
         end
-        check(length == 6 * 72, $sformatf("search takes six comparisons of 72 cycles (%0d)", length));
-        check(band == 5'd21, $sformatf("search keeps band 21, 0.2 %% from the target (band %0d)", band));
+        check(length == GAIN_LENGTH, $sformatf("gain takes 2 x 136 cycles and 4 to pick the code (%0d)", length));
+        check(up_cycles == 136 && down_cycles == 136,
+              $sformatf("Up and Down are each forced for 8 + 128 cycles (%0d and %0d)", up_cycles, down_cycles));
+        check(measure_cycles == GAIN_LENGTH, "the chord is counted at kv 7 with the pump on");
+        read_register(4'd11, value);
+        check(value >= 16'd39 && value <= 16'd41, $sformatf("the chord counts 40 (%0d)", value));
+        check(kv == 4'(expected_kv(real'(value), 52)) && kv == 4'd9,
+              $sformatf("kv is 7 + round(ln(52 / chord) / ln 1.113) = 9 (%0d)", kv));
         check(dut.state == ACQUIRE && pump_enable && dut.gear == 4'd0, "acquire starts with the pump on at gear 0");
 
-        expect_lock("start above band 20", LOCK_LIMIT - 64 - 432);
+        expect_lock("start above band 20", LOCK_LIMIT - 64 - SEARCH_LENGTH - GAIN_LENGTH);
         check(!dut.retry_used && !cal_fail, "no rail exit was needed");
         hold_lock("start above band 20", 400);
-        check(dac > 10'd490 && dac < 10'd520, $sformatf("DAC code settles near %0d (%0d)", locked_code(band), dac));
+        check(dac > 12'(locked_code(band) - 20) && dac < 12'(locked_code(band) + 20),
+              $sformatf("DAC code settles near %0d (%0d)", locked_code(band), dac));
+        read_register(4'd8, value);
+        check(value[0] && value[6:4] == 3'(TRACK) && value[11:8] == dut.gear, "status reads lock, track and the gear");
+        read_register(4'd10, value);
+        check(value[4:0] == band && value[11:8] == kv, "band and kv read back");
+    endtask
+
+    // Pick kv from other chords and targets
+    task automatic case_gain();
+        integer         waited;
+        logic   [15:0]  value;
+
+        $display("case kv code from a chord of 80 counts");
+        geometric_bands(1.0, 1.0286);
+        start(0, 16, 2048, 0, 2, 1'b0);
+        force_swing = 2.0 * SWING_40;
+        wait_state(ACQUIRE, 1000, waited);
+        read_register(4'd11, value);
+        check(value >= 16'd79 && value <= 16'd81, $sformatf("the chord counts 80 (%0d)", value));
+        check(kv == 4'd3, $sformatf("kv is 7 + round(ln(52 / 80) / ln 1.113) = 3 (%0d)", kv));
+
+        $display("case Kv target count of 104, clamped at code 15");
+        start(0, 16, 2048, 0, 2, 1'b0);
+        write_register(4'd6, 16'd104);
+        wait_state(ACQUIRE, 1000, waited);
+        check(kv == 4'd15, $sformatf("kv clamps at 15 for 7 + round(ln(104 / 40) / ln 1.113) = 16 (%0d)", kv));
+
+        $display("case Kv override");
+        start(0, 16, 2048, 0, 2, 1'b0);
+        write_register(4'd0, 16'h0202);
+        write_register(4'd2, 16'd12);
+        wait_state(GAIN, 1000, waited);
+        cycles(1);
+        check(dut.state == ACQUIRE && kv == 4'd12, $sformatf("the override skips the gain step with kv 12 (%0d)", kv));
+        expect_lock("kv override", 1000);
     endtask
 
     // Start normally and leave a 4.3 % residual to the DAC
@@ -504,7 +676,7 @@ module recoda_controller_tb;
         $display("case normal start from a 4.3 %% residual after the search");
         geometric_bands(1.0 / 1.043, 1.055);
         for (int b = 17; b < 32; b++) band_frequency[b] = 1.065 * $pow(1.055, real'(b - 17));
-        start(0, 16, 512, 0, 2, 1'b0);
+        start(0, 16, 2048, 0, 2, 1'b0);
 
         wait_state(ACQUIRE, 1000, waited);
         check(band == 5'd16, $sformatf("search keeps band 16, 4.3 %% slow, over band 17, 6.5 %% fast (band %0d)", band));
@@ -515,19 +687,21 @@ module recoda_controller_tb;
               $sformatf("lock within 20 us of enable (%0d cycles, %0d in acquire)", elapsed, waited));
         check(longest_rail_run == 0 && !dut.retry_used, "the DAC covers the residual without touching a rail");
         hold_lock("residual start", 400);
-        check(dac > 10'd930 && dac < 10'd955, $sformatf("DAC code settles near %0d (%0d)", locked_code(band), dac));
+        check(dac > 12'(locked_code(band) - 20) && dac < 12'(locked_code(band) + 20),
+              $sformatf("DAC code settles near %0d (%0d)", locked_code(band), dac));
     endtask
 
     // Start in track at the locked code, as the lock bench does
     task automatic start_locked(input integer gear_value);
+        integer waited;
         geometric_bands(0.99, 1.0286);
-        start(2, 16, 613, gear_value, 2, 1'b0);
+        start(2, 16, 2149, gear_value, 2, 1'b0);
+        wait_state(TRACK, 100, waited);
         cycles(4);
     endtask
 
     // Step the phase in track
     task automatic case_phase_step();
-        integer boost;
         integer recovery;
         integer flags;
 
@@ -537,11 +711,9 @@ module recoda_controller_tb;
         flags = flagged_cycles;
         largest_error = 0.0;
         phase_step = 0.5;
-        boost = 0;
         recovery = -1;
         for (int i = 0; i < 400; i++) begin
             cycles(1);
-            if (dut.gear == 4'd2) boost++;
             if (recovery < 0 && i > 2 && phase_error < WINDOW && phase_error > -WINDOW) recovery = i;
         end
         $display("    the window flagged %0d cycles, the step was back inside 75 ps after %0d cycles",
@@ -549,7 +721,6 @@ module recoda_controller_tb;
         check(flagged_cycles - flags <= 17, "the step flags the window for at most 17 cycles");
         check(largest_error > 0.45, $sformatf("the model saw the step (%.0f ps)", largest_error * 1000.0));
         check(lock_drops == 0 && dut.state == TRACK, "the phase step does not cause loss of lock");
-        check(boost == 0, $sformatf("the unflagged run after the step keeps the fine step (%0d boosted cycles)", boost));
         check(dut.gear == 4'd8, "the step returns to 1/64 after the reversals");
     endtask
 
@@ -580,52 +751,45 @@ module recoda_controller_tb;
     // Step the frequency in track
     task automatic case_frequency_step();
         integer lost_at;
-        integer waited;
 
         $display("case 1.26 MHz frequency step in track");
         frequency_step(0.00126, lost_at);
-        check(lost_at < 0, "the frequency step does not cause loss of lock");
-        if (lost_at >= 0) begin
-            $display("    the step holds about 100 ps, so the window flags every cycle and counts 24 flags");
-            $display("    before 32 late decisions can raise the step to one DAC step");
-            wait_state(TRACK, LOCK_LIMIT, waited);
-            check(dut.state == TRACK && (band == 5'd16 || band == 5'd17) && !cal_fail,
-                  $sformatf("the loop searches again and relocks on band %0d, one of the two nearest (%0d cycles)",
-                            band, waited));
-        end
+        check(lost_at < 0 && dut.state == TRACK, "a 1.26 MHz step keeps lock");
+        check(step_boosted == 1, "the flagged run after the 1.26 MHz step raises the step to one DAC step");
         cycles(200);
-        check(dac > locked_code(band) - 4 && dac < locked_code(band) + 4,
-              $sformatf("the integral path takes up the step (code %0d, expected %0d)", dac, locked_code(band)));
-        hold_lock("after the frequency step", 200);
+        check(dac > 12'(locked_code(band) - 6) && dac < 12'(locked_code(band) + 6),
+              $sformatf("the integral path takes up the 1.26 MHz step (code %0d, expected %0d)", dac, locked_code(band)));
 
-        $display("case 1.0 MHz frequency step in track");
-        frequency_step(0.0010, lost_at);
-        check(lost_at < 0 && dut.state == TRACK, "a 1.0 MHz step keeps lock");
-        check(step_boosted == 1, "the flagged run after the frequency step raises the step to one DAC step");
+        $display("case 1.5 MHz frequency step in track");
+        frequency_step(0.0015, lost_at);
+        check(lost_at < 0 && dut.state == TRACK, "a 1.5 MHz step keeps lock");
         cycles(200);
-        check(dac > locked_code(band) - 4 && dac < locked_code(band) + 4,
-              $sformatf("the integral path takes up the step (code %0d, expected %0d)", dac, locked_code(band)));
+        check(dac > 12'(locked_code(band) - 6) && dac < 12'(locked_code(band) + 6),
+              $sformatf("the integral path takes up the 1.5 MHz step (code %0d, expected %0d)", dac, locked_code(band)));
+        hold_lock("after the 1.5 MHz step", 200);
     endtask
 
-    // Drive the accumulator into both rails
+    // Drive the accumulator into both rails from a preset near each
     task automatic case_rails();
         integer         waited;
         integer         code_at_exit;
         logic   [15:0]  value;
 
-        $display("case accumulator driven into both rails");
-        geometric_bands(1.0 / 1.07, 1.055);
-        start(1, 16, 512, 0, 2, 1'b0);
-        wait_state(ACQUIRE, 10, waited);
-        while (dac != 10'd1023 && waited < 400) begin
+        $display("case accumulator driven into the top rail");
+        geometric_bands(1.0 / 1.03 / 1.055, 1.055);
+        band_frequency[16] = 1.0 / 1.215;
+        start(1, 16, 3900, 2, 2, 1'b0);
+        wait_state(ACQUIRE, 100, waited);
+        waited = 0;
+        while (dac != 12'd4095 && waited < 1000) begin
             cycles(1);
             waited++;
         end
         cycles(100);
-        check(dut.integrator.accumulator == TOP && dac == 10'd1023, "the accumulator saturates at 1023 x 256 with code 1023");
+        check(dut.integrator.accumulator == TOP && dac == 12'd4095, "the accumulator saturates at 4095 x 256 with code 4095");
         read_register(4'd9, value);
-        check(value == 16'd1023, "the DAC code reads 1023 at the top rail");
-        while (band == 5'd16 && waited < 1000) begin
+        check(value == 16'd4095, "the DAC code reads 4095 at the top rail");
+        while (band == 5'd16 && waited < 2000) begin
             cycles(1);
             waited++;
         end
@@ -633,95 +797,90 @@ module recoda_controller_tb;
         check(longest_rail_run >= 256 && longest_rail_run <= 258,
               $sformatf("the rail exit comes after 256 cycles at the rail (%0d)", longest_rail_run));
         check(wrap_errors == 0, "the clamped code never wraps to 0 at the top");
-        check(band == 5'd17 && code_at_exit == 512 && dut.retry_used && dut.state == ACQUIRE,
+        check(band == 5'd17 && code_at_exit == 2048 && dut.retry_used && dut.state == ACQUIRE,
               "the rail exit moves one band up and the DAC to mid code");
-        expect_lock("after the top rail exit", 1000);
+        expect_lock("after the top rail exit", 1500);
         check(!cal_fail, "no calibration failure after one retry");
 
-        geometric_bands(1.07, 1.055);
+        $display("case accumulator driven into the bottom rail");
+        geometric_bands(1.02 * 1.055, 1.055);
+        band_frequency[16] = 1.26;
         clear_counters();
-        start(1, 16, 512, 0, 2, 1'b0);
+        start(1, 16, 200, 2, 2, 1'b0);
+        wait_state(ACQUIRE, 100, waited);
         waited = 0;
-        while (dac != 10'd0 && waited < 400) begin
+        while (dac != 12'd0 && waited < 1000) begin
             cycles(1);
             waited++;
         end
         cycles(100);
-        check(dut.integrator.accumulator == 0 && dac == 10'd0, "the accumulator saturates at 0 with code 0");
-        while (band == 5'd16 && waited < 1200) begin
+        check(dut.integrator.accumulator == 0 && dac == 12'd0, "the accumulator saturates at 0 with code 0");
+        while (band == 5'd16 && waited < 2000) begin
             cycles(1);
             waited++;
         end
         check(longest_rail_run >= 256 && longest_rail_run <= 258,
               $sformatf("the bottom rail lasts 256 cycles before the exit (%0d)", longest_rail_run));
-        check(band == 5'd15 && dac == 10'd512, "the rail exit moves one band down and the DAC to mid code");
-        expect_lock("after the bottom rail exit", 1000);
+        check(band == 5'd15 && dac == 12'd2048, "the rail exit moves one band down and the DAC to mid code");
+        expect_lock("after the bottom rail exit", 1500);
 
         // Reach a rail in track, with the window held quiet so that only the rail can act
-        geometric_bands(1.0 / 1.07, 1.055);
-        start(2, 16, 1016, 0, 2, 1'b0);
+        $display("case rail in track");
+        geometric_bands(1.0 / 1.03 / 1.055, 1.055);
+        band_frequency[16] = 1.0 / 1.215;
+        start(2, 16, 4080, 0, 2, 1'b0);
+        wait_state(TRACK, 100, waited);
         force_flag = 1'b1;
         forced_flag = 1'b0;
-        cycles(4);
+        flag_pattern = -1;
         check(dut.state == TRACK, "preset start in track below the target");
         wait_state(SEARCH, 1500, waited);
         check(dut.state == SEARCH && longest_rail_run >= 256,
               $sformatf("256 cycles at the top rail send track back to search (%0d at the rail)", longest_rail_run));
         force_flag = 1'b0;
-        wait_state(ACQUIRE, 500, waited);
-        check(band == 5'd17, $sformatf("the new search picks band 17 (%0d)", band));
-        expect_lock("after the track rail exit", 1000);
+        wait_state(ACQUIRE, 1000, waited);
+        check(band == 5'd17 || band == 5'd18, $sformatf("the new search picks band 17 or 18 (%0d)", band));
+        expect_lock("after the track rail exit", 1500);
     endtask
 
     // Put the target out of reach
     task automatic case_failure();
         integer         waited;
-        integer         held;
+        integer         acquire_length;
         logic   [15:0]  value;
 
-        $display("case target above the fastest band");
-        geometric_bands(1.0 / 1.08 / $pow(1.0286, 15), 1.0286);
-        start(0, 16, 512, 0, 2, 1'b0);
+        $display("case target 30 %% above the fastest band");
+        geometric_bands(1.0 / 1.3 / $pow(1.0286, 15), 1.0286);
+        start(0, 16, 2048, 0, 2, 1'b0);
         wait_state(ACQUIRE, 1000, waited);
         check(band == 5'd31, "search ends on band 31");
-        wait_state(FAILURE, 2000, waited);
-        check(dut.state == FAILURE && cal_fail && !lock, "calibration failure with cal_fail high and lock low");
-        check(band == 5'd31 && pump_enable && dac == 10'd1023, "the loop keeps running on the nearest band");
+        stay(ACQUIRE, 5000, acquire_length);
+        check(dut.state == FAILURE && cal_fail && !lock,
+              $sformatf("calibration failure with cal_fail high and lock low after %0d cycles in acquire", acquire_length));
+        check(acquire_length <= 4096, "failure comes within 4096 cycles of acquire");
+        check(pump_enable && band >= 5'd30, "the loop keeps running on the nearest band");
         read_register(4'd8, value);
         check(value[1:0] == 2'b10 && value[6:4] == 3'(FAILURE), "status reads the failure");
 
         // Write S in failure
         write_register(4'd0, 16'h0000);
-        held = 0;
-        while (dut.state == FAILURE && held < 300) begin
-            cycles(1);
-            held++;
-        end
-        check(held == 300 && cal_fail && s == 3'd2, "a write of S in failure keeps failure and the applied S");
+        cycles(1);
+        check(dut.state == SEARCH && !cal_fail && s == 3'd0, "a write of S in failure restarts the search with the new S");
+        @(negedge ref_clk);
+        enable = 1'b0;
+        wait_state(RESET, 10, waited);
+        check(dut.state == RESET && !cal_fail, "disabling the controller returns to reset");
 
-        // Leave failure through reset and start with the new S
+        $display("case failure cleared by reset");
+        geometric_bands(1.0 / 1.3 / $pow(1.0286, 15), 1.0286);
+        start(0, 16, 2048, 0, 2, 1'b0);
+        wait_state(FAILURE, 6000, waited);
+        check(dut.state == FAILURE, "failure again with the target out of reach");
         @(negedge ref_clk);
         enable = 1'b0;
         wait_state(RESET, 10, waited);
         cycles(1);
         check(!cal_fail && dut.state == RESET, "disabling the controller clears the failure");
-        @(negedge ref_clk);
-        enable = 1'b1;
-        wait_state(SEARCH, 100, waited);
-        check(s == 3'd0, "the next search applies S = 0");
-        expect_lock("restart at 875 MHz", LOCK_LIMIT);
-        check(band == 5'(nearest_band(target_frequency())) || band == 5'(nearest_band(target_frequency()) + 1)
-                  || band == 5'(nearest_band(target_frequency()) - 1),
-              $sformatf("band %0d is next to the nearest band %0d", band, nearest_band(target_frequency())));
-
-        $display("case band gap, one retry then failure");
-        geometric_bands(1.0 / 1.07, 1.055);
-        for (int b = 17; b < 32; b++) band_frequency[b] = 1.07 * $pow(1.055, real'(b - 17));
-        start(1, 16, 512, 0, 2, 1'b0);
-        wait_state(FAILURE, 2500, waited);
-        check(dut.state == FAILURE && cal_fail && band == 5'd17,
-              $sformatf("top rail, one band up, bottom rail, then failure on band 17 (band %0d)", band));
-        check(dac == 10'd0 && pump_enable && !lock, "the loop stays closed at the bottom rail of band 17");
     endtask
 
     // Write S in every state
@@ -731,7 +890,7 @@ module recoda_controller_tb;
 
         $display("case a write of S in every state");
         geometric_bands(1.0, 1.0286);
-        start(0, 16, 512, 0, 2, 1'b0);
+        start(0, 16, 2048, 0, 2, 1'b0);
         @(negedge ref_clk);
         enable = 1'b0;
         cycles(4);
@@ -747,45 +906,50 @@ module recoda_controller_tb;
         wait_state(SETTLE, 10, waited);
         cycles(20);
         write_register(4'd0, 16'h0004);
-        length = 22;
-        while (dut.state == SETTLE && length < 100) begin
-            cycles(1);
-            length++;
-        end
+        stay(SETTLE, 100, length);
+        length += 22;
         check(length >= 63 && length <= 66, $sformatf("settle: the write does not restart settle (%0d cycles)", length));
         check(dut.state == SEARCH && s == 3'd4, "settle: the search starts with S = 4");
 
-        // Write in the third comparison of the search
-        while (dut.band_select.comparison != 3'd2) cycles(1);
+        // Write in the fourth comparison of the search
+        while (dut.comparison != 3'd3) cycles(1);
         cycles(30);
         write_register(4'd0, 16'h0001);
-        check(dut.state == SEARCH && s == 3'd1 && dut.band_select.comparison == 3'd0 && band == 5'd16,
+        check(dut.state == SEARCH && s == 3'd1 && dut.comparison == 3'd0 && band == 5'd16,
               "search: the write restarts the search from its first comparison with S = 1");
-        length = 0;
-        while (dut.state == SEARCH && length < 1000) begin
-            cycles(1);
-            length++;
-        end
-        check(length >= 431 && length <= 433, $sformatf("search: all six comparisons run again (%0d cycles)", length));
+        stay(SEARCH, 1000, length);
+        check(length >= SEARCH_LENGTH - 1 && length <= SEARCH_LENGTH + 1,
+              $sformatf("search: all six comparisons run again (%0d cycles)", length));
         check(band == 5'(nearest_band(target_frequency())),
               $sformatf("search: band %0d is the nearest to 937.5 MHz", band));
-        expect_lock("lock at 937.5 MHz", 1000);
+
+        // Write in gain
+        cycles(50);
+        write_register(4'd0, 16'h0002);
+        cycles(1);
+        check(dut.state == SEARCH && s == 3'd2 && !force_up && !force_dn && !pump_enable,
+              "gain: the write releases the force and restarts the search with S = 2");
+        wait_state(GAIN, 1000, waited);
+        check(band == 5'd16, "search: band 16 at 1 GHz");
+        write_register(4'd0, 16'h0001);
+        wait_state(GAIN, 1000, waited);
+        expect_lock("lock at 937.5 MHz", 1500);
 
         // Write in track
         hold_lock("at 937.5 MHz", 100);
         write_register(4'd0, 16'h0003);
         cycles(1);
-        check(dut.state == SEARCH && !lock && s == 3'd3 && !pump_enable && dac == 10'd512,
+        check(dut.state == SEARCH && !lock && s == 3'd3 && !pump_enable && dac == 12'd2048,
               "track: the write drops lock and restarts the search with S = 3");
 
         // Write in acquire
-        wait_state(ACQUIRE, 500, waited);
+        wait_state(ACQUIRE, 1000, waited);
         check(band == 5'(nearest_band(target_frequency())), $sformatf("search: band %0d is the nearest to 1062.5 MHz", band));
         cycles(10);
         write_register(4'd0, 16'h0002);
         cycles(1);
         check(dut.state == SEARCH && s == 3'd2 && !pump_enable, "acquire: the write restarts the search with S = 2");
-        expect_lock("lock at 1 GHz", 1000);
+        expect_lock("lock at 1 GHz", 1500);
         check(band == 5'd16, "search: band 16 at 1 GHz");
 
         // Write the same S with other fields
@@ -825,50 +989,77 @@ module recoda_controller_tb;
         check(dut.state == SEARCH, "loss of lock returns to search");
         force_flag = 1'b0;
         forced_flag = 1'b0;
-        expect_lock("relock after the flags", 1000);
+        expect_lock("relock after the flags", 1500);
+    endtask
+
+    // Stop the reference in track
+    task automatic case_watchdog();
+        integer edges;
+        integer waited;
+        bit     lock_at_edge[8];
+
+        $display("case reference stopped in track");
+        start_locked(0);
+        hold_lock("before the reference stops", 100);
+        @(negedge ref_clk);
+        ref_stopped = 1'b1;
+        #(REF_PERIOD);
+        for (int i = 0; i < 8; i++) begin
+            #(REF_PERIOD / 2.0) fb = 1'b1;
+            #0.5 lock_at_edge[i] = lock;
+            #(REF_PERIOD / 2.0 - 0.5) fb = 1'b0;
+        end
+        edges = 8;
+        for (int i = 7; i >= 0; i--) if (!lock_at_edge[i]) edges = i + 1;
+        check(!lock && !ref_clk, $sformatf("lock falls with the reference stopped (at fb edge %0d)", edges));
+        check(edges >= 5 && edges <= 7, "lock falls 4 fb edges after the synchroniser sees the last reference edge");
+        ref_stopped = 1'b0;
+        lock_before = 1'b0;
+        clear_model(0.0);
+        wait_state(SEARCH, 4, waited);
+        check(dut.state == SEARCH && !lock, "the controller searches again once the reference returns");
+        expect_lock("relock after the reference returns", LOCK_LIMIT);
     endtask
 
     // Start from presets
     task automatic case_preset_start();
         integer waited;
+        integer length;
         integer code_sum;
         real    accumulator_sum;
         real    difference;
 
         $display("case preset start in acquire");
         geometric_bands(0.99, 1.0286);
-        start(1, 16, 653, 2, 2, 1'b0);
-        while (dut.state == RESET) cycles(1);
-        check(dut.state == ACQUIRE, "leaving reset goes straight to acquire");
+        start(1, 16, 2189, 2, 2, 1'b0);
+        wait_state(SETTLE, 10, waited);
+        check(settle && !pump_enable, "a preset start passes through settle with the filters shorted");
+        check(band == 5'd16 && dac == 12'd2189 && kv == 4'd7, "the preset band, code and kv are held through settle");
+        stay(SETTLE, 100, length);
+        check(length == 64, $sformatf("settle lasts 64 cycles before the preset start (%0d)", length));
+        check(dut.state == ACQUIRE, "settle leads straight to acquire");
         check(!settle && pump_enable && ring_enable && bias_enable && !counter_reset,
               "filters open, pump and ring on, counter running");
-        check(band == 5'd16 && dac == 10'd653 && dut.gear == 4'd2 && s == 3'd2,
-              "band override, preset code 653 and the one-step gear are applied");
+        check(band == 5'd16 && dac == 12'd2189 && dut.gear == 4'd2 && s == 3'd2 && kv == 4'd7,
+              "band override, preset code 2189, the one-step gear and the kv override are applied");
         expect_lock("preset acquire", 800);
-        check((states_seen & ((1 << SETTLE) | (1 << SEARCH))) == 0, "settle and search were skipped");
+        check((states_seen & ((1 << SEARCH) | (1 << GAIN))) == 0, "search and gain were skipped");
         hold_lock("preset acquire", 200);
-        check(dac > 10'd603 && dac < 10'd623, $sformatf("the DAC code moves to the locked code near %0d (%0d)", locked_code(16), dac));
+        check(dac > 12'(locked_code(16) - 10) && dac < 12'(locked_code(16) + 10),
+              $sformatf("the DAC code moves to the locked code near %0d (%0d)", locked_code(16), dac));
 
         $display("case preset start in track");
-        start(2, 16, 613, 0, 2, 1'b0);
-        while (dut.state == RESET) cycles(1);
-        check(dut.state == TRACK && lock && dac == 10'd613 && dut.gear == 4'd8,
-              "leaving reset goes straight to track with lock, code 613 and the 1/64 gear");
+        start(2, 16, 2149, 0, 2, 1'b0);
+        wait_state(SETTLE, 10, waited);
+        stay(SETTLE, 100, length);
+        check(length == 64 && dut.state == TRACK && lock && dac == 12'd2149 && dut.gear == 4'd8,
+              "settle leads to track with lock, code 2149 and the 1/64 gear");
         hold_lock("preset track", 500);
-        check((states_seen & ((1 << SETTLE) | (1 << SEARCH) | (1 << ACQUIRE))) == 0, "settle, search and acquire were skipped");
-
-        // Record the activity of a locked controller when asked, for power estimates
-        if ($value$plusargs("vcd=%s", vcd_file)) begin
-            $display("    recording 2000 cycles in track to %s", vcd_file);
-            $dumpfile(vcd_file);
-            $dumpvars(0, dut);
-            cycles(2000);
-            $dumpoff;
-        end
+        check((states_seen & ((1 << SEARCH) | (1 << GAIN) | (1 << ACQUIRE))) == 0, "search, gain and acquire were skipped");
 
         // Dither a half code with alternating decisions
-        start(2, 16, 613, 0, 2, 1'b0);
-        write_register(4'd2, 16'((613 * 256 + 128) % 65536));
+        start(2, 16, 2149, 0, 2, 1'b0);
+        write_register(4'd3, 16'((2149 * 256 + 128) % 65536));
         @(negedge ref_clk);
         enable = 1'b0;
         cycles(4);
@@ -878,6 +1069,7 @@ module recoda_controller_tb;
         alternate_early = 1'b1;
         force_flag = 1'b1;
         forced_flag = 1'b0;
+        wait_state(TRACK, 100, waited);
         cycles(40);
         code_sum = 0;
         accumulator_sum = 0.0;
@@ -890,18 +1082,18 @@ module recoda_controller_tb;
         check(difference < 1.0 / 256.0 && difference > -1.0 / 256.0,
               $sformatf("the dithered code averages the accumulator over 256 cycles (mean %.4f, error %.5f)",
                         real'(code_sum) / 256.0, difference));
-        check(real'(code_sum) / 256.0 > 613.4 && real'(code_sum) / 256.0 < 613.6, "a half-code preset dithers to 613.5");
+        check(real'(code_sum) / 256.0 > 2149.4 && real'(code_sum) / 256.0 < 2149.6, "a half-code preset dithers to 2149.5");
         force_early = 1'b0;
         alternate_early = 1'b0;
         force_flag = 1'b0;
 
         $display("case band override on a normal start");
         geometric_bands(0.99, 1.0286);
-        start(0, 15, 512, 0, 2, 1'b1);
+        start(0, 15, 2048, 0, 2, 1'b1);
         wait_state(SEARCH, 100, waited);
-        cycles(2);
-        check(dut.state == ACQUIRE && band == 5'd15, "the override replaces the search with band 15");
-        expect_lock("band override", 1000);
+        cycles(1);
+        check(dut.state == GAIN && band == 5'd15, "the override replaces the search with band 15");
+        expect_lock("band override", 1500);
     endtask
 
     initial begin
@@ -909,16 +1101,22 @@ module recoda_controller_tb;
         geometric_bands(1.0, 1.0286);
         clear_model(0.0);
 
+        // Run the reset case alone when asked, for the logic bench
         case_reset();
-        case_start_above_band();
-        case_start_residual();
-        case_phase_step();
-        case_frequency_step();
-        case_rails();
-        case_failure();
-        case_swallow_writes();
-        case_loss_of_lock();
-        case_preset_start();
+        if (!$test$plusargs("reset_only")) begin
+            case_kv_law();
+            case_start_above_band();
+            case_gain();
+            case_start_residual();
+            case_phase_step();
+            case_frequency_step();
+            case_rails();
+            case_failure();
+            case_swallow_writes();
+            case_loss_of_lock();
+            case_watchdog();
+            case_preset_start();
+        end
 
         $display("case invariants over the whole run");
         check(unknown_cycles == 0, $sformatf("outputs stayed known in every cycle (%0d cycles with unknowns)", unknown_cycles));

@@ -55,11 +55,12 @@ fi
 
 # Compare the misses with the listed ones
 # A case that fails and is not mended yet stays in the bench and is listed in
-# tests/logic/misses.txt, so it is printed but does not fail the run. Any other
-# miss fails, and so does a listed miss that no longer fails, to keep the list exact.
+# tests/logic/misses.txt under "testbench:", so it is printed but does not fail
+# the run. Any other miss fails, and so does a listed miss that no longer fails,
+# to keep the list exact.
 grep -q '^[0-9]* passed, [0-9]* failed$' "$build/testbench.log" || { echo "testbench: no closing line"; exit 1; }
 grep '^miss: ' "$build/testbench.log" | sed 's/^miss: //' | sort > "$build/misses.txt"
-grep -v '^#' tests/logic/misses.txt | sed '/^$/d' | sort > "$build/listed.txt"
+sed -n 's/^testbench: //p' tests/logic/misses.txt | sort > "$build/listed.txt"
 unlisted=$(comm -23 "$build/misses.txt" "$build/listed.txt")
 fixed=$(comm -13 "$build/misses.txt" "$build/listed.txt")
 while IFS= read -r line; do [ -n "$line" ] && echo "listed miss: $line"; done < "$build/listed.txt"

@@ -1,0 +1,778 @@
+// Controller bench around the loop model
+
+#include <algorithm>
+#include <cmath>
+#include <cstdarg>
+#include <cstdint>
+#include <cstdio>
+#include <functional>
+#include <memory>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "Vrecoda_controller.h"
+#include "loop.hpp"
+#include "plant.hpp"
+
+using namespace recoda;
+
+namespace {
+
+// Controller registers
+namespace address {
+constexpr unsigned control = 0, band = 1, kv = 2, preset_low = 3, preset_high = 4, gear = 5, kv_target = 6;
+constexpr unsigned status = 8, dac = 9, codes = 10, chord = 11;
+}  // namespace address
+
+enum State : unsigned {
+    reset_state, settle_state, search_state, gain_state, acquire_state, track_state, failure_state
+};
+const char* const state_names[] = {"reset", "settle", "search", "gain", "acquire", "track", "failure", "unknown"};
+
+constexpr unsigned start_acquire = 1, start_track = 2;
+constexpr unsigned band_override_bit = 1u << 8;
+constexpr unsigned finest_gear = 8;
+
+// Controller constants that the checks use
+constexpr unsigned settle_cycles = 64;
+constexpr unsigned search_cycles = 3 * 40 + 3 * 72;
+constexpr unsigned gain_cycles = 2 * 136 + 4;
+constexpr unsigned acquire_timeout_cycles = 4096;
+constexpr double kv_ratio = 1.113;
+constexpr unsigned k_measure = 7;
+constexpr unsigned kv_target = 52;
+
+// Bench settings
+constexpr std::uint64_t seed = 20261222;
+constexpr double jitter_s = 2e-12;
+constexpr double room_c = 27;
+constexpr unsigned lock_limit_cycles = 1250;   // 20 us from enable
+constexpr unsigned hold_cycles = 1000;
+constexpr double frequency_tolerance = 50e-6;
+constexpr double phase_limit_s = 100e-12;
+
+void progress(const std::string& text) {
+    std::printf("logic: %s\n", text.c_str());
+    std::fflush(stdout);
+}
+
+std::string format(const char* pattern, ...) __attribute__((format(printf, 1, 2)));
+std::string format(const char* pattern, ...) {
+    char text[400];
+    va_list arguments;
+    va_start(arguments, pattern);
+    std::vsnprintf(text, sizeof text, pattern, arguments);
+    va_end(arguments);
+    return text;
+}
+
+struct Results {
+    unsigned checks = 0, failures = 0;
+    std::vector<std::string> misses;
+
+    void check(bool condition, const std::string& text) {
+        ++checks;
+        std::printf("    %s  %s\n", condition ? "ok  " : "FAIL", text.c_str());
+        std::fflush(stdout);
+        if (condition) return;
+
+        // List a miss by its text before the measured figures, which move with the tables
+        ++failures;
+        misses.push_back(text.substr(0, text.find(" (")));
+    }
+};
+
+Results results;
+
+// One cycle as the bench sees it
+struct Sample {
+    CycleRecord record;
+    unsigned state, gear;
+    bool pump_enable, force_up, force_dn;
+};
+
+// A loop with every cycle kept
+class Run {
+public:
+    Run(const Tables& tables, double temperature_c, std::uint64_t offset)
+        : tables(tables), temperature(temperature_c), loop(tables, temperature_c, seed + offset) {
+        loop.plant().set_jitter(jitter_s);
+        loop.on_cycle = [this](const CycleRecord& record) {
+            // Put the address back after the status read, because a write may be under way
+            Vrecoda_controller& top = loop.controller();
+            unsigned held_address = top.reg_addr;
+            unsigned status = loop.read_register(address::status);
+            top.reg_addr = held_address;
+            top.eval();
+            Controls controls = loop.controls();
+            samples.push_back({record, (status >> 4) & 7, (status >> 8) & 15, controls.pump_enable, controls.force_up,
+                               controls.force_dn});
+        };
+        loop.run_cycles(4);
+    }
+
+    void start(unsigned n, unsigned extra_control = 0) {
+        loop.write_register(address::control, (n - modulus_base) | extra_control);
+        enable();
+    }
+
+    void enable() {
+        enable_index = samples.size();
+        loop.enable(true);
+    }
+
+    const Sample& last() const { return samples.back(); }
+
+    // Run one cycle at a time until the condition holds; false if the limit comes first
+    bool run_until(const std::function<bool(const Sample&)>& condition, unsigned limit) {
+        for (unsigned cycle = 0; cycle < limit; ++cycle) {
+            loop.run_cycles(1);
+            if (condition(last())) return true;
+        }
+        return false;
+    }
+
+    bool run_to_state(unsigned state, unsigned limit) {
+        return run_until([state](const Sample& sample) { return sample.state == state; }, limit);
+    }
+
+    // Cycles from enable until lock, or -1
+    long lock_cycles() const {
+        for (std::size_t i = enable_index; i < samples.size(); ++i)
+            if (samples[i].record.lock) return long(i - enable_index);
+        return -1;
+    }
+
+    unsigned cycles_in(unsigned state, std::size_t from = 0) const {
+        unsigned count = 0;
+        for (std::size_t i = from; i < samples.size(); ++i) count += samples[i].state == state;
+        return count;
+    }
+
+    bool lock_dropped(std::size_t from) const {
+        for (std::size_t i = from; i < samples.size(); ++i)
+            if (!samples[i].record.lock) return true;
+        return false;
+    }
+
+    double mean_code(std::size_t count) const {
+        double sum = 0;
+        for (std::size_t i = samples.size() - count; i < samples.size(); ++i) sum += samples[i].record.dac;
+        return sum / double(count);
+    }
+
+    double mean_frequency(std::size_t count) const {
+        double sum = 0;
+        for (std::size_t i = samples.size() - count; i < samples.size(); ++i) sum += samples[i].record.frequency_hz;
+        return sum / double(count);
+    }
+
+    double largest_phase_error(std::size_t from) const {
+        double largest = 0;
+        for (std::size_t i = from; i < samples.size(); ++i)
+            largest = std::max(largest, std::abs(samples[i].record.phase_error_s));
+        return largest;
+    }
+
+    const Tables& tables;
+    double temperature;
+    Loop loop;
+    std::vector<Sample> samples;
+    std::size_t enable_index = 0;
+};
+
+double target_hz(const Tables& tables, unsigned n) { return n * tables.f_ref_hz; }
+
+double ring_hz(const Run& run, unsigned band, double code, double vfast, unsigned kv) {
+    return ring_frequency(run.tables, band, code, vfast, kv, run.temperature);
+}
+
+// Band nearest the target at mid code
+unsigned nearest_band(const Run& run, double target) {
+    unsigned best = 0;
+    double best_distance = 1e9;
+    for (unsigned band = 0; band < band_count; ++band) {
+        double distance = std::abs(std::log(ring_hz(run, band, dac_mid, run.tables.vmid_v, k_measure) / target));
+        if (distance < best_distance) {
+            best_distance = distance;
+            best = band;
+        }
+    }
+    return best;
+}
+
+// Chord that the gain state should count on a band at mid code
+double expected_chord(const Run& run, unsigned band, unsigned n) {
+    double swing = pump_current(run.tables) * run.tables.r_ohm;
+    double vmid = run.tables.vmid_v;
+    double up = ring_hz(run, band, dac_mid, vmid + swing, k_measure);
+    double down = ring_hz(run, band, dac_mid, vmid - swing, k_measure);
+    return 128 * (up - down) / (n * run.tables.f_ref_hz);
+}
+
+// Kv code that the controller's law picks for a chord
+unsigned expected_kv(double chord) {
+    if (chord <= 0) return 15;
+    long code = long(k_measure) + std::lround(std::floor(std::log(kv_target / chord) / std::log(kv_ratio) + 0.5));
+    return unsigned(std::clamp(code, 0L, 15L));
+}
+
+// Ring frequency change for one DAC code at the lock point
+double code_step_hz(const Run& run, unsigned band, double code, unsigned kv) {
+    double vmid = run.tables.vmid_v;
+    return ring_hz(run, band, code + 0.5, vmid, kv) - ring_hz(run, band, code - 0.5, vmid, kv);
+}
+
+// DAC code that puts a warm ring on the target, fast node at the mid-rail
+unsigned warm_code(const Run& run, unsigned band, unsigned kv, unsigned n) {
+    double low = 0, high = dac_top, target = target_hz(run.tables, n);
+    for (int step = 0; step < 40; ++step) {
+        double middle = 0.5 * (low + high);
+        (ring_hz(run, band, middle, run.tables.vmid_v, kv) < target ? low : high) = middle;
+    }
+    return unsigned(std::lround(0.5 * (low + high)));
+}
+
+// Start from cold at one N and check the sequence, the codes and the lock
+void normal_start(const Tables& tables, unsigned n, double temperature_c) {
+    progress(format("case normal start at N = %u, %.0f C", n, temperature_c));
+    Run run(tables, temperature_c, n);
+    std::string label = format("N = %u, %.0f C:", n, temperature_c);
+    run.start(n);
+    bool locked = run.run_until([](const Sample& sample) { return sample.record.lock; }, 3 * lock_limit_cycles);
+    long cycles = run.lock_cycles();
+    double lock_us = locked ? (run.last().record.time_s - run.samples[run.enable_index].record.time_s) * 1e6 : -1;
+    results.check(locked && cycles <= long(lock_limit_cycles),
+                  format("%s lock within 20 us of enable (%.2f us, %ld cycles)", label.c_str(), lock_us, cycles));
+
+    // Check the sequence lengths
+    unsigned settle = run.cycles_in(settle_state);
+    unsigned search = run.cycles_in(search_state);
+    unsigned gain = run.cycles_in(gain_state);
+    results.check(settle == settle_cycles && search == search_cycles && gain == gain_cycles,
+                  format("%s settle, search and gain take %u, %u and %u cycles (%u, %u, %u)", label.c_str(),
+                         settle_cycles, search_cycles, gain_cycles, settle, search, gain));
+
+    // Check the band and the Kv code against the tables
+    const CycleRecord& at_lock = run.last().record;
+    double target = target_hz(tables, n);
+    unsigned nearest = nearest_band(run, target);
+    results.check(at_lock.band + 1 >= nearest && at_lock.band <= nearest + 1,
+                  format("%s the band is the nearest at mid code or its neighbour (band %u, nearest %u)",
+                         label.c_str(), at_lock.band,
+                         nearest));
+    double chord = expected_chord(run, at_lock.band, n);
+    unsigned counted = run.loop.read_register(address::chord);
+    unsigned wanted = expected_kv(chord);
+    results.check(std::abs(double(counted) - chord) <= 3 && (at_lock.kv + 1 >= wanted && at_lock.kv <= wanted + 1),
+                  format("%s chord and kv agree with the tables (chord %u against %.1f, kv %u against %u)",
+                         label.c_str(),
+                         counted, chord, at_lock.kv, wanted));
+
+    // Hold lock and check the frequency and phase
+    std::size_t from = run.samples.size();
+    run.loop.run_cycles(hold_cycles);
+    results.check(!run.lock_dropped(from) && !run.last().record.cal_fail,
+                  format("%s lock holds for %u cycles", label.c_str(), hold_cycles));
+    double error = run.mean_frequency(256) / target - 1;
+    unsigned dac = run.last().record.dac;
+    results.check(std::abs(error) < frequency_tolerance && dac > 0 && dac < dac_top,
+                  format("%s frequency within 50 ppm with the DAC off its rails (%.1f ppm, code %u)",
+                         label.c_str(), error * 1e6, dac));
+    double largest = run.largest_phase_error(from);
+    results.check(largest < phase_limit_s,
+                  format("%s phase error within 100 ps in track (largest %.1f ps)", label.c_str(), largest * 1e12));
+}
+
+// Reset the register block under Verilator and read every default back
+void verilator_reset(const Tables& tables) {
+    progress("case reset under Verilator");
+    Run run(tables, room_c, 50);
+    run.loop.write_register(address::control, 0x0330);
+    run.loop.write_register(address::preset_high, 0);
+    bool written = run.loop.read_register(address::control) == 0x0330;
+    run.loop.reset(true);
+    run.loop.run_cycles(4);
+    run.loop.reset(false);
+    run.loop.run_cycles(4);
+    const unsigned defaults[][2] = {{address::control, 0x0002}, {address::band, 16},       {address::kv, 7},
+                                    {address::preset_low, 0},    {address::preset_high, 8}, {address::gear, 0},
+                                    {address::kv_target, 52},    {address::status, 0},      {address::dac, 2048},
+                                    {address::codes, 0x0710},    {address::chord, 0}};
+    unsigned wrong = 0;
+    for (const auto& entry : defaults) wrong += run.loop.read_register(entry[0]) != entry[1];
+    results.check(written && wrong == 0,
+                  format("Verilator reset: every register reads its default after a reset (%u wrong)", wrong));
+    run.enable();
+    bool locked = run.run_until([](const Sample& sample) { return sample.record.lock; }, 3 * lock_limit_cycles);
+    run.loop.run_cycles(300);
+    double error = run.mean_frequency(64) / target_hz(tables, 16) - 1;
+    results.check(locked && std::abs(error) < frequency_tolerance,
+                  format("Verilator reset: a start after the reset locks at N = 16 (%.2f MHz)",
+                         run.mean_frequency(64) * 1e-6));
+}
+
+// Acquire from a 4.3 % residual on a band forced by the override
+void residual_start(const Tables& tables, double residual) {
+    progress(format("case acquire from a %+.1f %% residual", residual * 100));
+    Run probe(tables, room_c, 60);
+    unsigned n = 16;
+    double target = target_hz(tables, n);
+    unsigned band = nearest_band(probe, target);
+    double factor = target * (1 + residual) / ring_hz(probe, band, dac_mid, tables.vmid_v, k_measure);
+    std::string label = format("%+.1f %% residual:", residual * 100);
+
+    Run run(tables, room_c, residual > 0 ? 61 : 62);
+    run.loop.plant().scale_bands(factor);
+    run.loop.write_register(address::band, band);
+    run.start(n, band_override_bit);
+    bool locked = run.run_until([](const Sample& sample) { return sample.record.lock || sample.record.cal_fail; },
+                                3 * lock_limit_cycles);
+    long cycles = run.lock_cycles();
+    unsigned rail_cycles = 0;
+    for (std::size_t i = run.enable_index; i < run.samples.size(); ++i)
+        rail_cycles += run.samples[i].record.dac == 0 || run.samples[i].record.dac == dac_top;
+    results.check(locked && run.last().record.lock && cycles <= long(lock_limit_cycles) && rail_cycles == 0,
+                  format("%s lock within 20 us without touching a rail (%ld cycles, %u at a rail)",
+                         label.c_str(), cycles,
+                         rail_cycles));
+    std::size_t from = run.samples.size();
+    run.loop.run_cycles(hold_cycles);
+    double error = run.mean_frequency(256) / target - 1;
+    results.check(!run.lock_dropped(from) && std::abs(error) < frequency_tolerance,
+                  format("%s lock holds on the target (%.1f ppm, code %u)", label.c_str(), error * 1e6,
+                         run.last().record.dac));
+}
+
+// Put the target out of every band's reach
+void unreachable_target(const Tables& tables, bool above) {
+    progress(format("case target %s every band", above ? "above" : "below"));
+    Run probe(tables, room_c, 100);
+    unsigned n = 16;
+    double target = target_hz(tables, n);
+    unsigned edge = above ? band_count - 1 : 0;
+    double edge_hz = ring_hz(probe, edge, dac_mid, tables.vmid_v, k_measure);
+    double factor = above ? 0.6 * target / edge_hz : 1.6 * target / edge_hz;
+
+    Run run(tables, room_c, above ? 101 : 102);
+    run.loop.plant().scale_bands(factor);
+    run.start(n);
+    bool failed = run.run_to_state(failure_state, 3 * acquire_timeout_cycles);
+    const Sample& last = run.last();
+    std::string label = above ? "target above band 31:" : "target below band 0:";
+    results.check(failed && last.record.cal_fail,
+                  format("%s calibration failure (%s after %zu cycles)", label.c_str(), state_names[last.state],
+                         run.samples.size() - run.enable_index));
+    results.check(run.lock_cycles() < 0, format("%s lock is never asserted", label.c_str()));
+    results.check(last.record.band == edge, format("%s the loop ends on band %u (%u)",
+                                                   label.c_str(), edge, last.record.band));
+    unsigned status = run.loop.read_register(address::status);
+    results.check((status & 3) == 2 && ((status >> 4) & 7) == failure_state,
+                  format("%s status reads the failure (0x%04x)", label.c_str(), status));
+    run.loop.run_cycles(200);
+    results.check(run.loop.controls().pump_enable && run.last().state == failure_state,
+                  format("%s the loop keeps running in failure", label.c_str()));
+}
+
+// Start with a ring that never oscillates
+void dead_ring(const Tables& tables) {
+    progress("case dead ring");
+    Run run(tables, room_c, 103);
+    run.loop.plant().kill_ring(true);
+    run.start(16);
+    bool failed = run.run_to_state(failure_state, 3 * acquire_timeout_cycles);
+    const Sample& last = run.last();
+    unsigned chord = run.loop.read_register(address::chord);
+    results.check(failed && last.record.cal_fail,
+                  format("dead ring: calibration failure (after %zu cycles)", run.samples.size() - run.enable_index));
+    results.check(run.lock_cycles() < 0, "dead ring: lock is never asserted");
+    results.check(last.record.band == band_count - 1 && chord == 0 && last.record.kv == 15,
+                  format("dead ring: band 31, chord 0 and kv 15 (%u, %u, %u)",
+                         last.record.band, chord, last.record.kv));
+}
+
+// Hold the window flag high from the start
+void flag_held(const Tables& tables) {
+    progress("case window flag held high");
+    Run run(tables, room_c, 104);
+    run.loop.plant().hold_flag(true);
+    run.start(16);
+    bool failed = run.run_to_state(failure_state, 3 * acquire_timeout_cycles);
+    unsigned acquire = run.cycles_in(acquire_state);
+    results.check(failed && run.last().record.cal_fail, "flag held: calibration failure");
+    results.check(acquire >= acquire_timeout_cycles - 1 && acquire <= acquire_timeout_cycles + 1,
+                  format("flag held: failure after 4096 cycles in acquire (%u)", acquire));
+    results.check(run.lock_cycles() < 0, "flag held: lock is never asserted");
+
+    // Write S in failure: the search restarts with the new S
+    run.loop.plant().hold_flag(false);
+    run.loop.write_register(address::control, 18 - modulus_base);
+    run.loop.run_cycles(1);
+    const Sample after = run.last();
+    results.check(after.state == search_state && !after.record.cal_fail && after.record.s == 18 - modulus_base,
+                  format("failure: a write of S restarts the search with S = 4 (%s, S = %u)", state_names[after.state],
+                         after.record.s));
+    std::size_t from = run.samples.size();
+    bool locked = run.run_until([](const Sample& sample) { return sample.record.lock; }, 2 * lock_limit_cycles);
+    double error = locked ? run.mean_frequency(1) / target_hz(tables, 18) - 1 : 1;
+    results.check(locked && std::abs(error) < 0.01,
+                  format("failure: relock at N = 18 (after %zu cycles)", run.samples.size() - from));
+}
+
+// Lock at N = 16 for the track cases
+std::unique_ptr<Run> locked_run(const Tables& tables, std::uint64_t offset) {
+    auto run = std::make_unique<Run>(tables, room_c, offset);
+    run->start(16);
+    if (!run->run_until([](const Sample& sample) { return sample.record.lock; }, 3 * lock_limit_cycles))
+        throw std::runtime_error("logic bench: no lock at N = 16 to start a track case from");
+    run->loop.run_cycles(500);
+    return run;
+}
+
+// Step the ring frequency in track
+void frequency_step(const Tables& tables, double step_hz) {
+    progress(format("case %+.2f MHz ring frequency step in track", step_hz * 1e-6));
+    auto run = locked_run(tables, 200 + std::uint64_t(std::abs(step_hz) * 1e-3) + (step_hz > 0));
+    std::string label = format("%+.2f MHz step:", step_hz * 1e-6);
+    const CycleRecord before = run->last().record;
+    double code_before = run->mean_code(256);
+    std::size_t from = run->samples.size();
+    run->loop.plant().step_frequency(step_hz);
+    run->loop.run_cycles(1500);
+
+    unsigned flagged = 0, boosted = 0;
+    for (std::size_t i = from; i < run->samples.size(); ++i) {
+        flagged += run->samples[i].record.flag;
+        boosted += run->samples[i].gear == 2;
+    }
+    progress(format("%u flagged cycles, %u cycles at the one-step gear", flagged, boosted));
+    results.check(!run->lock_dropped(from), format("%s lock holds for 1500 cycles", label.c_str()));
+    double moved = run->mean_code(256) - code_before;
+    double expected = -step_hz / code_step_hz(*run, before.band, code_before, before.kv);
+    results.check(std::abs(moved - expected) < 0.25 * std::abs(expected) + 2,
+                  format("%s the DAC takes up the step (mean code moved %.1f, expected %.1f)",
+                         label.c_str(), moved, expected));
+    double error = run->mean_frequency(256) / target_hz(tables, 16) - 1;
+    results.check(std::abs(error) < frequency_tolerance,
+                  format("%s frequency within 50 ppm after the step (%.1f ppm)", label.c_str(), error * 1e6));
+}
+
+// Step the reference phase by 500 ps in track
+void phase_step(const Tables& tables) {
+    progress("case 500 ps phase step in track");
+    auto run = locked_run(tables, 210);
+    std::size_t from = run->samples.size();
+    run->loop.plant().set_reference_offset(-500e-12);
+    run->loop.run_cycles(1000);
+    unsigned flagged = 0;
+    long back = -1;
+    for (std::size_t i = from; i < run->samples.size(); ++i) {
+        flagged += run->samples[i].record.flag;
+        if (back < 0 && i > from + 2 && std::abs(run->samples[i].record.phase_error_s) < 75e-12) back = long(i - from);
+    }
+    double largest = run->largest_phase_error(from);
+    results.check(largest > 400e-12, format("phase step: the loop saw the step (%.0f ps)", largest * 1e12));
+    results.check(!run->lock_dropped(from),
+                  format("phase step: lock holds (%u flagged cycles, inside 75 ps after %ld cycles)", flagged, back));
+}
+
+// Stop the reference in track and watch lock fall on fb edges alone
+void reference_stopped(const Tables& tables) {
+    progress("case reference stopped in track");
+    auto run = locked_run(tables, 220);
+    Plant& plant = run->loop.plant();
+    Vrecoda_controller& top = run->loop.controller();
+    results.check(top.lock, "reference stopped: locked before the stop");
+
+    // Step the plant by hand, because the loop counts reference cycles
+    plant.stop_reference(true);
+    unsigned rising = 0, lock_fell_at = 0;
+    bool ref_edge = false, last_fb = top.fb;
+    while (rising < 12) {
+        Inputs inputs;
+        plant.advance(inputs);
+        ref_edge |= bool(inputs.ref) != bool(top.ref_clk);
+        top.ref_clk = inputs.ref;
+        top.fb = inputs.fb;
+        top.early = inputs.early;
+        top.flag = inputs.flag;
+        top.contextp()->time(std::uint64_t(std::llround(plant.time_s() * 1e12)));
+        top.eval();
+        Controls controls = run->loop.controls();
+        controls.pump_enable = top.pump_enable;
+        controls.force_up = top.force_up;
+        controls.force_dn = top.force_dn;
+        controls.dac = top.dac;
+        controls.band = top.band;
+        controls.kv = top.kv;
+        plant.apply(controls);
+        if (inputs.fb && !last_fb) {
+            ++rising;
+            if (!top.lock && lock_fell_at == 0) lock_fell_at = rising;
+        }
+        last_fb = inputs.fb;
+    }
+    results.check(!ref_edge && lock_fell_at >= 5 && lock_fell_at <= 7,
+                  format("reference stopped: lock falls 4 fb edges after the synchroniser sees the last reference edge "
+                         "(fb edge %u)",
+                         lock_fell_at));
+    results.check(!top.lock, "reference stopped: lock stays low");
+
+    // Start the reference again
+    plant.stop_reference(false);
+    run->loop.run_cycles(2);
+    results.check(run->last().state == search_state && !run->last().record.lock,
+                  format("reference back: the controller searches again (%s)", state_names[run->last().state]));
+    std::size_t from = run->samples.size();
+    bool locked = run->run_until([](const Sample& sample) { return sample.record.lock; }, 2 * lock_limit_cycles);
+    results.check(locked, format("reference back: relock (after %zu cycles)", run->samples.size() - from));
+}
+
+// Write S in each state and check that it takes effect as planned
+void swallow_writes(const Tables& tables) {
+    progress("case a write of S in every state");
+    auto frequency_near = [&](const Run& run, unsigned n) {
+        return std::abs(run.mean_frequency(64) / target_hz(tables, n) - 1) < frequency_tolerance;
+    };
+    auto wait_lock = [](Run& run) {
+        return run.run_until([](const Sample& sample) { return sample.record.lock; }, 2 * lock_limit_cycles);
+    };
+
+    // Reset: stored, applied when the search starts
+    {
+        Run run(tables, room_c, 300);
+        run.loop.write_register(address::control, 14 - modulus_base);
+        results.check(run.last().record.s == 2 && run.last().state == reset_state,
+                      format("reset: S is stored and the applied S stays 2 (%u)", run.last().record.s));
+        run.enable();
+        bool locked = wait_lock(run);
+        run.loop.run_cycles(300);
+        results.check(locked && run.last().record.s == 0 && frequency_near(run, 14),
+                      format("reset: lock at N = 14 (%.2f MHz)", run.mean_frequency(64) * 1e-6));
+    }
+
+    // Settle: applied when settle ends
+    {
+        Run run(tables, room_c, 301);
+        run.start(16);
+        run.run_to_state(settle_state, 10);
+        run.loop.run_cycles(20);
+        run.loop.write_register(address::control, 17 - modulus_base);
+        run.run_to_state(search_state, 100);
+        unsigned settle = run.cycles_in(settle_state);
+        results.check(settle >= settle_cycles - 1 && settle <= settle_cycles + 1 && run.last().record.s == 3,
+                      format("settle: the write leaves settle alone and the search runs at S = 3 (%u settle cycles)",
+                             settle));
+        bool locked = wait_lock(run);
+        run.loop.run_cycles(300);
+        results.check(locked && frequency_near(run, 17), format("settle: lock at N = 17 (%.2f MHz)",
+                                                                run.mean_frequency(64) * 1e-6));
+    }
+
+    // Search, gain and acquire: the search starts again from its first comparison
+    for (unsigned state : {search_state, gain_state, acquire_state}) {
+        Run run(tables, room_c, 302 + state);
+        run.start(16);
+        run.run_to_state(state, 2000);
+        run.loop.run_cycles(state == acquire_state ? 20 : 100);
+        bool still = run.last().state == state;
+        run.loop.write_register(address::control, 15 - modulus_base);
+        run.loop.run_cycles(1);
+        std::size_t from = run.samples.size() - 1;
+        const Sample after = run.last();
+        bool restarted = after.state == search_state && after.record.s == 1 && !after.force_up && !after.force_dn &&
+                         after.record.band == 16;
+        run.run_to_state(gain_state, 1000);
+        unsigned search = run.cycles_in(search_state, from);
+        results.check(still && restarted && search == search_cycles,
+                      format("%s: the write restarts the whole search with S = 1 (%u search cycles)",
+                             state_names[state],
+                             search));
+        bool locked = wait_lock(run);
+        run.loop.run_cycles(300);
+        results.check(locked && frequency_near(run, 15),
+                      format("%s: lock at N = 15 (%.2f MHz)", state_names[state], run.mean_frequency(64) * 1e-6));
+    }
+
+    // Track: lock falls and the loop relocks at the new N
+    {
+        auto run = locked_run(tables, 306);
+        run->loop.write_register(address::control, 18 - modulus_base);
+        run->loop.run_cycles(1);
+        results.check(run->last().state == search_state && !run->last().record.lock && run->last().record.s == 4,
+                      "track: the write drops lock and searches at S = 4");
+        bool locked = wait_lock(*run);
+        run->loop.run_cycles(300);
+        results.check(locked && frequency_near(*run, 18), format("track: lock at N = 18 (%.2f MHz)",
+                                                                 run->mean_frequency(64) * 1e-6));
+
+        // The same S with other fields leaves the loop alone
+        std::size_t from = run->samples.size();
+        run->loop.write_register(address::control, (18 - modulus_base) | (1u << 4));
+        run->loop.run_cycles(300);
+        results.check(!run->lock_dropped(from), "track: a write that keeps S leaves lock alone");
+    }
+}
+
+// Start from presets in acquire and in track, both through settle
+void presets(const Tables& tables) {
+    progress("case preset starts");
+    auto reference = locked_run(tables, 400);
+    reference->loop.run_cycles(1000);
+    const CycleRecord locked = reference->last().record;
+    progress(format("normal start locked on band %u, kv %u, DAC code %u", locked.band, locked.kv, locked.dac));
+
+    for (unsigned start : {start_acquire, start_track}) {
+        std::string label = start == start_acquire ? "preset acquire:" : "preset track:";
+        unsigned code = start == start_acquire ? locked.dac + 60 : warm_code(*reference, locked.band, locked.kv, 16);
+        Run run(tables, room_c, 400 + start);
+        unsigned long accumulator = static_cast<unsigned long>(code) << 8;
+        run.loop.write_register(address::band, locked.band);
+        run.loop.write_register(address::kv, locked.kv);
+        run.loop.write_register(address::preset_low, accumulator & 0xffff);
+        run.loop.write_register(address::preset_high, accumulator >> 16);
+        run.loop.write_register(address::gear, 2);
+
+        // Start in track from a warm ring, as after a short disable, because the bias
+        // is still 1 % slow at the end of a cold settle
+        if (start == start_track) {
+            Controls warm = run.loop.controls();
+            warm.band = locked.band;
+            warm.kv = locked.kv;
+            warm.dac = code;
+            run.loop.plant().preset(warm, tables.vmid_v);
+        }
+        run.start(16, start << 4);
+        run.run_to_state(settle_state, 10);
+        const Sample first = run.last();
+        bool held = first.record.band == locked.band && first.record.kv == locked.kv && first.record.dac == code;
+        std::size_t settle_from = run.samples.size() - 1;
+        run.run_until([](const Sample& sample) { return sample.state != settle_state; }, 200);
+        unsigned settle = run.cycles_in(settle_state, settle_from);
+        unsigned next = run.last().state;
+        results.check(held && settle == settle_cycles,
+                      format("%s 64 cycles of settle with the preset band, kv and code (%u cycles, code %u)",
+                             label.c_str(), settle,
+                             code));
+        results.check(next == (start == start_acquire ? acquire_state : track_state),
+                      format("%s settle leads to the preset state (%s)", label.c_str(), state_names[next]));
+        std::size_t from = run.samples.size();
+        if (start == start_acquire) {
+            bool reached = run.run_until([](const Sample& sample) { return sample.record.lock; }, lock_limit_cycles);
+            results.check(reached && run.cycles_in(search_state) == 0 && run.cycles_in(gain_state) == 0,
+                          format("%s lock without search or gain (after %zu cycles)",
+                                 label.c_str(), run.samples.size() - from));
+        } else {
+            // Line the reference up with fb, as a start in lock assumes
+            run.loop.plant().set_phase(20e-12);
+            results.check(run.last().record.lock && run.last().gear == finest_gear,
+                          format("%s lock from the first cycle at the 1/64 gear", label.c_str()));
+        }
+        from = run.samples.size();
+        run.loop.run_cycles(hold_cycles);
+        unsigned settled = start == start_acquire ? locked.dac : code;
+        results.check(!run.lock_dropped(from) && std::abs(double(run.last().record.dac) - settled) < 30,
+                      format("%s lock holds for %u cycles near the expected code (code %u against %u)",
+                             label.c_str(), hold_cycles,
+                             run.last().record.dac, settled));
+    }
+}
+
+// Drive the accumulator into a rail from a preset on a band that cannot reach the target
+void rail(const Tables& tables, bool top_rail) {
+    progress(format("case %s rail", top_rail ? "top" : "bottom"));
+    Run probe(tables, room_c, 500);
+    double target = target_hz(tables, 16);
+    unsigned kv = 8;
+
+    // Find the band whose rail sits just short of the target, with the next band's rail past it
+    unsigned band = 0;
+    for (unsigned candidate = 1; candidate + 1 < band_count; ++candidate) {
+        unsigned next = top_rail ? candidate + 1 : candidate - 1;
+        double at_rail = ring_hz(probe, candidate, top_rail ? dac_top : 0, tables.vmid_v, kv);
+        double next_at_rail = ring_hz(probe, next, top_rail ? dac_top : 0, tables.vmid_v, kv);
+        if (top_rail ? at_rail < target && next_at_rail > target : at_rail > target && next_at_rail < target)
+            band = candidate;
+    }
+    unsigned code = top_rail ? dac_top - 200 : 200;
+    std::string label = top_rail ? "top rail:" : "bottom rail:";
+    progress(format("preset acquire on band %u, whose rail falls short of the target", band));
+
+    Run run(tables, room_c, top_rail ? 501 : 502);
+    unsigned long accumulator = static_cast<unsigned long>(code) << 8;
+    run.loop.write_register(address::band, band);
+    run.loop.write_register(address::kv, kv);
+    run.loop.write_register(address::preset_low, accumulator & 0xffff);
+    run.loop.write_register(address::preset_high, accumulator >> 16);
+    run.loop.write_register(address::gear, 2);
+    run.start(16, start_acquire << 4);
+    run.run_to_state(acquire_state, 100);
+    unsigned rail_code = top_rail ? dac_top : 0;
+    bool reached = run.run_until([&](const Sample& sample) { return sample.record.dac == rail_code; }, 2000);
+    std::size_t rail_from = run.samples.size() - 1;
+    bool moved = run.run_until([&](const Sample& sample) { return sample.record.band != band; }, 1000);
+    std::size_t exit_at = run.samples.size() - 1;
+
+    // Check that the code never wraps and stays at the rail for 256 cycles before the exit
+    unsigned largest_jump = 0;
+    for (std::size_t i = rail_from > 300 ? rail_from - 300 : 1; i < exit_at; ++i) {
+        int step = int(run.samples[i].record.dac) - int(run.samples[i - 1].record.dac);
+        largest_jump = std::max(largest_jump, unsigned(std::abs(step)));
+    }
+    results.check(reached && largest_jump <= 8,
+                  format("%s the rail code is reached without a wrap (code %u, largest step %u codes)",
+                         label.c_str(), rail_code,
+                         largest_jump));
+    unsigned at_rail = 0;
+    for (std::size_t i = exit_at; i-- > 0 && run.samples[i].record.dac == rail_code;) ++at_rail;
+    results.check(moved && at_rail >= 256 && at_rail <= 258,
+                  format("%s the exit comes after 256 cycles at the rail (%u)", label.c_str(), at_rail));
+    const Sample& exit = run.samples[exit_at];
+    unsigned expected_band = top_rail ? band + 1 : band - 1;
+    results.check(exit.record.band == expected_band && exit.record.dac == dac_mid && exit.state == acquire_state,
+                  format("%s one band toward the rail (%u) and the DAC to mid code (%u)",
+                         label.c_str(), exit.record.band,
+                         exit.record.dac));
+    bool locked = run.run_until([](const Sample& sample) { return sample.record.lock || sample.record.cal_fail; },
+                                acquire_timeout_cycles + 100);
+    results.check(locked && run.last().record.lock,
+                  format("%s lock on the next band after the retry (band %u, %s after %zu cycles)", label.c_str(),
+                         run.last().record.band, state_names[run.last().state], run.samples.size() - exit_at));
+}
+
+}  // namespace
+
+int main() {
+    try {
+        Tables tables = nominal_tables();
+        progress("tables " + tables.corner + " from " + tables.source + ", fb jitter 2 ps rms, seed " +
+                 std::to_string(seed));
+
+        verilator_reset(tables);
+        for (unsigned n : {14u, 15u, 16u, 17u, 18u}) normal_start(tables, n, room_c);
+        normal_start(tables, 16, -40);
+        normal_start(tables, 16, 125);
+        residual_start(tables, 0.043);
+        residual_start(tables, -0.043);
+        unreachable_target(tables, true);
+        unreachable_target(tables, false);
+        dead_ring(tables);
+        flag_held(tables);
+        for (double step : {1.26e6, -1.26e6, 1.5e6, -1.5e6}) frequency_step(tables, step);
+        phase_step(tables);
+        reference_stopped(tables);
+        swallow_writes(tables);
+        presets(tables);
+        rail(tables, true);
+        rail(tables, false);
+    } catch (const std::exception& error) {
+        std::printf("logic: bench stopped: %s\n", error.what());
+        return 2;
+    }
+
+    for (const auto& miss : results.misses) std::printf("miss: %s\n", miss.c_str());
+    std::printf("checks = %u\n", results.checks);
+    std::printf("failures = %u\n", results.failures);
+    return 0;
+}
