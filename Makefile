@@ -4,24 +4,28 @@ PYTHON ?= /usr/bin/python3
 CONFIG := signoff/recoda.toml
 BUILD := build
 SV := $(sort $(wildcard logic/*.sv))
+BENCHES := band drift dac pump sampler window divider buffer startup
 
-.PHONY: all lock build test test-measure test-logic signoff benches plots clean
+.PHONY: all lock build model test test-measure test-logic test-model logic-bench signoff benches plots clean
 
 all: lock
 
-# Build the controller for the loop simulation
-build: $(BUILD)/logic/recoda_controller.vvp
+# Build the controller for the loop simulation, and the loop model
+build: $(BUILD)/logic/recoda_controller.vvp model
 
 $(BUILD)/logic/recoda_controller.vvp: $(SV)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -s recoda_controller -o $@ $(SV)
 
+model:
+	$(MAKE) -C model
+
 # Run the transistor loop at the typical corner
 lock: build
-	signoff sim $(CONFIG) lock --corner tt
+	signoff sim $(CONFIG) lock --corner tt -j 1
 
 # Run the tests
-test: test-measure test-logic
+test: test-measure test-logic test-model
 
 test-measure:
 	$(PYTHON) -m pytest -q tests
@@ -29,15 +33,23 @@ test-measure:
 test-logic:
 	bash tests/logic/run.sh
 
-# Run every block bench at the typical corner
+test-model:
+	$(MAKE) -C model test
+
+# Run the controller's bench around the loop model
+logic-bench: build
+	bash tests/logic/bench.sh
+
+# Run every block bench once at the typical corner
 benches:
-	for bench in band pump sampler window divider buffer startup drift; do \
-		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	for bench in $(BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner tt -j 1 || exit 1; \
 	done
 
 # Run the whole sign-off
 signoff: build
 	signoff run $(CONFIG)
+	signoff run signoff/pump.toml
 
 clean:
 	rm -rf $(BUILD)

@@ -1,42 +1,63 @@
-* Ring band coverage
+* Ring band coverage and Kv code
 
 * Supply and block currents
 Vdd vdd 0 {vdd}
-Vbias_supply vdd vdd_bias 0
 Vring_supply vdd vdd_ring 0
-Vdac_sink islow islow_ring 0
 
-* Oscillator core
-Xbias vdd_bias 0 enable settle i_pump i_mid i_ring i_dac i_window vref bias
-Xring vdd_ring 0 i_ring islow_ring vfast vmid band0 band1 band2 band3 band4 0 0 0 0 enable clk ring
-Xdac vdd 0 i_dac 0 0 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 islow dac
+* Oscillator core with its bias and mid-rail
+Xbias vdd 0 enable settle i_pump i_mid i_ring i_dac i_window vref bias
+Xmidrail vdd 0 i_mid vref vmid midrail
+Xring vdd_ring 0 i_ring islow vfast vmid band0 band1 band2 band3 band4 kv0 kv1 kv2 kv3 enable clk ring
+Xdac vdd 0 i_dac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 islow dac
 Cw_i_ring i_ring 0 15f
 Cw_i_dac i_dac 0 15f
 Cw_islow islow 0 15f
+Cw_vref vref 0 10f
+Cw_vmid vmid 0 10f
+Cw_vfast vfast 0 10f
 
-* Diode loads of the pump, midrail and window
-XMpump_diode i_pump i_pump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMmid_diode i_mid i_mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Reference diodes of the pump and window
+XMpump_diode i_pump i_pump vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMwindow_diode i_window i_window vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw_i_pump i_pump 0 10f
+Cw_i_window i_window 0 10f
 
-* Fast node through the loop filter
-Vfast_source vmid 0 0.9
-XRfilter vfast vmid 0 sky130_fd_pr__res_high_po_0p69 l=2.07
-XCfilter vfast 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* Fast node through the loop filter, stepped against vmid in place of the pump
+* Four pulse sources in series give +20 mV, -20 mV, +150 mV and -150 mV in turn at each kv code.
+Xfilter vfast fast_drive 0 filter
+Vsmall_up fast_drive step2 PULSE(0 0 1 0.1n 0.1n 1 2)
+Vsmall_down step2 step3 PULSE(0 0 1 0.1n 0.1n 1 2)
+Vlarge_up step3 step4 PULSE(0 0 1 0.1n 0.1n 1 2)
+Vlarge_down step4 vmid PULSE(0 0 1 0.1n 0.1n 1 2)
 
 * Prescaler and buffer loads on clk
 Cw_clk clk 0 10f
 Xbuffer_in clk 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_2
 Cw_clk_b clk_b 0 10f
 
-* Static controls
+* Band and kv registers through kit buffers, counted by pulse sources retimed below
+Vband0_reg band0_reg 0 PULSE(0 0 1 0.1n 0.1n 1 2)
+Vband1_reg band1_reg 0 PULSE(0 0 1 0.1n 0.1n 1 2)
+Vband2_reg band2_reg 0 PULSE(0 0 1 0.1n 0.1n 1 2)
+Vband3_reg band3_reg 0 PULSE(0 0 1 0.1n 0.1n 1 2)
+Vband4_reg band4_reg 0 PULSE(0 0 1 0.1n 0.1n 1 2)
+Xband0_buf band0_reg 0 0 vdd vdd band0 sky130_fd_sc_hd__buf_1
+Xband1_buf band1_reg 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_1
+Xband2_buf band2_reg 0 0 vdd vdd band2 sky130_fd_sc_hd__buf_1
+Xband3_buf band3_reg 0 0 vdd vdd band3 sky130_fd_sc_hd__buf_1
+Xband4_buf band4_reg 0 0 vdd vdd band4 sky130_fd_sc_hd__buf_1
+Vkv0_reg kv0_reg 0 PULSE(0 0 1 0.1n 0.1n 1 2)
+Vkv1_reg kv1_reg 0 PULSE(0 0 1 0.1n 0.1n 1 2)
+Vkv2_reg kv2_reg 0 PULSE(0 0 1 0.1n 0.1n 1 2)
+Vkv3_reg kv3_reg 0 PULSE(0 0 1 0.1n 0.1n 1 2)
+Xkv0_buf kv0_reg 0 0 vdd vdd kv0 sky130_fd_sc_hd__buf_1
+Xkv1_buf kv1_reg 0 0 vdd vdd kv1 sky130_fd_sc_hd__buf_1
+Xkv2_buf kv2_reg 0 0 vdd vdd kv2 sky130_fd_sc_hd__buf_1
+Xkv3_buf kv3_reg 0 0 vdd vdd kv3 sky130_fd_sc_hd__buf_1
+
+* Static controls at register levels
 Venable enable 0 {vdd}
 Vsettle settle 0 0
-Vband0 band0 0 0
-Vband1 band1 0 0
-Vband2 band2 0 0
-Vband3 band3 0 0
-Vband4 band4 0 0
 Vd0 d0 0 0
 Vd1 d1 0 0
 Vd2 d2 0 0
@@ -47,6 +68,8 @@ Vd6 d6 0 0
 Vd7 d7 0 0
 Vd8 d8 0 0
 Vd9 d9 0 0
+Vd10 d10 0 0
+Vd11 d11 0 0
 
 * Start every run from a kicked stage
 .ic v(xring.stage1)=0
@@ -54,84 +77,321 @@ Vd9 d9 0 0
 
 .control
 set num_threads=1
+option noinit
 
 * Keep results in the constant plot
 setplot const
 let low = vector(32)
-let mid = vector(32)
 let high = vector(32)
-let runs = 0
-let fast_low = 0
-let fast_high = 0
+let mid = vector(3)
+let dac_step = vector(2)
+let kv = vector(16)
+let chord = vector(16)
+let rest = vector(16)
+let starts = vector(64)
+let stops = vector(64)
+let frequency = vector(64)
+let offset = vector(64)
+let windows = 1
+let band_start = 5n
+let band_window = 5n
+let settle_time = 150n
+let kv_window = 8n
+let kv_wait = 5.5n
+let code_time = 2*kv_window
+let chord_start = settle_time + 16*code_time
+let small = 0.02
+let large = 0.15
+let minus_small = -small
+let large_extra = large - small
+let minus_large_extra = small - large
+let edge = 0.1n
+let nearest = 0
+let first_band = 0
+let ring_supply_current = 0
+let islow_zero = 0
+let islow_mid = 0
+let islow_full = 0
+let band = 0
+let code = 0
+let tran_step = 20p
+let tran_stop = 8n
 op
-let supply = v(vdd)
-set supply_value = "$&supply"
+let supply_level = v(vdd)
+set supply_value = "$&supply_level"
 destroy all
+let supply = $supply_value
+let half = supply/2
 
-* Sweep band and DAC code
-foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  echo band $band of 31
+* Runs 1 and 2 sweep the bands at DAC zero and full scale, 3 to 5 time the likely bands at mid
+* code, 6 and 7 step the DAC either side of mid code, and 8 steps the kv code.
+foreach run 1 2 3 4 5 6 7 8
+
+  * Count the band code up every 5 ns and time each band over its last 4 ns
+  * The coverage margins are wide, so the sweeps take 40 ps steps.
+  if $run < 3
+    echo band sweep, run $run of 8
+    let code = 4095*($run - 1)
   let bit = 0
-  let rest = $band
-  while bit < 5
-    let level = (rest % 2)*$supply_value
-    let rest = floor(rest/2)
-    alter vband$&bit dc = $&level
+  while bit < 12
+    let level = $supply_value*(floor(code/2^bit) % 2)
+    alter vd$&bit dc = $&level
     let bit = bit + 1
   end
-  foreach code 0 512 1023
-    let bit = 0
-    let rest = $code
-    while bit < 10
-      let level = (rest % 2)*$supply_value
-      let rest = floor(rest/2)
-      alter vd$&bit dc = $&level
-      let bit = bit + 1
+  let delay = band_start + band_window*1
+  let width = band_window*1 - edge
+  let period = band_window*2
+  alter @vband0_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
+  let delay = band_start + band_window*2
+  let width = band_window*2 - edge
+  let period = band_window*4
+  alter @vband1_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
+  let delay = band_start + band_window*4
+  let width = band_window*4 - edge
+  let period = band_window*8
+  alter @vband2_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
+  let delay = band_start + band_window*8
+  let width = band_window*8 - edge
+  let period = band_window*16
+  alter @vband3_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
+  let delay = band_start + band_window*16
+  let width = band_window*16 - edge
+  let period = band_window*32
+  alter @vband4_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
+    let index = 0
+    while index < 32
+      let starts[index] = band_start + index*band_window + 1n
+      let stops[index] = band_start + (index + 1)*band_window
+      let index = index + 1
     end
-
-    * Time three cycles after two of start-up
-    tran 20p 14n 0 20p
-    meas tran start when v(clk)=0.9 rise=3
-    meas tran stop when v(clk)=0.9 rise=6
-    let frequency = 3/(stop - start)/1e6
-    let runs = runs + 1
-    if $code = 0
-      let low[$band] = frequency
-    end
-    if $code = 512
-      let mid[$band] = frequency
-    end
-    if $code = 1023
-      let high[$band] = frequency
-
-      * Record block currents in the mid band
-      if $band = 16
-        meas tran ring_current avg i(vring_supply) from=start to=stop
-        meas tran bias_current avg i(vbias_supply) from=start to=stop
-        meas tran dac_current avg i(vdac_sink) from=start to=stop
-        meas tran iring_level avg v(i_ring) from=start to=stop
-        meas tran idac_level avg v(i_dac) from=start to=stop
-        meas tran islow_level avg v(islow) from=start to=stop
-        meas tran pump_level avg v(i_pump) from=start to=stop
-        let ring_power = ring_current*$supply_value*1e3
-        let bias_power = bias_current*$supply_value*1e3
-        let dac_power = dac_current*$supply_value*1e3
-        echo power at band 16 code 1023 in mW: ring $&ring_power bias $&bias_power dac $&dac_power
-        echo levels in V: i_ring $&iring_level i_dac $&idac_level islow $&islow_level i_pump $&pump_level
-      end
-    end
-    destroy all
+    let windows = 32
+    let tran_step = 40p
+    let tran_stop = band_start + 32*band_window
   end
+
+  * Time the band nearest 1 GHz and its neighbours at mid code
+  if $run = 3
+    let code = 2048
+  let bit = 0
+  while bit < 12
+    let level = $supply_value*(floor(code/2^bit) % 2)
+    alter vd$&bit dc = $&level
+    let bit = bit + 1
+  end
+  end
+  if $run > 2
+    let starts[0] = 3n
+    let stops[0] = 8n
+    let windows = 1
+    let tran_step = 20p
+    let tran_stop = 8n
+  end
+  if $run > 2
+    if $run < 6
+      let band = first_band + $run - 3
+      echo band $&band at mid code, run $run of 8
+  let level = $supply_value*(floor(band/1) % 2)
+  alter @vband0_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
+  let level = $supply_value*(floor(band/2) % 2)
+  alter @vband1_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
+  let level = $supply_value*(floor(band/4) % 2)
+  alter @vband2_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
+  let level = $supply_value*(floor(band/8) % 2)
+  alter @vband3_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
+  let level = $supply_value*(floor(band/16) % 2)
+  alter @vband4_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
+    end
+  end
+
+  * Step the DAC 256 LSB either side of mid code at the chosen band
+  if $run > 5
+    if $run < 8
+      let band = nearest
+  let level = $supply_value*(floor(band/1) % 2)
+  alter @vband0_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
+  let level = $supply_value*(floor(band/2) % 2)
+  alter @vband1_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
+  let level = $supply_value*(floor(band/4) % 2)
+  alter @vband2_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
+  let level = $supply_value*(floor(band/8) % 2)
+  alter @vband3_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
+  let level = $supply_value*(floor(band/16) % 2)
+  alter @vband4_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
+      let code = 2048 + 512*($run - 6) - 256
+      echo DAC code $&code, run $run of 8
+  let bit = 0
+  while bit < 12
+    let level = $supply_value*(floor(code/2^bit) % 2)
+    alter vd$&bit dc = $&level
+    let bit = bit + 1
+  end
+    end
+  end
+
+  * Hold mid code for 150 ns, step each kv code 20 mV either way, then count the codes
+  * again with 150 mV steps, so the small steps never follow a large one. The 20 mV steps
+  * start one window early, so the first code follows the same 40 mV step as the others.
+  if $run = 8
+    echo kv sweep at band $&nearest, run 8 of 8
+    let code = 2048
+  let bit = 0
+  while bit < 12
+    let level = $supply_value*(floor(code/2^bit) % 2)
+    alter vd$&bit dc = $&level
+    let bit = bit + 1
+  end
+  let delay = settle_time + code_time*1
+  let width = code_time*1 - edge
+  let period = code_time*2
+  alter @vkv0_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
+  let delay = settle_time + code_time*2
+  let width = code_time*2 - edge
+  let period = code_time*4
+  alter @vkv1_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
+  let delay = settle_time + code_time*4
+  let width = code_time*4 - edge
+  let period = code_time*8
+  alter @vkv2_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
+  let delay = settle_time + code_time*8
+  let width = code_time*8 - edge
+  let period = code_time*16
+  alter @vkv3_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
+  let delay = settle_time
+  let width = kv_window - edge
+  let period = code_time
+  alter @vsmall_up[pulse] = [ 0 $&small $&delay $&edge $&edge $&width $&period ]
+  let delay = settle_time - kv_window
+  alter @vsmall_down[pulse] = [ 0 $&minus_small $&delay $&edge $&edge $&width $&period ]
+  let delay = chord_start
+  alter @vlarge_up[pulse] = [ 0 $&large_extra $&delay $&edge $&edge $&width $&period ]
+  let delay = chord_start + kv_window
+  alter @vlarge_down[pulse] = [ 0 $&minus_large_extra $&delay $&edge $&edge $&width $&period ]
+    let index = 0
+    while index < 64
+      let starts[index] = settle_time + index*kv_window + kv_wait
+      let stops[index] = settle_time + (index + 1)*kv_window
+      let index = index + 1
+    end
+    let windows = 64
+    let tran_step = 20p
+    let tran_stop = settle_time + 32*code_time
+  end
+
+  tran $&tran_step $&tran_stop 0 $&tran_step
+
+  * Time the clk edges of each window and average the fast node over the same cycles
+  * Rising or falling edges are used, whichever gives two in the window, so one window
+  * holds a full period down to 500 MHz.
+  let last = length(time) - 2
+  let t0 = time[0,last]
+  let t1 = time[1,last+1]
+  let y0 = v(clk)[0,last]
+  let y1 = v(clk)[1,last+1]
+  let cross = t0 + (half - y0)*(t1 - t0)/(y1 - y0 + 1e-12)
+  let rising = (y0 lt half)*(y1 ge half)
+  let falling = (y0 ge half)*(y1 lt half)
+  let rise_key = rising*cross + (1 - rising)
+  let fall_key = falling*cross + (1 - falling)
+  let gap = v(vfast) - v(vmid)
+  let area = (t1 - t0)*(gap[0,last] + gap[1,last+1])/2
+  let index = 0
+  while index < windows
+    let a = starts[index]
+    let b = stops[index]
+    let key = rise_key
+    let count = mean((key ge a)*(key lt b))*length(key)
+    if count < 1.5
+      let key = fall_key
+      let count = mean((key ge a)*(key lt b))*length(key)
+    end
+    let first = vecmin(key + (key lt a))
+    let final = vecmax(key*(key lt b))
+    let frequency[index] = 0
+    let offset[index] = 0
+    if count > 1.5
+      let frequency[index] = (count - 1)/(final - first)/1e6
+      let span = (t0 ge first)*(t1 le final)
+      let offset[index] = mean(span*area)/mean(span*(t1 - t0))
+    end
+    let index = index + 1
+  end
+
+  * Keep each run's figures
+  if $run = 1
+    let low = frequency[0,31]
+    meas tran islow_average avg v(islow) from=100n to=$&tran_stop
+    let islow_zero = islow_average
+  end
+  if $run = 2
+    let high = frequency[0,31]
+    meas tran islow_average avg v(islow) from=100n to=$&tran_stop
+    let islow_full = islow_average
+
+    * Guess the band nearest 1 GHz at mid code, about 60 % of the way up each band
+    let index = 0
+    while index < 32
+      let guess_here = low[index] + 0.6*(high[index] - low[index])
+      let guess_best = low[nearest] + 0.6*(high[nearest] - low[nearest])
+      if abs(guess_here - 1000) < abs(guess_best - 1000)
+        let nearest = index
+      end
+      let index = index + 1
+    end
+    let first_band = nearest - 1
+    if first_band < 0
+      let first_band = 0
+    end
+    if first_band > 29
+      let first_band = 29
+    end
+  end
+  if $run > 2
+    if $run < 6
+      let mid[$run - 3] = frequency[0]
+    end
+  end
+  if $run = 5
+    let nearest = first_band
+    let candidate = 1
+    while candidate < 3
+      if abs(mid[candidate] - 1000) < abs(mid[nearest - first_band] - 1000)
+        let nearest = first_band + candidate
+      end
+      let candidate = candidate + 1
+    end
+  end
+  if $run > 5
+    if $run < 8
+      let dac_step[$run - 6] = frequency[0]
+    end
+  end
+  if $run = 8
+    let from = settle_time - 50n
+    let to = settle_time - kv_window
+    meas tran ring_average avg i(vring_supply) from=$&from to=$&to
+    meas tran islow_average avg v(islow) from=$&from to=$&to
+    let ring_supply_current = ring_average
+    let islow_mid = islow_average
+    let index = 0
+    while index < 16
+      let up = 2*index
+      let kv[index] = (frequency[up] - frequency[up + 1])/(offset[up] - offset[up + 1])/1e3
+      let rest[index] = frequency[up + 1] - 1e3*kv[index]*offset[up + 1]
+      let up = 32 + 2*index
+      let chord[index] = (frequency[up] - frequency[up + 1])/(offset[up] - offset[up + 1])/1e3
+      let index = index + 1
+    end
+  end
+  destroy all
 end
 
 * Print the band table
-echo band table in MHz: band, code 0, code 512, code 1023
+echo band table in MHz: band, DAC zero, DAC full scale
 let index = 0
 while index < 32
   let at_low = low[index]
-  let at_mid = mid[index]
   let at_high = high[index]
-  echo band $&index $&at_low $&at_mid $&at_high
+  echo band $&index $&at_low $&at_high
   let index = index + 1
 end
 
@@ -146,77 +406,68 @@ while index < 31
   let index = index + 1
 end
 
-* Pick the band nearest 1 GHz at mid code
-let nearest = 0
+* Print the kv table and find the code nearest the loop's 1.34 GHz/V
+let f_mid = mid[nearest - first_band]
+echo kv table at band $&nearest, $&f_mid MHz at mid code: code, Kv in GHz/V, chord in GHz/V, rest in MHz
+let closest = 0
+let span_ok = 1
+let kv_step = 0
+let rest_low = rest[0]
+let rest_high = rest[0]
 let index = 0
-while index < 32
-  if abs(mid[index] - 1000) < abs(mid[nearest] - 1000)
-    let nearest = index
+while index < 16
+  let at_kv = kv[index]
+  let at_chord = chord[index]
+  let at_rest = rest[index]
+  echo kv $&index $&at_kv $&at_chord $&at_rest
+  if abs(kv[index] - 1.34) < abs(kv[closest] - 1.34)
+    let closest = index
+  end
+  if index > 0
+    let ratio = kv[index]/kv[index - 1]
+    if ratio > kv_step
+      let kv_step = ratio
+    end
+  end
+  if rest[index] < rest_low
+    let rest_low = rest[index]
+  end
+  if rest[index] > rest_high
+    let rest_high = rest[index]
   end
   let index = index + 1
 end
-let bit = 0
-let rest = nearest
-while bit < 5
-  let level = (rest % 2)*$supply_value
-  let rest = floor(rest/2)
-  alter vband$&bit dc = $&level
-  let bit = bit + 1
-end
-let bit = 0
-let rest = 512
-while bit < 10
-  let level = (rest % 2)*$supply_value
-  let rest = floor(rest/2)
-  alter vd$&bit dc = $&level
-  let bit = bit + 1
-end
-
-* Step the fast node 50 mV either side of 0.9 V
-alter vfast_source dc = 0.85
-tran 20p 14n 0 20p
-meas tran start when v(clk)=0.9 rise=3
-meas tran stop when v(clk)=0.9 rise=6
-let fast_low[0] = 3/(stop - start)/1e6
-destroy all
-alter vfast_source dc = 0.95
-tran 20p 14n 0 20p
-meas tran start when v(clk)=0.9 rise=3
-meas tran stop when v(clk)=0.9 rise=6
-let fast_high[0] = 3/(stop - start)/1e6
-destroy all
-let runs = runs + 2
-let kv = (fast_high - fast_low)/0.1
-echo Kv taken at band $&nearest code 512
-
-* Repeat the step about half the supply
-let centre = $supply_value/2
-let step_low = centre - 0.05
-let step_high = centre + 0.05
-alter vfast_source dc = $&step_low
-tran 20p 14n 0 20p
-meas tran start when v(clk)=0.9 rise=3
-meas tran stop when v(clk)=0.9 rise=6
-let fast_low[0] = 3/(stop - start)/1e6
-destroy all
-alter vfast_source dc = $&step_high
-tran 20p 14n 0 20p
-meas tran start when v(clk)=0.9 rise=3
-meas tran stop when v(clk)=0.9 rise=6
-let fast_high[0] = 3/(stop - start)/1e6
-destroy all
-let runs = runs + 2
-let kv_centre = (fast_high - fast_low)/0.1
-let mid_frequency = (fast_high + fast_low)/2
-echo Kv about half the supply in MHz per V: $&kv_centre at $&mid_frequency MHz
-echo transient runs $&runs
 
 * Report
 let f_low = low[0]
 let f_high = high[31]
+let kv_span = kv[15]/kv[0]
+let rest_shift = 100*(rest_high/rest_low - 1)
+let ratio = chord[closest]/kv[closest]
+let dac_span = 100*(high[nearest] - low[nearest])/f_mid
+let dac_up = 100*(high[nearest]/f_mid - 1)
+let dac_down = 100*(1 - low[nearest]/f_mid)
+let lsb = 1e6*(dac_step[1] - dac_step[0])/512/f_mid
+let ring_power = ring_supply_current*supply*1e3
+echo ring power at mid code $&ring_power mW, islow at DAC zero, mid and full scale $&islow_zero $&islow_mid $&islow_full V
 echo "f_low_mhz = $&f_low"
 echo "f_high_mhz = $&f_high"
 echo "overlap_pct = $&overlap"
-echo "kv_mhz_per_v = $&kv"
+echo "kv_band = $&nearest"
+echo "f_rest_mhz = $&f_mid"
+let kv_lowest = kv[0]
+let kv_highest = kv[15]
+echo "kv0_ghz_per_v = $&kv_lowest"
+echo "kv15_ghz_per_v = $&kv_highest"
+echo "kv_span = $&kv_span"
+echo "kv_step_max = $&kv_step"
+echo "kv_rest_shift_pct = $&rest_shift"
+echo "kv_code_nearest = $&closest"
+echo "chord_to_slope = $&ratio"
+echo "dac_span_pct = $&dac_span"
+echo "dac_up_pct = $&dac_up"
+echo "dac_down_pct = $&dac_down"
+echo "dac_lsb_ppm = $&lsb"
+echo "ring_power_mw = $&ring_power"
 .endc
 .end

@@ -1,39 +1,49 @@
-* Ring drift over temperature and supply
+* Ring drift over temperature
 
-* Supply
+* Supply and block currents
 Vdd vdd 0 {vdd}
+Vring_supply vdd vdd_ring 0
 
-* Oscillator core
+* Oscillator core with its bias and mid-rail
 Xbias vdd 0 enable settle i_pump i_mid i_ring i_dac i_window vref bias
-Xring vdd 0 i_ring islow vfast vmid band0 band1 band2 band3 band4 0 0 0 0 enable clk ring
-Xdac vdd 0 i_dac 0 0 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 islow dac
+Xmidrail vdd 0 i_mid vref vmid midrail
+Xring vdd_ring 0 i_ring islow vfast vmid band0 band1 band2 band3 band4 kv0 kv1 kv2 kv3 enable clk ring
+Xdac vdd 0 i_dac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 islow dac
 Cw_i_ring i_ring 0 15f
 Cw_i_dac i_dac 0 15f
 Cw_islow islow 0 15f
+Cw_vref vref 0 10f
+Cw_vmid vmid 0 10f
+Cw_vfast vfast 0 10f
 
-* Diode loads of the pump, midrail and window
-XMpump_diode i_pump i_pump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMmid_diode i_mid i_mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Reference diodes of the pump and window
+XMpump_diode i_pump i_pump vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMwindow_diode i_window i_window vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw_i_pump i_pump 0 10f
+Cw_i_window i_window 0 10f
 
-* Fast node at 0.9 V through the loop filter
-Vfast_source vmid 0 0.9
-XRfilter vfast vmid 0 sky130_fd_pr__res_high_po_0p69 l=2.07
-XCfilter vfast 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* Fast node at vmid through the loop filter
+Xfilter vfast vmid 0 filter
 
 * Prescaler and buffer loads on clk
 Cw_clk clk 0 10f
 Xbuffer_in clk 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_2
 Cw_clk_b clk_b 0 10f
 
-* Band 14 and DAC code 512, the 1 GHz setting at tt
+* Band and kv registers at static levels
+Vband0 band0 0 0
+Vband1 band1 0 0
+Vband2 band2 0 0
+Vband3 band3 0 0
+Vband4 band4 0 0
+Vkv0 kv0 0 0
+Vkv1 kv1 0 0
+Vkv2 kv2 0 0
+Vkv3 kv3 0 0
+
+* Static controls at register levels
 Venable enable 0 {vdd}
 Vsettle settle 0 0
-Vband0 band0 0 0
-Vband1 band1 0 {vdd}
-Vband2 band2 0 {vdd}
-Vband3 band3 0 {vdd}
-Vband4 band4 0 0
 Vd0 d0 0 0
 Vd1 d1 0 0
 Vd2 d2 0 0
@@ -43,44 +53,189 @@ Vd5 d5 0 0
 Vd6 d6 0 0
 Vd7 d7 0 0
 Vd8 d8 0 0
-Vd9 d9 0 {vdd}
+Vd9 d9 0 0
+Vd10 d10 0 0
+Vd11 d11 0 0
 
+* Start every run from a kicked stage
 .ic v(xring.stage1)=0
 .options method=trap
 
 .control
 set num_threads=1
-setplot const
-let reference = 0
-let drift_pct = 0
-destroy all
+option noinit
 
-* Sweep temperature and supply
-foreach temperature 27 -40 125
-  foreach supply 1.8 1.71 1.89
-    option temp = $temperature
-    alter vdd dc = $supply
-    alter venable dc = $supply
-    alter vband1 dc = $supply
-    alter vband2 dc = $supply
-    alter vband3 dc = $supply
-    alter vd9 dc = $supply
-    tran 20p 14n 0 20p
-    meas tran start when v(clk)=0.9 rise=3
-    meas tran stop when v(clk)=0.9 rise=6
-    let frequency = 3/(stop - start)/1e6
-    if reference = 0
-      let reference[0] = frequency
+* Keep results in the constant plot
+setplot const
+let temperatures = vector(3)
+let temperatures[0] = -40
+let temperatures[1] = 27
+let temperatures[2] = 125
+let at_mid = vector(3)
+let at_zero = vector(3)
+let at_full = vector(3)
+let band = 16
+let code = 2048
+let frequency = 0
+let count_error = 100/64
+op
+let supply_level = v(vdd)
+set supply_value = "$&supply_level"
+destroy all
+let supply = $supply_value
+let half = supply/2
+
+* Search the band nearest 1 GHz at mid code and 27 C as the controller does, then time both neighbours
+* Runs 1 to 5 halve the step from 8 bands, 6 and 7 time the neighbours, and 8 to 16 time the
+* band at DAC zero, mid and full scale at -40, 27 and 125 C.
+let probe = vector(3)
+let step = 8
+foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let temperature = 27
+  let code = 2048
+  if $run = 6
+    let band = chosen - 1
+  end
+  if $run = 7
+    let band = chosen + 1
+  end
+  if $run > 7
+    let band = chosen
+    let point = $run - 8
+    let temperature = temperatures[floor(point/3)]
+    let code = 2048*(point % 3)
+    if point % 3 = 2
+      let code = 4095
     end
-    let departure = 100*abs(frequency/reference - 1)
-    if departure > drift_pct
-      let drift_pct[0] = departure
+  end
+  if band < 0
+    let band = 0
+  end
+  if band > 31
+    let band = 31
+  end
+  option temp = $&temperature
+  let bit = 0
+  while bit < 5
+    let level = supply*(floor(band/2^bit) % 2)
+    alter vband$&bit dc = $&level
+    let bit = bit + 1
+  end
+  let bit = 0
+  while bit < 12
+    let level = supply*(floor(code/2^bit) % 2)
+    alter vd$&bit dc = $&level
+    let bit = bit + 1
+  end
+  echo run $run of 16: band $&band, DAC code $&code, $&temperature C
+  tran 20p 8n 0 20p
+
+  * Time the clk edges from 3 ns on, rising or falling, whichever gives two
+  let last = length(time) - 2
+  let t0 = time[0,last]
+  let t1 = time[1,last+1]
+  let y0 = v(clk)[0,last]
+  let y1 = v(clk)[1,last+1]
+  let cross = t0 + (half - y0)*(t1 - t0)/(y1 - y0 + 1e-12)
+  let rising = (y0 lt half)*(y1 ge half)
+  let falling = (y0 ge half)*(y1 lt half)
+  let key = rising*cross + (1 - rising)
+  let count = mean((key ge 3n)*(key lt 8n))*length(key)
+  if count < 1.5
+    let key = falling*cross + (1 - falling)
+    let count = mean((key ge 3n)*(key lt 8n))*length(key)
+  end
+  let first = vecmin(key + (key lt 3n))
+  let final = vecmax(key*(key lt 8n))
+  let frequency = 0
+  if count > 1.5
+    let frequency = (count - 1)/(final - first)/1e6
+  end
+  destroy all
+  echo frequency $&frequency MHz
+
+  * Step toward 1 GHz in the search, and keep the nearer of the last two bands
+  if $run < 6
+    if $run = 1
+      let chosen = band
+      let best = frequency
     end
-    echo temperature $temperature C supply $supply V frequency $&frequency MHz
-    destroy all
+    if abs(frequency - 1000) < abs(best - 1000)
+      let chosen = band
+      let best = frequency
+    end
+    if frequency > 1000
+      let band = band - step
+    else
+      let band = band + step
+    end
+    let step = step/2
+    if $run = 5
+      let band = chosen
+    end
+  end
+  if $run = 6
+    let probe[1] = frequency
+  end
+  if $run = 7
+    let probe[2] = frequency
+  end
+  if $run > 7
+    let point = $run - 8
+    let slot = floor(point/3)
+    if point % 3 = 0
+      let at_zero[slot] = frequency
+    end
+    if point % 3 = 1
+      let at_mid[slot] = frequency
+    end
+    if point % 3 = 2
+      let at_full[slot] = frequency
+    end
   end
 end
 
-echo "drift_pct = $&drift_pct"
+* Take the larger band step beside the chosen band as the search error, plus one count
+let step_down = 100*(best/probe[1] - 1)
+let step_up = 100*(probe[2]/best - 1)
+if chosen = 0
+  let step_down = step_up
+end
+if chosen = 31
+  let step_up = step_down
+end
+let search_error = step_up/2 + count_error
+if step_down > step_up
+  let search_error = step_down/2 + count_error
+end
+
+* Take the worse DAC side over the three temperatures
+let half_span = 100
+let index = 0
+while index < 3
+  let up = 100*(at_full[index]/at_mid[index] - 1)
+  let down = 100*(1 - at_zero[index]/at_mid[index])
+  let at_t = temperatures[index]
+  let f_zero = at_zero[index]
+  let f_mid = at_mid[index]
+  let f_full = at_full[index]
+  echo at $&at_t C: $&f_zero $&f_mid $&f_full MHz, DAC $&up % up and $&down % down
+  if up < half_span
+    let half_span = up
+  end
+  if down < half_span
+    let half_span = down
+  end
+  let index = index + 1
+end
+let drift = 100*(vecmax(at_mid)/vecmin(at_mid) - 1)
+let margin = half_span - search_error - drift
+let below = probe[1]
+let above = probe[2]
+echo band $&chosen at mid code: $&best MHz at 27 C, neighbours $&below and $&above MHz
+echo "drift_pct = $&drift"
+echo "dac_half_span_pct = $&half_span"
+echo "search_error_pct = $&search_error"
+echo "margin_pct = $&margin"
 .endc
 .end

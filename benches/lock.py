@@ -3,6 +3,7 @@
 
 import argparse
 import ctypes
+import json
 import math
 import os
 import re
@@ -11,6 +12,10 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+
+# Hold every library to one thread: libngspice's OpenMP ignores num_threads when it runs as a library
+os.environ["OMP_NUM_THREADS"] = "1"
+os.environ["OPENBLAS_NUM_THREADS"] = "1"
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
@@ -21,24 +26,35 @@ F_REF = 62.5e6
 T_REF = 1.0 / F_REF
 SWALLOW = 2
 N = 14 + SWALLOW
+TARGET_HZ = N * F_REF
+KV_TARGET = 1.34e9
+R_FILTER = 1.5e3
+CODES = 4096
+MID_CODE = 2048
+NOMINAL_STEP = 90e-6
 STEP_PS = 500.0
 START_GEAR = 2
 FINEST_GEAR = 8
+HOLD_CYCLES = 100
 CYCLE_CAP = 800
 CHECK_CYCLES = 10
 CHECK_STEP_PS = 50.0
-SIGN_THRESHOLD_PS = 10.0
+SETTLE_NS = 150.0
 RELEASE_NS = 6.0
-TABLE_NS = 30.0
-LAST = 20
-SLOW_POLE_HZ = 3.0e6
 ACQUIRE, TRACK = 1, 2
 
-CONTROLS = (["bias_enable", "settle", "pump_enable", "ring_enable", "counter_reset", "s0", "s1", "s2"]
-            + [f"band{bit}" for bit in range(5)] + [f"d{bit}" for bit in range(10)])
-LOOP_VECTORS = ["v(ref)", "v(fb)", "v(xpll.vfast)", "v(vdd)", "i(vdd)"]
-CHECK_VECTORS = LOOP_VECTORS + ["v(xpll.clk)"]
-SETTLING_VECTORS = ["v(ref)", "v(fb)", "v(vfast)"]
+CONTROLS = (["bias_enable", "settle", "pump_enable", "ring_enable", "counter_reset", "force_up", "force_dn",
+             "s0", "s1", "s2"] + [f"band{bit}" for bit in range(5)] + [f"kv{bit}" for bit in range(4)]
+            + [f"d{bit}" for bit in range(12)])
+CHECK_VECTORS = ["v(ref)", "v(fb)", "v(early)", "v(xpll.vfast)", "v(xpll.clk)", "v(vdd)", "i(vdd)"]
+SETTLING_VECTORS = ["v(ref)", "v(fb)", "v(vfast)", "v(vmid)"]
+FIT_VECTORS = ["v(clk)", "v(vfast)", "v(vmid)", "i(vislow)", "v(islow)"]
+
+# Fast-node points of the fitted gain, in volts from the mid-rail
+SMALL_V = 0.02
+LARGE_V = 0.1
+SEGMENT_NS = 12.0
+MEASURE_NS = 6.0
 
 
 def log(message):
@@ -47,7 +63,7 @@ def log(message):
 
 # Copy the kit cells that the bench itself uses and the block netlist lacks
 BENCH_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2",
-               "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__clkbuf_16"]
+               "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__dfrtp_4"]
 
 
 def bench_cells(env):
@@ -82,37 +98,18 @@ def environment():
     }
 
 
-def levels(band, code, settle, pump, counter_reset):
-    values = {"bias_enable": 1, "settle": settle, "pump_enable": pump, "ring_enable": 1,
-              "counter_reset": counter_reset}
+def levels(band, code, kv, pump=0, counter_reset=1):
+    values = {"bias_enable": 1, "settle": 0, "pump_enable": pump, "ring_enable": 1,
+              "counter_reset": counter_reset, "force_up": 0, "force_dn": 0}
     for bit in range(3):
         values[f"s{bit}"] = (SWALLOW >> bit) & 1
     for bit in range(5):
         values[f"band{bit}"] = (band >> bit) & 1
-    for bit in range(10):
+    for bit in range(4):
+        values[f"kv{bit}"] = (kv >> bit) & 1
+    for bit in range(12):
         values[f"d{bit}"] = (code >> bit) & 1
     return values
-
-
-def deck_head(env, title):
-    vdd = env["vdd"]
-    return f"""* {title}
-.include {env['header']}
-.include {env['netlist']}
-.include {env['bench_cells']}
-.include {ROOT / 'circuits' / 'pll.sp'}
-.include {ROOT / 'benches' / 'include' / 'refdrive.sp'}
-
-* supplies: the loop alone on vdd
-Vdd vdd 0 {vdd}
-Vbench vbench 0 {vdd}
-
-* loop with the serializer load
-Xpll vdd 0 ref out fb early flag {' '.join(CONTROLS)} pll
-Xload out 0 0 vbench vbench load_out sky130_fd_sc_hd__clkbuf_16
-Cw_out out 0 200f
-
-""" + controller_cells(input_wires=True)
 
 
 def controller_cells(input_wires):
@@ -134,6 +131,11 @@ def reference_source(vdd, delay_ns):
             f"Xref vbench 0 ref_source ref refdrive\n")
 
 
+def reference_pulse(vdd, delay_s):
+    high = T_REF / 2 - 100e-12
+    return f"alter @vref[pulse] = [ 0 {vdd} {delay_s} 100p 100p {high} {T_REF} ]"
+
+
 def initial_levels(values, vdd):
     return ".ic " + " ".join(f"v({name})={vdd * values[name]}" for name in CONTROLS) + "\n"
 
@@ -152,148 +154,12 @@ Abridge_out [{outputs}] [{analog}] to_analog
 """
 
 
-def run_batch(deck_path, cwd):
-    result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=cwd, capture_output=True, text=True)
-    (cwd / (deck_path.stem + ".log")).write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error|simulation interrupted|aborted", result.stdout + result.stderr,
-                                            re.MULTILINE):
-        raise SystemExit(f"lock: ngspice failed on {deck_path.name}, see {deck_path.stem}.log")
-
-
-# Oscillator deck for the band curves at the loop's own fast node, with the idle pump enabled as in lock
-def oscillator_deck(env):
-    vdd = env["vdd"]
-    names = ["bias_enable", "settle", "pump_enable", "ring_enable"] + [f"band{bit}" for bit in range(5)] \
-        + [f"d{bit}" for bit in range(10)]
-    body = f"""* recoda band curves at the loop's fast node
-.include {env['header']}
-.include {env['netlist']}
-.include {env['bench_cells']}
-
-Vdd vdd 0 {vdd}
-Vbench vbench 0 {vdd}
-
-* oscillator with its bias, fast node and loads
-Xbias vdd 0 bias_enable settle i_pump i_mid i_ring i_dac i_window vref bias
-Xmidrail vdd 0 i_mid vref vmid midrail
-Xpump vdd 0 i_pump pump_enable up upb dn dnb vfast pump
-Xfilter vfast vmid 0 filter
-Xring vdd 0 i_ring islow_ring vfast vmid band0 band1 band2 band3 band4 0 0 0 0 ring_enable clk ring
-Vislow islow_ring islow 0
-Xdac vdd 0 i_dac 0 0 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 islow dac
-Xprescaler vdd 0 clk 0 pclk prescaler
-Xbuffer vdd 0 clk out buffer
-Xload out 0 0 vbench vbench load_out sky130_fd_sc_hd__clkbuf_16
-Cw_out out 0 200f
-Cw_clk clk 0 15f
-Cw_vfast vfast 0 10f
-Cw_pclk pclk 0 5f
-
-* control levels, each driven by a kit inverter from its complement
-"""
-    values = levels(16, 512, 0, 1, 1)
-    for name in names:
-        body += (f"Vc_{name} c_{name} 0 {vdd * (1 - values[name])}\n"
-                 f"Xout_{name} c_{name} 0 0 vbench vbench {name} sky130_fd_sc_hd__inv_1\n")
-    for name in ("up", "dn"):
-        body += (f"Vc_{name} c_{name} 0 {vdd}\n"
-                 f"Xout_{name} c_{name} 0 0 vbench vbench {name} sky130_fd_sc_hd__inv_1\n"
-                 f"Xout_{name}b {name} 0 0 vbench vbench {name}b sky130_fd_sc_hd__inv_1\n")
-    body += ".options method=trap\n.end\n"
-    deck = env["dir"] / "oscillator.sp"
-    deck.write_text(body)
-    return deck, names
-
-
-def oscillator_point(spice, env, names, band, code, run, pump=None):
-    vdd = env["vdd"]
-    values = levels(band, code, 0, 1, 1)
-    for name in names:
-        spice.command(f"alter Vc_{name} dc={vdd * (1 - values[name])}")
-    spice.command(f"alter Vc_up dc={0 if pump == 'up' else vdd}")
-    spice.command(f"alter Vc_dn dc={0 if pump == 'dn' else vdd}")
-    spice.command(f"tran 5p {TABLE_NS}n 0 20p")
-    spice.command(f"wrdata {run}.txt v(clk) i(Vislow) v(vfast) v(islow)")
-    spice.command("destroy all")
-    spice.check(run)
-    data = measure.read_wrdata(env["dir"] / f"{run}.txt", ["clk", "islow", "vfast", "node"])
-    t, v = data["clk"]
-    edges = measure.crossings(t, v, vdd / 2)
-    frequency = measure.frequency(t, v, vdd / 2, skip=len(edges) // 2)
-    late = t >= t[-1] / 2
-    current = float(np.mean(data["islow"][1][late]))
-    fast = float(np.mean(data["vfast"][1][late]))
-    node = float(np.mean(data["node"][1][late]))
-    log(f"band {band:2d} code {code:4d}{' pump ' + pump if pump else ''}: {frequency / 1e6:8.2f} MHz, "
-        f"islow {current * 1e6:6.2f} uA, vfast {fast:.4f} V")
-    return frequency, current, fast, node
-
-
-def oscillator_frequency(spice, env, names, band, code, run):
-    return oscillator_point(spice, env, names, band, code, run)[0]
-
-
-# Pick the band whose mid code lies nearest the target, then fit the code
-def band_and_code(spice, env):
-    deck, names = oscillator_deck(env)
-    spice.command(f"source {deck}")
-    spice.check("oscillator")
-    target = N * F_REF
-    low, high = 0, 31
-    measured = {}
-    while high - low > 1:
-        middle = (low + high) // 2
-        measured[middle] = oscillator_frequency(spice, env, names, middle, 512, f"band_{middle}")
-        if measured[middle] > target:
-            high = middle
-        else:
-            low = middle
-    for band in (low, high):
-        if band not in measured:
-            measured[band] = oscillator_frequency(spice, env, names, band, 512, f"band_{band}")
-    band = min((low, high), key=lambda b: abs(measured[b] - target))
-    codes = (256, 768)
-    points = [oscillator_frequency(spice, env, names, band, code, f"code_{code}") for code in codes]
-    slope = (points[1] - points[0]) / (codes[1] - codes[0])
-    if slope <= 0:
-        raise SystemExit(f"lock: frequency does not rise with the DAC code at band {band}: {points}")
-    code = round(codes[0] + (target - points[0]) / slope)
-
-    # Correct the code once for the DAC's bow between the two points
-    guess = min(max(code, 0), 1023)
-    near = oscillator_frequency(spice, env, names, band, guess, f"code_{guess}")
-    code = min(max(round(guess + (target - near) / slope), 0), 1023)
-
-    # Fit the oscillator at this band for the settling run
-    fit = {"band": band, "code": code}
-    f_low, i_low, _, _ = oscillator_point(spice, env, names, band, max(code - 64, 0), "fit_low")
-    f_high, i_high, _, _ = oscillator_point(spice, env, names, band, min(code + 64, 1023), "fit_high")
-    f_dn, _, v_dn, _ = oscillator_point(spice, env, names, band, code, "fit_dn", pump="dn")
-    f_up, _, v_up, _ = oscillator_point(spice, env, names, band, code, "fit_up", pump="up")
-    f_mid, i_mid, v_mid, node = oscillator_point(spice, env, names, band, code, "fit_mid")
-    if not (i_high > i_low and f_high > f_low and v_up > v_mid > v_dn):
-        raise SystemExit("lock: the oscillator fit points are not monotonic")
-    fit["f0"] = f_mid
-    fit["i0"] = i_mid
-    fit["islow_v"] = node
-    fit["v0"] = v_mid
-    fit["k_current"] = (f_high - f_low) / (i_high - i_low)
-
-    # Fit f(vfast) as a parabola through the three points
-    gain_up = (f_up - f_mid) / (v_up - v_mid)
-    gain_dn = (f_mid - f_dn) / (v_mid - v_dn)
-    fit["k_fast2"] = (gain_up - gain_dn) / (v_up - v_dn)
-    fit["k_fast"] = gain_up - fit["k_fast2"] * (v_up - v_mid)
-    log(f"oscillator fit: {f_mid / 1e6:.2f} MHz at code {code}, {fit['k_current'] * 1e-6 * 1e-6:.3f} MHz/uA, "
-        f"Kv {fit['k_fast'] / 1e6:.0f} MHz/V at {v_mid:.3f} V, curvature {fit['k_fast2'] / 1e6:.0f} MHz/V^2")
-    return band, code, fit
-
-
-def build_controller(work, name, band, code, start=ACQUIRE, gear=START_GEAR, pump_hold=False, cap=None):
+def build_controller(work, name, band, code, kv, start, gear, live_ns=0.0, cap=CYCLE_CAP, preset=None):
     vvp = work / f"{name}.vvp"
     sources = sorted(str(path) for path in (ROOT / "logic").glob("*.sv"))
-    parameters = {"BAND": band, "CODE": code, "GEAR": gear, "SWALLOW": SWALLOW, "RELEASE_NS": RELEASE_NS,
-                  "CYCLE_CAP": cap or CYCLE_CAP, "PUMP_HOLD": int(pump_hold), "START": start}
+    preset = code * 256 if preset is None else preset
+    parameters = {"BAND": band, "CODE": code, "PRESET": preset, "KV": kv, "GEAR": gear, "SWALLOW": SWALLOW, "START": start,
+                  "RELEASE_NS": RELEASE_NS, "LIVE_NS": live_ns, "HOLD": HOLD_CYCLES, "CYCLE_CAP": cap}
     command = (["iverilog", "-g2012", "-s", "lock_top", "-o", str(vvp)]
                + [f"-Plock_top.{key}={value}" for key, value in parameters.items()]
                + [str(ROOT / "benches" / "lock_top.sv")] + sources)
@@ -303,47 +169,16 @@ def build_controller(work, name, band, code, start=ACQUIRE, gear=START_GEAR, pum
     return vvp.name
 
 
-def loop_deck(env, vvp, band, code, delay_ns, stop_ns, name, vectors=LOOP_VECTORS):
-    vdd = env["vdd"]
-    body = deck_head(env, "recoda transistor loop with the controller") + reference_source(vdd, delay_ns)
-    body += controller_bridge(vvp, vdd)
-    body += initial_levels(levels(band, code, 1, 0, 1), vdd)
-    body += ".options method=trap\n"
-    body += f".save {' '.join(vectors)}\n"
-    body += f".tran 5p {stop_ns}n 0 20p\n"
-    body += ".end\n"
-    deck = env["dir"] / f"{name}.sp"
-    deck.write_text(body)
-    return deck
-
-
-# Find the first feedback edge and the reference driver's delay with the pump held off
-def first_feedback_edge(env, band, code, start, gear):
-    work = env["dir"]
-    vvp = build_controller(work, "first_edge", band, code, start=start, gear=gear, pump_hold=True)
-    source_delay = 3.0
-    deck = loop_deck(env, vvp, band, code, source_delay, RELEASE_NS + 40, "first_edge")
-    text = deck.read_text().replace(".end\n", ".control\nset num_threads=1\nrun\n"
-                                    "wrdata first_edge.txt v(fb) v(ref)\nquit\n.endc\n.end\n")
-    deck.write_text(text)
-    run_batch(deck, work)
-    data = measure.read_wrdata(work / "first_edge.txt", ["fb", "ref"])
-    fb_edges = measure.crossings(*data["fb"], env["vdd"] / 2)
-    ref_edges = measure.crossings(*data["ref"], env["vdd"] / 2)
-    if len(fb_edges) == 0 or len(ref_edges) == 0:
-        raise SystemExit("lock: no feedback or reference edge in the first-edge run")
-    driver_delay = ref_edges[0] - source_delay * 1e-9
-    return fb_edges[0], driver_delay
-
-
 class Spice:
-    """ngspice as a library, so that the run can halt when the controller says it is done."""
+    """ngspice as a library, so that a run can halt, be read and be altered."""
 
     def __init__(self, work):
         self.lib = ctypes.CDLL("libngspice.so")
         self.lines = []
         self.running = False
-        self.started = False
+        self.halts = 0
+        self.exited = False
+        self.resumable = False
         printer = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
         status = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
         leave = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
@@ -355,7 +190,7 @@ class Spice:
         self.work = work
         self.lib.ngSpice_Init(self.callbacks[0], self.callbacks[1], self.callbacks[2], None, None,
                               self.callbacks[3], None)
-        self.exited = False
+        self.command("set num_threads=1")
 
     def _print(self, text, ident, user):
         self.lines.append(text.decode(errors="replace"))
@@ -367,113 +202,366 @@ class Spice:
 
     def _background(self, stopped, ident, user):
         self.running = not stopped
-        self.started = self.started or self.running
+        if stopped:
+            self.halts += 1
         return 0
-
-    def finished(self):
-        return self.exited or (self.started and not self.running)
 
     def command(self, text):
         if self.lib.ngSpice_Command(text.encode()) != 0:
             raise SystemExit(f"lock: ngspice refused '{text}'")
 
     def errors(self):
-        return [line for line in self.lines if re.search(r"stderr Error|aborted", line)]
+        return [line for line in self.lines if re.search(r"stderr Error|aborted|Timestep too small", line)]
 
     def check(self, name):
         log_path = self.work / f"{name}.log"
-        log_path.write_text("\n".join(self.lines))
+        with open(log_path, "a") as handle:
+            handle.write("\n".join(self.lines) + "\n")
         if self.errors() or self.exited:
             raise SystemExit(f"lock: ngspice failed in {name}, see {log_path.name}")
         self.lines.clear()
 
+    def load(self, deck, name):
+        (self.work / f"{name}.log").write_text("")
+        self.command(f"source {deck}")
+        self.check(name)
+        self.resumable = False
 
-def run_halting(spice, env, deck, name, vectors):
-    work = env["dir"]
-    controller_log = work / "controller.log"
-    if controller_log.exists():
-        controller_log.unlink()
-    spice.started = False
-    spice.command(f"source {deck}")
-    spice.command("bg_run")
+    def run_until(self, stop_s, name, poll=None):
+        """Run the loaded transient to stop_s, or until poll() returns True."""
+        halts = self.halts
+        self.command(f"stop when time > {stop_s:.6e}")
+        self.command("bg_resume" if self.resumable else "bg_run")
+        self.resumable = True
+        while self.halts == halts:
+            time.sleep(0.05)
+            if poll is not None and poll():
+                self.command("bg_halt")
+                while self.halts == halts:
+                    time.sleep(0.05)
+                break
+        self.command("delete all")
+        self.check(name)
 
-    # Halt once the controller log says done or capped
-    while True:
-        time.sleep(0.2)
-        text = controller_log.read_text() if controller_log.exists() else ""
-        if re.search(r"^(done|cap) ", text, re.MULTILINE):
-            spice.command("bg_halt")
-            break
-        if spice.finished():
-            break
-    while spice.running:
-        time.sleep(0.1)
-    spice.command(f"wrdata {name}.txt {' '.join(vectors)}")
-    (work / f"{name}.log").write_text("\n".join(spice.lines))
-    spice.lines.clear()
-    text = controller_log.read_text() if controller_log.exists() else ""
-    (work / f"{name}_controller.log").write_text(text)
-    if spice.errors() or not re.search(r"^(done|cap) ", text, re.MULTILINE):
-        raise SystemExit(f"lock: the {name} run stopped before the controller's mark, see {name}.log")
-    return text
+    def write(self, path, vectors):
+        self.command(f"wrdata {path} {' '.join(vectors)}")
+        return measure.read_wrdata(self.work / path, vectors)
+
+    def now(self):
+        self.lines.clear()
+        self.command("print time[length(time)-1]")
+        for line in self.lines:
+            match = re.search(r"=\s*([-+0-9.eE]+)", line)
+            if match:
+                self.lines.clear()
+                return float(match.group(1))
+        raise SystemExit("lock: ngspice gave no simulation time")
+
+
+def window_frequency(edges, start, stop):
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise SystemExit(f"lock: {inside.size} ring edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def window_mean(t, v, start, stop):
+    inside = (t >= start) & (t <= stop)
+    if not np.any(inside):
+        raise SystemExit("lock: no sample in the averaging window")
+    return float(np.mean(v[inside]))
+
+
+# Ring fit: one transistor run of the ring with its bias, DAC, fast node and loads
+def fit_deck(env, band, code, kv, name):
+    vdd = env["vdd"]
+    names = ["bias_enable", "settle", "pump_enable", "ring_enable"] + [f"band{bit}" for bit in range(5)] \
+        + [f"kv{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(12)]
+    body = f"""* recoda ring fit at the loop's fast node
+.include {env['header']}
+.include {env['netlist']}
+.include {env['bench_cells']}
+
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+
+* ring with its bias, mid-rail, idle pump and loads
+Xbias vdd 0 bias_enable settle i_pump i_mid i_ring i_dac i_window vref bias
+Xmidrail vdd 0 i_mid vref vmid midrail
+Xpump vdd 0 i_pump pump_enable up upb dn dnb vfast pump
+Xfilter vfast vmid 0 filter
+Xwindow vdd 0 i_window 0 0 flag window
+Xring vdd 0 i_ring islow_ring vfast vmid band0 band1 band2 band3 band4 kv0 kv1 kv2 kv3 ring_enable clk ring
+Vislow islow_ring islow 0
+Xdac vdd 0 i_dac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 islow dac
+Xprescaler vdd 0 clk 0 pclk prescaler
+Xbuffer vdd 0 clk out buffer
+Xload out 0 0 vbench vbench load_out sky130_fd_sc_hd__clkbuf_16
+Cw_out out 0 200f
+Cw_clk clk 0 15f
+Cw_vfast vfast 0 10f
+Cw_vmid vmid 0 10f
+Cw_islow islow 0 10f
+Cw_pclk pclk 0 5f
+Cw_i_ring i_ring 0 10f
+Cw_i_dac i_dac 0 10f
+Cw_i_pump i_pump 0 10f
+Cw_i_mid i_mid 0 10f
+Cw_i_window i_window 0 10f
+
+* Step the fast node as the pump would, by a current into the filter
+Ikick 0 vfast dc 0
+
+* control levels, each driven by a kit inverter from its complement
+"""
+    values = levels(band, code, kv, pump=1)
+    for name in names:
+        body += (f"Vc_{name} c_{name} 0 {vdd * (1 - values[name])}\n"
+                 f"Xout_{name} c_{name} 0 0 vbench vbench {name} sky130_fd_sc_hd__inv_1\n")
+    for name in ("up", "dn"):
+        body += (f"Vc_{name} c_{name} 0 {vdd}\n"
+                 f"Xout_{name} c_{name} 0 0 vbench vbench {name} sky130_fd_sc_hd__inv_1\n"
+                 f"Xout_{name}b {name} 0 0 vbench vbench {name}b sky130_fd_sc_hd__inv_1\n")
+    body += ".ic v(xring.stage1)=0\n.options method=trap\n"
+    body += f".save {' '.join(FIT_VECTORS)}\n.tran 5p 2u 0 20p\n.end\n"
+    deck = env["dir"] / f"{name}.sp"
+    deck.write_text(body)
+    return deck, names
+
+
+class RingFit:
+    """The fit run, advanced segment by segment with the controls altered between them."""
+
+    def __init__(self, spice, env, band=16, code=MID_CODE, kv=7, name="fit"):
+        self.name = name
+        self.spice = spice
+        self.env = env
+        self.vdd = env["vdd"]
+        self.time = 0.0
+        self.band, self.code, self.kv = band, code, kv
+        deck, self.names = fit_deck(env, self.band, self.code, self.kv, name)
+        spice.load(deck, name)
+
+    def set(self, band=None, code=None, kv=None, kick=None):
+        self.band = self.band if band is None else band
+        self.code = self.code if code is None else code
+        self.kv = self.kv if kv is None else kv
+        values = levels(self.band, self.code, self.kv, pump=1)
+        for name in self.names:
+            self.spice.command(f"alter Vc_{name} dc={self.vdd * (1 - values[name])}")
+        if kick is not None:
+            self.spice.command(f"alter Ikick dc={kick / R_FILTER}")
+
+    def advance(self, span_s):
+        self.time += span_s
+        self.spice.run_until(self.time, self.name)
+
+    def data(self):
+        return self.spice.write(f"{self.name}.txt", FIT_VECTORS)
+
+    def segment(self, span_s=SEGMENT_NS * 1e-9, measure_s=MEASURE_NS * 1e-9):
+        """Frequency, fast-node offset and slow current over the end of a segment."""
+        self.advance(span_s)
+        data = self.data()
+        edges = measure.crossings(*data["v(clk)"], self.vdd / 2)
+        start = self.time - measure_s
+        frequency = window_frequency(edges, start, self.time)
+        t, fast = data["v(vfast)"]
+        _, mid = data["v(vmid)"]
+        _, current = data["i(vislow)"]
+        _, node = data["v(islow)"]
+        return {"f": frequency, "dv": window_mean(t, fast - mid, start, self.time),
+                "vmid": window_mean(t, mid, start, self.time), "i": window_mean(t, current, start, self.time),
+                "node": window_mean(t, node, start, self.time), "data": data, "edges": edges}
+
+
+def kv_at(ring, kv):
+    ring.set(kv=kv, kick=SMALL_V)
+    high = ring.segment()
+    ring.set(kick=-SMALL_V)
+    low = ring.segment()
+    ring.set(kick=SMALL_V)
+    again = ring.segment()
+
+    # Average the two high segments, so a slow drift under the three cancels
+    gain = ((high["f"] + again["f"]) / 2 - low["f"]) / ((high["dv"] + again["dv"]) / 2 - low["dv"])
+    log(f"ring fit: kv {kv:2d} gives {gain / 1e6:7.1f} MHz/V")
+    return gain
+
+
+def ring_fit(spice, env):
+    ring = RingFit(spice, env)
+
+    # Search the band at mid code, five halvings and the neighbour across the target
+    measured = {}
+    low, high = 0, 31
+    ring.advance(10e-9)
+    while high - low > 1:
+        middle = (low + high) // 2
+        ring.set(band=middle)
+        measured[middle] = ring.segment(8e-9, 4e-9)["f"]
+        log(f"ring fit: band {middle:2d} at code {MID_CODE}: {measured[middle] / 1e6:8.2f} MHz")
+        if measured[middle] > TARGET_HZ:
+            high = middle
+        else:
+            low = middle
+    for band in (low, high):
+        if band not in measured:
+            ring.set(band=band)
+            measured[band] = ring.segment(8e-9, 4e-9)["f"]
+            log(f"ring fit: band {band:2d} at code {MID_CODE}: {measured[band] / 1e6:8.2f} MHz")
+    band = min((low, high), key=lambda b: abs(measured[b] - TARGET_HZ))
+
+    ring.set(band=band)
+
+    # Find the kv code nearest the target gain on a geometric law, then check its neighbour
+    gains = {kv: kv_at(ring, kv) for kv in (0, 15)}
+    if min(gains.values()) <= 0:
+        raise SystemExit("lock: the ring's frequency does not rise with the fast node")
+    ratio = (gains[15] / gains[0]) ** (1 / 15)
+    if ratio > 1.01:
+        guess = int(min(max(round(math.log(KV_TARGET / gains[0]) / math.log(ratio)), 0), 15))
+        if guess not in gains:
+            gains[guess] = kv_at(ring, guess)
+        neighbour = guess + (1 if gains[guess] < KV_TARGET else -1)
+        if 0 <= neighbour <= 15 and neighbour not in gains:
+            gains[neighbour] = kv_at(ring, neighbour)
+    else:
+        log(f"ring fit: the gain moves by a ratio of {ratio ** 15:.3f} over the kv codes, so the nearer end is used")
+    kv = min(gains, key=lambda code_: abs(math.log(gains[code_] / KV_TARGET)))
+
+    # Start again from the operating point at that band and kv code
+    # A kv change can move the bias currents behind their slow filters, so
+    # everything the model uses is measured in a run that never changes kv.
+    ring = RingFit(spice, env, band, MID_CODE, kv, name="fit_kv")
+    ring.advance(20e-9)
+
+    # Step the DAC toward the code for the target and fit the slow pole to the response
+    before = ring.segment(10e-9, 6e-9)
+    start_code = ring.code
+    code = int(min(max(round(start_code + (TARGET_HZ - before["f"]) / (NOMINAL_STEP * TARGET_HZ)), 0), CODES - 1))
+
+    # Step at least 192 codes, so that the pole is fitted well above the ring's noise
+    if abs(code - start_code) < 192:
+        code = start_code + (192 if TARGET_HZ >= before["f"] else -192)
+    step_time = ring.time
+    ring.set(code=code)
+    after = ring.segment(SETTLE_NS * 1e-9, 10e-9)
+    edges = after["edges"]
+    periods = edges[(edges > step_time - 10e-9)]
+    midpoints = (periods[1:] + periods[:-1]) / 2
+    instant = 1 / np.diff(periods)
+    tau, final, initial = measure.step_time_constant(midpoints, instant, step_time)
+    # Take the step's size from the fitted exponential, because the kv change above may still drift
+    per_code = (final - initial) / (code - start_code)
+    per_amp = (final - initial) / (after["i"] - before["i"])
+    log(f"ring fit: DAC step {start_code} to {code} at band {band}, kv {kv}: {initial / 1e6:.2f} to "
+        f"{final / 1e6:.2f} MHz, slow pole {1 / (2 * math.pi * tau) / 1e6:.2f} MHz, {per_code / 1e3:.1f} kHz a code")
+    if per_code <= 0 or per_amp <= 0:
+        raise SystemExit("lock: the ring frequency does not rise with the DAC current")
+
+    # Take the tuning curve at that code through five fast-node points
+    points = []
+    for offset in (-LARGE_V, -SMALL_V, 0.0, SMALL_V, LARGE_V):
+        ring.set(kick=offset)
+        segment = ring.segment()
+        points.append((segment["dv"], segment["f"]))
+        if offset == 0.0:
+            centre = segment
+    points.sort()
+    slope = (points[3][1] - points[1][1]) / (points[3][0] - points[1][0])
+    log(f"ring fit: kv {kv} chosen, {slope / 1e6:.1f} MHz/V at the rest point; tuning points "
+        + ", ".join(f"{dv * 1e3:+.1f} mV {f / 1e6:.2f} MHz" for dv, f in points))
+
+    # Preset the loop at the code that gives the target at this kv code
+    preset = int(min(max(round(code + (TARGET_HZ - centre["f"]) / per_code), 0), CODES - 1))
+    fit = {"band": band, "code": preset, "fit_code": code, "kv": kv, "f0": centre["f"], "i0": centre["i"], "islow_v": centre["node"],
+           "dv0": centre["dv"], "kv_hz_per_v": slope, "per_amp": per_amp, "per_code": per_code, "tau": tau,
+           "points": points, "gains": {str(key): value for key, value in gains.items()}}
+    print(f"fit_band = {band}")
+    print(f"fit_code = {code}")
+    print(f"preset_code = {preset}")
+    print(f"fit_kv_code = {kv}")
+    print(f"fit_f0_mhz = {centre['f'] / 1e6:.3f}")
+    print(f"fit_kv_mhz_per_v = {slope / 1e6:.1f}")
+    print(f"fit_slow_pole_mhz = {1 / (2 * math.pi * tau) / 1e6:.3f}")
+    print(f"fit_dac_step_ppm = {per_code / TARGET_HZ * 1e6:.1f}")
+    return fit
 
 
 # Oscillator and dividers fitted at this corner, for the settling run
-def oscillator_model(fit, vdd):
+def oscillator_model(fit, vdd, edge_s):
+    """Fitted ring and divider whose first rising fb clock edge falls at edge_s."""
+    table = ", ".join(f"{dv - fit['dv0']:.6g}, {f - fit['f0']:.6g}" for dv, f in fit["points"])
+    half_period = N / (2 * fit["f0"])
+    # The oscillator's output rises as its phase passes 180 degrees
+    phase = (180 - 360 * ((edge_s / half_period) % 1)) % 360
+    release = edge_s - half_period / 2
+    low, high = 0.1, 3.0
     return f"""
 * oscillator and dividers fitted at this corner
-* The ring's current-to-frequency law, its fast-node gain and its slow pole are
-* fitted to the transistor ring at this corner. The divided phase runs as a
-* quadrature pair at the reference rate, so the step size is set by the loop's
-* own edges rather than by the 1 GHz ring.
-.subckt oscillator_fit vdd vss islow vfast fb
-Vislow islow islow_sense {fit['islow_v']}
+* The ring's frequency follows the DAC current through the slow pole fitted to
+* a DAC step, and the fast node through the tuning points of the chosen kv
+* code. An XSPICE oscillator integrates twice the divided frequency and places
+* each edge exactly, independent of the analog time step, and the counter's
+* own output flop, wired to toggle, turns its edges into fb with its real loads.
+.subckt oscillator_fit vdd vss islow vfast vmid fb
+Vislow islow islow_sense {fit['islow_v']:.6g}
 Rislow_sense islow_sense vss 1m
 Bcurrent current vss V = -i(Vislow) * 1e6
 Rslow current slow 1k
-Cslow slow vss {1 / (2 * math.pi * 1e3 * SLOW_POLE_HZ)}
+Cslow slow vss {fit['tau'] / 1e3:.6g}
 Cfast_gate vfast vss 30f
-Bfrequency frequency vss V = ({fit['f0']} + {fit['k_current'] * 1e-6} * (v(slow) - {fit['i0'] * 1e6}) + {fit['k_fast']} * (v(vfast) - {fit['v0']}) + {fit['k_fast2']} * (v(vfast) - {fit['v0']}) * (v(vfast) - {fit['v0']})) * 1e-9
-Bx vss x I = 1e-12 * (-2 * pi * v(frequency) * 1e9 / {N} * v(y) + 1e8 * v(x) * (1 - v(x) * v(x) - v(y) * v(y)))
-Cx x vss 1p
-By vss y I = 1e-12 * (2 * pi * v(frequency) * 1e9 / {N} * v(x) + 1e8 * v(y) * (1 - v(x) * v(x) - v(y) * v(y)))
-Cy y vss 1p
-Bfb fb_ideal vss V = {vdd / 2} * (1 - tanh(60 * v(y)))
-Rfb fb_ideal fb 500
+Bfrequency frequency vss V = ({fit['f0']:.9g} + {fit['per_amp'] * 1e-6:.9g} * (v(slow) - {fit['i0'] * 1e6:.9g}) + pwl(v(vfast) - v(vmid) - {fit['dv0']:.6g}, {table})) * 1e-9
+Rfrequency frequency vss 1meg
+Aclock frequency clock_d divided
+.model divided d_osc cntl_array=[{low} {high}] freq_array=[{low * 2e9 / N:.9g} {high * 2e9 / N:.9g}] duty_cycle=0.5 init_phase={phase:.9f} rise_delay=1e-12 fall_delay=1e-12
+Aclock_bridge [clock_d] [clock] clock_bridge
+.model clock_bridge dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+Vreset reset_b vss PULSE(0 {vdd} {release:.6g} 50p 50p 1 2)
+Xfb clock fb_b reset_b vss vss vdd vdd fb sky130_fd_sc_hd__dfrtp_4
+Xtoggle fb vss vss vdd vdd fb_b sky130_fd_sc_hd__inv_1
+Cw_fb_b fb_b vss 1f
 .ends
 """
 
 
-def settling_deck(env, vvp, fit, delay_ns, stop_ns, first_fb):
-    vdd = env["vdd"]
-    band, code = fit["band"], fit["code"]
+def static_controls(values, vdd):
+    lines = ["* control levels, each driven by a kit inverter from its complement"]
+    for name in CONTROLS:
+        lines += [f"Vc_{name} c_{name} 0 {vdd * (1 - values[name])}",
+                  f"Xout_{name} c_{name} 0 0 vbench vbench {name} sky130_fd_sc_hd__inv_1", f"Cw_{name} {name} 0 10f"]
+    return "\n".join(lines) + "\n"
 
-    # Start the divided phase so that its first rising edge falls at first_fb
-    omega = 2 * math.pi * fit["f0"] / N
-    theta = math.pi - omega * first_fb
+
+def settling_deck(env, vvp, fit, delay_ns, stop_ns, edge_s):
+    """Settling deck, with the controller in Icarus, or with static controls and the pump off when vvp is None."""
+    vdd = env["vdd"]
+    values = levels(fit["band"], fit["code"], fit["kv"])
     body = f"""* recoda settling run with the oscillator and dividers fitted at this corner
 .include {env['header']}
 .include {env['netlist']}
 .include {env['bench_cells']}
 .include {ROOT / 'benches' / 'include' / 'refdrive.sp'}
-{oscillator_model(fit, vdd)}
+{oscillator_model(fit, vdd, edge_s)}
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 
 * loop blocks on transistors
 Xbias vdd 0 bias_enable settle i_pump i_mid i_ring i_dac i_window vref bias
 Xmidrail vdd 0 i_mid vref vmid midrail
-Xpfd vdd 0 ref fb 0 0 up upb dn dnb pfd
+Xpfd vdd 0 ref fb force_up force_dn up upb dn dnb pfd
 Xpump vdd 0 i_pump pump_enable up upb dn dnb vfast pump
 Xfilter vfast vmid 0 filter
 Xsampler vdd 0 ref fb early sampler
 Xwindow vdd 0 i_window ref fb flag window
-Xdac vdd 0 i_dac 0 0 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 islow dac
-Xoscillator vdd 0 islow vfast fb oscillator_fit
+Xdac vdd 0 i_dac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 islow dac
+Xoscillator vdd 0 islow vfast vmid fb oscillator_fit
 Cw_ref ref 0 15f
 Cw_fb fb 0 20f
 Cw_vfast vfast 0 10f
 Cw_vmid vmid 0 10f
+Cw_vref vref 0 10f
 Cw_islow islow 0 10f
 Cw_up up 0 3f
 Cw_upb upb 0 3f
@@ -485,201 +573,324 @@ Cw_i_pump i_pump 0 10f
 Cw_i_mid i_mid 0 10f
 Cw_i_window i_window 0 10f
 
-""" + controller_cells(input_wires=False)
-    body += reference_source(vdd, delay_ns) + controller_bridge(vvp, vdd)
-    body += initial_levels(levels(band, code, 1, 0, 1), vdd)
-    body += f".ic v(xoscillator.x)={math.cos(theta)} v(xoscillator.y)={math.sin(theta)}\n"
+"""
+    if vvp is None:
+        values["counter_reset"] = 0
+        body += static_controls(values, vdd) + reference_source(vdd, delay_ns)
+    else:
+        body += controller_cells(input_wires=False) + reference_source(vdd, delay_ns) + controller_bridge(vvp, vdd)
+        body += initial_levels(values, vdd)
     body += ".options method=trap\n"
-    body += f".save {' '.join(SETTLING_VECTORS)} v(xoscillator.frequency)\n"
-    body += f".tran 5p {stop_ns}n 0 100p\n.end\n"
-    deck = env["dir"] / "settling.sp"
-    deck.write_text(body)
-    return deck
+    body += f".save {' '.join(SETTLING_VECTORS)}\n"
+    body += f".tran 5p {stop_ns}n 0 400p\n.end\n"
+    return body
 
 
-def parse_controller_log(text):
-    cycles = []
-    done = None
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0] == "cycle":
-            record = {fields[i]: int(fields[i + 1]) for i in range(0, len(fields) - 1, 2)}
-            cycles.append(record)
-        elif fields[0] == "done":
-            done = int(fields[4]) * 1e-12
-        elif fields[0] != "cap":
-            raise SystemExit(f"lock: unreadable controller log line '{line}'")
-    return cycles, done
-
-
-def edges(data, name, vdd):
-    return measure.crossings(*data[name], vdd / 2)
-
-
-def cpu_seconds():
-    return resource.getrusage(resource.RUSAGE_SELF).ru_utime
-
-
-def timed_run(spice, env, deck, name, vectors):
-    started = cpu_seconds()
-    text = run_halting(spice, env, deck, name, vectors)
-    cpu = cpu_seconds() - started
-    cycles, done = parse_controller_log(text)
-    log(f"{name} run: {len(cycles)} reference cycles, {cpu:.0f} s CPU")
-    print(f"{name}_cpu_s = {cpu:.1f}")
-    return cycles, done
+def wait_for_mark(path):
+    def poll():
+        return path.exists() and re.search(r"^(done|fell|cap) ", path.read_text(), re.MULTILINE) is not None
+    return poll
 
 
 # Settling run: transistor loop around the fitted oscillator and dividers
-def settling_run(spice, env, fit):
+def settling_run(spice, env, fit, step_ps=STEP_PS, code_offset=0):
     work = env["dir"]
     vdd = env["vdd"]
-    band, code = fit["band"], fit["code"]
+    fit = dict(fit, code=int(min(max(fit["code"] + code_offset, 0), CODES - 1)))
+    log(f"settling run: band {fit['band']}, kv {fit['kv']}, DAC preset {fit['code']}, {step_ps:.0f} ps step")
 
-    # Measure the reference driver's delay with the pump held off
+    # Measure the reference driver and the output flop with the pump held
     # The first reference edge must come within the first feedback period, or an
-    # earlier feedback edge would pump the fast node down alone.
-    source_delay = 4.0
-    vvp = build_controller(work, "settling_hold", band, code, pump_hold=True, cap=2)
-    deck = settling_deck(env, vvp, fit, source_delay, source_delay + 40, 1e-6)
-    text = deck.read_text().replace(".end\n", ".control\nset num_threads=1\nrun\nwrdata driver.txt v(ref)\n"
-                                    "quit\n.endc\n.end\n")
-    (work / "driver.sp").write_text(text)
-    run_batch(work / "driver.sp", work)
-    ref_edges = measure.crossings(*measure.read_wrdata(work / "driver.txt", ["ref"])["ref"], vdd / 2)
-    if len(ref_edges) == 0:
-        raise SystemExit("lock: no reference edge in the driver run")
+    # earlier feedback edge would pump the fast node down alone. The flop is
+    # held in reset until half a clock period before its first edge.
+    source_delay = 8.5
+    probe_edge = 8.5e-9
+    body = settling_deck(env, None, fit, source_delay, source_delay + 30, probe_edge)
+    deck = work / "driver.sp"
+    deck.write_text(body)
+    spice.load(deck, "driver")
+    spice.run_until((source_delay + 20) * 1e-9, "driver")
+    data = spice.write("driver.txt", ["v(ref)", "v(fb)"])
+    ref_edges = measure.crossings(*data["v(ref)"], vdd / 2)
+    fb_edges = measure.crossings(*data["v(fb)"], vdd / 2)
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise SystemExit("lock: no reference or feedback edge in the driver run")
     driver_delay = ref_edges[0] - source_delay * 1e-9
-    first_fb = ref_edges[0] + STEP_PS * 1e-12
-    log(f"settling run: reference driver {driver_delay * 1e12:.0f} ps, first feedback edge at "
-        f"{first_fb * 1e9:.3f} ns")
+    flop_delay = fb_edges[0] - probe_edge
+    first_ref = source_delay * 1e-9 + driver_delay
+    first_fb = first_ref + step_ps * 1e-12
+    log(f"settling run: reference driver {driver_delay * 1e12:.0f} ps, output flop {flop_delay * 1e12:.0f} ps, "
+        f"first feedback edge at {first_fb * 1e9:.3f} ns")
 
-    # Run until settled or capped
-    vvp = build_controller(work, "settling", band, code)
+    # Run until lock has been held, has fallen, or the cap
+    vvp = build_controller(work, "settling", fit["band"], fit["code"], fit["kv"], ACQUIRE, START_GEAR)
     stop_ns = source_delay + (CYCLE_CAP + 2) * T_REF * 1e9
-    deck = settling_deck(env, vvp, fit, source_delay, stop_ns, first_fb)
-    cycles, done = timed_run(spice, env, deck, "settling", SETTLING_VECTORS)
-    if any(record["band"] != band for record in cycles):
-        raise SystemExit("lock: the controller left the fitted band, which the settling run cannot follow")
-    if done is None:
-        log(f"not settled within {CYCLE_CAP} cycles, so no loop figure is given")
-        return None
+    body = settling_deck(env, vvp, fit, source_delay, stop_ns, first_fb - flop_delay)
+    deck = work / "settling.sp"
+    deck.write_text(body)
+    controller_log = work / "controller.log"
+    if controller_log.exists():
+        controller_log.unlink()
+    started = cpu_seconds()
+    spice.load(deck, "settling")
+    spice.run_until(stop_ns * 1e-9, "settling", poll=wait_for_mark(controller_log))
+    data = spice.write("settling.txt", SETTLING_VECTORS)
+    cpu = cpu_seconds() - started
+    (work / "settling_controller.log").write_text(controller_log.read_text())
+    cycles, mark = measure.read_cycle_log(work / "settling_controller.log")
+    log(f"settling run: {len(cycles)} reference cycles, ended by {mark[0] if mark else 'nothing'}")
+    log(f"settling run: {cpu:.0f} CPU seconds in ngspice and Icarus")
+    if mark is None:
+        raise SystemExit("lock: the settling run stopped before the controller's mark")
+    if any(record["band"] != fit["band"] or record["kv"] != fit["kv"] for record in cycles):
+        raise SystemExit("lock: the controller left the fitted band or kv code, which the settling run cannot follow")
 
-    # Measure the last 20 cycles
-    data = measure.read_wrdata(work / "settling.txt", SETTLING_VECTORS)
-    ref_edges = edges(data, "v(ref)", vdd)
-    fb_edges = edges(data, "v(fb)", vdd)
-    ref_edges = ref_edges[ref_edges <= done + 1e-12]
-    window_start = ref_edges[-LAST] - 1e-12
-    offsets = measure.phase_offsets(ref_edges[ref_edges >= window_start], fb_edges)
-    figures = measure.lock_figures(offsets, last=LAST)
+    # Pair every live reference cycle with its offset
+    ref_edges = measure.crossings(*data["v(ref)"], vdd / 2)
+    fb_edges = measure.crossings(*data["v(fb)"], vdd / 2)
+    cycle_edges = cycle_reference_edges(cycles, ref_edges)
+    paired, offsets = measure.phase_pairs(ref_edges, fb_edges)
+    by_edge = dict(zip(np.round(paired * 1e15).astype(np.int64), offsets))
+    trajectory = [by_edge.get(int(round(edge * 1e15))) for edge in cycle_edges]
+    if trajectory[0] is None or abs(trajectory[0] * 1e12 - step_ps) > 25:
+        raise SystemExit(f"lock: the first offset is {trajectory[0]} s, not the {step_ps:.0f} ps step")
+
+    # Judge lock and measure over the 100 cycles after it was asserted
+    start, end, fell = measure.hold_span([record["lock"] for record in cycles], HOLD_CYCLES)
+    codes = [record["dac"] for record in cycles]
+    print(f"settle_cycles = {len(cycles)}")
+    # Hand the model the trajectory up to the first cycle without a feedback edge near it
+    usable = trajectory[:trajectory.index(None)] if None in trajectory else trajectory
+    result = {"band": fit["band"], "code": fit["code"], "kv": fit["kv"], "n": N, "gear": START_GEAR,
+              "step_ps": step_ps, "offsets_ps": [offset * 1e12 for offset in usable]}
+    if start is None or end is None or fell:
+        why = "lock fell" if fell else "lock was never asserted" if start is None else "the run ended first"
+        log(f"settling run: {why} after {len(cycles)} cycles, so no loop figure is given")
+        return None, result
+    window = trajectory[start + 1:end]
+    if any(offset is None for offset in window):
+        raise SystemExit("lock: a reference edge of the measuring window has no feedback edge near it")
+    figures = measure.lock_figures(window, last=HOLD_CYCLES)
     t_fast, v_fast = data["v(vfast)"]
-    inside = (t_fast >= window_start) & (t_fast <= done)
-    codes = [record["code"] for record in cycles[-LAST:]]
-    log(f"settling run: settled after {len(cycles)} cycles at {done * 1e6:.3f} us")
+    inside = (t_fast >= cycle_edges[start + 1]) & (t_fast <= cycle_edges[end - 1] + T_REF)
+    window_codes = codes[start + 1:end]
+    figures["locked_preset"] = int(round(float(np.mean(window_codes)) * 256))
+    log(f"settling run: lock asserted at cycle {start + 1}, held for {HOLD_CYCLES} more")
+    print(f"lock_cycle = {start + 1}")
     print(f"lock_error_ps = {figures['lock_error_ps']:.2f}")
     print(f"phase_error_ps = {figures['phase_error_ps']:.2f}")
     print(f"mean_offset_ps = {figures['mean_offset_ps']:.2f}")
-    print(f"dac_movement_codes = {max(codes) - min(codes)}")
+    print(f"dac_movement_codes = {max(window_codes) - min(window_codes)}")
     print(f"vfast_min_v = {v_fast[inside].min():.4f}")
     print(f"vfast_max_v = {v_fast[inside].max():.4f}")
-    print(f"settle_cycles = {len(cycles)}")
-    return cycles[-1]["code"]
+    return figures, result
 
 
-# Check run: ten reference cycles on transistors alone, started in lock
-def check_run(spice, env, band, code):
+def cycle_reference_edges(cycles, ref_edges):
+    """The rising reference edge of each logged cycle, which the log stamps half a cycle later."""
+    result = []
+    for record in cycles:
+        stamp = record["time_ps"] * 1e-12
+        before = ref_edges[ref_edges < stamp]
+        if before.size == 0 or stamp - before[-1] > 0.75 * T_REF:
+            raise SystemExit(f"lock: no reference edge before cycle {record['cycle']}")
+        result.append(before[-1])
+    return np.array(result)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
+# Check run: the whole loop on transistors, early then late, from a settled ring
+def check_run(spice, env, band, preset, kv, rest_offset):
     work = env["dir"]
     vdd = env["vdd"]
-    first_fb, driver_delay = first_feedback_edge(env, band, code, TRACK, FINEST_GEAR)
-    delay_ns = (first_fb - CHECK_STEP_PS * 1e-12 - driver_delay) * 1e9
-    log(f"check run: band {band}, code {code}, first feedback edge at {first_fb * 1e9:.3f} ns, "
-        f"reference driver {driver_delay * 1e12:.0f} ps")
-    vvp = build_controller(work, "check", band, code, start=TRACK, gear=FINEST_GEAR, cap=CHECK_CYCLES)
-    stop_ns = delay_ns + (CHECK_CYCLES + 2) * T_REF * 1e9
-    deck = loop_deck(env, vvp, band, code, delay_ns, stop_ns, "check", CHECK_VECTORS)
-    cycles, _ = timed_run(spice, env, deck, "check", CHECK_VECTORS)
+    source_delay = 2.0
+    settle_stop = source_delay * 1e-9 + (math.ceil((SETTLE_NS - source_delay) / (T_REF * 1e9)) - 0.25) * T_REF
+    code = int(round(preset / 256))
+    log(f"check run: band {band}, kv {kv}, accumulator preset {preset / 256:.3f} codes from the settling run")
+    vvp = build_controller(work, "check", band, code, kv, TRACK, FINEST_GEAR, live_ns=settle_stop * 1e9 + 0.01,
+                           cap=2 * CHECK_CYCLES + 4, preset=preset)
+    body = f"""* recoda transistor loop with the controller
+.include {env['header']}
+.include {env['netlist']}
+.include {env['bench_cells']}
+.include {ROOT / 'circuits' / 'pll.sp'}
+.include {ROOT / 'benches' / 'include' / 'refdrive.sp'}
 
-    # Count ring cycles in every whole feedback period
-    data = measure.read_wrdata(work / "check.txt", CHECK_VECTORS)
-    ref_edges = edges(data, "v(ref)", vdd)
-    fb_edges = edges(data, "v(fb)", vdd)
-    clk_edges = edges(data, "v(xpll.clk)", vdd)
-    counts = [int(np.sum((clk_edges > fb_edges[k] - 50e-12) & (clk_edges <= fb_edges[k + 1] - 50e-12)))
-              for k in range(len(fb_edges) - 1)]
-    if len(counts) < CHECK_CYCLES - 2:
-        raise SystemExit(f"lock: only {len(counts)} feedback periods in the check run")
+* supplies: the loop alone on vdd
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+
+* loop with the serializer load
+Xpll vdd 0 ref out fb early flag {' '.join(CONTROLS)} pll
+Xload out 0 0 vbench vbench load_out sky130_fd_sc_hd__clkbuf_16
+Cw_out out 0 200f
+
+""" + controller_cells(input_wires=True) + reference_source(vdd, source_delay) + controller_bridge(vvp, vdd)
+    body += initial_levels(levels(band, code, kv), vdd)
+    body += ".ic v(xpll.xring.stage1)=0\n.options method=trap\n"
+    body += f".save {' '.join(CHECK_VECTORS)}\n.tran 5p 1u 0 20p\n.end\n"
+    deck = work / "check.sp"
+    deck.write_text(body)
+    started = cpu_seconds()
+    spice.load(deck, "check")
+
+    # Settle the ring with the pump held, stopping in a low half of the reference
+    spice.run_until(settle_stop, "check")
+    data = spice.write("check.txt", CHECK_VECTORS)
+    ref_edges = measure.crossings(*data["v(ref)"], vdd / 2)
+    fb_edges = measure.crossings(*data["v(fb)"], vdd / 2)
+    driver_delay = float(np.median(ref_edges - (source_delay * 1e-9 + T_REF * np.round(
+        (ref_edges - source_delay * 1e-9) / T_REF))))
+    recent = fb_edges[-5:]
+    if recent.size < 5:
+        raise SystemExit("lock: fewer than five feedback edges while the ring settled")
+    period, first = np.polyfit(np.arange(recent.size), recent, 1)
+    free_drift = period - T_REF
+    log(f"check run: ring settled {settle_stop * 1e9:.1f} ns with the pump held, feedback period "
+        f"{period * 1e9:.5f} ns ({free_drift * 1e12:+.2f} ps a cycle), reference driver {driver_delay * 1e12:.0f} ps")
+    print(f"check_free_drift_ps = {free_drift * 1e12:.3f}")
+
+    # Run ten cycles from each offset, early first
+    phases = []
+    for name, offset in (("early", -CHECK_STEP_PS * 1e-12), ("late", CHECK_STEP_PS * 1e-12)):
+        now = spice.now()
+        data = spice.write("check.txt", ["v(fb)"])
+        fb_edges = measure.crossings(*data["v(fb)"], vdd / 2)
+        recent = fb_edges[-4:]
+        period = float(np.mean(np.diff(recent)))
+        upcoming = recent[-1] + period * np.arange(1, 4)
+        target_fb = upcoming[upcoming > now + 0.1 * T_REF][0]
+        target_ref = target_fb - offset
+        spice.command(reference_pulse(vdd, target_ref - driver_delay))
+        stop = target_ref + (CHECK_CYCLES - 0.25) * T_REF
+        spice.run_until(stop, "check")
+        phases.append((name, target_ref, stop))
+        log(f"check run: {name} start, reference edge at {target_ref * 1e9:.3f} ns for a feedback edge at "
+            f"{target_fb * 1e9:.3f} ns")
+    data = spice.write("check.txt", CHECK_VECTORS)
+    cpu = cpu_seconds() - started
+    log(f"check run: {cpu:.0f} CPU seconds in ngspice and Icarus")
+
+    # Count ring cycles in every whole feedback period after the first
+    ref_edges = measure.crossings(*data["v(ref)"], vdd / 2)
+    fb_edges = measure.crossings(*data["v(fb)"], vdd / 2)
+    clk_edges = measure.crossings(*data["v(xpll.clk)"], vdd / 2)
+    counts = measure.ring_counts(clk_edges, fb_edges[1:])
     log(f"check run: ring cycles per feedback period {counts}")
+    print(f"count_periods = {len(counts)}")
     print(f"count_errors = {sum(1 for count in counts if count != N)}")
 
-    # Compare each decision and each fast-node push with the sign of the offset
-    offsets = measure.phase_offsets(ref_edges, fb_edges)
+    # Judge the sign of every decision and fast-node push
     t_fast, v_fast = data["v(xpll.vfast)"]
-    paired = [edge for edge in ref_edges if np.min(np.abs(fb_edges - edge)) < T_REF / 2]
-    decisions = {record["cycle"]: record["early"] for record in cycles}
-    wrong = 0
-    judged = 0
-    for edge, offset in zip(paired, offsets):
-        if abs(offset) * 1e12 < SIGN_THRESHOLD_PS:
-            continue
-        judged += 1
-        before = np.interp(edge - 0.2e-9, t_fast, v_fast)
-        after = np.interp(edge + abs(offset) + 0.3e-9, t_fast, v_fast)
-        push_right = (after - before) * offset > 0
-        cycle = int(np.argmin(np.abs(ref_edges - edge))) + 2
-        decision_right = cycle not in decisions or decisions[cycle] == (1 if offset < 0 else 0)
-        log(f"check run: offset {offset * 1e12:7.1f} ps, fast node {1e3 * (after - before):+6.1f} mV, "
-            f"decision {decisions.get(cycle, '-')}")
-        if not (push_right and decision_right):
-            wrong += 1
-    if judged == 0:
-        raise SystemExit("lock: no cycle of the check run had an offset to judge the sign of its correction")
-    print(f"wrong_sign_cycles = {wrong}")
+    t_early, v_early = data["v(early)"]
+    paired, offsets = measure.phase_pairs(ref_edges, fb_edges)
+    runs = []
+    wrong_total, judged_total = 0, 0
+    for name, begin, stop in phases:
+        inside = (paired >= begin - T_REF / 4) & (paired < stop)
+        edges, run = paired[inside], offsets[inside]
+        if edges.size != CHECK_CYCLES:
+            raise SystemExit(f"lock: {edges.size} paired cycles in the {name} check run, expected {CHECK_CYCLES}")
+        early = measure.decisions(t_early, v_early, edges + T_REF / 2, vdd)
+        before = np.interp(np.minimum(edges, edges + run) - 0.2e-9, t_fast, v_fast)
+        after = np.interp(np.maximum(edges, edges + run) + 0.3e-9, t_fast, v_fast)
+        wrong, judged = measure.wrong_sign_cycles(run, early, after - before)
+        wrong_total += wrong
+        judged_total += judged
+        for offset, decision, push in zip(run, early, after - before):
+            log(f"check run: {name} offset {offset * 1e12:7.1f} ps, decision "
+                f"{'-' if decision is None else 'early' if decision else 'late'}, fast node {push * 1e3:+6.2f} mV")
+        runs.append(run)
+    if judged_total == 0:
+        raise SystemExit("lock: no cycle of the check run had an offset large enough to judge its sign")
+    print(f"judged_cycles = {judged_total}")
+    print(f"wrong_sign_cycles = {wrong_total}")
 
-    # Average the supply power over the check run
+    # Fit the drift against the proportional path's pull toward the settled offset
+    drift, pull = measure.offset_drift(runs, rest=rest_offset)
+    print(f"offset_drift_ps = {abs(drift) * 1e12:.3f}")
+    print(f"check_pull = {pull:.3f}")
+
+    # Average the supply power over the live cycles
     t_vdd, v_vdd = data["v(vdd)"]
     _, i_vdd = data["i(vdd)"]
-    power = measure.average_power(t_vdd, v_vdd, i_vdd, ref_edges[1], ref_edges[-1])
+    power = measure.average_power(t_vdd, v_vdd, i_vdd, phases[0][1], phases[-1][2])
     print(f"power_mw = {power * 1e3:.3f}")
+
+
+def stage(name, env, step_ps=STEP_PS, code_offset=0):
+    """Run one stage in this process: ngspice and Icarus load once a process."""
+    work = env["dir"]
+    env["bench_cells"] = bench_cells(env)
+    spice = Spice(work)
+    state_path = work / "lock_state.json"
+    state = json.loads(state_path.read_text()) if state_path.exists() else {}
+    if name == "fit":
+        state["fit"] = ring_fit(spice, env)
+    elif name == "settling":
+        figures, result = settling_run(spice, env, state["fit"], step_ps, code_offset)
+        state["figures"] = figures
+        state["result"] = result
+    elif name == "check":
+        fit = state["fit"]
+        figures = state["figures"]
+        check_run(spice, env, fit["band"], figures["locked_preset"], fit["kv"], figures["mean_offset_ps"] * 1e-12)
+    state_path.write_text(json.dumps(state, indent=1))
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run(env, step_ps=STEP_PS, code_offset=0):
+    """Settling and check runs at the corner; returns the settling run's start and trajectory or None."""
+    work = Path(env["dir"]) / "lock"
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                                     "set numdgt=10\nset ngbehavior=hsa\n")
+    state_path = work / "lock_state.json"
+    if state_path.exists():
+        state_path.unlink()
+    log(f"corner {env['corner']}, vdd {env['vdd']} V, run folder {work}")
+    variables = dict(os.environ, SIGNOFF_HEADER=str(env["header"]), SIGNOFF_NETLIST=str(env["netlist"]),
+                     SIGNOFF_DIR=str(work), SIGNOFF_VDD=str(env["vdd"]), SIGNOFF_CORNER=str(env["corner"]))
+    total = 0.0
+    for name in ("fit", "settling", "check"):
+        log(f"{name} run")
+        sys.stdout.flush()
+        started = child_cpu_seconds()
+        command = [sys.executable, str(Path(__file__).resolve()), "--stage", name, "--step-ps", str(step_ps),
+                   "--code-offset", str(code_offset)]
+        result = subprocess.run(command, env=variables)
+        cpu = child_cpu_seconds() - started
+        total += cpu
+        print(f"{name}_run_cpu_s = {cpu:.1f}", flush=True)
+        if result.returncode != 0:
+            raise SystemExit(f"lock: the {name} run failed")
+        state = json.loads(state_path.read_text())
+        if name == "settling" and state["figures"] is None:
+            return None
+    log(f"fit, settling and check runs took {total:.0f} CPU seconds")
+    return state["result"]
 
 
 def main():
     parser = argparse.ArgumentParser(description="Recoda loop from a 500 ps phase step")
-    parser.add_argument("--check", type=int, nargs=2, metavar=("BAND", "CODE"),
-                        help="run only the ten-cycle transistor check from this band and code")
+    parser.add_argument("--stage", choices=["fit", "settling", "check"], help="run one stage in this process")
+    parser.add_argument("--step-ps", type=float, default=STEP_PS, help="phase step of the settling run, fb late")
+    parser.add_argument("--code-offset", type=int, default=0, help="DAC preset away from the fitted code")
     arguments = parser.parse_args()
     env = environment()
-    work = env["dir"]
-    work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-                                     "set numdgt=10\nset ngbehavior=hsa\n")
-    env["bench_cells"] = bench_cells(env)
-    spice = Spice(work)
-    spice.command("set num_threads=1")
-
-    # Check alone, in its own process, because Icarus runs once per process
-    if arguments.check:
-        check_run(spice, env, *arguments.check)
+    if arguments.stage:
+        stage(arguments.stage, env, arguments.step_ps, arguments.code_offset)
         return 0
-    log(f"corner {env['corner']}, vdd {env['vdd']} V, run folder {work}")
-
-    # Pick the band and code for N = 16 and fit the oscillator there
-    band, code, fit = band_and_code(spice, env)
-    log(f"band {band}, code {code} for {N * F_REF / 1e6:.1f} MHz")
-
-    # Settle on the fitted oscillator
-    log("settling run: transistor loop with the oscillator and dividers fitted at this corner")
-    locked_code = settling_run(spice, env, fit)
-    if locked_code is None:
-        return 0
-
-    # Check ten cycles on transistors from the settled code
-    log("check run: ten reference cycles on transistors alone, started in lock")
-    sys.stdout.flush()
-    result = subprocess.run([sys.executable, __file__, "--check", str(band), str(locked_code)])
-    return result.returncode
+    run(env, arguments.step_ps, arguments.code_offset)
+    return 0
 
 
 if __name__ == "__main__":

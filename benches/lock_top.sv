@@ -4,13 +4,16 @@
 
 module lock_top #(
     parameter int BAND = 16,
-    parameter int CODE = 512,
+    parameter int CODE = 2048,
+    parameter int PRESET = 2048 * 256,
+    parameter int KV = 7,
     parameter int GEAR = 2,
     parameter int SWALLOW = 2,
+    parameter int START = 1,
     parameter real RELEASE_NS = 6.0,
-    parameter int CYCLE_CAP = 400,
-    parameter bit PUMP_HOLD = 1'b0,
-    parameter int START = 1
+    parameter real LIVE_NS = 0.0,
+    parameter int HOLD = 100,
+    parameter int CYCLE_CAP = 1000
 ) (
     input  logic ref_in,
     input  logic fb_in,
@@ -21,17 +24,30 @@ module lock_top #(
     output logic pump_enable,
     output logic ring_enable,
     output logic counter_reset,
+    output logic force_up,
+    output logic force_dn,
     output logic s0, s1, s2,
     output logic band0, band1, band2, band3, band4,
-    output logic d0, d1, d2, d3, d4, d5, d6, d7, d8, d9
+    output logic kv0, kv1, kv2, kv3,
+    output logic d0, d1, d2, d3, d4, d5, d6, d7, d8, d9, d10, d11
 );
 
-    localparam logic [17:0] PRESET = 18'(CODE) << 8;
-    localparam logic [3:0] FINEST_GEAR = 4'd8;
+    // Register map of the controller
+    localparam logic [3:0] CONTROL = 4'd0;
+    localparam logic [3:0] BAND_OVERRIDE = 4'd1;
+    localparam logic [3:0] KV_OVERRIDE = 4'd2;
+    localparam logic [3:0] PRESET_LOW = 4'd3;
+    localparam logic [3:0] PRESET_HIGH = 4'd4;
+    localparam logic [3:0] START_GEAR = 4'd5;
+    localparam logic [3:0] STATUS = 4'd8;
+    localparam logic [15:0] OVERRIDES = 16'h0300;
+    localparam logic [2:0] ACQUIRE_STATE = 3'd4;
+    localparam logic [2:0] TRACK_STATE = 3'd5;
 
     logic        programming = 1'b1;
     logic        program_clock = 1'b0;
     logic        released = 1'b0;
+    logic        live = 1'b0;
     logic        rst_n = 1'b0;
     logic        enable = 1'b0;
     logic        reg_write = 1'b0;
@@ -41,13 +57,15 @@ module lock_top #(
     logic        controller_clock;
 
     logic        ctl_bias_enable, ctl_settle, ctl_pump_enable, ctl_ring_enable, ctl_counter_reset;
+    logic        ctl_force_up, ctl_force_dn;
     logic [2:0]  ctl_s;
     logic [4:0]  ctl_band;
-    logic [9:0]  ctl_dac;
+    logic [3:0]  ctl_kv;
+    logic [11:0] ctl_dac;
     logic        ctl_lock, ctl_cal_fail;
 
-    // Clock the register writes before the first reference edge
-    assign controller_clock = programming ? program_clock : ref_in;
+    // Clock the controller from the harness until the run goes live
+    assign controller_clock = programming ? program_clock : (live && ref_in);
 
     recoda_controller controller (
         .ref_clk      (controller_clock),
@@ -65,28 +83,36 @@ module lock_top #(
         .pump_enable  (ctl_pump_enable),
         .ring_enable  (ctl_ring_enable),
         .counter_reset(ctl_counter_reset),
+        .force_up     (ctl_force_up),
+        .force_dn     (ctl_force_dn),
         .s            (ctl_s),
         .band         (ctl_band),
+        .kv           (ctl_kv),
         .dac          (ctl_dac),
         .lock         (ctl_lock),
         .cal_fail     (ctl_cal_fail)
     );
 
-    // Hold the preset levels while the registers are written
-    logic [2:0] s_out;
-    logic [4:0] band_out;
-    logic [9:0] dac_out;
+    // Hold the preset levels until the run goes live
+    logic [2:0]  s_out;
+    logic [4:0]  band_out;
+    logic [3:0]  kv_out;
+    logic [11:0] dac_out;
     assign bias_enable   = programming ? 1'b1 : ctl_bias_enable;
-    assign settle        = programming ? 1'b1 : ctl_settle;
-    assign pump_enable   = (programming || PUMP_HOLD) ? 1'b0 : ctl_pump_enable;
+    assign settle        = programming ? 1'b0 : ctl_settle;
+    assign pump_enable   = live ? ctl_pump_enable : 1'b0;
     assign ring_enable   = programming ? 1'b1 : ctl_ring_enable;
     assign counter_reset = released ? ctl_counter_reset : 1'b1;
+    assign force_up      = live ? ctl_force_up : 1'b0;
+    assign force_dn      = live ? ctl_force_dn : 1'b0;
     assign s_out         = programming ? 3'(SWALLOW) : ctl_s;
     assign band_out      = programming ? 5'(BAND) : ctl_band;
-    assign dac_out       = programming ? 10'(CODE) : ctl_dac;
+    assign kv_out        = programming ? 4'(KV) : ctl_kv;
+    assign dac_out       = programming ? 12'(CODE) : ctl_dac;
     assign {s2, s1, s0} = s_out;
     assign {band4, band3, band2, band1, band0} = band_out;
-    assign {d9, d8, d7, d6, d5, d4, d3, d2, d1, d0} = dac_out;
+    assign {kv3, kv2, kv1, kv0} = kv_out;
+    assign {d11, d10, d9, d8, d7, d6, d5, d4, d3, d2, d1, d0} = dac_out;
 
     task automatic tick();
         #0.002 program_clock = 1'b1;
@@ -101,18 +127,36 @@ module lock_top #(
         reg_write = 1'b0;
     endtask
 
-    // Program the start in acquire with the preset band and code
+    function automatic logic [2:0] status_state(input logic [15:0] status);
+        return status[6:4];
+    endfunction
+
+    function automatic logic [3:0] status_gear(input logic [15:0] status);
+        return status[11:8];
+    endfunction
+
+    // Program the preset start and pass through settle on harness ticks
+    // The controller's settle count runs here in a few ns of simulated time
+    // instead of 64 reference cycles, with every analog control held.
+    integer ticks = 0;
     initial begin
         tick();
         rst_n = 1'b1;
         repeat (3) tick();
-        write_register(4'd0, 16'h0100 | 16'(START << 4) | 16'(SWALLOW));
-        write_register(4'd1, 16'(BAND));
-        write_register(4'd2, PRESET[15:0]);
-        write_register(4'd3, 16'(PRESET[17:16]));
-        write_register(4'd4, 16'(GEAR));
+        write_register(CONTROL, OVERRIDES | 16'(START << 4) | 16'(SWALLOW));
+        write_register(BAND_OVERRIDE, 16'(BAND));
+        write_register(KV_OVERRIDE, 16'(KV));
+        write_register(PRESET_LOW, 16'(PRESET & 16'hffff));
+        write_register(PRESET_HIGH, 16'(PRESET >> 16));
+        write_register(START_GEAR, 16'(GEAR));
         enable = 1'b1;
-        repeat (4) tick();
+        reg_addr = STATUS;
+        repeat (3) tick();
+        while (status_state(reg_rdata) != (START == 2 ? TRACK_STATE : ACQUIRE_STATE) && ticks < 200) begin
+            tick();
+            ticks = ticks + 1;
+        end
+        if (ticks == 200) $fatal(1, "lock_top: the controller never reached its start state");
         programming = 1'b0;
     end
 
@@ -121,37 +165,35 @@ module lock_top #(
         #(RELEASE_NS) released = 1'b1;
     end
 
-    // Log each reference cycle and mark the end of the run
+    // Go live at the first reference edge after LIVE_NS
+    always @(posedge ref_in) if (!programming && $realtime >= LIVE_NS) live = 1'b1;
+
+    // Log each live reference cycle and mark the end of the run
     integer log_file;
     integer cycle = 0;
-    integer reversals = 0;
-    integer after = -1;
-    logic   last_early = 1'b0;
+    integer held = -1;
+    logic   ended = 1'b0;
     initial log_file = $fopen("controller.log", "w");
 
-    // Note the last feedback edge, for a rough offset in the log
-    // The bridges add up to one time step to each edge, so the logged offset is
-    // only a guide; the figures come from the analog waveforms.
-    real last_fb = 0.0;
-    always @(posedge fb_in) last_fb = $realtime;
-
-    always @(posedge ref_in) if (!programming) begin
+    always @(negedge controller_clock) if (live && !programming && !ended) begin
         cycle = cycle + 1;
-        $fdisplay(log_file, "cycle %0d time_ps %0d state %0d band %0d gear %0d early %0b flag %0b code %0d dac %0d lock %0b fb_ps %0d",
-                  cycle, $rtoi($realtime * 1000.0), controller.state, ctl_band, controller.gear,
-                  controller.early_sampled, controller.flag_sampled,
-                  controller.integrator.accumulator[17:8], ctl_dac, ctl_lock, $rtoi(last_fb * 1000.0));
-        if (controller.gear == FINEST_GEAR && cycle > 1 && controller.early_sampled != last_early)
-            reversals = reversals + 1;
-        last_early = controller.early_sampled;
-        if (reversals >= 4 && after < 0)
-            after = 0;
-        else if (after >= 0)
-            after = after + 1;
-        if (after == 20)
-            $fdisplay(log_file, "done cycle %0d time_ps %0d", cycle, $rtoi($realtime * 1000.0));
-        if (cycle == CYCLE_CAP)
+        $fdisplay(log_file, "cycle %0d time_ps %0d state %0d band %0d kv %0d gear %0d dac %0d early %0b flag %0b lock %0b cal_fail %0b",
+                  cycle, $rtoi($realtime * 1000.0), status_state(reg_rdata), ctl_band, ctl_kv,
+                  status_gear(reg_rdata), ctl_dac, early_in, flag_in, ctl_lock, ctl_cal_fail);
+        if (held >= 0 && !ctl_lock) begin
+            $fdisplay(log_file, "fell cycle %0d time_ps %0d", cycle, $rtoi($realtime * 1000.0));
+            ended = 1'b1;
+        end else if (ctl_lock) begin
+            held = held + 1;
+            if (held == HOLD) begin
+                $fdisplay(log_file, "done cycle %0d time_ps %0d", cycle, $rtoi($realtime * 1000.0));
+                ended = 1'b1;
+            end
+        end
+        if (!ended && cycle == CYCLE_CAP) begin
             $fdisplay(log_file, "cap cycle %0d time_ps %0d", cycle, $rtoi($realtime * 1000.0));
+            ended = 1'b1;
+        end
         $fflush(log_file);
     end
 

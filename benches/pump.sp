@@ -1,9 +1,10 @@
-Pump match and reference spur
+Pump match, own charge, full swing and reference spur
 
 .include include/refdrive.sp
 
-.param skew=25 rhold=10 rforce=1 upforce=0 dnforce=0 vhold=0.9
-.param b0=0 b1=0 b2=0 b3=0 b4=1
+.param skew=25 rhold=10 rforce=1 upforce=0 dnforce=0 vhold=0.9 ringon=1
+.param b0=0 b1=0 b2=0 b3=0 b4=1 k0=1 k1=1 k2=1 k3=0
+.param fuon=1u fuoff=2u fdon=1u fdoff=2u
 
 * Power each block group
 Vdd vdd 0 {vdd}
@@ -20,17 +21,27 @@ Xfbdrive vdrive vss fbsource fb refdrive
 Cw_ref ref vss 15f
 Cw_fb fb vss 20f
 
+* Drive the force inputs as the controller's kit cells would
+* Each source is low between its on and off times, so its inverter asserts the force there.
+Vfuforce fusource 0 PWL(0 {vdd} {fuon} {vdd} {fuon+100p} 0 {fuoff} 0 {fuoff+100p} {vdd})
+Vfdforce fdsource 0 PWL(0 {vdd} {fdon} {vdd} {fdon+100p} 0 {fdoff} 0 {fdoff+100p} {vdd})
+Xfuinv fusource vss vss vdrive vdrive force_up sky130_fd_sc_hd__inv_2
+Xfdinv fdsource vss vss vdrive vdrive force_dn sky130_fd_sc_hd__inv_2
+Cw_force_up force_up vss 10f
+Cw_force_dn force_dn vss 10f
+
 * Bias the blocks
 Xbias vbias vss enable settle i_pump i_mid i_ring i_dac i_window vref bias
 XMwindow_diode i_window i_window vbias vbias sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Venable enable 0 {vdd}
 Vsettle settle 0 0
+Vring_enable ring_enable 0 {ringon*vdd}
 Cw_i_pump i_pump vss 10f
 Cw_i_mid i_mid vss 10f
 Cw_i_window i_window vss 10f
 
 * Place the proportional path
-Xpfd vdd vss ref fb vss vss up upb dn dnb pfd
+Xpfd vdd vss ref fb force_up force_dn up upb dn dnb pfd
 Xpump vdd vss i_pump enable up upb dn dnb pumpout pump
 Vsense pumpout vfast 0
 Xfilter vfast vmid vss filter
@@ -43,9 +54,9 @@ Cw_vfast vfast vss 10f
 Cw_vmid vmid vss 10f
 
 * Load the fast node with the ring
-* The DAC sits at mid code and the band comes from the search in the control section.
-Xring vring vss i_ring islow vfast vmid band0 band1 band2 band3 band4 vss vss vss vss enable clk ring
-Xdac vring vss i_dac vss vss d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 islow dac
+* The DAC sits at mid code, and the band and kv code come from the searches in the control section.
+Xring vring vss i_ring islow vfast vmid band0 band1 band2 band3 band4 kv0 kv1 kv2 kv3 ring_enable clk ring
+Xdac vring vss i_dac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 islow dac
 Xclkload clk vss vss vring vring clkb sky130_fd_sc_hd__inv_2
 Cw_clk clk vss 15f
 Cw_clkb clkb vss 10f
@@ -57,6 +68,10 @@ Vband1 band1 0 {b1*vdd}
 Vband2 band2 0 {b2*vdd}
 Vband3 band3 0 {b3*vdd}
 Vband4 band4 0 {b4*vdd}
+Vkv0 kv0 0 {k0*vdd}
+Vkv1 kv1 0 {k1*vdd}
+Vkv2 kv2 0 {k2*vdd}
+Vkv3 kv3 0 {k3*vdd}
 Vd0 d0 0 0
 Vd1 d1 0 0
 Vd2 d2 0 0
@@ -66,10 +81,12 @@ Vd5 d5 0 0
 Vd6 d6 0 0
 Vd7 d7 0 0
 Vd8 d8 0 0
-Vd9 d9 0 {vdd}
+Vd9 d9 0 0
+Vd10 d10 0 0
+Vd11 d11 0 {vdd}
 
 * Hold the fast node and force the pump
-* The sweeps and gain runs hold vfast through 10 Ohm and force the pump inputs through 1 Ohm over the PFD's own drive. The spur runs raise both to open circuits.
+* The sweeps hold vfast through 10 Ohm and force the pump inputs through 1 Ohm over the PFD's own drive. The transients raise both to open circuits, except that the own-charge runs keep vfast held.
 Vhold hold 0 {vhold}
 Rhold hold vfast {rhold}
 Vupforce upforce 0 {upforce*vdd}
@@ -91,6 +108,7 @@ set wr_singlescale
 
 * Sweep the fast node with Up alone
 echo "pump: Up alone over the fast node"
+alterparam ringon = 0
 alterparam upforce = 1
 alterparam dnforce = 0
 reset
@@ -106,8 +124,26 @@ dc Vhold 0.7 1.1 0.05
 wrdata sweep_dn.txt v(vfast) i(Vsense) v(xpump.yn) v(xpump.sdf)
 destroy all
 
-* Find the band nearest 1125 MHz
+* Take the own charge at zero offset with the fast node held at each end of the span and at the middle
+* The ring is stopped here, because the held node leaves it nothing to do.
 alterparam dnforce = 0
+alterparam rforce = 1e12
+alterparam skew = 0
+foreach level 75 90 105
+  let hold_level = $level/100
+  set hold_value = "$&hold_level"
+  alterparam vhold = $hold_value
+  echo "pump: zero offset, fast node held at $hold_value V"
+  reset
+  tran 10p 25n 0 10p
+  wrdata zero_$level v(vfast) i(Vsense) v(up) v(dn) v(vdd)
+  destroy all
+end
+
+* Find the band nearest 1125 MHz
+alterparam ringon = 1
+alterparam vhold = 0.9
+alterparam rforce = 1
 set band = 16
 set best = 16
 set best_error = 1e9
@@ -142,8 +178,6 @@ foreach step 8 4 2 1 0
   set band = "$&next"
   destroy all
 end
-
-* Measure the ring's gain there
 let rest = $best
 let bit = 0
 while bit < 5
@@ -153,21 +187,48 @@ while bit < 5
   alterparam b$&bit = $bit_value
   let bit = bit + 1
 end
-foreach level 85 95
-  let hold_level = $level/100
-  set hold_value = "$&hold_level"
-  alterparam vhold = $hold_value
-  reset
-  tran 20p 7n 0 20p
-  meas tran start when v(clk)=0.9 rise=2
-  meas tran stop when v(clk)=0.9 rise=5
-  let mhz = 3/(stop - start)/1e6
-  set mhz_$level = "$&mhz"
-  destroy all
-end
-let kv = ($mhz_95 - $mhz_85)/0.1
 echo "ring_band = $best"
 echo "ring_mhz = $best_mhz"
+
+* Pick the kv code as calibration does
+* Kv is measured at code 7 and the code is taken from the ring's geometric law, ratio 1.113 a code, toward 1810 MHz/V, the gain that puts the bandwidth 20 % high at N = 18.
+set code = 7
+foreach pass 1 2
+  let rest = $code
+  let bit = 0
+  while bit < 4
+    let level = rest % 2
+    let rest = floor(rest/2)
+    set bit_value = "$&level"
+    alterparam k$&bit = $bit_value
+    let bit = bit + 1
+  end
+  foreach level 85 95
+    let hold_level = $level/100
+    set hold_value = "$&hold_level"
+    alterparam vhold = $hold_value
+    reset
+    tran 20p 7n 0 20p
+    meas tran start when v(clk)=0.9 rise=2
+    meas tran stop when v(clk)=0.9 rise=5
+    let mhz = 3/(stop - start)/1e6
+    set mhz_$level = "$&mhz"
+    destroy all
+  end
+  let kv = ($mhz_95 - $mhz_85)/0.1
+  echo "pump: kv code $code gives $&kv MHz/V"
+  if $pass = 1
+    let next = 7 + floor(ln(1810/kv)/ln(1.113) + 0.5)
+    if next < 0
+      let next = 0
+    end
+    if next > 15
+      let next = 15
+    end
+    set code = "$&next"
+  end
+end
+echo "kv_code = $code"
 echo "kv_mhz_per_v = $&kv"
 
 * Run the PFD at four offsets
@@ -178,10 +239,24 @@ foreach offset -25 25 -40 40
   echo "pump: fb offset $offset ps"
   alterparam skew = $offset
   reset
-  tran 10p 73n 0 20p
+  tran 10p 41n 0 20p
   wrdata tran_$offset v(vfast) i(Vsense) v(vdd) i(Vdd)
   destroy all
 end
+
+* Force the pump fully on each way through the PFD
+* Up is forced from 2 to 40 ns and Down from 40 to 78 ns, each long against the filter's 1.5 ns. A force asserted while ref is high takes hold at ref's fall.
+echo "pump: Up forced, then Down"
+alterparam skew = 0
+alterparam ringon = 0
+alterparam fuon = 2n
+alterparam fuoff = 40n
+alterparam fdon = 40n
+alterparam fdoff = 78n
+reset
+tran 20p 78n 0 100p
+wrdata force v(vfast) v(vmid) v(up) v(dn)
+destroy all
 echo "pump: runs done"
 .endc
 

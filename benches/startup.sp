@@ -5,31 +5,35 @@ Vdd supply 0 pwl(0 0 1u {vdd})
 Rsupply supply vdd 2
 Cdecouple vdd 0 200p
 
-* Oscillator core
-Xbias vdd 0 enable settle i_pump i_mid i_ring i_dac i_window vref bias
+* Sense the supply current of the bias and mid-rail blocks
+Vbias_sense vdd vdd_bias 0
+Vmidrail_sense vdd vdd_midrail 0
+
+* Oscillator core with its bias and mid-rail
+Xbias vdd_bias 0 enable settle i_pump i_mid i_ring i_dac i_window vref bias
+Xmidrail vdd_midrail 0 i_mid vref vmid midrail
+Xfilter vfast vmid 0 filter
 Xring vdd 0 i_ring islow vfast vmid band0 band1 band2 band3 band4 0 0 0 0 enable clk ring
 Xdac vdd 0 i_dac 0 0 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 islow dac
 Cw_i_ring i_ring 0 15f
 Cw_i_dac i_dac 0 15f
 Cw_islow islow 0 15f
+Cw_vref vref 0 10f
+Cw_vmid vmid 0 10f
+Cw_vfast vfast 0 10f
 
-* Diode loads of the pump, midrail and window
-XMpump_diode i_pump i_pump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMmid_diode i_mid i_mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Reference diodes of the pump and window
+XMpump_diode i_pump i_pump vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMwindow_diode i_window i_window vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* Fast node held at half the supply by a divider and the loop filter
-XRmid_upper vdd vmid 0 sky130_fd_pr__res_high_po_0p69 l=20
-XRmid_lower vmid 0 0 sky130_fd_pr__res_high_po_0p69 l=20
-XRfilter vfast vmid 0 sky130_fd_pr__res_high_po_0p69 l=2.07
-XCfilter vfast 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+Cw_i_pump i_pump 0 10f
+Cw_i_window i_window 0 10f
 
 * Prescaler and buffer loads on clk
 Cw_clk clk 0 10f
 Xbuffer_in clk 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_2
 Cw_clk_b clk_b 0 10f
 
-* Tie-off levels for enable, band 16 and DAC code 512
+* Tie-off levels for enable, band 16 and the DAC's mid code
 Rlow low 0 10k
 Xhigh_inv low 0 0 vdd vdd high sky130_fd_sc_hd__inv_1
 Cw_high high 0 10f
@@ -50,9 +54,13 @@ Rd6 d6 0 1k
 Rd7 d7 0 1k
 Rd8 d8 0 1k
 
-* Settle from the controller, released 1 us after the ramp
-Vsettle_source settle_source 0 pwl(0 0 2u 0 2.0001u {vdd} 2.1u {vdd})
-Xsettle_inv settle_source 0 0 vdd vdd settle sky130_fd_sc_hd__inv_2
+* Settle from the controller through two kit inverters, released 1 us after the ramp
+* The source follows the supply ramp, so settle stays asserted while the supply comes up.
+Vsettle_source settle_source 0 pwl(0 0 1u {vdd} 2u {vdd} 2.0001u 0)
+Rsettle_source settle_source settle_in 50
+Xsettle_inv1 settle_in 0 0 vdd vdd settle_mid sky130_fd_sc_hd__inv_1
+Cw_settle_mid settle_mid 0 5f
+Xsettle_inv2 settle_mid 0 0 vdd vdd settle sky130_fd_sc_hd__inv_2
 Cw_settle settle 0 10f
 
 .options method=trap
@@ -60,9 +68,10 @@ Cw_settle settle 0 10f
 .control
 set num_threads=1
 echo ramping the supply from zero
-tran 20p 4u 0 20p uic
+tran 20p 4.05u 0 20p uic
 
-* Measure frequency over ten cycles every 50 ns
+* Measure frequency over thirty cycles every 50 ns
+* Thirty cycles keep one time step of edge error under 0.05 %, well below the 0.25 % of the hold row.
 echo measuring frequency in 50 ns windows
 let windows = 79
 setplot const
@@ -75,9 +84,9 @@ while index <= windows
   let first = 0
   let last = 0
   meas tran first when v(clk)=0.9 rise=1 from=$&from_time
-  meas tran last when v(clk)=0.9 rise=11 from=$&from_time
+  meas tran last when v(clk)=0.9 rise=31 from=$&from_time
   if last > first
-    let frequency[index] = 10/(last - first)/1e6
+    let frequency[index] = 30/(last - first)/1e6
   end
   let window_mhz = frequency[index]
   echo window $&from_time s $&window_mhz MHz
@@ -114,7 +123,35 @@ while index <= windows
 end
 let final = frequency[windows]
 echo frequency at 3.95 us $&final MHz
+
+* Report what the filter capacitors still have to travel
+* The filters settle for tens of us after opening, far beyond this run, so the gate offsets show the drift still to come.
+let ring_gate = v(i_ring) - v(xbias.ring_diode)
+let dac_gate = v(i_dac) - v(xbias.dac_diode)
+meas tran ring_gate_offset avg ring_gate from=3.9u to=4u
+meas tran dac_gate_offset avg dac_gate from=3.9u to=4u
+let ring_gate_offset_mv = ring_gate_offset*1e3
+let dac_gate_offset_mv = dac_gate_offset*1e3
+
+* Report the references and the block supply currents
+meas tran vref_level avg v(vref) from=3.5u to=4u
+meas tran vmid_level avg v(vmid) from=3.5u to=4u
+meas tran bias_current avg i(Vbias_sense) from=3.5u to=4u
+meas tran midrail_current avg i(Vmidrail_sense) from=3.5u to=4u
+meas tran supply_level avg v(vdd) from=3.5u to=4u
+let startup_vref_v = vref_level
+let startup_vmid_v = vmid_level
+let bias_supply_ua = bias_current*1e6
+let midrail_supply_ua = midrail_current*1e6
+let bias_power_uw = bias_current*supply_level*1e6
 echo "startup_settle_us = $&startup_settle_us"
 echo "startup_drift_pct = $&startup_drift_pct"
+echo "ring_gate_offset_mv = $&ring_gate_offset_mv"
+echo "dac_gate_offset_mv = $&dac_gate_offset_mv"
+echo "startup_vref_v = $&startup_vref_v"
+echo "startup_vmid_v = $&startup_vmid_v"
+echo "bias_supply_ua = $&bias_supply_ua"
+echo "midrail_supply_ua = $&midrail_supply_ua"
+echo "bias_power_uw = $&bias_power_uw"
 .endc
 .end

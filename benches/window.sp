@@ -8,14 +8,6 @@ Window threshold
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* Bias the window from the bias block, enabled and out of settle
-* The block's other current outputs sink from diode loads like those of their own blocks.
-Xbias vdd vss vdd vss i_pump i_mid i_ring i_dac i_sink vref bias
-Vmeter i_window i_sink 0
-XMpumpload i_pump i_pump vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMmidload i_mid i_mid vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Cw_i_window i_window vss 10f
-
 * Drive ref and fb through their own reference drivers
 Vref refsource 0 PULSE(0 {vdd} 0.5n 100p 100p 2n 16n)
 Vfb fbsource 0 PULSE(0 {vdd} {0.5n+skew} 100p 100p 2n 16n)
@@ -23,7 +15,8 @@ Xrefdrive vdd vss refsource ref refdrive
 Xfbdrive vdd vss fbsource fb refdrive
 
 * Load the window with a flop input and wire
-Xdut vdd vss i_window ref fb flag window
+* The window's delays come from poly resistors, so i_window carries nothing and is tied to vss.
+Xdut vdd vss vss ref fb flag window
 Xload vss flag vss vss vdd vdd loadq sky130_fd_sc_hd__dfxtp_1
 Cw_flag flag vss 10f
 
@@ -34,8 +27,8 @@ option noinit
 * Bisect the threshold for fb late, then for fb early
 foreach sign 1 -1
   set inside = 0
-  set outside = 256e-12
-  repeat 9
+  set outside = 192e-12
+  repeat 8
     let middle = ($inside + $outside) / 2
     set middle = $&middle
     let skew = $sign * $middle
@@ -69,10 +62,7 @@ foreach sign 1 -1
   echo "threshold_ps = $&threshold"
 end
 
-* Report the bias current beside the thresholds
-op
-let current = i(Vmeter) * 1e6
-echo "bias_ua = $&current"
+* Report both thresholds
 echo "threshold_late_ps = $late"
 echo "threshold_early_ps = $early"
 .endc

@@ -3,25 +3,34 @@
 .subckt pfd vdd vss ref fb force_up force_dn up upb dn dnb
 
 * Catch the ref edge
+* Forcing one side disarms the other catch and holds this side's output low, so no reset can end the forced pulse.
 * Widths are 2.5 times what speed alone needs, to hold the Up and Down widths within a few ps under mismatch.
 * ua is precharged while ref is low and floats for at most half a period after the edge.
-XUpa ua ref vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ precharge within a few ns
+XUpa ua ref uf vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ precharge within a few ns
+XUpf uf force_dn vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 2x XUpa: stops the precharge while Down is forced
+XUnf ua force_dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ disarms Up while Down is forced: static, small load on ua
+XUnh ub force_up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds Up on while forced: static, small load on ub
 XUna ua rst vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ clears the arm within the reset pulse
 XUpb ub ua vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ ends the Up pulse
 XUn1 ub ref us vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ stack: 2x for the series pair
 XUn2 us ua vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ stack: 2x for the series pair
 Cw_ua ua vss 1f $ wire estimate
 Cw_ub ub vss 1f $ wire estimate
+Cw_uf uf vss 0.5f $ wire estimate
 
 * Catch the fb edge
 * XDna clears da more slowly than XUna clears ua, so Down ends about 13 ps after Up. This cancels the pump's own charge at lock, which otherwise sits near +1.2 fC at every corner.
-XDpa da fb vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ as XUpa
+XDpa da fb df vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ as XUpa
+XDpf df force_up vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as XUpf
+XDnf da force_up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XUnf
+XDnh db force_dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XUnh
 XDna da rst vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.15 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 $ weaker than XUna by the 13 ps
 XDpb db da vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as XUpb
 XDn1 db fb ds vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as XUn1
 XDn2 ds da vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as XUn2
 Cw_da da vss 1f $ wire estimate
 Cw_db db vss 1f $ wire estimate
+Cw_df df vss 0.5f $ wire estimate
 
 * Detect both outputs up
 XRp1 rs1 ub vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ series pull-up, 3x

@@ -5,8 +5,10 @@ The plan was reviewed before any circuit was designed, and the faults that the
 reviewers could show with a concrete case are kept here with the fix and the
 test or run that covers each. A second review of the plan added the cases
 SR-1 to SR-5, and the first transistor loop added LS-1 and LS-2, which change
-the controller and the lock bench. "Pending" means that the part which covers
-the case is not built yet, and the same item stands in ``signoff/pending``.
+the controller and the lock bench. The review of the first transistor loop
+(RV-1 to RV-17) and the review of the plan's second revision (PR-1 to PR-5)
+follow. "Pending" means that the part which covers the case is not built yet
+or that its row is not met, and the same item stands in ``signoff/pending``.
 
 First review
 ------------
@@ -182,3 +184,250 @@ Transistor loop
        with the oscillator and dividers fitted at the corner, and ten cycles on
        transistors started in lock.
      - Lock bench rows ``lock_check_count`` and ``lock_check_sign``.
+
+First transistor loop
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV-1
+     - high
+     - A lock run at tt that settled where the delta-sigma dither crossed a
+       major carry kept a ±100 to 230 ps wander, because each code change
+       kicked the DAC's gate line and cells that turned off let their sources
+       fall to ground.
+     - Current-steering DAC cells with a dump node at ``islow``'s level,
+       cascoded sources, unary top bits and a large gate-line capacitor.
+     - Own row ``dac_dither`` (DAC bench ``dither_error_lsb``) at every
+       corner; lock bench.
+   * - RV-2
+     - high
+     - The lock run ended 20 cycles after the fourth reversal at the finest
+       gear, half a limit cycle, and did not need lock.
+     - The settling run ends after lock has been asserted and held for 100
+       cycles, and every loop figure is taken over those cycles.
+     - Lock bench rows ``lock_typical``, ``lock_corners``,
+       ``static_phase_error`` and the fast-node rows.
+   * - RV-3
+     - high
+     - The ten-cycle transistor check did not start in lock, a missing
+       decision counted as right, and at ff only late cycles were judged.
+     - The check starts from a settled ring, runs once early and once late,
+       prints the offset's drift per cycle, and counts a missing decision
+       wrong.
+     - Own rows ``lock_check_count``, ``lock_check_sign`` and
+       ``lock_check_drift``; measurement tests.
+   * - RV-4
+     - medium
+     - The fitted oscillator took Kv from a parabola through the pump's full
+       swing 15 to 30 ns after a DC start, the slow pole from its design value
+       and fb's edge from a fixed shape.
+     - Kv from small steps around the rest point after 150 ns or more, the slow
+       pole from a DAC-step run, fb's edge from the counter's output stage.
+     - Lock bench fit log; row ``model_agreement``.
+   * - RV-5
+     - high
+     - The loop rested at vdd/2 while the benches held the fast node at 0.9 V,
+       and a fully-on pump left 0.75 to 1.05 V at the supply's ends.
+     - ``vmid`` and the pump's 150 mV come from a PNP bandgap, the ring's pair
+       compares ``vfast`` with ``vmid``, and the benches take ``vmid`` from the
+       mid-rail block.
+     - Own rows ``pump_full_up`` and ``pump_full_down`` at every corner.
+   * - RV-6
+     - high
+     - Kv at 1 GHz spanned 474 to 2120 MHz/V over the corners, so the bandwidth
+       spanned about 0.7 to 3.2 MHz.
+     - A 4-bit Kv code on the fast-path tail, set by the state ``gain`` from
+       two forced counts.
+     - Own rows ``kv_span``, ``kv_step`` and ``kv_rest`` (band bench); model
+       rows ``bandwidth_low`` and ``bandwidth_high`` at every corner.
+   * - RV-7
+     - high
+     - The fast pair's divider reference, the mid-rail and the slow-path
+       resistor gave about 6.6, 9 and 4 ps rms by the plan's own arithmetic.
+     - The pair's reference is ``vmid``, a quiet bandgap output, and a lower
+       slow-path resistor with a larger capacitor.
+     - Model row ``jitter`` with every source from ``.noise``.
+   * - RV-8
+     - high
+     - The ring moves 10.5 % over temperature at a fixed band and code, more
+       than the DAC span left after a search, and the project's row
+       ``ring_drift`` held the raw drift to a limit no DAC change can meet.
+     - A 12-bit DAC spanning at least 40 % of frequency that tracks the ring's
+       base current. The locked row ``drift_margin`` replaces ``ring_drift``,
+       because it holds the DAC span left after the worst search against the
+       drift, which is what decides whether the loop stays locked.
+     - Row ``drift_margin`` at every corner; model row ``temperature_ramp``.
+   * - RV-9
+     - medium
+     - The kit scales mismatch by ``mult``, so every ``m=`` drew one finger's
+       offset.
+     - Every kit device with ``m=N`` carries ``mult=N``.
+     - Every mismatch row, rerun.
+   * - RV-10
+     - high
+     - Under Verilator a reset held from time zero never reset the register
+       block, because it was clocked by a gated write clock.
+     - The registers are written on the reference clock with a write enable.
+     - Logic bench (Verilator) normal starts; Icarus reset test.
+   * - RV-11
+     - medium
+     - In track 24 window flags came before 32 same-sign decisions, so a
+       frequency step above about 1.0 MHz lost lock.
+     - The boost needs 8 same-sign decisions in a run with flags.
+     - Logic bench frequency steps of 1.26 and 1.5 MHz.
+   * - RV-12
+     - medium
+     - A window that kept flagging held acquire forever with neither lock nor
+       failure.
+     - Calibration failure after 4096 cycles in acquire.
+     - Logic bench case with the flag held high.
+   * - RV-13
+     - medium
+     - With the reference stopped ``lock`` stayed high.
+     - A watchdog in the ``fb`` domain clears ``lock`` when 4 ``fb`` edges pass
+       without a reference edge.
+     - Logic bench case with the reference stopped.
+   * - RV-14
+     - low
+     - A preset start skipped settle, so the bias filters opened cold.
+     - Preset starts pass through settle.
+     - Logic bench preset cases.
+   * - RV-15
+     - high
+     - At the crossings the window flagged at 130.8 ps, the drift after the
+       filters opened was 1.78 %, Kv was 474 MHz/V and the duty cycle left
+       little for mismatch.
+     - The crossings are corners 4 and 5 of the locked limits.
+     - Every block row at five corners.
+   * - RV-16
+     - medium
+     - The controller testbench read the phase as if fb had a 50 % duty and
+       had no noise.
+     - The logic bench's plant reads fb's level with the divider's measured
+       high time and adds fixed-seed jitter.
+     - Logic bench.
+   * - RV-17
+     - low
+     - The lock bench's own measurements had no tests, and two of them paired
+       edges by different rules.
+     - They move into the measurement code with known-answer tests.
+     - Measurement tests (``make test``).
+
+Second revision of the plan
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - PR-1
+     - high
+     - With 32-cycle counts the Kv count was about 13 at the target with ±2
+       counts of error, so the bandwidth could land at 1.34 or 2.7 MHz.
+     - 128-cycle counts each way, a target count from the band bench's
+       chord-to-slope ratio, and a code spanning 5 times with no step above
+       ×1.15.
+     - Model rows ``bandwidth_low`` and ``bandwidth_high`` at five corners;
+       own rows ``kv_span`` and ``kv_step``.
+   * - PR-2
+     - high
+     - If ``kv`` switches tail units in and out, the rest frequency moves by
+       10 % or more after the band was chosen.
+     - Units not in the pair are split evenly between the ring and the dump by
+       a fixed branch.
+     - Own row ``kv_rest`` (band bench).
+   * - PR-3
+     - high
+     - The 1.78 % drift after the bias filters opened at ss and -40 °C outran
+       the fine gear, so lock took about 30 µs.
+     - The filters open without a step, and the own row on that drift holds
+       0.25 %.
+     - Own row ``startup_hold`` at five corners; model row ``lock_time``.
+   * - PR-4
+     - high
+     - At N = 18 with the bandwidth 20 % high, 3 fC of the pump's own charge
+       plus 4 fC from a 40 ps offset gave -34.4 dBc.
+     - The pump's own net charge is held to 1.5 fC.
+     - Own row ``pump_net_charge``; rows ``reference_spur`` and
+       ``reference_spur_40ps`` at five corners.
+   * - PR-5
+     - medium
+     - The search error and the temperature drift can fall on the same side
+       of mid code, leaving 0.2 % of a 30 % DAC.
+     - The DAC spans at least 40 % at every corner.
+     - Row ``drift_margin``; model row ``temperature_ramp``.
+
+Rail exit in acquire
+--------------------
+
+The logic bench around the loop model found that the plan's rail exit in
+acquire could not lock (LB-1). The change below was reviewed before it was
+built, by one reviewer who had only the specification and the plan and who
+worked the cases on a reference-rate loop model of its own (RA-1 to RA-4). No
+circuit was simulated for this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - LB-1
+     - high
+     - With the DAC spanning about ±20 % and band steps of 2 to 5.5 %, "one
+       band toward the rail, DAC to mid" moves the ring 15 to 18 % away from
+       the target, beyond the proportional path's pull-in of about 12 %. The
+       sampler then reads early while the PFD pushes Up, and acquire times out
+       into calibration failure.
+     - The exit keeps the DAC code at the rail on the new band, resets the gear
+       to 4 DAC steps and restarts the acquire timer.
+     - Logic bench cases at the top and bottom rail.
+   * - RA-1
+     - high
+     - N = 16, bandwidth 20 % low, fb high 5 ns, ring 4.3 % fast at mid code:
+       18 of 64 starting phases ran the 4-step integrator the wrong way in the
+       first 11 cycles, while the phase lay outside fb's high time, and ended
+       in calibration failure without reaching a rail.
+     - The integrator holds its code for 32 cycles at the start of acquire and
+       after the rail exit, while the proportional path pulls the phase in.
+     - Logic bench case from the worst starting phase.
+   * - RA-2
+     - medium
+     - From the search's mid-code start the DAC never reaches a rail when the
+       target lies beyond its reach: the loop slips, the gear falls to 1/64 and
+       the acquire time-out fires.
+     - None in the logic. The rail exit serves preset starts and drift during
+       acquire, and a cold start whose target lies beyond the DAC's reach ends
+       in calibration failure. The datasheet says so.
+     - Logic bench case with a target no band reaches.
+   * - RA-3
+     - low
+     - After a rail exit the loop can lock 0 to 5.5 % from the rail, less than
+       the 10.5 % drift the budget keeps on each side, so a later drift sends
+       track back to search.
+     - None. Track's own rail exit returns to search, which restores the
+       margin. The datasheet lists it as a limit of preset starts.
+     - Not covered by a case.
+   * - RA-4
+     - low
+     - Read literally, the rail count keeps running while the DAC stays at the
+       rail, so calibration fails one cycle after the exit.
+     - The exit clears the rail count together with the gear and the acquire
+       timer.
+     - Logic bench rail cases.

@@ -369,3 +369,196 @@ def test_worst_by_magnitude(values, expected):
 def test_worst_of_nothing_raises():
     with pytest.raises(ValueError):
         measure.worst([])
+
+
+# ring cycles per feedback period
+
+def divided_edges(n, periods, period=1e-9, delay=150e-12):
+    clk = np.arange(n * periods + 2) * period
+    fb = clk[::n][: periods + 1] + delay
+    return clk, fb
+
+
+def test_ring_counts_of_a_clean_divider():
+    clk, fb = divided_edges(16, 9)
+    assert measure.ring_counts(clk, fb) == [16] * 9
+
+
+def test_ring_counts_catch_a_lost_and_a_doubled_edge():
+    clk, fb = divided_edges(16, 9)
+    lost = np.delete(clk, 40)
+    assert measure.ring_counts(lost, fb) == [16, 16, 15] + [16] * 6
+    doubled = np.sort(np.append(clk, clk[70] + 0.5e-9))
+    assert measure.ring_counts(doubled, fb) == [16] * 4 + [17] + [16] * 4
+
+
+def test_ring_counts_bad_input_raises():
+    clk, fb = divided_edges(16, 3)
+    with pytest.raises(ValueError):
+        measure.ring_counts(clk, fb[:1])
+    with pytest.raises(ValueError):
+        measure.ring_counts(clk[:20], fb)
+    with pytest.raises(ValueError):
+        measure.ring_counts([], fb)
+    with pytest.raises(ValueError):
+        measure.ring_counts(clk, fb[::-1])
+
+
+# sampler decisions and correction signs
+
+def test_decisions_read_levels_and_unresolved():
+    t = np.arange(6) * 1e-9
+    v = np.array([1.8, 1.8, 0.0, 0.9, 1.7, 0.1])
+    got = measure.decisions(t, v, [0.5e-9, 2e-9, 3e-9, 4e-9, 5e-9, 7e-9], 1.8)
+    assert got == [1, 0, None, 1, 0, None]
+
+
+def test_wrong_sign_cycles_known_answer():
+    offsets = np.array([-50e-12, -40e-12, 30e-12, 45e-12, 5e-12])
+    early = [1, 1, 0, 0, None]
+    push = np.array([-3e-3, -2e-3, 2e-3, 3e-3, 0.0])
+    assert measure.wrong_sign_cycles(offsets, early, push) == (0, 4)
+
+
+@pytest.mark.parametrize("fault", ["decision", "push", "missing"])
+def test_wrong_sign_cycles_catch_each_fault(fault):
+    offsets = np.array([-50e-12, 40e-12, 30e-12])
+    early = [1, 0, 0]
+    push = np.array([-3e-3, 2e-3, 2e-3])
+    if fault == "decision":
+        early[1] = 1
+    elif fault == "push":
+        push[1] = -2e-3
+    else:
+        early[1] = None
+    assert measure.wrong_sign_cycles(offsets, early, push) == (1, 3)
+
+
+def test_wrong_sign_cycles_swapped_sign_fails_every_cycle():
+    offsets = np.array([-50e-12, -30e-12, 30e-12, 50e-12])
+    early = [0, 0, 1, 1]
+    push = np.array([3e-3, 2e-3, -2e-3, -3e-3])
+    assert measure.wrong_sign_cycles(offsets, early, push) == (4, 4)
+
+
+def test_wrong_sign_cycles_bad_input_raises():
+    with pytest.raises(ValueError):
+        measure.wrong_sign_cycles([50e-12, 40e-12], [0], [1e-3, 1e-3])
+    with pytest.raises(ValueError):
+        measure.wrong_sign_cycles([50e-12], [0], [float("nan")])
+
+
+# offset drift
+
+def relaxing_run(start, drift, pull, rest, cycles=10):
+    run = [start]
+    for _ in range(cycles - 1):
+        run.append(run[-1] + pull * (run[-1] - rest) + drift)
+    return np.array(run)
+
+
+@pytest.mark.parametrize("drift", [1.5e-12, -3e-12, 0.0])
+def test_offset_drift_known_answer(drift):
+    rest = -12e-12
+    early = relaxing_run(-50e-12, drift, -0.2, rest)
+    late = relaxing_run(50e-12, drift, -0.2, rest)
+    for runs in ([early, late], [late, early]):
+        found, pull = measure.offset_drift(runs, rest=rest)
+        assert found == pytest.approx(drift, abs=1e-16)
+        assert pull == pytest.approx(-0.2, rel=1e-9)
+
+
+def test_offset_drift_of_a_free_ring():
+    run = -50e-12 + 4e-12 * np.arange(10)
+    found, pull = measure.offset_drift([run, run + 100e-12])
+    assert found == pytest.approx(4e-12, abs=1e-16)
+    assert pull == pytest.approx(0.0, abs=1e-9)
+
+
+def test_offset_drift_bad_input_raises():
+    with pytest.raises(ValueError):
+        measure.offset_drift([])
+    with pytest.raises(ValueError):
+        measure.offset_drift([[1e-12, 2e-12]])
+    with pytest.raises(ValueError):
+        measure.offset_drift([np.full(10, 5e-12)])
+    with pytest.raises(ValueError):
+        measure.offset_drift([[1e-12, float("nan"), 3e-12]])
+
+
+# lock held for the measuring window
+
+def test_hold_span_of_a_held_lock():
+    lock = [0] * 30 + [1] * 101
+    assert measure.hold_span(lock, 100) == (30, 131, False)
+
+
+def test_hold_span_reports_a_fall():
+    lock = [0] * 30 + [1] * 50 + [0] + [1] * 60
+    start, end, fell = measure.hold_span(lock, 100)
+    assert (start, fell) == (30, True)
+    assert end == 131
+
+
+def test_hold_span_incomplete_or_never():
+    assert measure.hold_span([0] * 10 + [1] * 50, 100) == (10, None, False)
+    assert measure.hold_span([0] * 10, 100) == (None, None, False)
+    with pytest.raises(ValueError):
+        measure.hold_span([0, 2, 1], 1)
+    with pytest.raises(ValueError):
+        measure.hold_span([0, 1], 0)
+
+
+# controller log
+
+def test_read_cycle_log():
+    cycles, mark = measure.read_cycle_log(CASES / "cycle_log_locked.txt")
+    assert [record["cycle"] for record in cycles] == [1, 2, 3, 4, 5]
+    assert [record["lock"] for record in cycles] == [0, 0, 1, 1, 1]
+    assert cycles[1]["code"] == 2047
+    assert mark == ("done", {"cycle": 5, "time_ps": 80004})
+
+
+@pytest.mark.parametrize("case", ["cycle_log_gap.txt", "cycle_log_garbled.txt", "absent.txt"])
+def test_read_cycle_log_refuses_bad_logs(case):
+    with pytest.raises(ValueError):
+        measure.read_cycle_log(CASES / case)
+
+
+def test_phase_pairs_keep_reference_times():
+    ref = np.arange(10) / F_REF
+    fb = np.delete(ref - 25e-12, 3)
+    times, offsets = measure.phase_pairs(ref, fb)
+    assert np.allclose(times, np.delete(ref, 3), rtol=0, atol=1e-18)
+    assert np.allclose(offsets, -25e-12, rtol=0, atol=1e-16)
+
+
+# slow pole from a step response
+
+@pytest.mark.parametrize("tau", [20e-9, 53e-9, 106e-9])
+def test_step_time_constant_known_answer(tau):
+    t = np.arange(-10e-9, 150e-9, 1e-9)
+    rng = np.random.default_rng(3)
+    y = np.where(t > 0, 1.02e9 - 0.02e9 * np.exp(-t / tau), 1.0e9) + rng.normal(0, 2e4, t.size)
+    found, final, initial = measure.step_time_constant(t, y, 0.0)
+    assert found == pytest.approx(tau, rel=0.03)
+    assert final == pytest.approx(1.02e9, rel=1e-5)
+    assert initial == pytest.approx(1.0e9, rel=1e-5)
+
+
+def test_step_time_constant_of_a_falling_step():
+    t = np.arange(0.0, 200e-9, 0.5e-9)
+    y = 0.98e9 + 0.02e9 * np.exp(-(t - 10e-9) / 40e-9)
+    found, final, initial = measure.step_time_constant(t, y, 10e-9)
+    assert found == pytest.approx(40e-9, rel=1e-3)
+    assert final < initial
+
+
+def test_step_time_constant_bad_input_raises():
+    t = np.arange(0.0, 20e-9, 1e-9)
+    with pytest.raises(ValueError):
+        measure.step_time_constant(t, np.full(t.size, 1e9), 0.0)
+    with pytest.raises(ValueError):
+        measure.step_time_constant(t, 1e9 - 1e7 * np.exp(-t / 1e-6), 0.0)
+    with pytest.raises(ValueError):
+        measure.step_time_constant(t, 1e9 - 1e7 * np.exp(-t / 5e-9), 19.5e-9)

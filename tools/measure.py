@@ -139,18 +139,24 @@ def duty_cycle(t, v, level, skip=0):
     return 100.0 * high / (last - first)
 
 
-def phase_offsets(ref_edges, fb_edges):
-    """Offsets t_fb - t_ref in seconds (positive when feedback is late).
+def phase_pairs(ref_edges, fb_edges):
+    """Pair each reference edge with its nearest feedback edge.
 
-    A reference edge is kept only when a feedback edge lies within half the
-    median reference period of it.
+    Returns (ref_times, offsets) in seconds, offset = t_fb - t_ref (positive
+    when feedback is late). A reference edge is kept only when a feedback edge
+    lies within half the median reference period of it. Every measurement of
+    the lock bench pairs edges through this function.
     """
     ref = np.asarray(ref_edges, dtype=float)
     fb = np.asarray(fb_edges, dtype=float)
+    if ref.ndim != 1 or fb.ndim != 1:
+        raise ValueError("edge times must be 1-D")
     if ref.size < 2:
         raise ValueError("need at least two reference edges to know the period")
     if fb.size == 0:
         raise ValueError("no feedback edges")
+    if not (np.all(np.isfinite(ref)) and np.all(np.isfinite(fb))):
+        raise ValueError("edge time not finite")
     if np.any(np.diff(ref) <= 0) or np.any(np.diff(fb) <= 0):
         raise ValueError("edge times must increase")
     half_period = 0.5 * np.median(np.diff(ref))
@@ -161,10 +167,15 @@ def phase_offsets(ref_edges, fb_edges):
     earlier, later = padded[index], padded[index + 1]
     nearest = np.where(ref - earlier <= later - ref, earlier, later)
     offsets = nearest - ref
-    offsets = offsets[np.abs(offsets) < half_period]
-    if offsets.size == 0:
+    kept = np.abs(offsets) < half_period
+    if not np.any(kept):
         raise ValueError("no feedback edge within half a reference period of any reference edge")
-    return offsets
+    return ref[kept], offsets[kept]
+
+
+def phase_offsets(ref_edges, fb_edges):
+    """Offsets t_fb - t_ref in seconds of the paired edges (see phase_pairs)."""
+    return phase_pairs(ref_edges, fb_edges)[1]
 
 
 def lock_figures(offsets, last=20):
@@ -322,3 +333,214 @@ def worst(values, key=abs):
     if not values:
         raise ValueError("no values")
     return max(values, key=key)
+
+
+def ring_counts(clk_edges, fb_edges, guard=50e-12):
+    """Ring cycles in each whole feedback period.
+
+    A period runs from guard before one rising fb edge to guard before the
+    next, and holds the rising clk edges inside it. The guard keeps the clk
+    edge that launches fb inside its own period, because fb follows it by a
+    clock-to-output delay.
+    """
+    clk = np.asarray(clk_edges, dtype=float)
+    fb = np.asarray(fb_edges, dtype=float)
+    if clk.ndim != 1 or fb.ndim != 1:
+        raise ValueError("edge times must be 1-D")
+    if fb.size < 2:
+        raise ValueError(f"{fb.size} feedback edges, need two for a whole period")
+    if not (np.all(np.isfinite(clk)) and np.all(np.isfinite(fb))):
+        raise ValueError("edge time not finite")
+    if np.any(np.diff(fb) <= 0) or np.any(np.diff(clk) <= 0):
+        raise ValueError("edge times must increase")
+    if clk.size == 0 or clk[0] > fb[0] - guard or clk[-1] < fb[-1] - guard:
+        raise ValueError("clk edges do not cover the feedback periods")
+    bounds = fb - guard
+    return [int(count) for count in np.diff(np.searchsorted(clk, bounds, side="left"))]
+
+
+def decisions(t, v, times, vdd, low=0.3, high=0.7):
+    """Level of a logic output at each of `times`: 1 high, 0 low, None unresolved.
+
+    A value between low and high times vdd, or a time outside the data, is
+    no decision.
+    """
+    t, v = _signal(t, v)
+    result = []
+    for time in np.asarray(times, dtype=float):
+        if not (t[0] <= time <= t[-1]):
+            result.append(None)
+            continue
+        level = float(np.interp(time, t, v)) / vdd
+        result.append(1 if level >= high else 0 if level <= low else None)
+    return result
+
+
+def wrong_sign_cycles(offsets, early, push, threshold=10e-12):
+    """Cycles whose decision or fast-node push has the wrong sign for the offset.
+
+    offsets are t_fb - t_ref in seconds, early the sampler's decisions (1 when
+    it says fb is early, 0 late, None missing) and push the change of the fast
+    node across each cycle's pump pulse in volts. A late fb must pump the fast
+    node up and read late. A missing decision counts wrong. Cycles whose offset
+    is smaller than threshold carry no sign and are left out, so the count of
+    judged cycles is returned beside the count of wrong ones.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    push = np.asarray(push, dtype=float)
+    early = list(early)
+    if not (offsets.ndim == 1 and offsets.shape == push.shape and len(early) == offsets.size):
+        raise ValueError("offsets, decisions and pushes must have one entry a cycle")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(push))):
+        raise ValueError("offset or push not finite")
+    wrong = 0
+    judged = 0
+    for offset, decision, change in zip(offsets, early, push):
+        if abs(offset) < threshold:
+            continue
+        judged += 1
+        right_decision = decision is not None and decision == (1 if offset < 0 else 0)
+        right_push = change * offset > 0
+        if not (right_decision and right_push):
+            wrong += 1
+    return wrong, judged
+
+
+def offset_drift(runs, rest=0.0):
+    """Drift of the offset per cycle, in seconds, and the loop's pull per cycle.
+
+    Each run is a sequence of offsets (t_fb - t_ref, one a reference cycle).
+    The change from each cycle to the next is fitted over all runs as
+    pull * (offset - rest) + drift, so the proportional path's pull toward the
+    settled offset `rest` is taken out and drift is what the ring adds on its
+    own. Returns (drift, pull); pull is negative for a loop that corrects.
+    """
+    x, y = [], []
+    for run in runs:
+        run = np.asarray(run, dtype=float)
+        if run.ndim != 1 or run.size < 3:
+            raise ValueError("every run needs at least three offsets")
+        if not np.all(np.isfinite(run)):
+            raise ValueError("offset not finite")
+        x.append(run[:-1] - rest)
+        y.append(np.diff(run))
+    if not x:
+        raise ValueError("no runs")
+    x = np.concatenate(x)
+    y = np.concatenate(y)
+    if np.ptp(x) == 0:
+        raise ValueError("offsets do not vary, so the pull and the drift cannot be told apart")
+    pull, drift = np.polyfit(x, y, 1)
+    return float(drift), float(pull)
+
+
+def hold_span(lock, hold):
+    """First cycle of a lock held for `hold` more cycles, and whether it fell.
+
+    lock is the lock flag of each reference cycle. Returns (start, end, fell):
+    start is the index of the first locked cycle, end the index just past the
+    `hold` cycles that follow it, and fell is True when lock went low anywhere
+    after start within the record. start and end are None when lock was never
+    asserted or the record ends before the hold is complete.
+    """
+    flags = [int(value) for value in lock]
+    if any(value not in (0, 1) for value in flags):
+        raise ValueError("lock flags must be 0 or 1")
+    if hold < 1:
+        raise ValueError("hold must be at least 1")
+    if 1 not in flags:
+        return None, None, False
+    start = flags.index(1)
+    fell = 0 in flags[start:]
+    end = start + 1 + hold
+    if end > len(flags):
+        return start, None, fell
+    return start, end, fell
+
+
+def read_cycle_log(path):
+    """Read the lock bench controller log into a list of records and its end mark.
+
+    A line "cycle N name value ..." gives the record of cycle N, and the
+    cycles must run 1, 2, 3 without a gap. A line "done", "fell" or "cap"
+    followed by name value pairs marks the end, and the last one is returned
+    as (keyword, record), or None. Every value is an integer, and a line of
+    any other form raises.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error.strerror})") from None
+    cycles = []
+    mark = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0]
+        pairs = fields[2:] if keyword == "cycle" else fields[1:]
+        if keyword not in ("cycle", "done", "fell", "cap") or len(pairs) % 2 or (keyword == "cycle"
+                                                                                 and len(fields) < 2):
+            raise ValueError(f"{path}: unreadable line {number}: {line!r}")
+        try:
+            record = {pairs[i]: int(pairs[i + 1]) for i in range(0, len(pairs), 2)}
+            if keyword == "cycle":
+                record["cycle"] = int(fields[1])
+        except ValueError:
+            raise ValueError(f"{path}: value not an integer on line {number}: {line!r}") from None
+        if keyword == "cycle":
+            if record["cycle"] != len(cycles) + 1:
+                raise ValueError(f"{path}: cycle {record['cycle']} on line {number} out of order")
+            cycles.append(record)
+        else:
+            mark = (keyword, record)
+    return cycles, mark
+
+
+def step_time_constant(t, y, t_step, shortest=0.2e-9, longest=2e-6):
+    """Single-pole fit y = final + (initial - final) * exp(-(t - t_step) / tau) after a step.
+
+    Only samples after t_step are used. tau is searched on a logarithmic grid
+    between shortest and longest and refined by golden section, with final and
+    initial solved by least squares at each tau. Returns (tau, final, initial).
+    A record shorter than a fifth of the fitted tau, or a step no larger than
+    three times the fit's rms residual (or a millionth of the level), raises,
+    because the exponential is then not known.
+    """
+    t, y = _signal(t, y)
+    after = t > t_step
+    if np.count_nonzero(after) < 8:
+        raise ValueError("fewer than eight samples after the step")
+    x, value = t[after] - t_step, y[after]
+
+    def solve(tau):
+        decay = np.exp(-x / tau)
+        basis = np.column_stack((1 - decay, decay))
+        coefficients, *_ = np.linalg.lstsq(basis, value, rcond=None)
+        residual = float(np.sum((basis @ coefficients - value) ** 2))
+        return residual, coefficients
+
+    # search the grid, then refine around its best point
+    grid = np.geomspace(shortest, longest, 200)
+    errors = [solve(tau)[0] for tau in grid]
+    best = int(np.argmin(errors))
+    low, high = math.log(grid[max(best - 1, 0)]), math.log(grid[min(best + 1, grid.size - 1)])
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        first, second = high - ratio * (high - low), low + ratio * (high - low)
+        if solve(math.exp(first))[0] < solve(math.exp(second))[0]:
+            high = second
+        else:
+            low = first
+    tau = math.exp((low + high) / 2)
+    _, (final, initial) = solve(tau)
+    if best in (0, grid.size - 1):
+        raise ValueError(f"time constant at the end of the search range ({tau:.3g} s)")
+    if x[-1] < tau / 5:
+        raise ValueError(f"record of {x[-1]:.3g} s is too short for a time constant of {tau:.3g} s")
+    residual, _ = solve(tau)
+    noise = math.sqrt(residual / x.size)
+    if abs(final - initial) <= max(3 * noise, 1e-6 * max(abs(final), abs(initial))):
+        raise ValueError("no step in the response above its noise")
+    return tau, float(final), float(initial)

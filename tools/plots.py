@@ -49,21 +49,16 @@ def tuning(log_path, output, label):
 # Plot the phase offset and DAC code of a lock bench settling run
 def lock_transient(run_folder, output, label):
     folder = Path(run_folder)
-    data = measure.read_wrdata(folder / "settling.txt", ["ref", "fb", "vfast"])
+    data = measure.read_wrdata(folder / "settling.txt", ["ref", "fb", "vfast", "vmid"])
     ref_edges = measure.crossings(*data["ref"], float(np.max(data["ref"][1])) / 2)
     fb_edges = measure.crossings(*data["fb"], float(np.max(data["fb"][1])) / 2)
-    offsets = measure.phase_offsets(ref_edges, fb_edges)
-    paired = [edge for edge in ref_edges if np.min(np.abs(fb_edges - edge)) < 0.5 / F_REF]
-    codes, gears, times = [], [], []
-    for line in (folder / "settling_controller.log").read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0] == "cycle":
-            record = {fields[i]: int(fields[i + 1]) for i in range(0, len(fields) - 1, 2)}
-            times.append(record["time_ps"] * 1e-6)
-            codes.append(record["code"] + 0.0)
-            gears.append(record["gear"])
+    paired, offsets = measure.phase_pairs(ref_edges, fb_edges)
+    cycles, _ = measure.read_cycle_log(folder / "settling_controller.log")
+    times = [record["time_ps"] * 1e-6 for record in cycles]
+    codes = [record["dac"] for record in cycles]
+    gears = [record["gear"] for record in cycles]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.8), dpi=100, sharex=True)
-    top.plot(np.array(paired) * 1e6, np.array(offsets) * 1e12, marker=".", markersize=2, linewidth=0.6)
+    top.plot(paired * 1e6, offsets * 1e12, marker=".", markersize=2, linewidth=0.6)
     top.set_ylabel("feedback offset (ps)")
     top.set_title(f"Lock from a 500 ps step, settling run of the lock bench, {label}", fontsize=10)
     top.grid(True, alpha=0.3)

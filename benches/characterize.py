@@ -1,0 +1,823 @@
+#!/usr/bin/env python3
+# Recoda block characterization for the loop model
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import measure  # noqa: E402
+
+F_REF = 62.5e6
+T_REF = 1.0 / F_REF
+TEMPERATURES = (-40.0, 27.0, 125.0)
+MID_CODE = 2048
+TOP_CODE = 4095
+BAND_KV = 8
+KV_CODES = (0, 7, 15)
+FAST_SWING = 0.15
+DAC_TRANSFER_CODES = (0, 256, 512, 768, 1024, 1280, 1536, 1792, 2047, 2048, 2304, 2560, 2816, 3072, 3328, 3584,
+                      3840, 4095)
+PUMP_POINTS = (0.75, 0.825, 0.9, 0.975, 1.05)
+DIVIDER_CLOCK_HZ = 1.0e9
+DRIFT_TIMES = (0.0, 0.1e-6, 0.2e-6, 0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6, 16e-6, 32e-6, 60e-6)
+BENCH_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4",
+               "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_16",
+               "sky130_fd_sc_hd__dfxtp_1"]
+
+# Windows of the ring runs: settle, then count edges
+MID_BAND = 16
+RING_STEP_PS = 25
+RING_SETTLE_NS = 100.0
+BAND_SETTLE_NS, BAND_COUNT_NS = 3.0, 6.0
+FAST_SETTLE_NS, FAST_COUNT_NS = 7.0, 6.0
+CODE_SETTLE_NS, CODE_STEP_NS = 3.0, 100.0
+SETTLED = 0.003
+
+
+def log(message):
+    print(f"characterize: {message}", flush=True)
+
+
+class SimulationError(SystemExit):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"characterize: missing environment {', '.join(missing)}")
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "temperature": float(os.environ["SIGNOFF_TEMP"]),
+    }
+
+
+# Copy the kit cells that the decks use and the block netlist lacks
+def bench_cells(env, folder):
+    netlist = Path(env["netlist"]).read_text().lower()
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" \
+        / "sky130_fd_sc_hd.spice"
+    text = library.read_text()
+    cells = []
+    for name in BENCH_CELLS:
+        if f".subckt {name} " in netlist:
+            continue
+        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if not match:
+            raise SystemExit(f"characterize: kit cell {name} not found in {library}")
+        cells.append(match.group(0))
+    path = folder / "bench_cells.spice"
+    path.write_text("* kit cells of the decks' own drivers and loads\n" + "\n\n".join(cells) + "\n")
+    return path
+
+
+class Decks:
+    """Writes and runs the characterization decks in one folder, one ngspice at a time."""
+
+    def __init__(self, env, folder):
+        self.env = env
+        self.folder = folder
+        self.vdd = env["vdd"]
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                                           "set ngbehavior=hsa\n")
+        self.cells = bench_cells(env, folder)
+        self.cpu = {}
+
+    def head(self, title, temperature=None):
+        lines = [f"* {title}", f".include {self.env['header']}"]
+        if temperature is not None:
+            lines.append(f".temp {temperature:g}")
+        lines += [f".include {self.env['netlist']}", f".include {self.cells}",
+                  f".include {ROOT / 'benches' / 'include' / 'refdrive.sp'}", "",
+                  "* supplies", f"Vdd vdd 0 {self.vdd}", f"Vbench vbench 0 {self.vdd}", ""]
+        return "\n".join(lines) + "\n"
+
+    def run(self, name, body, control, strict=True):
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(body + "\n.options method=trap\n.control\nset num_threads=1\n" + control
+                        + "\nquit\n.endc\n.end\n")
+        started = time.process_time()
+        before = os.times()
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        after = os.times()
+        text = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(text)
+        seconds = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+        self.cpu[name] = seconds + time.process_time() - started
+        # A sweep of operating points may print errors from abandoned convergence steps, so its caller checks
+        # that every point gave a value instead
+        pattern = r"^Error|simulation interrupted|aborted|Timestep too small" if strict else \
+            r"simulation interrupted|aborted|Timestep too small"
+        if result.returncode != 0 or re.search(pattern, text, re.MULTILINE):
+            raise SimulationError(f"characterize: ngspice failed on {deck.name}, see {name}.log")
+        return text
+
+    def read(self, name, vectors):
+        return measure.read_wrdata(self.folder / f"{name}.txt", vectors)
+
+
+# A control input driven by a kit inverter from its complement, static or stepping at given times
+def control(name, levels, vdd, edge_ps=100):
+    """levels: one 0/1 value, or a list of (time_s, 0/1) with the first at time 0."""
+    if isinstance(levels, (int, bool)):
+        source = f"{vdd * (1 - int(levels))}"
+    else:
+        points = []
+        previous = None
+        for when, level in levels:
+            value = vdd * (1 - int(level))
+            if previous is None:
+                points.append((0.0, value))
+            elif value != previous:
+                points.append((when, previous))
+                points.append((when + edge_ps * 1e-12, value))
+            previous = value
+        source = "PWL(" + " ".join(f"{t:.6g} {v:g}" for t, v in points) + ")"
+    return (f"Vc_{name} c_{name} 0 {source}\n"
+            f"Xc_{name} c_{name} 0 0 vbench vbench {name} sky130_fd_sc_hd__inv_1\n"
+            f"Cw_{name} {name} 0 5f\n")
+
+
+def bits(prefix, width, value):
+    return {f"{prefix}{bit}": (value >> bit) & 1 for bit in range(width)}
+
+
+def stepping_bits(prefix, width, schedule):
+    """schedule: list of (time_s, value) -> {name: [(time, bit)]}"""
+    return {f"{prefix}{bit}": [(when, (value >> bit) & 1) for when, value in schedule] for bit in range(width)}
+
+
+def window_frequency(edges, start, stop, least=3):
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < least:
+        raise SystemExit(f"characterize: {inside.size} clock edges between {start * 1e9:.2f} and "
+                         f"{stop * 1e9:.2f} ns, need {least}")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def fit_settling(t, f, t0):
+    """Fit f = final + (start - final) exp(-(t - t0) / tau); returns start, final, tau."""
+    t = np.asarray(t, dtype=float)
+    f = np.asarray(f, dtype=float)
+    keep = t > t0
+    t, f = t[keep], f[keep]
+    if t.size < 6:
+        raise ValueError("fewer than six samples after the step")
+    best = None
+    for tau in np.geomspace(2e-9, 2e-6, 400):
+        basis = np.column_stack([np.ones_like(t), np.exp(-(t - t0) / tau)])
+        solution, residual, _, _ = np.linalg.lstsq(basis, f, rcond=None)
+        error = float(np.sum((basis @ solution - f) ** 2))
+        if best is None or error < best[0]:
+            best = (error, tau, solution)
+    _, tau, (final, amplitude) = best
+    if tau <= 2.01e-9 or tau >= 1.99e-6:
+        raise ValueError(f"settling time constant {tau:.3g} s at the end of the search range")
+    return final + amplitude, final, tau
+
+
+# Ring oscillator with its bias, mid-rail, DAC and loads, fast node held through the filter
+def ring_body(decks, title, temperature, levels, hold):
+    vdd = decks.vdd
+    body = decks.head(title, temperature)
+    body += f"""* oscillator with its bias, mid-rail and DAC
+Xbias vdd 0 bias_enable settle i_pump i_mid i_ring i_dac i_window vref bias
+Xmidrail vdd 0 i_mid vref vmid midrail
+Xring vdd 0 i_ring islow_ring vfast vmid band0 band1 band2 band3 band4 kv0 kv1 kv2 kv3 ring_enable clk ring
+Vislow islow islow_ring 0
+Xdac vdd 0 i_dac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 islow dac
+
+* fast node held through the loop filter at levels about the mid-rail's own
+Xfilter vfast vhold 0 filter
+Vhold vhold 0 {hold}
+
+* divider and output buffer on clk
+Xprescaler vdd 0 clk 0 pclk prescaler
+Xbuffer vdd 0 clk out buffer
+Xload out 0 0 vbench vbench load_out sky130_fd_sc_hd__clkbuf_16
+Cw_out out 0 200f
+Cw_clk clk 0 15f
+Cw_pclk pclk 0 5f
+Cw_vfast vfast 0 10f
+Cw_vmid vmid 0 10f
+Cw_islow islow 0 10f
+Cw_i_ring i_ring 0 10f
+Cw_i_dac i_dac 0 10f
+Cw_i_mid i_mid 0 10f
+
+* diode loads of the pump and window bias outputs
+XMpump_diode i_pump i_pump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMwindow_diode i_window i_window vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw_i_pump i_pump 0 10f
+Cw_i_window i_window 0 10f
+
+* controls: bias filters shorted, ring released after the operating point
+"""
+    body += control("bias_enable", 1, vdd) + control("settle", 1, vdd)
+    body += control("ring_enable", [(0, 0), (0.5e-9, 1)], vdd)
+    for name, value in levels.items():
+        body += control(name, value, vdd)
+    return body
+
+
+def ring_edges(decks, name, vectors=("clk",)):
+    data = decks.read(name, list(vectors))
+    t, v = data["clk"]
+    return measure.crossings(t, v, decks.vdd / 2, "rise"), data
+
+
+class Schedule:
+    """Consecutive windows of one ring run, each with its band, kv code, DAC code and fast-node offset."""
+
+    def __init__(self):
+        self.windows = []
+        self.time = 0.0
+
+    def add(self, label, length_ns, band, kv, code, offset, settle_ns):
+        start = self.time
+        self.time += length_ns * 1e-9
+        self.windows.append({"label": label, "start": start, "end": self.time, "count_from": start + settle_ns * 1e-9,
+                             "band": band, "kv": kv, "code": code, "offset": offset})
+
+    def steps(self, key):
+        return [(window["start"], window[key]) for window in self.windows]
+
+    def offset_source(self, vmid):
+        points = [(0.0, vmid + self.windows[0]["offset"])]
+        for window in self.windows[1:]:
+            level = vmid + window["offset"]
+            if level != points[-1][1]:
+                points += [(window["start"], points[-1][1]), (window["start"] + 100e-12, level)]
+        return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+# One ring run a temperature: settle at the mid band, sweep the bands, step the fast node and kv, step the DAC
+def ring_tables(decks, temperature, vmid):
+    tag = f"{temperature:+.0f}".replace("+", "p").replace("-", "m")
+    schedule = Schedule()
+    schedule.add("settle", RING_SETTLE_NS, MID_BAND, BAND_KV, MID_CODE, 0.0, RING_SETTLE_NS - BAND_COUNT_NS)
+    for band in range(32):
+        schedule.add(f"band {band}", BAND_SETTLE_NS + BAND_COUNT_NS, band, BAND_KV, MID_CODE, 0.0, BAND_SETTLE_NS)
+    for kv in KV_CODES:
+        for offset in (-FAST_SWING, 0.0, FAST_SWING):
+            schedule.add(f"kv {kv} {offset:+.2f}", FAST_SETTLE_NS + FAST_COUNT_NS, MID_BAND, kv, MID_CODE, offset,
+                         FAST_SETTLE_NS)
+    schedule.add("code mid", CODE_SETTLE_NS + BAND_COUNT_NS, MID_BAND, BAND_KV, MID_CODE, 0.0, CODE_SETTLE_NS)
+    schedule.add("code 0", CODE_STEP_NS, MID_BAND, BAND_KV, 0, 0.0, 2.0)
+    schedule.add("code top", CODE_STEP_NS, MID_BAND, BAND_KV, TOP_CODE, 0.0, 2.0)
+    stop = schedule.time
+
+    name = f"ring_{tag}"
+    levels = {}
+    levels.update(stepping_bits("band", 5, schedule.steps("band")))
+    levels.update(stepping_bits("kv", 4, schedule.steps("kv")))
+    levels.update(stepping_bits("d", 12, schedule.steps("code")))
+    body = ring_body(decks, f"recoda ring at {temperature:g} C", temperature, levels, schedule.offset_source(vmid))
+    decks.run(name, body, f"tran {RING_STEP_PS}p {stop * 1e9:.3f}n 0 {RING_STEP_PS}p\n"
+                          f"wrdata {name}.txt v(clk) v(vfast)")
+    edges, data = ring_edges(decks, name, ("clk", "vfast"))
+    t_fast, v_fast = data["vfast"]
+
+    # Measure each window, and check it had settled by comparing its halves
+    frequencies, fast_levels = {}, {}
+    for window in schedule.windows:
+        begin, end = window["count_from"], window["end"]
+        frequency = window_frequency(edges, begin, end, 2)
+        frequencies[window["label"]] = frequency
+        inside = (t_fast >= begin) & (t_fast <= end)
+        fast_levels[window["label"]] = float(np.mean(v_fast[inside]))
+        if not window["label"].startswith("code "):
+            halves = (window_frequency(edges, begin, begin + 4e-9, 2), window_frequency(edges, end - 4e-9, end, 2))
+            if abs(halves[1] / halves[0] - 1) > SETTLED:
+                log(f"{temperature:g} C: {window['label']} still moving, {halves[0] / 1e6:.2f} then "
+                    f"{halves[1] / 1e6:.2f} MHz")
+    bands = [frequencies[f"band {band}"] for band in range(32)]
+    rest = frequencies["band 16"] if MID_BAND == 16 else frequencies[f"band {MID_BAND}"]
+    log(f"{temperature:g} C: bands {bands[0] / 1e6:.1f} to {bands[-1] / 1e6:.1f} MHz at code {MID_CODE}, "
+        f"band {MID_BAND} {rest / 1e6:.2f} MHz after {RING_SETTLE_NS:.0f} ns "
+        f"({frequencies['settle'] / 1e6:.2f} MHz while settling)")
+
+    # Fast-node law at each kv code, as ratios to the swept band's rest frequency
+    fast_rows = []
+    for kv in KV_CODES:
+        labels = [f"kv {kv} {offset:+.2f}" for offset in (-FAST_SWING, 0.0, FAST_SWING)]
+        volts = [fast_levels[label] for label in labels]
+        ratios = [frequencies[label] / rest for label in labels]
+        fast_rows.append((kv, volts, ratios))
+        slope = (ratios[2] - ratios[0]) / (volts[2] - volts[0]) * rest
+        log(f"{temperature:g} C: band {MID_BAND} kv {kv:2d}: Kv {slope / 1e6:7.1f} MHz/V over "
+            f"{volts[0]:.3f} to {volts[2]:.3f} V, rest {ratios[1] * rest / 1e6:.2f} MHz")
+
+    # DAC steps: settle from mid code to the rails, each fitted as one pole
+    code_frequency = {MID_CODE: frequencies["code mid"]}
+    poles = []
+    for label, code in (("code 0", 0), ("code top", TOP_CODE)):
+        window = next(w for w in schedule.windows if w["label"] == label)
+        inside = edges[(edges >= window["start"]) & (edges <= window["end"])]
+        group = 8
+        times = [0.5 * (inside[k] + inside[k + group]) for k in range(0, inside.size - group, group)]
+        values = [group / (inside[k + group] - inside[k]) for k in range(0, inside.size - group, group)]
+        try:
+            _, final, tau = fit_settling(times, values, window["start"] + 1e-9)
+        except ValueError as error:
+            raise SystemExit(f"characterize: DAC step to code {code} at {temperature:g} C: {error}")
+        if not final > 0.2 * code_frequency[MID_CODE]:
+            raise SystemExit(f"characterize: the ring runs at {final / 1e6:.1f} MHz after a DAC step to code "
+                             f"{code} at {temperature:g} C, against {code_frequency[MID_CODE] / 1e6:.1f} MHz at "
+                             "mid code: it nearly stops, so no DAC ratio can be taken")
+        code_frequency[code] = final
+        poles.append(1 / (2 * math.pi * tau))
+    log(f"{temperature:g} C: band {MID_BAND} at codes 0, {MID_CODE}, {TOP_CODE}: "
+        + ", ".join(f"{code_frequency[c] / 1e6:.2f}" for c in (0, MID_CODE, TOP_CODE))
+        + f" MHz, slow pole {poles[0] / 1e6:.2f} and {poles[1] / 1e6:.2f} MHz")
+
+    # Read the DAC transfer at the operating point and map it through the ring's current law, piecewise
+    # linear between the three measured codes so that a bending law cannot turn over
+    currents = dac_transfer(decks, temperature, vmid)
+    points = (0, MID_CODE, TOP_CODE)
+    if not all(code_frequency[a] < code_frequency[b] for a, b in zip(points, points[1:])):
+        raise SystemExit(f"characterize: ring frequency does not rise with the DAC code at {temperature:g} C: "
+                         + ", ".join(f"{code_frequency[c] / 1e6:.2f}" for c in points) + " MHz")
+    law = ([currents[c] for c in points], [code_frequency[c] for c in points])
+    mid = code_frequency[MID_CODE]
+    dac_rows = [(code, float(np.interp(currents[code], *law) / mid)) for code in DAC_TRANSFER_CODES]
+    return {"temperature": temperature, "bands": bands, "fast": fast_rows, "dac": dac_rows,
+            "pole": float(np.exp(np.mean(np.log(poles))))}
+
+
+def dac_transfer(decks, temperature, vmid):
+    tag = f"{temperature:+.0f}".replace("+", "p").replace("-", "m")
+    name = f"dac_{tag}"
+    levels = {**bits("band", 5, MID_BAND), **bits("kv", 4, BAND_KV), **bits("d", 12, 0)}
+    body = ring_body(decks, f"recoda DAC transfer at {temperature:g} C", temperature, levels, f"{vmid}")
+    lines = []
+    for code in DAC_TRANSFER_CODES:
+        for bit in range(12):
+            level = decks.vdd * (1 - ((code >> bit) & 1))
+            lines.append(f"alter Vc_d{bit} dc={level}")
+        lines += ["op", f"let islow_{code} = i(Vislow)", f'echo "islow {code} $&islow_{code}"']
+    text = decks.run(name, body, "\n".join(lines), strict=False)
+    currents = {}
+    for match in re.finditer(r"^islow (\d+) (\S+)", text, re.MULTILINE):
+        value = abs(float(match.group(2)))
+        if math.isfinite(value):
+            currents[int(match.group(1))] = value
+    if sorted(currents) != sorted(DAC_TRANSFER_CODES):
+        raise SystemExit(f"characterize: DAC transfer incomplete at {temperature:g} C, see {name}.log")
+    values = [currents[code] for code in DAC_TRANSFER_CODES]
+    if any(b <= a for a, b in zip(values, values[1:])):
+        log(f"{temperature:g} C: DAC current is not monotonic: {values}")
+        raise SystemExit(f"characterize: DAC current does not rise with the code at {temperature:g} C")
+    log(f"{temperature:g} C: DAC {values[0] * 1e6:.3f} to {values[-1] * 1e6:.3f} uA into the ring")
+    return currents
+
+
+# Pump currents and net charge over the fast node, PFD delay and reset pulse
+def pump_tables(decks):
+    vdd = decks.vdd
+    body = decks.head("recoda pump against the fast node")
+    body += f"""* bias, mid-rail and proportional path
+Xbias vdd 0 bias_enable settle i_pump i_mid i_ring i_dac i_window vref bias
+Xmidrail vdd 0 i_mid vref vmid midrail
+Xpfd vdd 0 ref fb force_up force_dn up upb dn dnb pfd
+Xpump vdd 0 i_pump pump_enable up upb dn dnb pumpout pump
+Vsense pumpout vfast 0
+Vhold vfast 0 PWL(0 {PUMP_POINTS[0]})
+Cw_up up 0 3f
+Cw_upb upb 0 3f
+Cw_dn dn 0 3f
+Cw_dnb dnb 0 3f
+Cw_vmid vmid 0 10f
+Cw_i_pump i_pump 0 10f
+Cw_i_mid i_mid 0 10f
+
+* ring and DAC gate lines and the window diode load the bias outputs
+XMring_load ring_drain i_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 m=40 mult=40 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdac_load dac_drain i_dac 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=64 mult=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Vring_drain ring_drain 0 0.6
+Vdac_drain dac_drain 0 1.0
+XMwindow_diode i_window i_window vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw_i_window i_window 0 10f
+
+* ref and fb with coincident edges through their drivers
+Vref_source ref_source 0 PULSE(0 {vdd} 2n 100p 100p {T_REF / 2 - 100e-12} {T_REF})
+Vfb_source fb_source 0 PULSE(0 {vdd} 2n 100p 100p 7.9n {T_REF})
+Xref_drive vbench 0 ref_source ref refdrive
+Xfb_drive vbench 0 fb_source fb refdrive
+Cw_ref ref 0 15f
+Cw_fb fb 0 20f
+
+"""
+    body += control("bias_enable", 1, vdd) + control("settle", 0, vdd) + control("pump_enable", 1, vdd)
+    body += control("force_up", 0, vdd) + control("force_dn", 0, vdd)
+
+    # Hold each fast-node point for one reference cycle after a warm-up cycle
+    points = [(0.0, PUMP_POINTS[0])]
+    for index, level in enumerate(PUMP_POINTS, start=1):
+        edge_time = 2e-9 + index * T_REF
+        points.append((edge_time - 8e-9, points[-1][1]))
+        points.append((edge_time - 8e-9 + 1e-9, level))
+    pwl = "PWL(" + " ".join(f"{t:.6g} {v:g}" for t, v in points) + ")"
+    stop = 2e-9 + (len(PUMP_POINTS) + 1) * T_REF - 1e-9
+    sweeps = []
+    for label, up, down in (("up", 1, 0), ("down", 0, 1), ("idle", 0, 0)):
+        sweeps += [f"alter Vc_force_up dc={vdd * (1 - up)}", f"alter Vc_force_dn dc={vdd * (1 - down)}",
+                   f"dc Vhold {PUMP_POINTS[0]} {PUMP_POINTS[-1] + 1e-6} 0.075",
+                   f"wrdata pump_{label}.txt i(Vsense)", "destroy all"]
+    control_text = "\n".join(sweeps) + f"""
+alter Vc_force_up dc={vdd}
+alter Vc_force_dn dc={vdd}
+tran 2p {stop * 1e9:.3f}n 0 10p
+wrdata pump_cycles.txt i(Vsense) v(vfast) v(ref) v(fb) v(up) v(dn)
+"""
+    decks.run("pump", body.replace(f"PWL(0 {PUMP_POINTS[0]})", pwl), control_text)
+
+    # Read the forced currents: out of the pump is positive
+    currents = {}
+    for label in ("up", "down", "idle"):
+        data = decks.read(f"pump_{label}", ["i"])
+        volts, amps = data["i"]
+        currents[label] = (volts, amps)
+    volts = currents["up"][0]
+    up = currents["up"][1] - currents["idle"][1]
+    down = -(currents["down"][1] - currents["idle"][1])
+    idle = currents["idle"][1]
+
+    # Integrate each cycle's charge at zero offset
+    data = decks.read("pump_cycles", ["i", "vfast", "ref", "fb", "up", "dn"])
+    t, out = data["i"]
+    ref_edges = measure.crossings(*data["ref"], vdd / 2, "rise")
+    rows = []
+    for index, level in enumerate(PUMP_POINTS, start=1):
+        edge = ref_edges[index]
+        begin, end = edge - 1.5e-9, edge + 5.5e-9
+        inside = (t >= begin) & (t <= end)
+        charge = np.trapezoid(out[inside], t[inside])
+        leak = np.interp(level, volts, idle)
+        net = charge - leak * (end - begin) + leak * T_REF
+        rows.append((level, float(np.interp(level, volts, up)), float(np.interp(level, volts, down)), float(net)))
+        log(f"pump at {level:.3f} V: Up {rows[-1][1] * 1e6:.2f} uA, Down {rows[-1][2] * 1e6:.2f} uA, "
+            f"net {net * 1e15:+.3f} fC a cycle")
+
+    # Time the PFD from the cycle at the mid-rail
+    t_up, v_up = data["up"]
+    up_rises = measure.crossings(t_up, v_up, vdd / 2, "rise")
+    up_falls = measure.crossings(t_up, v_up, vdd / 2, "fall")
+    edge = ref_edges[3]
+    rise = up_rises[up_rises > edge][0]
+    fall = up_falls[up_falls > rise][0]
+    delay, pulse = rise - edge, fall - rise
+    if not (0 < delay < 2e-9 and 10e-12 < pulse < 2e-9):
+        raise SystemExit(f"characterize: PFD delay {delay * 1e12:.0f} ps or reset pulse {pulse * 1e12:.0f} ps "
+                         "out of range")
+    log(f"PFD: ref to Up {delay * 1e12:.1f} ps, reset pulse {pulse * 1e12:.1f} ps")
+    return rows, delay, pulse
+
+
+# Filter R and C2, and the mid-rail level
+def passives(decks):
+    body = decks.head("recoda filter and mid-rail")
+    body += """* filter driven from the fast node with vmid at ground
+Xfilter vfast 0 0 filter
+Vdrive vfast 0 DC 0 AC 1
+
+* bias and mid-rail for the mid-rail level
+Xbias vdd 0 vdd 0 i_pump i_mid i_ring i_dac i_window vref bias
+Xmidrail vdd 0 i_mid vref vmid midrail
+XMpump_diode i_pump i_pump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMwindow_diode i_window i_window vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMring_load ring_drain i_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 m=40 mult=40 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdac_load dac_drain i_dac 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=64 mult=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Vring_drain ring_drain 0 0.6
+Vdac_drain dac_drain 0 1.0
+Cw_vmid vmid 0 10f
+"""
+    text = decks.run("passives", body, """op
+let vmid_level = v(vmid)
+echo "vmid $&vmid_level"
+ac lin 1 100meg 100meg
+let admittance = -i(Vdrive)
+let conductance = real(admittance)
+let susceptance = imag(admittance)
+echo "admittance $&conductance $&susceptance"
+""")
+    match = re.search(r"^admittance (\S+) (\S+)", text, re.MULTILINE)
+    level = re.search(r"^vmid (\S+)", text, re.MULTILINE)
+    if not match or not level:
+        raise SystemExit("characterize: filter or mid-rail not measured, see passives.log")
+    conductance, susceptance = float(match.group(1)), float(match.group(2))
+    resistance = 1 / conductance
+    capacitance = susceptance / (2 * math.pi * 100e6)
+    vmid = float(level.group(1))
+    if not (100 < resistance < 1e5 and 1e-15 < capacitance < 1e-10):
+        raise SystemExit(f"characterize: filter R {resistance:.4g} Ohm, C2 {capacitance:.4g} F out of range")
+    log(f"filter R {resistance:.1f} Ohm, C2 {capacitance * 1e15:.1f} fF, vmid {vmid:.4f} V")
+    return resistance, capacitance, vmid
+
+
+# Drive ref and fb with a skew through their own drivers
+def skew_sources(vdd, first_ns, skew_ps):
+    return (f"Vref_source ref_source 0 PULSE(0 {vdd} {first_ns}n 100p 100p 1n 2n)\n"
+            f"Vfb_source fb_source 0 PULSE(0 {vdd} {first_ns + 2 + skew_ps * 1e-3:.6f}n 100p 100p 1.5n 16n)\n"
+            "Xref_drive vbench 0 ref_source ref refdrive\n"
+            "Xfb_drive vbench 0 fb_source fb refdrive\n"
+            "Cw_ref ref 0 15f\nCw_fb fb 0 20f\n")
+
+
+def bisect(decks, name, body_for, decide, low, high, steps):
+    """Bisect the skew in ps between low (decide False) and high (decide True)."""
+    for step in range(steps):
+        middle = 0.5 * (low + high)
+        text = decks.run(f"{name}_{step}", body_for(middle), decide["control"])
+        if decide["read"](text):
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+# Sampler decision point and delay
+def sampler_tables(decks):
+    vdd = decks.vdd
+
+    def body(skew_ps):
+        return decks.head("recoda sampler decision") + skew_sources(vdd, 0.5, skew_ps) + """
+* sampler loaded by a controller flop input
+Xsampler vdd 0 ref fb early sampler
+Xload 0 early 0 0 vdd vdd load_q sky130_fd_sc_hd__dfxtp_1
+Cw_early early 0 10f
+"""
+    control_text = f"""tran 2p 4n 0 5p
+meas tran level find v(early) at=3.9n
+meas tran tref when v(ref)={vdd / 2} rise=2
+meas tran tfb when v(fb)={vdd / 2} rise=1
+let pins = (tfb - tref) * 1e12
+let tearly = 0
+MEASURE_DELAY
+echo "sampler $&level $&pins $&tref $&tearly"
+"""
+
+    def early(text):
+        match = re.search(r"^sampler (\S+) (\S+) (\S+) (\S+)", text, re.MULTILINE)
+        if not match:
+            raise SystemExit("characterize: sampler run gave no reading")
+        early.last = [float(value) for value in match.groups()]
+        return early.last[0] > vdd / 2
+
+    # Early when fb leads: bisect from fb late (clear) to fb early (set)
+    bisecting = control_text.replace("MEASURE_DELAY", "")
+    point = bisect(decks, "sampler", body, {"control": bisecting, "read": early}, 150.0, -150.0, 10)
+    decks.run("sampler_far", body(-200.0),
+              control_text.replace("MEASURE_DELAY", f"meas tran tearly when v(early)={vdd / 2} cross=last"))
+    far_early = early(Path(decks.folder / "sampler_far.log").read_text())
+    level, pin_skew, t_ref, t_early = early.last
+    if not far_early:
+        raise SystemExit("characterize: sampler does not say early with fb 200 ps ahead")
+    pin_offset = pin_skew - (-200.0)
+    decision = (point + pin_offset) * 1e-12
+    delay = t_early - t_ref
+    if not (0 < delay < 8e-9):
+        raise SystemExit(f"characterize: sampler delay {delay * 1e12:.0f} ps out of range")
+    log(f"sampler: early flips at fb - ref = {decision * 1e12:+.1f} ps at the pins, output after "
+        f"{delay * 1e12:.0f} ps")
+    return decision, delay
+
+
+# Window threshold on either side and the flag's delay
+def window_tables(decks):
+    vdd = decks.vdd
+
+    def body(skew_ps):
+        return decks.head("recoda window threshold") + skew_sources(vdd, 0.5, skew_ps) + """
+* window with its bias, loaded by a controller flop input
+Xbias vdd 0 vdd 0 i_pump i_mid i_ring i_dac i_window vref bias
+XMpump_diode i_pump i_pump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMmid_diode i_mid i_mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMring_load ring_drain i_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 m=40 mult=40 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdac_load dac_drain i_dac 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=64 mult=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Vring_drain ring_drain 0 0.6
+Vdac_drain dac_drain 0 1.0
+Cw_i_window i_window 0 10f
+Xwindow vdd 0 i_window ref fb flag window
+Xload 0 flag 0 0 vdd vdd load_q sky130_fd_sc_hd__dfxtp_1
+Cw_flag flag 0 10f
+"""
+    control_text = f"""tran 2p 4n 0 5p
+meas tran level find v(flag) at=3.9n
+meas tran tref when v(ref)={vdd / 2} rise=2
+meas tran tfb when v(fb)={vdd / 2} rise=1
+let pins = (tfb - tref) * 1e12
+let tflag = 0
+MEASURE_DELAY
+echo "window $&level $&pins $&tref $&tflag"
+"""
+
+    def flagged(text):
+        match = re.search(r"^window (\S+) (\S+) (\S+) (\S+)", text, re.MULTILINE)
+        if not match:
+            raise SystemExit("characterize: window run gave no reading")
+        flagged.last = [float(value) for value in match.groups()]
+        return flagged.last[0] > vdd / 2
+
+    # Find the pin skew of the drivers and the flag's clearing time from a run at zero
+    decks.run("window_zero", body(0.0),
+              control_text.replace("MEASURE_DELAY", f"meas tran tflag when v(flag)={vdd / 2} cross=last"))
+    control_text = control_text.replace("MEASURE_DELAY", "")
+    if flagged((decks.folder / "window_zero.log").read_text()):
+        raise SystemExit("characterize: window flags with coincident edges")
+    _, pin_offset, t_ref, t_clear = flagged.last
+    late = bisect(decks, "window_late", body, {"control": control_text, "read": flagged}, 0.0, 256.0, 7)
+    early = bisect(decks, "window_early", body, {"control": control_text, "read": flagged}, 0.0, -256.0, 7)
+    late_threshold = (late + pin_offset) * 1e-12
+    early_threshold = -(early + pin_offset) * 1e-12
+    threshold = 0.5 * (late_threshold + early_threshold)
+
+    # The flag clears one check after the later edge
+    later = t_ref + max(pin_offset, 0.0) * 1e-12
+    delay = t_clear - later - threshold
+    log(f"window: flags fb {late_threshold * 1e12:.1f} ps late and {early_threshold * 1e12:.1f} ps early, "
+        f"flag {delay * 1e12:.0f} ps after the check")
+    return threshold, max(delay, 0.0)
+
+
+# Divider delay and fb high time at every N
+def divider_tables(decks):
+    vdd = decks.vdd
+    period = 1 / DIVIDER_CLOCK_HZ
+    body = decks.head("recoda divider timing") + f"""* clock with real edges into the prescaler
+Vclk_source clk_source 0 PULSE(0 {vdd} 0.2n 60p 60p {period / 2 - 60e-12} {period})
+Xclk_drive vbench 0 clk_source clk refdrive
+Cw_clk clk 0 15f
+Xprescaler vdd 0 clk mc pclk prescaler
+Xcounter vdd 0 pclk s0 s1 s2 counter_reset mc fb counter
+Cw_pclk pclk 0 5f
+Cw_mc mc 0 5f
+
+* fb loads: pfd, sampler, window and controller inputs
+Xfb_pfd fb 0 0 vbench vbench fb_pfd sky130_fd_sc_hd__inv_1
+Xfb_sampler fb 0 0 vbench vbench fb_sampler sky130_fd_sc_hd__inv_1
+Xfb_window fb 0 0 vbench vbench fb_window sky130_fd_sc_hd__inv_1
+Xfb_controller fb 0 0 0 vbench vbench fb_controller sky130_fd_sc_hd__dfxtp_1
+Cw_fb fb 0 20f
+
+"""
+    body += control("counter_reset", [(0, 1), (1.05e-9, 0)], vdd)
+    for bit in range(3):
+        body += control(f"s{bit}", 0, vdd)
+    stop = 1.2e-9 + 2.6 * 18 * period
+    lines = []
+    for swallow in range(5):
+        for bit in range(3):
+            lines.append(f"alter Vc_s{bit} dc={vdd * (1 - ((swallow >> bit) & 1))}")
+        lines += [f"tran 25p {stop * 1e9:.3f}n 0 25p", f"wrdata divider_{swallow}.txt v(clk) v(fb)", "destroy all"]
+    decks.run("divider", body, "\n".join(lines))
+    highs, delays = [], []
+    for swallow in range(5):
+        data = decks.read(f"divider_{swallow}", ["clk", "fb"])
+        clk_edges = measure.crossings(*data["clk"], vdd / 2, "rise")
+        rises = measure.crossings(*data["fb"], vdd / 2, "rise")
+        falls = measure.crossings(*data["fb"], vdd / 2, "fall")
+        n = 14 + swallow
+        if rises.size < 2:
+            raise SystemExit(f"characterize: fewer than two fb edges at N = {n}")
+        cycles = int(np.sum((clk_edges > rises[0]) & (clk_edges <= rises[1])))
+        if cycles != n:
+            raise SystemExit(f"characterize: divider counts {cycles} clock cycles at N = {n}")
+        fall = falls[falls > rises[1]][0] if np.any(falls > rises[1]) else None
+        if fall is None:
+            raise SystemExit(f"characterize: fb does not fall after its second edge at N = {n}")
+        highs.append(fall - rises[1])
+        before = clk_edges[clk_edges < rises[1]]
+        delays.append(rises[1] - before[-1])
+        log(f"divider N = {n}: fb high {highs[-1] * 1e9:.3f} ns, clock edge to fb {delays[-1] * 1e12:.0f} ps")
+    return highs, float(np.mean(delays))
+
+
+# Bias start-up and the drift after the filters open, read from the ring and DAC gate lines
+def startup_tables(decks):
+    vdd = decks.vdd
+    open_at = 2e-6
+    stop = open_at + 60e-6
+    body = decks.head("recoda bias start-up and filter opening") + """* bias with the ring and DAC gate lines as loads
+Xbias vdd 0 bias_enable settle i_pump i_mid i_ring i_dac i_window vref bias
+Xmidrail vdd 0 i_mid vref vmid midrail
+XMpump_diode i_pump i_pump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMwindow_diode i_window i_window vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMring_load ring_drain i_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 m=40 mult=40 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdac_load dac_drain i_dac 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=64 mult=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Vring_drain ring_drain 0 0.6
+Vdac_drain dac_drain 0 1.0
+Cw_i_ring i_ring 0 10f
+Cw_i_dac i_dac 0 10f
+Cw_vmid vmid 0 10f
+
+"""
+    body += control("bias_enable", [(0, 0), (10e-9, 1)], vdd)
+    body += control("settle", [(0, 1), (open_at, 0)], vdd)
+    decks.run("startup", body, f"tran 1n {stop * 1e9:.0f}n 0 5n\n"
+                               "wrdata startup.txt i(Vring_drain) i(Vdac_drain)")
+    data = decks.read("startup", ["ring", "dac"])
+    t, ring = data["ring"]
+    _, dac = data["dac"]
+    total = -(ring + dac)
+
+    # Settling from enable: last time outside 1 % of the level just before the opening
+    before = total[(t > open_at - 100e-9) & (t < open_at - 5e-9)]
+    if before.size == 0 or not np.mean(before) > 0:
+        raise SystemExit("characterize: no bias current before the filters open")
+    level = float(np.mean(before))
+    early = (t > 10e-9) & (t < open_at - 5e-9)
+    outside = t[early][np.abs(total[early] / level - 1) > 0.01]
+    settle = float(outside[-1] - 10e-9) if outside.size else 0.0
+
+    # Drift after the opening as a table of the relative change against time
+    drift = []
+    for since in DRIFT_TIMES:
+        level_then = float(np.interp(open_at + since, t, total))
+        drift.append((since, level_then / level - 1 if since > 0 else 0.0))
+    after = t > open_at
+    peak = float(np.max(np.abs(total[after] / level - 1)))
+    log(f"bias: settled within 1 % {settle * 1e9:.0f} ns after enable, drift {drift[-1][1] * 100:+.3f} % "
+        f"{DRIFT_TIMES[-1] * 1e6:.0f} us after the filters open, {peak * 100:.3f} % at most")
+    return settle, drift
+
+
+def write_tables(folder, env, blocks, pump_rows, rings, drift):
+    (folder / "corner.txt").write_text(f"corner = {env['corner']}\n")
+    lines = [f"{key} = {float(value)!r}" for key, value in blocks.items()]
+    (folder / "blocks.txt").write_text("# block values at the corner\n" + "\n".join(lines) + "\n")
+    text = "# vfast_v up_a down_a net_charge_c\n"
+    text += "".join(f"{float(v)!r} {float(up)!r} {float(down)!r} {float(net)!r}\n" for v, up, down, net in pump_rows)
+    (folder / "pump.txt").write_text(text)
+    lines = ["# ring frequency: bands at mid code, DAC ratios, kv fast-node ratios to the band's rest frequency"]
+    for ring in rings:
+        lines.append(f"temperature {ring['temperature']!r}")
+        lines += [f"band {band} {float(frequency)!r}" for band, frequency in enumerate(ring["bands"])]
+        lines += [f"dac {code} {float(ratio)!r}" for code, ratio in ring["dac"]]
+        for kv, volts, ratios in ring["fast"]:
+            pairs = " ".join(f"{float(v)!r} {float(r)!r}" for v, r in zip(volts, ratios))
+            lines.append(f"kv {kv} {pairs}")
+    (folder / "ring.txt").write_text("\n".join(lines) + "\n")
+    text = "# time after the filters open, relative frequency change\n"
+    text += "".join(f"{float(since)!r} {float(ratio)!r}\n" for since, ratio in drift)
+    (folder / "drift.txt").write_text(text)
+
+
+def characterize(env, folder):
+    """Run the block decks at the corner and write the model's tables into folder."""
+    decks = Decks(env, folder)
+    log(f"corner {env['corner']}, {env['vdd']} V, {env['temperature']:g} C, tables in {folder}")
+
+    # Blocks at the corner's own temperature
+    resistance, capacitance, vmid = passives(decks)
+    pump_rows, pfd_delay, pfd_reset = pump_tables(decks)
+    sampler_offset, sampler_delay = sampler_tables(decks)
+    window_threshold, window_delay = window_tables(decks)
+    fb_highs, divider_delay = divider_tables(decks)
+    settle, drift = startup_tables(decks)
+
+    # Ring at the three temperatures, with the slow pole at the corner's own
+    rings = [ring_tables(decks, temperature, vmid) for temperature in TEMPERATURES]
+    own = min(rings, key=lambda ring: abs(ring["temperature"] - env["temperature"]))
+    pole = own["pole"]
+
+    blocks = {
+        "vdd_v": env["vdd"], "temperature_c": env["temperature"], "f_ref_hz": F_REF, "vmid_v": vmid,
+        "r_ohm": resistance, "c2_f": capacitance, "slow_pole_hz": pole, "pfd_delay_s": pfd_delay,
+        "pfd_reset_s": pfd_reset, "sampler_delay_s": sampler_delay, "divider_delay_s": divider_delay,
+        "divider_clock_hz": DIVIDER_CLOCK_HZ,
+    }
+    for n, high in zip(range(14, 19), fb_highs):
+        blocks[f"fb_high_{n}_s"] = high
+    blocks.update({"sampler_offset_s": sampler_offset, "window_threshold_s": window_threshold,
+                   "window_delay_s": window_delay, "startup_settle_s": settle})
+    write_tables(folder, env, blocks, pump_rows, rings, drift)
+    total = sum(decks.cpu.values())
+    log(f"tables written, {len(decks.cpu)} ngspice runs, {total:.0f} s CPU")
+    return total
+
+
+def main():
+    env = environment()
+    folder = env["dir"] / "characterization"
+    cpu = characterize(env, folder)
+    print(f"characterize_cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

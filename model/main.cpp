@@ -1,0 +1,265 @@
+// Recoda loop model bench
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "loop.hpp"
+#include "measure.hpp"
+#include "registers.hpp"
+
+using namespace recoda;
+
+namespace {
+
+constexpr std::uint64_t seed = 20261222;
+constexpr unsigned lock_cap_cycles = 8192;
+constexpr unsigned reset_release_cycles = 4;
+constexpr unsigned force_settle_cycles = 8;
+constexpr unsigned force_count_cycles = 128;
+constexpr double ramp_c_per_s = 10e3;
+constexpr double cold_c = -40, hot_c = 125;
+constexpr double finest_gear_steps = 1.0 / 64;
+
+void progress(const std::string& text) {
+    std::printf("model: %s\n", text.c_str());
+    std::fflush(stdout);
+}
+
+void figure(const std::string& name, double value) {
+    std::printf("%s = %.6g\n", name.c_str(), value);
+    std::fflush(stdout);
+}
+
+// Count fb edges over the forced Up and Down counts of the gain state
+struct ChordCounter {
+    unsigned up_cycles = 0, down_cycles = 0;
+    long up_count = 0, down_count = 0;
+    unsigned long last_edges = 0;
+
+    void add(const Controls& controls, unsigned long edges) {
+        long delta = long(edges - last_edges);
+        last_edges = edges;
+        if (controls.force_up) {
+            if (++up_cycles > force_settle_cycles && up_cycles <= force_settle_cycles + force_count_cycles)
+                up_count += delta;
+        } else {
+            up_cycles = 0;
+        }
+        if (controls.force_dn) {
+            if (++down_cycles > force_settle_cycles && down_cycles <= force_settle_cycles + force_count_cycles)
+                down_count += delta;
+        } else {
+            down_cycles = 0;
+        }
+    }
+    long chord() const { return up_count - down_count; }
+};
+
+struct Calibration {
+    bool locked = false;
+    double lock_time_s = 0;
+    unsigned band = 0, kv = 0, dac = 0;
+    long chord = 0;
+    unsigned controller_chord = 0;
+    double kv_hz_per_v = 0, bandwidth_hz = 0;
+    std::vector<CycleRecord> records;
+};
+
+// Cold start to lock at one N, with every cycle kept
+Calibration cold_start(Loop& loop, const Tables& tables, unsigned n) {
+    Calibration result;
+    ChordCounter chord;
+    loop.on_cycle = [&](const CycleRecord& record) {
+        result.records.push_back(record);
+        chord.add(loop.controls(), loop.plant().fb_edges());
+    };
+    loop.run_cycles(reset_release_cycles);
+    registers::set_modulus(loop, n);
+    double start = loop.time_s();
+    loop.enable(true);
+    for (unsigned cycle = 0; cycle < lock_cap_cycles; ++cycle) {
+        loop.run_cycles(1);
+        if (result.records.back().lock) break;
+    }
+    loop.on_cycle = nullptr;
+
+    double time = lock_time_s(result.records, start);
+    result.locked = time >= 0;
+    result.lock_time_s = result.locked ? time : loop.time_s() - start;
+    const CycleRecord& last = result.records.back();
+    result.band = last.band;
+    result.kv = last.kv;
+    result.dac = last.dac;
+    result.chord = chord.chord();
+    result.controller_chord = loop.read_register(registers::chord);
+    double temperature = loop.plant().temperature_c();
+    result.kv_hz_per_v = ring_gain(tables, result.band, loop.plant().slow_code(), result.kv, temperature);
+    result.bandwidth_hz = bandwidth_hz(result.kv_hz_per_v, pump_current(tables), tables.r_ohm, n);
+    return result;
+}
+
+// Ramp the locked loop from one end of the range to the other and back
+UnlockCount temperature_ramp(const Tables& tables, unsigned n, double start_c) {
+    Loop loop(tables, start_c, seed + n);
+    Calibration calibration = cold_start(loop, tables, n);
+    if (!calibration.locked) {
+        progress("N = " + std::to_string(n) + " did not lock at " + std::to_string(start_c) + " C before the ramp");
+        UnlockCount failed;
+        failed.failures = 1;
+        return failed;
+    }
+    double other_c = start_c == cold_c ? hot_c : cold_c;
+    double step_c = ramp_c_per_s / tables.f_ref_hz;
+    auto legs = static_cast<unsigned long>(std::ceil(std::abs(other_c - start_c) / step_c));
+    UnlockCounter counter;
+    unsigned low = dac_top, high = 0;
+    loop.on_cycle = [&](const CycleRecord& record) {
+        counter.add(record, loop.controls().pump_enable);
+        low = std::min(low, record.dac);
+        high = std::max(high, record.dac);
+    };
+    for (unsigned long k = 1; k <= 2 * legs; ++k) {
+        double share = k <= legs ? double(k) / legs : double(2 * legs - k) / legs;
+        loop.plant().set_temperature(start_c + share * (other_c - start_c));
+        loop.run_cycles(1);
+    }
+    const UnlockCount& count = counter.count();
+    char text[200];
+    std::snprintf(text, sizeof text,
+                  "ramp N = %u from %.0f C: %u lock losses, %u searches, %u failures, DAC %u to %u", n, start_c,
+                  count.lock_losses, count.searches, count.failures, low, high);
+    progress(text);
+    return count;
+}
+
+void write_loop_file(const std::string& path, const Tables& tables, const Calibration& calibration, unsigned n,
+                     double decision_delay) {
+    double temperature = tables.temperature_c;
+    double code = calibration.dac;
+    double lsb = ring_frequency(tables, calibration.band, code + 0.5, tables.vmid_v, calibration.kv, temperature) -
+                 ring_frequency(tables, calibration.band, code - 0.5, tables.vmid_v, calibration.kv, temperature);
+    std::ofstream file(path);
+    file.precision(9);
+    file << "n = " << n << "\n"
+         << "f_ref_hz = " << tables.f_ref_hz << "\n"
+         << "kv_hz_per_v = " << calibration.kv_hz_per_v << "\n"
+         << "icp_a = " << pump_current(tables) << "\n"
+         << "r_ohm = " << tables.r_ohm << "\n"
+         << "c2_f = " << tables.c2_f << "\n"
+         << "bandwidth_hz = " << calibration.bandwidth_hz << "\n"
+         << "dac_lsb_hz = " << lsb << "\n"
+         << "slow_pole_hz = " << tables.slow_pole_hz << "\n"
+         << "integral_gain = " << finest_gear_steps << "\n"
+         << "decision_delay_cycles = " << decision_delay << "\n";
+    if (!file) throw std::runtime_error(path + ": cannot write");
+}
+
+int model_bench(const std::string& folder, const std::string& out) {
+    Tables tables = load_tables(folder);
+    progress("tables of corner " + tables.corner + " from " + folder);
+
+    // Cold start at every N
+    double worst_lock = 0, least = 1e30, greatest = 0;
+    for (unsigned n = 14; n <= 18; ++n) {
+        Loop loop(tables, tables.temperature_c, seed + n);
+        Calibration calibration = cold_start(loop, tables, n);
+        char text[240];
+        std::snprintf(text, sizeof text,
+                      "N = %u: %s after %.2f us, band %u, kv %u, DAC %u, chord %ld (controller %u), Kv %.0f MHz/V, "
+                      "bandwidth %.3f MHz",
+                      n, calibration.locked ? "lock" : "no lock", calibration.lock_time_s * 1e6, calibration.band,
+                      calibration.kv, calibration.dac, calibration.chord, calibration.controller_chord,
+                      calibration.kv_hz_per_v * 1e-6,
+                      calibration.bandwidth_hz * 1e-6);
+        progress(text);
+        std::string suffix = "_n" + std::to_string(n);
+        figure("kv_mhz_per_v" + suffix, calibration.kv_hz_per_v * 1e-6);
+        figure("chord" + suffix, double(calibration.chord));
+        figure("kv_code" + suffix, calibration.kv);
+        figure("lock_time_us" + suffix, calibration.lock_time_s * 1e6);
+        worst_lock = std::max(worst_lock, calibration.lock_time_s);
+        least = std::min(least, calibration.bandwidth_hz);
+        greatest = std::max(greatest, calibration.bandwidth_hz);
+        if (n == 16) {
+            double delay = decision_delay_cycles(calibration.records);
+            write_loop_file(out + "/loop.txt", tables, calibration, n, delay);
+            progress("loop constants for N = 16 written to " + out + "/loop.txt");
+        }
+    }
+    figure("lock_time_us", worst_lock * 1e6);
+    figure("bandwidth_min_mhz", least * 1e-6);
+    figure("bandwidth_max_mhz", greatest * 1e-6);
+
+    // Ramp the temperature from each end at N = 14 and 18
+    unsigned events = 0;
+    for (unsigned n : {14u, 18u})
+        for (double start : {cold_c, hot_c}) events += temperature_ramp(tables, n, start).total();
+    figure("ramp_unlocks", events);
+    return 0;
+}
+
+// Run the model from the transistor loop's start and compare the phase trajectories
+int compare(const std::string& folder, const std::string& out, const std::string& start_path) {
+    Tables tables = load_tables(folder);
+    StepStart start = read_step_start(start_path);
+    Loop loop(tables, tables.temperature_c, seed);
+    Controls preset;
+    preset.bias_enable = preset.ring_enable = true;
+    preset.settle = false;
+    preset.counter_reset = false;
+    preset.s = start.n - modulus_base;
+    preset.band = start.band;
+    preset.kv = start.kv;
+    preset.dac = start.code;
+    loop.plant().preset(preset, tables.vmid_v);
+    loop.run_cycles(reset_release_cycles);
+    registers::preset_acquire(loop, start.n, start.band, start.kv, start.code, start.gear);
+
+    // Wait for the pump to come on, then place the step on the next reference edge
+    std::vector<double> offsets;
+    bool stepped = false;
+    unsigned waited = 0;
+    loop.on_cycle = [&](const CycleRecord& record) {
+        if (stepped) offsets.push_back(record.phase_error_s * 1e12);
+        if (std::getenv("RECODA_TRACE"))
+            std::printf("trace: cycle %u band %u kv %u dac %u f %.6g vfast %.4f error %.1f ps pump %d\n",
+                        record.cycle, record.band, record.kv, record.dac, record.frequency_hz, record.vfast_v,
+                        record.phase_error_s * 1e12, int(loop.controls().pump_enable));
+    };
+    loop.enable(true);
+    while (!loop.controls().pump_enable && waited++ < 1024) loop.run_cycles(1);
+    if (!loop.controls().pump_enable) throw std::runtime_error("compare: the preset start never enabled the pump");
+    loop.plant().preset(loop.controls(), tables.vmid_v);
+    loop.plant().set_phase(start.step_ps * 1e-12);
+    stepped = true;
+    loop.run_cycles(unsigned(start.offsets_ps.size()) + 1);
+    offsets.resize(start.offsets_ps.size());
+
+    std::ofstream trajectory(out + "/model_step.txt");
+    trajectory << "# cycle model_ps transistor_ps\n";
+    for (std::size_t k = 0; k < offsets.size(); ++k)
+        trajectory << k << " " << offsets[k] << " " << start.offsets_ps[k] << "\n";
+    progress("trajectories written to " + out + "/model_step.txt");
+    figure("model_error_pct", model_error_pct(offsets, start.offsets_ps, start.step_ps));
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    try {
+        if (argc == 3) return model_bench(argv[1], argv[2]);
+        if (argc == 5 && std::string(argv[3]) == "--compare") return compare(argv[1], argv[2], argv[4]);
+        std::fprintf(stderr, "usage: recoda_model TABLES OUT [--compare START_FILE]\n");
+        return 2;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "recoda_model: %s\n", error.what());
+        return 1;
+    }
+}

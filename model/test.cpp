@@ -1,0 +1,287 @@
+// Recoda model measurement tests
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <stdexcept>
+#include <string>
+#include <sys/stat.h>
+#include <vector>
+
+#include "measure.hpp"
+
+using namespace recoda;
+
+namespace {
+
+int passed = 0, failed = 0;
+
+void check(bool condition, const std::string& what) {
+    if (condition) {
+        ++passed;
+    } else {
+        ++failed;
+        std::printf("FAIL: %s\n", what.c_str());
+    }
+}
+
+void near(double value, double expected, double tolerance, const std::string& what) {
+    bool good = std::abs(value - expected) <= tolerance;
+    if (!good) std::printf("  %s: got %.9g, expected %.9g\n", what.c_str(), value, expected);
+    check(good, what);
+}
+
+void refused(const std::function<void()>& action, const std::string& what) {
+    try {
+        action();
+    } catch (const std::exception&) {
+        check(true, what);
+        return;
+    }
+    check(false, what + " (accepted)");
+}
+
+CycleRecord record(unsigned cycle, bool lock, bool early = false, unsigned dac = dac_mid, bool fail = false) {
+    CycleRecord r{};
+    r.cycle = cycle;
+    r.time_s = cycle * 16e-9;
+    r.lock = lock;
+    r.early = early;
+    r.dac = dac;
+    r.cal_fail = fail;
+    return r;
+}
+
+// Write a small, valid set of tables
+std::string write_tables(const std::string& folder, const std::function<void(std::string&, std::string&,
+                                                                              std::string&)>& edit = nullptr) {
+    mkdir(folder.c_str(), 0755);
+    std::string blocks =
+        "vdd_v = 1.8\ntemperature_c = 27\nf_ref_hz = 62.5e6\nvmid_v = 0.9\nr_ohm = 1500\nc2_f = 1e-12\n"
+        "slow_pole_hz = 3e6\npfd_delay_s = 100e-12\npfd_reset_s = 200e-12\nsampler_delay_s = 200e-12\n"
+        "divider_delay_s = 500e-12\ndivider_clock_hz = 1e9\nfb_high_14_s = 8e-9\nfb_high_15_s = 8e-9\n"
+        "fb_high_16_s = 8e-9\nfb_high_17_s = 9e-9\nfb_high_18_s = 10e-9\nsampler_offset_s = 0\n"
+        "window_threshold_s = 75e-12\nwindow_delay_s = 300e-12\nstartup_settle_s = 0.5e-6\n";
+    std::string pump = "# vfast up down net\n0.75 100e-6 100e-6 0\n1.05 100e-6 100e-6 0\n";
+    std::string ring;
+    for (double temperature : {-40.0, 125.0}) {
+        ring += "temperature " + std::to_string(temperature) + "\n";
+        double scale = temperature < 0 ? 1.1 : 0.9;
+        for (unsigned band = 0; band < band_count; ++band)
+            ring += "band " + std::to_string(band) + " " + std::to_string(scale * (600e6 + 20e6 * band)) + "\n";
+        ring += "dac 0 0.8\ndac 2048 1\ndac 4095 1.2\n";
+        ring += "kv 0 0.75 0.85 0.9 1 1.05 1.15\nkv 15 0.75 0.7 0.9 1 1.05 1.3\n";
+    }
+    std::string drift = "0 0\n1e-6 -0.002\n10e-6 0.001\n";
+    if (edit) edit(blocks, pump, ring);
+    std::ofstream(folder + "/blocks.txt") << blocks;
+    std::ofstream(folder + "/pump.txt") << pump;
+    std::ofstream(folder + "/ring.txt") << ring;
+    std::ofstream(folder + "/drift.txt") << drift;
+    std::ofstream(folder + "/corner.txt") << "corner = tt\n";
+    return folder;
+}
+
+std::string replace(std::string text, const std::string& from, const std::string& to) {
+    auto at = text.find(from);
+    if (at == std::string::npos) throw std::logic_error("test edit not found: " + from);
+    return text.replace(at, from.size(), to);
+}
+
+void test_bandwidth() {
+    std::printf("test: bandwidth\n");
+    near(bandwidth_hz(1.34e9, 100e-6, 1.5e3, 16), 1.34e9 * 0.15 / 16 / (2 * M_PI), 1.0, "bandwidth known answer");
+    near(bandwidth_hz(1.34e9, 100e-6, 1.5e3, 16), 1.9993e6, 1e3, "bandwidth near 2 MHz");
+    near(bandwidth_hz(1.34e9, 100e-6, 1.5e3, 8) / bandwidth_hz(1.34e9, 100e-6, 1.5e3, 16), 2.0, 1e-12,
+         "bandwidth falls with N");
+    refused([] { bandwidth_hz(-1.34e9, 100e-6, 1.5e3, 16); }, "negative Kv refused");
+    refused([] { bandwidth_hz(1.34e9, 100e-6, 1.5e3, 0); }, "N of zero refused");
+}
+
+void test_lock_time() {
+    std::printf("test: lock time and unlock counts\n");
+    std::vector<CycleRecord> records;
+    for (unsigned k = 0; k < 100; ++k) records.push_back(record(k, k >= 60));
+    near(lock_time_s(records, 0), 60 * 16e-9, 1e-15, "lock time known answer");
+    near(lock_time_s(records, 10 * 16e-9), 50 * 16e-9, 1e-15, "lock time from a later start");
+    for (auto& r : records) r.lock = false;
+    check(lock_time_s(records, 0) < 0, "no lock gives a negative time");
+
+    // Count losses, searches and failures, each only on its own edge
+    UnlockCounter counter;
+    std::vector<bool> lock = {true, true, false, true, true, false, false, true};
+    std::vector<bool> pump = {true, true, true, true, false, true, true, true};
+    for (std::size_t k = 0; k < lock.size(); ++k) counter.add(record(unsigned(k), lock[k], false, 0, k >= 6), pump[k]);
+    check(counter.count().lock_losses == 2, "two losses of lock counted");
+    check(counter.count().searches == 1, "one new search counted");
+    check(counter.count().failures == 1, "one calibration failure counted");
+    check(counter.count().total() == 4, "unlock total");
+    UnlockCounter quiet;
+    for (unsigned k = 0; k < 10; ++k) quiet.add(record(k, true), true);
+    check(quiet.count().total() == 0, "a steady lock counts nothing");
+}
+
+void test_decision_delay() {
+    std::printf("test: decision delay\n");
+    for (unsigned delay : {1u, 2u, 3u}) {
+        std::vector<CycleRecord> records;
+        unsigned dac = 2000;
+        for (unsigned k = 0; k < 40; ++k) {
+            bool early = k >= 20;
+            bool moving_down = k >= 20 + delay;
+            dac += moving_down ? -4 : 4;
+            records.push_back(record(k, false, early, dac));
+        }
+        near(decision_delay_cycles(records), delay, 0, "decision delay of " + std::to_string(delay));
+    }
+    std::vector<CycleRecord> still;
+    for (unsigned k = 0; k < 40; ++k) still.push_back(record(k, false, k % 2, 2000));
+    refused([&] { decision_delay_cycles(still); }, "no visible DAC movement refused");
+}
+
+void test_model_error() {
+    std::printf("test: model error\n");
+    std::vector<double> transistor = {500, 300, 150, 60, 10};
+    near(model_error_pct({510, 240, 170, 60, 10}, transistor, 500), 12.0, 1e-9, "largest error known answer");
+    near(model_error_pct({500, 300, 150, 60, -50}, transistor, 500), 12.0, 1e-9, "largest error in the last cycle");
+    near(model_error_pct({440, 300, 150, 60, 10}, transistor, 500), 12.0, 1e-9, "largest error in the first cycle");
+    near(model_error_pct({-500, -300, -150, -60, -10}, transistor, 500), 200.0, 1e-9, "swapped sign caught");
+    near(model_error_pct({250, 150, 75, 30, 5}, transistor, 500), 50.0, 1e-9, "factor of 2 caught");
+    near(model_error_pct({510, 240, 170, 60, 10}, transistor, -500), 12.0, 1e-9, "negative step");
+    refused([&] { model_error_pct({500, 300}, transistor, 500); }, "short model trajectory refused");
+    refused([&] { model_error_pct({}, {}, 500); }, "empty trajectory refused");
+    refused([&] { model_error_pct(transistor, transistor, 0); }, "zero step refused");
+    refused([&] { model_error_pct({500, NAN, 150, 60, 10}, transistor, 500); }, "offset not finite refused");
+}
+
+void test_step_start(const std::string& folder) {
+    std::printf("test: transistor start file\n");
+    std::string path = folder + "/start.txt";
+    std::ofstream(path) << "band = 12\ncode = 2100\nkv = 7\nn = 16\ngear = 2\nstep_ps = 500\n"
+                           "offsets_ps = 500 320.5 -12 4\n";
+    StepStart start = read_step_start(path);
+    check(start.band == 12 && start.code == 2100 && start.kv == 7 && start.n == 16 && start.gear == 2,
+          "start codes read");
+    check(start.offsets_ps.size() == 4 && start.offsets_ps[2] == -12, "start offsets read");
+    auto garbled = [&](const std::string& text, const std::string& what) {
+        std::ofstream(path) << text;
+        refused([&] { read_step_start(path); }, what);
+    };
+    garbled("band = 12\ncode = 2100\nkv = 7\nn = 16\ngear = 2\nstep_ps = 500\n", "missing offsets refused");
+    garbled("band = 12\ncode = 2100\nkv = 7\nn = 16\ngear = 2\nstep_ps = 500\noffsets_ps = 500 3x0\n",
+            "garbled offset refused");
+    garbled("band = 40\ncode = 2100\nkv = 7\nn = 16\ngear = 2\nstep_ps = 500\noffsets_ps = 500 300\n",
+            "band out of range refused");
+    garbled("band = 12\ncode = 2100\nkv = 7\nn = 16\ngear = 2\nstep_ps = 500 ps\noffsets_ps = 500 300\n",
+            "extra text refused");
+    refused([&] { read_step_start(folder + "/none.txt"); }, "missing file refused");
+}
+
+void test_tables(const std::string& base) {
+    std::printf("test: tables\n");
+    Tables tables = load_tables(write_tables(base + "/good"));
+    check(tables.ring.size() == 2 && tables.pump.vfast_v.size() == 2, "good tables load");
+
+    // Ring law: known answers at the table points and halfway between the temperatures
+    near(tables.ring[0].frequency(3, dac_mid, 0.9, 0), 1.1 * 660e6, 1, "band at mid code and mid-rail");
+    near(tables.ring[0].frequency(3, 0, 0.9, 0), 0.8 * 1.1 * 660e6, 1, "DAC ratio at code 0");
+    near(tables.ring[0].gain(3, dac_mid, 0.9, 0), 1.1 * 660e6, 1e3, "Kv of the low kv code");
+    near(tables.ring[0].gain(3, dac_mid, 0.9, 15), 2.0 * 1.1 * 660e6, 1e3, "Kv of the high kv code");
+    near(ring_frequency(tables, 3, dac_mid, 0.9, 0, 42.5), 660e6, 1, "temperature halfway");
+    near(ring_frequency(tables, 3, dac_mid, 1.05, 0, 125), 0.9 * 660e6 * 1.15, 1, "fast node at the top");
+    near(ring_gain(tables, 3, dac_mid, 0, -40), 1.1 * 660e6, 1e3, "ring gain at the mid-rail");
+    check(ring_gain(tables, 3, dac_mid, 15, 27) > ring_gain(tables, 3, dac_mid, 0, 27), "Kv rises with the code");
+    near(pump_current(tables), 100e-6, 1e-12, "pump current");
+    near(tables.drift(0.5e-6), -0.001, 1e-12, "drift between table points");
+    near(tables.drift(1e-3), 0.001, 1e-12, "drift held after the table");
+
+    // Garbled tables, each refused
+    struct Edit {
+        const char* what;
+        std::function<void(std::string&, std::string&, std::string&)> edit;
+    };
+    std::vector<Edit> edits = {
+        {"missing band refused", [](auto&, auto&, auto& r) { r = replace(r, "band 5 ", "# band 5 "); }},
+        {"band given twice refused", [](auto&, auto&, auto& r) { r = replace(r, "band 5 ", "band 6 "); }},
+        {"unknown row refused", [](auto&, auto&, auto& r) { r = replace(r, "dac 2048 1\n", "dak 2048 1\n"); }},
+        {"DAC ratio falling refused", [](auto&, auto&, auto& r) { r = replace(r, "dac 4095 1.2", "dac 4095 0.9"); }},
+        {"DAC codes short of the top refused",
+         [](auto&, auto&, auto& r) { r = replace(r, "dac 4095 1.2", "dac 4000 1.2"); }},
+        {"kv law falling refused", [](auto&, auto&, auto& r) { r = replace(r, "1.05 1.15", "1.05 0.95"); }},
+        {"word in a number refused", [](auto& b, auto&, auto&) { b = replace(b, "r_ohm = 1500", "r_ohm = 15OO"); }},
+        {"missing key refused", [](auto& b, auto&, auto&) { b = replace(b, "c2_f = 1e-12\n", ""); }},
+        {"value out of range refused", [](auto& b, auto&, auto&) { b = replace(b, "vmid_v = 0.9", "vmid_v = 9"); }},
+        {"short pump row refused", [](auto&, auto& p, auto&) { p = replace(p, "1.05 100e-6 100e-6 0", "1.05 1e-4"); }},
+        {"pump points not rising refused", [](auto&, auto& p, auto&) { p = replace(p, "1.05 100e-6", "0.7 100e-6"); }},
+        {"empty ring table refused", [](auto&, auto&, auto& r) { r = "# nothing\n"; }},
+    };
+    int index = 0;
+    for (const auto& edit : edits)
+        refused([&] { load_tables(write_tables(base + "/bad" + std::to_string(index++), edit.edit)); }, edit.what);
+    refused([&] { load_tables(base + "/absent"); }, "missing folder refused");
+}
+
+// Plant known answers with the pump off: phase error per cycle and the sampler's sign
+void test_plant(const std::string& base) {
+    std::printf("test: plant phase and decisions\n");
+    Tables tables = load_tables(base + "/good");
+    for (double offset : {-1e-3, 1e-3}) {
+        Plant plant(tables, 125, 1);
+        Controls controls;
+        controls.bias_enable = controls.ring_enable = true;
+        controls.settle = controls.counter_reset = false;
+        controls.s = 2;
+        controls.band = 16;
+        controls.dac = dac_mid;
+        plant.preset(controls, tables.vmid_v);
+
+        // Run the ring at N f_ref (1 + offset) from a zero start
+        double rest = plant.ring_frequency_hz();
+        plant.step_frequency(16 * tables.f_ref_hz * (1 + offset) - rest);
+        plant.set_phase(0);
+        Inputs inputs;
+        std::vector<double> errors;
+        std::vector<bool> decisions;
+        bool was_high = false;
+        while (errors.size() < 12) {
+            plant.advance(inputs);
+            if (was_high && !inputs.ref) {
+                errors.push_back(plant.phase_error_s());
+                decisions.push_back(inputs.early);
+            }
+            was_high = inputs.ref;
+        }
+        double slope = (errors[10] - errors[2]) / 8;
+        near(slope, -offset / (1 + offset) / tables.f_ref_hz, 0.05e-12,
+             offset > 0 ? "fast ring: fb earlier by 16 ps a cycle" : "slow ring: fb later by 16 ps a cycle");
+        check(decisions[6] == (offset > 0), offset > 0 ? "fast ring decided early" : "slow ring decided late");
+    }
+}
+
+}  // namespace
+
+int main() {
+    char pattern[] = "/tmp/recoda_model_test_XXXXXX";
+    if (!mkdtemp(pattern)) {
+        std::printf("FAIL: no scratch folder\n");
+        return 1;
+    }
+    std::string base = pattern;
+    try {
+        test_bandwidth();
+        test_lock_time();
+        test_decision_delay();
+        test_model_error();
+        test_step_start(base);
+        test_tables(base);
+        test_plant(base);
+    } catch (const std::exception& error) {
+        std::printf("FAIL: unexpected error: %s\n", error.what());
+        ++failed;
+    }
+    if (std::system(("rm -rf " + base).c_str()) != 0) std::printf("note: %s left behind\n", base.c_str());
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed ? 1 : 0;
+}

@@ -1,0 +1,33 @@
+# Loop model
+
+The loop model is an event-driven simulator of the Recoda loop around the Verilated controller. Between two edges of `ref` or `fb` it integrates the ring's phase from the ring frequency f(band, code, vfast, kv, temperature), the fast node from the pump current through R and C2, and the slow node through its pole. The sampler decides from the level of `fb` at the reference edge, shifted by its offset, and `fb` stays high for the divider's measured high time. The window flags when an edge comes later than its threshold after the other.
+
+Every number comes from block runs at the corner. `benches/characterize.py` writes them as plain-text tables, and `load_tables` refuses a table that is missing, garbled or not monotonic where it must be.
+
+| File | Contents |
+|---|---|
+| `corner.txt` | the corner's name |
+| `blocks.txt` | mid-rail, filter R and C2, slow pole, PFD delay and reset pulse, sampler offset and delay, window threshold and delay, divider delay, `fb` high time at N = 14 to 18, start-up settling time |
+| `pump.txt` | Up and Down currents and the net charge a cycle at zero offset, against `vfast` from 0.75 to 1.05 V |
+| `ring.txt` | at -40, 27 and 125 °C: every band at mid code, the DAC transfer as ratios to mid code, and three fast-node points for a few `kv` codes |
+| `drift.txt` | the ring's relative frequency change against time after the bias filters open |
+
+The ring law is separable. A band's rest frequency is multiplied by the DAC ratio and by a quadratic in `vfast` about the mid-rail, whose slope is interpolated geometrically between the measured `kv` codes. Temperature is interpolated through the three tables.
+
+## Building and testing
+
+`make -C model` verilates `logic/*.sv` into `build/model/controller` and builds `build/model/recoda_model`, the loop library `build/model/librecoda_model.a` for the logic bench, and `build/model/recoda_jitter` from `model/jitter.cpp`. `make -C model test` runs the tests of the model's own measurements, and prints `N passed, N failed`.
+
+## Model bench
+
+The `model` bench runs `benches/loop.py model`, which characterizes the blocks and then runs
+
+    build/model/recoda_model TABLES OUT
+
+The program starts the loop cold at N = 14 to 18 and prints the lock time, the bandwidth Kv·Icp·R/N/2π from the chosen band and `kv` code, and the chord count and Kv for each N. It then ramps the locked loop from -40 to 125 °C and back at 10 °C/ms, calibrated at each end, at N = 14 and 18, and counts losses of lock, new searches and calibration failures. For N = 16 it writes `OUT/loop.txt` for the jitter estimate.
+
+The `lock` bench gives the program the transistor loop's start and trajectory with `--compare START_FILE`. The model then starts in acquire at the same gear, band, `kv` and DAC code, with the fast node at the mid-rail, the PFD idle and `fb` late by the step at the first reference edge, and prints `model_error_pct`.
+
+## Caveats
+
+The pump, PFD, sampler, window and divider are characterized at the corner's temperature only, so a temperature ramp moves the ring alone. The DAC ratio does not depend on `kv`, and the fast-node law does not depend on the band or DAC code. The preset start of the comparison leaves out the start-up settling and the drift after the filters open.
