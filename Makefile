@@ -6,7 +6,7 @@ BUILD := build
 SV := $(sort $(wildcard logic/*.sv))
 BENCHES := band drift dac pump sampler window divider buffer startup
 
-.PHONY: all lock build model test test-measure test-logic test-model logic-bench signoff benches plots clean
+.PHONY: all lock build model test test-measure test-logic test-model test-jitter logic-bench signoff benches plots clean
 
 all: lock
 
@@ -25,7 +25,7 @@ lock: build
 	signoff sim $(CONFIG) lock --corner tt -j 1
 
 # Run the tests
-test: test-measure test-logic test-model
+test: test-measure test-logic test-model test-jitter
 
 test-measure:
 	$(PYTHON) -m pytest -q tests
@@ -35,6 +35,12 @@ test-logic:
 
 test-model:
 	$(MAKE) -C model test
+
+# Check the jitter estimate on spectra with known answers
+test-jitter: model
+	$(BUILD)/model/recoda_jitter --test
+	@mkdir -p $(BUILD)/noise_test
+	$(PYTHON) benches/noise.py --test $(BUILD)/noise_test
 
 # Run the controller's bench around the loop model
 logic-bench: build
@@ -56,6 +62,6 @@ clean:
 
 # Redraw the datasheet plots from a band bench run and a lock bench run
 BAND_LOG ?= build/signoff/recoda.sim.band/spec/band/tt/run.log
-LOCK_RUN ?= build/signoff/recoda.sim.lock/spec/lock/tt
+LOCK_RUN ?= build/signoff/recoda.sim.lock/spec/lock/tt/lock
 plots:
 	$(PYTHON) tools/plots.py --band-log $(BAND_LOG) --lock-folder $(LOCK_RUN) --out doc

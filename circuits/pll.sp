@@ -46,4 +46,34 @@ Cw_i_dac i_dac vss 10f
 Cw_i_pump i_pump vss 10f
 Cw_i_mid i_mid vss 10f
 Cw_i_window i_window vss 10f
+
+* controller lines, about 100 um of met1 to met2 each
+Cw_force_up force_up vss 8f
+Cw_force_dn force_dn vss 8f
+Cw_early early vss 8f
+Cw_flag flag vss 8f
+Cw_s0 s0 vss 8f
+Cw_s1 s1 vss 8f
+Cw_s2 s2 vss 8f
+Cw_band0 band0 vss 10f
+Cw_band1 band1 vss 10f
+Cw_band2 band2 vss 10f
+Cw_band3 band3 vss 10f
+Cw_band4 band4 vss 10f
+Cw_kv0 kv0 vss 10f
+Cw_kv1 kv1 vss 10f
+Cw_kv2 kv2 vss 10f
+Cw_kv3 kv3 vss 10f
+Cw_d0 d0 vss 10f
+Cw_d1 d1 vss 10f
+Cw_d2 d2 vss 10f
+Cw_d3 d3 vss 10f
+Cw_d4 d4 vss 10f
+Cw_d5 d5 vss 10f
+Cw_d6 d6 vss 10f
+Cw_d7 d7 vss 10f
+Cw_d8 d8 vss 10f
+Cw_d9 d9 vss 10f
+Cw_d10 d10 vss 10f
+Cw_d11 d11 vss 10f
 .ends

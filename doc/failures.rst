@@ -231,3 +231,50 @@ First feedback edge before the first reference edge
    divider gave a feedback edge 16 ns earlier with no reference edge to end the
    PFD's down pulse, and the loop started about 5 ns off. The first reference
    edge now comes within the first feedback period.
+
+Second revision
+---------------
+
+Bandgap zero state when cold
+   At ss and -40 °C the bandgap stayed in its zero-current state, which the
+   multiplier's kick does not reach. A start-up branch now compares a copy of
+   the core's current with a sink set by the multiplier and lifts ``node_a``
+   until the core carries more than half its current.
+
+Kit resistors drop the multiplier
+   The kit's resistor subcircuits do not pass ``m`` on, so a resistor written
+   with ``m=4`` simulated as one unit. Parallel resistors are now written as
+   repeated instances or as one wider device.
+
+Bandgap amplifier oscillation
+   The bandgap's amplifier rang with the PNP loads and the output device. A
+   5 pF Miller capacitor across the output stage made it stable at every
+   corner.
+
+Bias filter switch when cold
+   The switch that shorts the bias filter during settle was too resistive at ss
+   and -40 °C, so the filter capacitor was not at the diode's voltage when it
+   opened and the ring moved. The switch was widened.
+
+Window threshold following the bias
+   The window's delay came from a bias-starved inverter, whose current fell by
+   a third at ss and -40 °C, so the threshold reached 131 ps there. The delay
+   is now a poly resistor into the gate load, which leaves ``i_window``
+   unused.
+
+Fast node with the pump fully on
+   With Up or Down held on, ``vfast`` reached 1.14 V and 0.54 to 0.60 V,
+   because the mid-rail moved by +100 and -190 mV while it carried the whole
+   pump current. The mid-rail's output stage must sink and source the full pump
+   current with its loop gain intact.
+
+Quadrature divider jitter in the fitted loop
+   The fitted divider of the settling run took its edge from a quadrature
+   oscillator model whose phase was sampled at the solver's time points, which
+   added up to a time step of jitter to ``fb``. The fitted oscillator now drives
+   a digital counter, and fb's edge comes from the counter's own output stage.
+
+Threads of the shared ngspice library
+   ``set num_threads=1`` has no effect on the shared ngspice library, which
+   ran several OpenMP threads a process. The lock bench sets
+   ``OMP_NUM_THREADS=1`` in the environment.

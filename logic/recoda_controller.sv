@@ -52,6 +52,7 @@ module recoda_controller (
     localparam logic [12:0] OPEN_AT = 13'd7;
     localparam logic [12:0] ACQUIRE_LAST = 13'd4095;
     localparam logic [6:0] QUIET_LENGTH = 7'd64;
+    localparam logic [12:0] HOLD_LAST = 13'd31;
 
     // Register addresses
     localparam logic [3:0] ADDR_CONTROL = 4'd0;
@@ -126,6 +127,7 @@ module recoda_controller (
     logic        integrator_load;
     logic [19:0] integrator_load_value;
     logic [3:0]  integrator_load_gear;
+    logic        integrator_restart;
     logic        integrator_run;
     logic [3:0]  gear;
     logic        rail_timeout;
@@ -245,6 +247,7 @@ module recoda_controller (
         integrator_load       = 1'b0;
         integrator_load_value = MID;
         integrator_load_gear  = start_gear;
+        integrator_restart    = 1'b0;
         kv_next               = kv;
 
         case (state)
@@ -310,14 +313,18 @@ module recoda_controller (
 
             ACQUIRE: begin
                 if (!flag_sampled && gear == FINEST_GEAR) quiet_next = quiet + 7'd1;
+                // Move one band toward the rail and keep the code at the rail
+                // A move back to mid code would leave the ring 15 to 18 % off the
+                // target, beyond the proportional path's pull-in, so the code stays
+                // and the integrator restarts from 4 DAC steps with a fresh timer.
                 if (rail_timeout) begin
                     if (!retry_used && band != (rail_high ? 5'd31 : 5'd0)) begin
-                        retry_next      = 1'b1;
-                        timer_next      = '0;
-                        quiet_next      = '0;
-                        band_load       = 1'b1;
-                        band_load_value = rail_high ? band + 5'd1 : band - 5'd1;
-                        integrator_load = 1'b1;
+                        retry_next         = 1'b1;
+                        timer_next         = '0;
+                        quiet_next         = '0;
+                        band_load          = 1'b1;
+                        band_load_value    = rail_high ? band + 5'd1 : band - 5'd1;
+                        integrator_restart = 1'b1;
                     end else begin
                         state_next = FAILURE;
                     end
@@ -367,7 +374,11 @@ module recoda_controller (
         force_dn_next = state_next == GAIN && comparison_next == 3'd1;
     end
 
-    assign integrator_run = (state == ACQUIRE || state == TRACK || state == FAILURE) && !integrator_load;
+    // Hold the code for 32 cycles at the start of acquire and after a rail exit
+    // The proportional path pulls the phase inside fb's high time first, so that
+    // the first decisions do not run the 4-step integrator the wrong way.
+    assign integrator_run = ((state == ACQUIRE && timer > HOLD_LAST) || state == TRACK || state == FAILURE)
+                          && !integrator_load;
 
     // Register the sequencer and the outputs
     always_ff @(posedge ref_clk or negedge reset_n) begin
@@ -471,6 +482,7 @@ module recoda_controller (
         .load        (integrator_load),
         .load_value  (integrator_load_value),
         .load_gear   (integrator_load_gear),
+        .restart     (integrator_restart),
         .code        (dac),
         .gear        (gear),
         .rail_timeout(rail_timeout),

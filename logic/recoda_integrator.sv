@@ -12,6 +12,7 @@ module recoda_integrator (
     input  logic        load,
     input  logic [19:0] load_value,
     input  logic [3:0]  load_gear,
+    input  logic        restart,
     output logic [11:0] code,
     output logic [3:0]  gear,
     output logic        rail_timeout,
@@ -75,7 +76,7 @@ module recoda_integrator (
             accumulator <= (load_value > TOP) ? TOP : load_value;
             residue     <= '0;
             code        <= (load_value > TOP) ? 12'd4095 : load_value[19:8];
-        end else if (run) begin
+        end else if (run && !restart) begin
             accumulator <= early ? accumulator_down : accumulator_up;
             residue     <= early ? residue_down : residue_up;
             code        <= early ? code_down : code_up;
@@ -94,6 +95,12 @@ module recoda_integrator (
             run_flagged <= 1'b0;
         end else if (load) begin
             gear        <= (load_gear > FINEST_GEAR) ? FINEST_GEAR : load_gear;
+            have_last   <= 1'b0;
+            run_length  <= '0;
+            run_flagged <= 1'b0;
+        end else if (restart) begin
+            // Start again at 4 DAC steps
+            gear        <= '0;
             have_last   <= 1'b0;
             run_length  <= '0;
             run_flagged <= 1'b0;
@@ -120,7 +127,7 @@ module recoda_integrator (
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) rail_count <= '0;
-        else if (load || !run || !at_rail) rail_count <= '0;
+        else if (load || restart || !run || !at_rail) rail_count <= '0;
         else if (!rail_count[8]) rail_count <= rail_count + 9'd1;
     end
 

@@ -21,6 +21,8 @@ struct Loop::State {
     Controls outputs;
     unsigned cycle = 0;
     double rise_time = 0;
+    unsigned long fb_rises = 0;
+    double fb_rise_time = 0;
 
     Controls read() const {
         Controls c;
@@ -48,6 +50,7 @@ struct Loop::State {
     // Run one event; true when it was a falling reference edge, which closes a cycle
     bool step(const std::function<void(const CycleRecord&)>& on_cycle, bool* rose) {
         bool was_high = inputs.ref;
+        bool fb_was_high = inputs.fb;
         double now = plant.advance(inputs);
         top->ref_clk = inputs.ref;
         top->fb = inputs.fb;
@@ -56,6 +59,10 @@ struct Loop::State {
         evaluate();
         if (rose) *rose = inputs.ref && !was_high;
         if (inputs.ref && !was_high) rise_time = now;
+        if (inputs.fb && !fb_was_high) {
+            ++fb_rises;
+            fb_rise_time = now;
+        }
         if (!(was_high && !inputs.ref)) return false;
 
         // Report the cycle once its edges are paired and its decisions are out
@@ -137,5 +144,7 @@ void Loop::run_cycles(unsigned reference_cycles) {
 unsigned Loop::cycle() const { return state->cycle; }
 double Loop::time_s() const { return state->plant.time_s(); }
 Controls Loop::controls() const { return state->outputs; }
+unsigned long Loop::fb_rises() const { return state->fb_rises; }
+double Loop::last_fb_rise_s() const { return state->fb_rise_time; }
 
 }  // namespace recoda

@@ -43,6 +43,8 @@ public:
     unsigned cycle() const;                      // reference cycles run so far
     double time_s() const;
     Controls controls() const;                   // controller outputs after the last event
+    unsigned long fb_rises() const;              // rising fb edges seen by the controller
+    double last_fb_rise_s() const;               // time of the latest of them
 
 private:
     struct State;

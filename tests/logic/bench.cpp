@@ -32,6 +32,7 @@ const char* const state_names[] = {"reset", "settle", "search", "gain", "acquire
 
 constexpr unsigned start_acquire = 1, start_track = 2;
 constexpr unsigned band_override_bit = 1u << 8;
+constexpr unsigned kv_override_bit = 1u << 9;
 constexpr unsigned finest_gear = 8;
 
 // Controller constants that the checks use
@@ -51,6 +52,7 @@ constexpr unsigned lock_limit_cycles = 1250;   // 20 us from enable
 constexpr unsigned hold_cycles = 1000;
 constexpr double frequency_tolerance = 50e-6;
 constexpr double phase_limit_s = 100e-12;
+constexpr double two_pi = 6.283185307179586;
 
 void progress(const std::string& text) {
     std::printf("logic: %s\n", text.c_str());
@@ -90,6 +92,8 @@ struct Sample {
     CycleRecord record;
     unsigned state, gear;
     bool pump_enable, force_up, force_dn;
+    unsigned long fb_rises;
+    double fb_rise_s;
 };
 
 // A loop with every cycle kept
@@ -107,7 +111,7 @@ public:
             top.eval();
             Controls controls = loop.controls();
             samples.push_back({record, (status >> 4) & 7, (status >> 8) & 15, controls.pump_enable, controls.force_up,
-                               controls.force_dn});
+                               controls.force_dn, loop.fb_rises(), loop.last_fb_rise_s()});
         };
         loop.run_cycles(4);
     }
@@ -162,7 +166,21 @@ public:
         return sum / double(count);
     }
 
+    // Count fb edges over the last cycles at one divide ratio, or return 0
+    // The ring's frequency between pump pulses is no measure of the output, because each cycle's net pump charge
+    // moves the ring as well, so the mean output frequency is taken from the fb edges.
     double mean_frequency(std::size_t count) const {
+        const Sample& first = samples[samples.size() - 1 - count];
+        const Sample& last = samples.back();
+        double span = last.fb_rise_s - first.fb_rise_s;
+        if (last.fb_rises <= first.fb_rises || span <= 0) return 0;
+        for (std::size_t i = samples.size() - count; i < samples.size(); ++i)
+            if (samples[i].record.s != last.record.s) return 0;
+        return double(last.fb_rises - first.fb_rises) * (modulus_base + last.record.s) / span;
+    }
+
+    // Ring frequency between pump pulses, which the integral path alone sets
+    double mean_ring_frequency(std::size_t count) const {
         double sum = 0;
         for (std::size_t i = samples.size() - count; i < samples.size(); ++i) sum += samples[i].record.frequency_hz;
         return sum / double(count);
@@ -276,10 +294,12 @@ void normal_start(const Tables& tables, unsigned n, double temperature_c) {
     results.check(!run.lock_dropped(from) && !run.last().record.cal_fail,
                   format("%s lock holds for %u cycles", label.c_str(), hold_cycles));
     double error = run.mean_frequency(256) / target - 1;
+    double between_pulses = run.mean_ring_frequency(256) / target - 1;
     unsigned dac = run.last().record.dac;
     results.check(std::abs(error) < frequency_tolerance && dac > 0 && dac < dac_top,
-                  format("%s frequency within 50 ppm with the DAC off its rails (%.1f ppm, code %u)",
-                         label.c_str(), error * 1e6, dac));
+                  format("%s frequency within 50 ppm with the DAC off its rails (%.1f ppm, %.1f ppm between pump "
+                         "pulses, code %u)",
+                         label.c_str(), error * 1e6, between_pulses * 1e6, dac));
     double largest = run.largest_phase_error(from);
     results.check(largest < phase_limit_s,
                   format("%s phase error within 100 ps in track (largest %.1f ps)", label.c_str(), largest * 1e12));
@@ -309,8 +329,28 @@ void verilator_reset(const Tables& tables) {
     run.loop.run_cycles(300);
     double error = run.mean_frequency(64) / target_hz(tables, 16) - 1;
     results.check(locked && std::abs(error) < frequency_tolerance,
-                  format("Verilator reset: a start after the reset locks at N = 16 (%.2f MHz)",
+                  format("Verilator reset: a start after the reset locks at N = 16 (%.4f MHz)",
                          run.mean_frequency(64) * 1e-6));
+}
+
+// Compare the fb edge count with the ring's own frequency while the pump is off
+// The first search window holds band 16 at mid code for 40 cycles, so both
+// measures see the same ring and must agree to within the fb jitter.
+void frequency_count(const Tables& tables) {
+    progress("case frequency count against the ring with the pump off");
+    Run run(tables, room_c, 40);
+    run.start(16);
+    bool searching = run.run_to_state(search_state, 200);
+    run.loop.run_cycles(36);
+    const Sample& last = run.last();
+    double counted = run.mean_frequency(32);
+    double ring = run.mean_ring_frequency(32);
+    double error = counted / ring - 1;
+    results.check(searching && last.state == search_state && !last.pump_enable && last.record.band == 16 &&
+                      std::abs(error) < 20e-6,
+                  format("frequency count: N times the fb rate over 32 cycles agrees with the ring (%.4f against "
+                         "%.4f MHz, %.1f ppm)",
+                         counted * 1e-6, ring * 1e-6, error * 1e6));
 }
 
 // Acquire from a 4.3 % residual on a band forced by the override
@@ -340,9 +380,51 @@ void residual_start(const Tables& tables, double residual) {
     std::size_t from = run.samples.size();
     run.loop.run_cycles(hold_cycles);
     double error = run.mean_frequency(256) / target - 1;
+    double between_pulses = run.mean_ring_frequency(256) / target - 1;
     results.check(!run.lock_dropped(from) && std::abs(error) < frequency_tolerance,
-                  format("%s lock holds on the target (%.1f ppm, code %u)", label.c_str(), error * 1e6,
-                         run.last().record.dac));
+                  format("%s lock holds on the target (%.1f ppm, %.1f ppm between pump pulses, code %u)",
+                         label.c_str(), error * 1e6, between_pulses * 1e6, run.last().record.dac));
+}
+
+// Acquire from every starting phase with a 4.3 % fast ring, fb high for 5 ns and the bandwidth 20 % low
+// This is the worst case of RA-1 in the design review, section "Rail exit in acquire".
+void starting_phases(const Tables& tables) {
+    progress("case acquire from 64 starting phases, 4.3 % fast, fb high 5 ns, bandwidth 20 % low");
+    Run probe(tables, room_c, 600);
+    unsigned n = 16;
+    double target = target_hz(tables, n);
+    unsigned band = nearest_band(probe, target);
+    double bandwidth = ring_gain(tables, band, dac_mid, k_measure, room_c) * pump_current(tables) * tables.r_ohm /
+                       (two_pi * n);
+    double pump_scale = 0.8 * 2e6 / bandwidth;
+    Tables narrow = tables;
+    narrow.fb_high_s[n - modulus_base] = 5e-9;
+    for (auto* column : {&narrow.pump.up_a, &narrow.pump.down_a, &narrow.pump.net_charge_c})
+        for (double& value : *column) value *= pump_scale;
+    double factor = target * 1.043 / ring_hz(probe, band, dac_mid, tables.vmid_v, k_measure);
+
+    unsigned locked = 0, failed = 0;
+    long slowest = 0;
+    for (unsigned phase = 0; phase < 64; ++phase) {
+        Run run(narrow, room_c, 600 + phase);
+        run.loop.plant().scale_bands(factor);
+        run.loop.write_register(address::band, band);
+        run.loop.write_register(address::kv, k_measure);
+        run.start(n, band_override_bit | kv_override_bit);
+        run.run_to_state(acquire_state, 200);
+        run.loop.plant().set_phase((phase / 64.0 - 0.5) / tables.f_ref_hz);
+        run.run_until([](const Sample& sample) { return sample.record.lock || sample.record.cal_fail; },
+                      acquire_timeout_cycles + 100);
+        if (run.last().record.lock) {
+            ++locked;
+            slowest = std::max(slowest, run.lock_cycles());
+        }
+        failed += run.last().record.cal_fail;
+    }
+    results.check(locked == 64 && failed == 0 && slowest <= long(lock_limit_cycles),
+                  format("starting phases: every phase locks within 20 us of enable (%u of 64 locked, %u failed, "
+                         "slowest %ld cycles, bandwidth %.2f MHz)",
+                         locked, failed, slowest, bandwidth * pump_scale * 1e-6));
 }
 
 // Put the target out of every band's reach
@@ -430,11 +512,27 @@ std::unique_ptr<Run> locked_run(const Tables& tables, std::uint64_t offset) {
     return run;
 }
 
+// Stretch each DAC curve about mid code until code 4095 runs the ring faster than code 0 by the given span
+Tables with_dac_span(const Tables& tables, double span) {
+    Tables stretched = tables;
+    for (RingTable& ring : stretched.ring) {
+        double bottom = ring.dac_ratios.front() - 1, top = ring.dac_ratios.back() - 1;
+        auto ratio = [&](double scale) { return (1 + top * scale) / (1 + bottom * scale); };
+        double low = 0, high = 0.9 / -bottom;
+        for (int step = 0; step < 60; ++step) {
+            double middle = 0.5 * (low + high);
+            (ratio(middle) < 1 + span ? low : high) = middle;
+        }
+        for (double& value : ring.dac_ratios) value = 1 + (value - 1) * low;
+    }
+    return stretched;
+}
+
 // Step the ring frequency in track
-void frequency_step(const Tables& tables, double step_hz) {
-    progress(format("case %+.2f MHz ring frequency step in track", step_hz * 1e-6));
+void frequency_step(const Tables& tables, double step_hz, const std::string& setting = "") {
+    progress(format("case %+.2f MHz ring frequency step in track%s", step_hz * 1e-6, setting.c_str()));
     auto run = locked_run(tables, 200 + std::uint64_t(std::abs(step_hz) * 1e-3) + (step_hz > 0));
-    std::string label = format("%+.2f MHz step:", step_hz * 1e-6);
+    std::string label = format("%+.2f MHz step%s:", step_hz * 1e-6, setting.c_str());
     const CycleRecord before = run->last().record;
     double code_before = run->mean_code(256);
     std::size_t from = run->samples.size();
@@ -454,8 +552,10 @@ void frequency_step(const Tables& tables, double step_hz) {
                   format("%s the DAC takes up the step (mean code moved %.1f, expected %.1f)",
                          label.c_str(), moved, expected));
     double error = run->mean_frequency(256) / target_hz(tables, 16) - 1;
+    double between_pulses = run->mean_ring_frequency(256) / target_hz(tables, 16) - 1;
     results.check(std::abs(error) < frequency_tolerance,
-                  format("%s frequency within 50 ppm after the step (%.1f ppm)", label.c_str(), error * 1e6));
+                  format("%s frequency within 50 ppm after the step (%.1f ppm, %.1f ppm between pump pulses)",
+                         label.c_str(), error * 1e6, between_pulses * 1e6));
 }
 
 // Step the reference phase by 500 ps in track
@@ -549,7 +649,7 @@ void swallow_writes(const Tables& tables) {
         bool locked = wait_lock(run);
         run.loop.run_cycles(300);
         results.check(locked && run.last().record.s == 0 && frequency_near(run, 14),
-                      format("reset: lock at N = 14 (%.2f MHz)", run.mean_frequency(64) * 1e-6));
+                      format("reset: lock at N = 14 (%.4f MHz)", run.mean_frequency(64) * 1e-6));
     }
 
     // Settle: applied when settle ends
@@ -566,7 +666,7 @@ void swallow_writes(const Tables& tables) {
                              settle));
         bool locked = wait_lock(run);
         run.loop.run_cycles(300);
-        results.check(locked && frequency_near(run, 17), format("settle: lock at N = 17 (%.2f MHz)",
+        results.check(locked && frequency_near(run, 17), format("settle: lock at N = 17 (%.4f MHz)",
                                                                 run.mean_frequency(64) * 1e-6));
     }
 
@@ -592,7 +692,7 @@ void swallow_writes(const Tables& tables) {
         bool locked = wait_lock(run);
         run.loop.run_cycles(300);
         results.check(locked && frequency_near(run, 15),
-                      format("%s: lock at N = 15 (%.2f MHz)", state_names[state], run.mean_frequency(64) * 1e-6));
+                      format("%s: lock at N = 15 (%.4f MHz)", state_names[state], run.mean_frequency(64) * 1e-6));
     }
 
     // Track: lock falls and the loop relocks at the new N
@@ -604,7 +704,7 @@ void swallow_writes(const Tables& tables) {
                       "track: the write drops lock and searches at S = 4");
         bool locked = wait_lock(*run);
         run->loop.run_cycles(300);
-        results.check(locked && frequency_near(*run, 18), format("track: lock at N = 18 (%.2f MHz)",
+        results.check(locked && frequency_near(*run, 18), format("track: lock at N = 18 (%.4f MHz)",
                                                                  run->mean_frequency(64) * 1e-6));
 
         // The same S with other fields leaves the loop alone
@@ -708,15 +808,16 @@ void rail(const Tables& tables, bool top_rail) {
     run.loop.write_register(address::gear, 2);
     run.start(16, start_acquire << 4);
     run.run_to_state(acquire_state, 100);
+    std::size_t acquire_from = run.samples.size() - 1;
     unsigned rail_code = top_rail ? dac_top : 0;
     bool reached = run.run_until([&](const Sample& sample) { return sample.record.dac == rail_code; }, 2000);
     std::size_t rail_from = run.samples.size() - 1;
     bool moved = run.run_until([&](const Sample& sample) { return sample.record.band != band; }, 1000);
     std::size_t exit_at = run.samples.size() - 1;
 
-    // Check that the code never wraps and stays at the rail for 256 cycles before the exit
+    // Check that the code never wraps on its way from the preset and stays at the rail for 256 cycles before the exit
     unsigned largest_jump = 0;
-    for (std::size_t i = rail_from > 300 ? rail_from - 300 : 1; i < exit_at; ++i) {
+    for (std::size_t i = std::max(acquire_from + 1, rail_from > 300 ? rail_from - 300 : 1); i < exit_at; ++i) {
         int step = int(run.samples[i].record.dac) - int(run.samples[i - 1].record.dac);
         largest_jump = std::max(largest_jump, unsigned(std::abs(step)));
     }
@@ -730,10 +831,18 @@ void rail(const Tables& tables, bool top_rail) {
                   format("%s the exit comes after 256 cycles at the rail (%u)", label.c_str(), at_rail));
     const Sample& exit = run.samples[exit_at];
     unsigned expected_band = top_rail ? band + 1 : band - 1;
-    results.check(exit.record.band == expected_band && exit.record.dac == dac_mid && exit.state == acquire_state,
-                  format("%s one band toward the rail (%u) and the DAC to mid code (%u)",
-                         label.c_str(), exit.record.band,
-                         exit.record.dac));
+    results.check(exit.record.band == expected_band && exit.record.dac == rail_code && exit.state == acquire_state &&
+                      exit.gear == 0,
+                  format("%s one band toward the rail (%u), the DAC kept at the rail (%u) and the gear back to 4 "
+                         "steps (%u)",
+                         label.c_str(), exit.record.band, exit.record.dac, exit.gear));
+
+    // Check that the code holds for 32 cycles after the exit
+    run.loop.run_cycles(40);
+    unsigned held = 0;
+    for (std::size_t i = exit_at; i < run.samples.size() && run.samples[i].record.dac == rail_code; ++i) ++held;
+    results.check(held >= 32 && held <= 34, format("%s the code holds at the rail for 32 cycles after the exit (%u)",
+                                                   label.c_str(), held));
     bool locked = run.run_until([](const Sample& sample) { return sample.record.lock || sample.record.cal_fail; },
                                 acquire_timeout_cycles + 100);
     results.check(locked && run.last().record.lock,
@@ -750,16 +859,22 @@ int main() {
                  std::to_string(seed));
 
         verilator_reset(tables);
+        frequency_count(tables);
         for (unsigned n : {14u, 15u, 16u, 17u, 18u}) normal_start(tables, n, room_c);
         normal_start(tables, 16, -40);
         normal_start(tables, 16, 125);
         residual_start(tables, 0.043);
         residual_start(tables, -0.043);
+        starting_phases(tables);
         unreachable_target(tables, true);
         unreachable_target(tables, false);
         dead_ring(tables);
         flag_held(tables);
         for (double step : {1.26e6, -1.26e6, 1.5e6, -1.5e6}) frequency_step(tables, step);
+
+        // Repeat the largest steps with the DAC at the smallest span that the plan allows
+        Tables planned_dac = with_dac_span(tables, 0.4);
+        for (double step : {1.5e6, -1.5e6}) frequency_step(planned_dac, step, " with a 40 % DAC span");
         phase_step(tables);
         reference_stopped(tables);
         swallow_writes(tables);

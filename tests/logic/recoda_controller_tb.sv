@@ -627,7 +627,16 @@ module recoda_controller_tb;
               $sformatf("kv is 7 + round(ln(52 / chord) / ln 1.113) = 9 (%0d)", kv));
         check(dut.state == ACQUIRE && pump_enable && dut.gear == 4'd0, "acquire starts with the pump on at gear 0");
 
-        expect_lock("start above band 20", LOCK_LIMIT - 64 - SEARCH_LENGTH - GAIN_LENGTH);
+        // Count the cycles that the integrator holds mid code at the start of acquire
+        length = 0;
+        while (!dut.integrator_run && dac == 12'd2048 && length < 100) begin
+            cycles(1);
+            length++;
+        end
+        check(length == 32 && dut.state == ACQUIRE,
+              $sformatf("the integrator holds mid code for 32 cycles at the start of acquire (%0d)", length));
+
+        expect_lock("start above band 20", LOCK_LIMIT - 64 - SEARCH_LENGTH - GAIN_LENGTH - length);
         check(!dut.retry_used && !cal_fail, "no rail exit was needed");
         hold_lock("start above band 20", 400);
         check(dac > 12'(locked_code(band) - 20) && dac < 12'(locked_code(band) + 20),
@@ -769,60 +778,92 @@ module recoda_controller_tb;
         hold_lock("after the 1.5 MHz step", 200);
     endtask
 
-    // Drive the accumulator into both rails from a preset near each
-    task automatic case_rails();
+    // Drive the accumulator into a rail from a preset on band 16, whose rail falls short of the target
+    task automatic rail_exit(input string label, input bit top_rail, input integer preset);
         integer         waited;
-        integer         code_at_exit;
+        integer         held;
+        integer         rail_code;
+        integer         next_band;
         logic   [15:0]  value;
 
-        $display("case accumulator driven into the top rail");
-        geometric_bands(1.0 / 1.03 / 1.055, 1.055);
-        band_frequency[16] = 1.0 / 1.215;
-        start(1, 16, 3900, 2, 2, 1'b0);
+        rail_code = top_rail ? 4095 : 0;
+        next_band = top_rail ? 17 : 15;
+        start(1, 16, preset, 2, 2, 1'b0);
         wait_state(ACQUIRE, 100, waited);
         waited = 0;
-        while (dac != 12'd4095 && waited < 1000) begin
+        while (dac != 12'(rail_code) && waited < 1000) begin
             cycles(1);
             waited++;
         end
         cycles(100);
-        check(dut.integrator.accumulator == TOP && dac == 12'd4095, "the accumulator saturates at 4095 x 256 with code 4095");
+        check(dut.integrator.accumulator == (top_rail ? TOP : 0) && dac == 12'(rail_code),
+              $sformatf("%s: the accumulator saturates at %0d x 256 with code %0d", label, rail_code, rail_code));
         read_register(4'd9, value);
-        check(value == 16'd4095, "the DAC code reads 4095 at the top rail");
+        check(value == 16'(rail_code), $sformatf("%s: the DAC code reads %0d at the rail", label, rail_code));
         while (band == 5'd16 && waited < 2000) begin
             cycles(1);
             waited++;
         end
-        code_at_exit = dac;
         check(longest_rail_run >= 256 && longest_rail_run <= 258,
-              $sformatf("the rail exit comes after 256 cycles at the rail (%0d)", longest_rail_run));
-        check(wrap_errors == 0, "the clamped code never wraps to 0 at the top");
-        check(band == 5'd17 && code_at_exit == 2048 && dut.retry_used && dut.state == ACQUIRE,
-              "the rail exit moves one band up and the DAC to mid code");
-        expect_lock("after the top rail exit", 1500);
-        check(!cal_fail, "no calibration failure after one retry");
+              $sformatf("%s: the rail exit comes after 256 cycles at the rail (%0d)", label, longest_rail_run));
+        check(wrap_errors == 0, $sformatf("%s: the clamped code never wraps", label));
+        check(band == 5'(next_band) && dac == 12'(rail_code) && dut.gear == 4'd0 && dut.retry_used
+              && dut.state == ACQUIRE && dut.timer <= 13'd1 && dut.integrator.rail_count == 9'd0,
+              $sformatf("%s: the exit moves one band toward the rail, keeps the code at the rail, and clears the gear, the rail count and the timer",
+                        label));
+
+        // Count the cycles that the integrator holds the code after the exit
+        held = 0;
+        while (!dut.integrator_run && dac == 12'(rail_code) && held < 100) begin
+            cycles(1);
+            held++;
+        end
+        check(held == 32 && dac == 12'(rail_code),
+              $sformatf("%s: the integrator holds the code at the rail for 32 cycles after the exit (%0d)", label, held));
+        expect_lock($sformatf("%s: after the exit", label), 1500);
+        check(!cal_fail, $sformatf("%s: no calibration failure after one retry", label));
+    endtask
+
+    // Check that a loop which cannot lock after the exit ends in calibration failure
+    task automatic failure_after_gap(input string label);
+        integer waited;
+        if (dut.state == ACQUIRE) wait_state(FAILURE, 4200, waited);
+        check(dut.state == FAILURE && cal_fail && !lock && dut.retry_used,
+              $sformatf("%s: without lock the second rail or the time-out ends in calibration failure (%0d)", label,
+                        dut.state));
+    endtask
+
+    task automatic case_rails();
+        integer waited;
+
+        // Bands 5.5 % apart, the widest step of the band plan
+        $display("case accumulator driven into the top rail");
+        geometric_bands(1.0 / 1.215, 1.055);
+        rail_exit("top rail", 1'b1, 3900);
+        hold_lock("top rail", 200);
+        check(dac > 12'(locked_code(17) - 10) && dac < 12'(locked_code(17) + 10),
+              $sformatf("top rail: the code comes down to %0d on band 17 (%0d)", locked_code(17), dac));
 
         $display("case accumulator driven into the bottom rail");
+        geometric_bands(1.26, 1.055);
+        rail_exit("bottom rail", 1'b0, 200);
+        hold_lock("bottom rail", 200);
+        check(dac > 12'(locked_code(15) - 10) && dac < 12'(locked_code(15) + 10),
+              $sformatf("bottom rail: the code comes up to %0d on band 15 (%0d)", locked_code(15), dac));
+
+        // Band 17 18 % above band 16, three times the widest step of the band plan
+        $display("case top rail with an 18 %% gap to the next band");
+        geometric_bands(1.0 / 1.03 / 1.055, 1.055);
+        band_frequency[16] = 1.0 / 1.215;
+        rail_exit("top rail, 18 % gap", 1'b1, 3900);
+
+        failure_after_gap("top rail, 18 % gap");
+
+        $display("case bottom rail with a 21 %% gap to the next band");
         geometric_bands(1.02 * 1.055, 1.055);
         band_frequency[16] = 1.26;
-        clear_counters();
-        start(1, 16, 200, 2, 2, 1'b0);
-        wait_state(ACQUIRE, 100, waited);
-        waited = 0;
-        while (dac != 12'd0 && waited < 1000) begin
-            cycles(1);
-            waited++;
-        end
-        cycles(100);
-        check(dut.integrator.accumulator == 0 && dac == 12'd0, "the accumulator saturates at 0 with code 0");
-        while (band == 5'd16 && waited < 2000) begin
-            cycles(1);
-            waited++;
-        end
-        check(longest_rail_run >= 256 && longest_rail_run <= 258,
-              $sformatf("the bottom rail lasts 256 cycles before the exit (%0d)", longest_rail_run));
-        check(band == 5'd15 && dac == 12'd2048, "the rail exit moves one band down and the DAC to mid code");
-        expect_lock("after the bottom rail exit", 1500);
+        rail_exit("bottom rail, 21 % gap", 1'b0, 200);
+        failure_after_gap("bottom rail, 21 % gap");
 
         // Reach a rail in track, with the window held quiet so that only the rail can act
         $display("case rail in track");
