@@ -73,7 +73,8 @@ Vd11 d11 0 0
 
 * Start every run from a kicked stage
 .ic v(xring.stage1)=0
-.options method=trap
+* KLU runs this size of deck about a quarter faster than the default solver
+.options method=trap klu
 
 .control
 set num_threads=1
@@ -86,34 +87,35 @@ let high = vector(32)
 let mid = vector(3)
 let dac_step = vector(2)
 let kv = vector(16)
-let chord = vector(16)
 let rest = vector(16)
+let chord = 0
 let starts = vector(64)
 let stops = vector(64)
 let frequency = vector(64)
 let offset = vector(64)
 let windows = 1
-let band_start = 5n
+let band_start = 3n
 let band_window = 5n
-let settle_time = 150n
-let kv_window = 8n
-let kv_wait = 5.5n
+let band_settle = 0.5n
+let settle_time = 10n
+let kv_window = 6n
+let kv_wait = 4n
 let code_time = 2*kv_window
-let chord_start = settle_time + 16*code_time
 let small = 0.02
 let large = 0.15
 let minus_small = -small
-let large_extra = large - small
-let minus_large_extra = small - large
+let minus_large = -large
 let edge = 0.1n
 let nearest = 0
 let first_band = 0
+let closest = 0
 let ring_supply_current = 0
 let islow_zero = 0
 let islow_mid = 0
 let islow_full = 0
 let band = 0
 let code = 0
+let kv_code = 0
 let tran_step = 20p
 let tran_stop = 8n
 op
@@ -124,169 +126,156 @@ let supply = $supply_value
 let half = supply/2
 
 * Runs 1 and 2 sweep the bands at DAC zero and full scale, 3 to 5 time the likely bands at mid
-* code, 6 and 7 step the DAC either side of mid code, and 8 steps the kv code.
-foreach run 1 2 3 4 5 6 7 8
+* code, 6 and 7 step the DAC either side of mid code, 8 steps the fast node by 20 mV at every
+* kv code, and 9 steps it by 150 mV at the code nearest the loop's Kv.
+foreach run 1 2 3 4 5 6 7 8 9
 
-  * Count the band code up every 5 ns and time each band over its last 4 ns
-  * The coverage margins are wide, so the sweeps take 40 ps steps.
+  * Set the DAC code of the run
+  let code = 2048
   if $run < 3
-    echo band sweep, run $run of 8
     let code = 4095*($run - 1)
+  end
+  if $run > 5
+    if $run < 8
+      let code = 2048 + 512*($run - 6) - 256
+    end
+  end
   let bit = 0
   while bit < 12
     let level = $supply_value*(floor(code/2^bit) % 2)
     alter vd$&bit dc = $&level
     let bit = bit + 1
   end
-  let delay = band_start + band_window*1
-  let width = band_window*1 - edge
-  let period = band_window*2
-  alter @vband0_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
-  let delay = band_start + band_window*2
-  let width = band_window*2 - edge
-  let period = band_window*4
-  alter @vband1_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
-  let delay = band_start + band_window*4
-  let width = band_window*4 - edge
-  let period = band_window*8
-  alter @vband2_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
-  let delay = band_start + band_window*8
-  let width = band_window*8 - edge
-  let period = band_window*16
-  alter @vband3_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
-  let delay = band_start + band_window*16
-  let width = band_window*16 - edge
-  let period = band_window*32
-  alter @vband4_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
+
+  * Set the band of the run, or count it up every window in runs 1 and 2
+  * Each window holds a period and a half down to 330 MHz at DAC zero and 600 MHz at full
+  * scale, and each time step is a fiftieth of a period at the run's highest frequency.
+  if $run < 3
+    echo band sweep at DAC code $&code, run $run of 9
+    let band_window = 5n - 2n*($run - 1)
+    let tran_step = 20p - 8p*($run - 1)
+    let delay = band_start + band_window*1
+    let width = band_window*1 - edge
+    let period = band_window*2
+    alter @vband0_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
+    let delay = band_start + band_window*2
+    let width = band_window*2 - edge
+    let period = band_window*4
+    alter @vband1_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
+    let delay = band_start + band_window*4
+    let width = band_window*4 - edge
+    let period = band_window*8
+    alter @vband2_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
+    let delay = band_start + band_window*8
+    let width = band_window*8 - edge
+    let period = band_window*16
+    alter @vband3_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
+    let delay = band_start + band_window*16
+    let width = band_window*16 - edge
+    let period = band_window*32
+    alter @vband4_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
     let index = 0
     while index < 32
-      let starts[index] = band_start + index*band_window + 1n
+      let starts[index] = band_start + index*band_window + band_settle
       let stops[index] = band_start + (index + 1)*band_window
       let index = index + 1
     end
     let windows = 32
-    let tran_step = 40p
     let tran_stop = band_start + 32*band_window
-  end
-
-  * Time the band nearest 1 GHz and its neighbours at mid code
-  if $run = 3
-    let code = 2048
-  let bit = 0
-  while bit < 12
-    let level = $supply_value*(floor(code/2^bit) % 2)
-    alter vd$&bit dc = $&level
-    let bit = bit + 1
-  end
-  end
-  if $run > 2
-    let starts[0] = 3n
-    let stops[0] = 8n
-    let windows = 1
-    let tran_step = 20p
-    let tran_stop = 8n
-  end
-  if $run > 2
+  else
+    let band = nearest
     if $run < 6
       let band = first_band + $run - 3
-      echo band $&band at mid code, run $run of 8
-  let level = $supply_value*(floor(band/1) % 2)
-  alter @vband0_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
-  let level = $supply_value*(floor(band/2) % 2)
-  alter @vband1_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
-  let level = $supply_value*(floor(band/4) % 2)
-  alter @vband2_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
-  let level = $supply_value*(floor(band/8) % 2)
-  alter @vband3_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
-  let level = $supply_value*(floor(band/16) % 2)
-  alter @vband4_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
     end
+    let level = $supply_value*(floor(band/1) % 2)
+    alter @vband0_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
+    let level = $supply_value*(floor(band/2) % 2)
+    alter @vband1_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
+    let level = $supply_value*(floor(band/4) % 2)
+    alter @vband2_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
+    let level = $supply_value*(floor(band/8) % 2)
+    alter @vband3_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
+    let level = $supply_value*(floor(band/16) % 2)
+    alter @vband4_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
+    let starts[0] = 3n
+    let stops[0] = 7n
+    let windows = 1
+    let tran_stop = 7n
+    let tran_step = 18p
+    echo band $&band at DAC code $&code, run $run of 9
   end
 
-  * Step the DAC 256 LSB either side of mid code at the chosen band
-  if $run > 5
-    if $run < 8
-      let band = nearest
-  let level = $supply_value*(floor(band/1) % 2)
-  alter @vband0_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
-  let level = $supply_value*(floor(band/2) % 2)
-  alter @vband1_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
-  let level = $supply_value*(floor(band/4) % 2)
-  alter @vband2_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
-  let level = $supply_value*(floor(band/8) % 2)
-  alter @vband3_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
-  let level = $supply_value*(floor(band/16) % 2)
-  alter @vband4_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
-      let code = 2048 + 512*($run - 6) - 256
-      echo DAC code $&code, run $run of 8
-  let bit = 0
-  while bit < 12
-    let level = $supply_value*(floor(code/2^bit) % 2)
-    alter vd$&bit dc = $&level
-    let bit = bit + 1
-  end
-    end
-  end
-
-  * Hold mid code for 150 ns, step each kv code 20 mV either way, then count the codes
-  * again with 150 mV steps, so the small steps never follow a large one. The 20 mV steps
-  * start one window early, so the first code follows the same 40 mV step as the others.
+  * Count the kv code up every 12 ns after 10 ns at code 0, stepping the fast node 20 mV
+  * either way in each code. The down step starts one window early, so the first code
+  * follows the same 40 mV step as the others.
   if $run = 8
-    echo kv sweep at band $&nearest, run 8 of 8
-    let code = 2048
-  let bit = 0
-  while bit < 12
-    let level = $supply_value*(floor(code/2^bit) % 2)
-    alter vd$&bit dc = $&level
-    let bit = bit + 1
+    echo kv sweep at band $&nearest, run 8 of 9
+    let delay = settle_time + code_time*1
+    let width = code_time*1 - edge
+    let period = code_time*2
+    alter @vkv0_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
+    let delay = settle_time + code_time*2
+    let width = code_time*2 - edge
+    let period = code_time*4
+    alter @vkv1_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
+    let delay = settle_time + code_time*4
+    let width = code_time*4 - edge
+    let period = code_time*8
+    alter @vkv2_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
+    let delay = settle_time + code_time*8
+    let width = code_time*8 - edge
+    let period = code_time*16
+    alter @vkv3_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
+    let width = kv_window - edge
+    let delay = settle_time
+    alter @vsmall_up[pulse] = [ 0 $&small $&delay $&edge $&edge $&width $&code_time ]
+    let delay = settle_time - kv_window
+    alter @vsmall_down[pulse] = [ 0 $&minus_small $&delay $&edge $&edge $&width $&code_time ]
+    let windows = 32
+    let tran_stop = settle_time + 16*code_time
   end
-  let delay = settle_time + code_time*1
-  let width = code_time*1 - edge
-  let period = code_time*2
-  alter @vkv0_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
-  let delay = settle_time + code_time*2
-  let width = code_time*2 - edge
-  let period = code_time*4
-  alter @vkv1_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
-  let delay = settle_time + code_time*4
-  let width = code_time*4 - edge
-  let period = code_time*8
-  alter @vkv2_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
-  let delay = settle_time + code_time*8
-  let width = code_time*8 - edge
-  let period = code_time*16
-  alter @vkv3_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
-  let delay = settle_time
-  let width = kv_window - edge
-  let period = code_time
-  alter @vsmall_up[pulse] = [ 0 $&small $&delay $&edge $&edge $&width $&period ]
-  let delay = settle_time - kv_window
-  alter @vsmall_down[pulse] = [ 0 $&minus_small $&delay $&edge $&edge $&width $&period ]
-  let delay = chord_start
-  alter @vlarge_up[pulse] = [ 0 $&large_extra $&delay $&edge $&edge $&width $&period ]
-  let delay = chord_start + kv_window
-  alter @vlarge_down[pulse] = [ 0 $&minus_large_extra $&delay $&edge $&edge $&width $&period ]
+
+  * Hold the code nearest 1.34 GHz/V and step the fast node 150 mV up, then down
+  if $run = 9
+    let kv_code = closest
+    echo chord at kv code $&kv_code, run 9 of 9
+    let level = $supply_value*(floor(kv_code/1) % 2)
+    alter @vkv0_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
+    let level = $supply_value*(floor(kv_code/2) % 2)
+    alter @vkv1_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
+    let level = $supply_value*(floor(kv_code/4) % 2)
+    alter @vkv2_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
+    let level = $supply_value*(floor(kv_code/8) % 2)
+    alter @vkv3_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
+    let width = kv_window - edge
+    let delay = settle_time
+    alter @vsmall_up[pulse] = [ 0 $&large $&delay $&edge $&edge $&width $&code_time ]
+    let delay = settle_time + kv_window
+    alter @vsmall_down[pulse] = [ 0 $&minus_large $&delay $&edge $&edge $&width $&code_time ]
+    let windows = 2
+    let tran_stop = settle_time + code_time
+    let tran_step = 16p
+  end
+  if $run > 7
     let index = 0
-    while index < 64
+    while index < windows
       let starts[index] = settle_time + index*kv_window + kv_wait
       let stops[index] = settle_time + (index + 1)*kv_window
       let index = index + 1
     end
-    let windows = 64
-    let tran_step = 20p
-    let tran_stop = settle_time + 32*code_time
   end
 
   tran $&tran_step $&tran_stop 0 $&tran_step
 
-  * Time the clk edges of each window and average the fast node over the same cycles
-  * Rising or falling edges are used, whichever gives two in the window, so one window
-  * holds a full period down to 500 MHz.
+  * Time the ring's third stage in each window and average the fast node over the same cycles
+  * The stage node has the same period as clk, and its slower edges interpolate to well under
+  * a picosecond at this step. Rising and falling edges each give an estimate where two fall
+  * in the window, and the estimates are averaged.
   let last = length(time) - 2
   let t0 = time[0,last]
   let t1 = time[1,last+1]
-  let y0 = v(clk)[0,last]
-  let y1 = v(clk)[1,last+1]
+  let y0 = v(xring.stage3)[0,last]
+  let y1 = v(xring.stage3)[1,last+1]
   let cross = t0 + (half - y0)*(t1 - t0)/(y1 - y0 + 1e-12)
   let rising = (y0 lt half)*(y1 ge half)
   let falling = (y0 ge half)*(y1 lt half)
@@ -298,20 +287,32 @@ foreach run 1 2 3 4 5 6 7 8
   while index < windows
     let a = starts[index]
     let b = stops[index]
-    let key = rise_key
-    let count = mean((key ge a)*(key lt b))*length(key)
-    if count < 1.5
-      let key = fall_key
-      let count = mean((key ge a)*(key lt b))*length(key)
-    end
-    let first = vecmin(key + (key lt a))
-    let final = vecmax(key*(key lt b))
+    let estimates = 0
     let frequency[index] = 0
     let offset[index] = 0
+    let key = rise_key
+    let count = mean((key ge a)*(key lt b))*length(key)
     if count > 1.5
-      let frequency[index] = (count - 1)/(final - first)/1e6
+      let first = vecmin(key + (key lt a))
+      let final = vecmax(key*(key lt b))
       let span = (t0 ge first)*(t1 le final)
+      let frequency[index] = (count - 1)/(final - first)/1e6
       let offset[index] = mean(span*area)/mean(span*(t1 - t0))
+      let estimates = 1
+    end
+    let key = fall_key
+    let count = mean((key ge a)*(key lt b))*length(key)
+    if count > 1.5
+      let first = vecmin(key + (key lt a))
+      let final = vecmax(key*(key lt b))
+      let span = (t0 ge first)*(t1 le final)
+      let frequency[index] = frequency[index] + (count - 1)/(final - first)/1e6
+      let offset[index] = offset[index] + mean(span*area)/mean(span*(t1 - t0))
+      let estimates = estimates + 1
+    end
+    if estimates > 0
+      let frequency[index] = frequency[index]/estimates
+      let offset[index] = offset[index]/estimates
     end
     let index = index + 1
   end
@@ -319,12 +320,12 @@ foreach run 1 2 3 4 5 6 7 8
   * Keep each run's figures
   if $run = 1
     let low = frequency[0,31]
-    meas tran islow_average avg v(islow) from=100n to=$&tran_stop
+    meas tran islow_average avg v(islow) from=20n to=$&tran_stop
     let islow_zero = islow_average
   end
   if $run = 2
     let high = frequency[0,31]
-    meas tran islow_average avg v(islow) from=100n to=$&tran_stop
+    meas tran islow_average avg v(islow) from=20n to=$&tran_stop
     let islow_full = islow_average
 
     * Guess the band nearest 1 GHz at mid code, about 60 % of the way up each band
@@ -365,21 +366,32 @@ foreach run 1 2 3 4 5 6 7 8
       let dac_step[$run - 6] = frequency[0]
     end
   end
+
+  * Take Kv from each code's pair of windows, and the rest frequency from its lower window
   if $run = 8
-    let from = settle_time - 50n
     let to = settle_time - kv_window
-    meas tran ring_average avg i(vring_supply) from=$&from to=$&to
-    meas tran islow_average avg v(islow) from=$&from to=$&to
+    meas tran ring_average avg i(vring_supply) from=1n to=$&to
+    meas tran islow_average avg v(islow) from=1n to=$&to
     let ring_supply_current = ring_average
     let islow_mid = islow_average
     let index = 0
     while index < 16
       let up = 2*index
-      let kv[index] = (frequency[up] - frequency[up + 1])/(offset[up] - offset[up + 1])/1e3
-      let rest[index] = frequency[up + 1] - 1e3*kv[index]*offset[up + 1]
-      let up = 32 + 2*index
-      let chord[index] = (frequency[up] - frequency[up + 1])/(offset[up] - offset[up + 1])/1e3
+      let kv[index] = 0
+      let rest[index] = 0
+      if frequency[up]*frequency[up + 1] > 0
+        let kv[index] = (frequency[up] - frequency[up + 1])/(offset[up] - offset[up + 1])/1e3
+        let rest[index] = frequency[up + 1] - 1e3*kv[index]*offset[up + 1]
+      end
+      if abs(kv[index] - 1.34) < abs(kv[closest] - 1.34)
+        let closest = index
+      end
       let index = index + 1
+    end
+  end
+  if $run = 9
+    if frequency[0]*frequency[1] > 0
+      let chord = (frequency[0] - frequency[1])/(offset[0] - offset[1])/1e3
     end
   end
   destroy all
@@ -396,39 +408,39 @@ while index < 32
 end
 
 * Find the least overlap of neighbouring bands
-let overlap = 100
+let overlap = 1000
 let index = 0
 while index < 31
-  let share = 100*(high[index]/low[index + 1] - 1)
+  let share = -100
+  if low[index + 1] > 0
+    let share = 100*(high[index]/low[index + 1] - 1)
+  end
   if share < overlap
     let overlap = share
   end
   let index = index + 1
 end
 
-* Print the kv table and find the code nearest the loop's 1.34 GHz/V
+* Print the kv table with each step and find the largest step and the rest spread
 let f_mid = mid[nearest - first_band]
-echo kv table at band $&nearest, $&f_mid MHz at mid code: code, Kv in GHz/V, chord in GHz/V, rest in MHz
-let closest = 0
-let span_ok = 1
+echo kv table at band $&nearest, $&f_mid MHz at mid code: code, Kv in GHz/V, step from the code below, rest in MHz
 let kv_step = 0
 let rest_low = rest[0]
 let rest_high = rest[0]
 let index = 0
 while index < 16
   let at_kv = kv[index]
-  let at_chord = chord[index]
   let at_rest = rest[index]
-  echo kv $&index $&at_kv $&at_chord $&at_rest
-  if abs(kv[index] - 1.34) < abs(kv[closest] - 1.34)
-    let closest = index
-  end
+  let ratio = 0
   if index > 0
-    let ratio = kv[index]/kv[index - 1]
+    if kv[index - 1] > 0
+      let ratio = kv[index]/kv[index - 1]
+    end
     if ratio > kv_step
       let kv_step = ratio
     end
   end
+  echo kv $&index $&at_kv $&ratio $&at_rest
   if rest[index] < rest_low
     let rest_low = rest[index]
   end
@@ -441,9 +453,19 @@ end
 * Report
 let f_low = low[0]
 let f_high = high[31]
-let kv_span = kv[15]/kv[0]
-let rest_shift = 100*(rest_high/rest_low - 1)
-let ratio = chord[closest]/kv[closest]
+let kv_span = 0
+if kv[0] > 0
+  let kv_span = kv[15]/kv[0]
+end
+let rest_shift = 100
+if rest_low > 0
+  let rest_shift = 100*(rest_high/rest_low - 1)
+end
+let kv_closest = kv[closest]
+let ratio = 0
+if kv_closest > 0
+  let ratio = chord/kv_closest
+end
 let dac_span = 100*(high[nearest] - low[nearest])/f_mid
 let dac_up = 100*(high[nearest]/f_mid - 1)
 let dac_down = 100*(1 - low[nearest]/f_mid)
@@ -463,6 +485,8 @@ echo "kv_span = $&kv_span"
 echo "kv_step_max = $&kv_step"
 echo "kv_rest_shift_pct = $&rest_shift"
 echo "kv_code_nearest = $&closest"
+echo "kv_nearest_ghz_per_v = $&kv_closest"
+echo "chord_ghz_per_v = $&chord"
 echo "chord_to_slope = $&ratio"
 echo "dac_span_pct = $&dac_span"
 echo "dac_up_pct = $&dac_up"

@@ -47,23 +47,29 @@ Cw_out out vss 200f
 Cw_serializer_clock serializer_clock vss 20f
 
 * Drive the static levels through kit inverters
-* The band and DAC sources sit at the complement of their bits, and the search below sets them by alter.
+* The band sources sit at the complement of their bits, and the search below steps them by alter
+* while the transient is paused. The DAC holds its mid code and the fast node rests on the mid-rail.
 Vhigh high_b 0 0
 Vlow low_b 0 {vdd}
 Xhigh high_b vss vss vdd vdd high sky130_fd_sc_hd__inv_1
 Xlow low_b vss vss vdd vdd low sky130_fd_sc_hd__inv_1
 Cw_high high vss 10f
 Cw_low low vss 10f
-Vband0 band0_b 0 {vdd}
-Vband1 band1_b 0 0
-Vband2 band2_b 0 0
-Vband3 band3_b 0 0
-Vband4 band4_b 0 {vdd}
+Vband0 band0_b 0 PWL(0 {vdd})
+Vband1 band1_b 0 PWL(0 {vdd})
+Vband2 band2_b 0 PWL(0 {vdd})
+Vband3 band3_b 0 PWL(0 {vdd})
+Vband4 band4_b 0 PWL(0 0)
 Xband0 band0_b vss vss vdd vdd band0 sky130_fd_sc_hd__inv_1
 Xband1 band1_b vss vss vdd vdd band1 sky130_fd_sc_hd__inv_1
 Xband2 band2_b vss vss vdd vdd band2 sky130_fd_sc_hd__inv_1
 Xband3 band3_b vss vss vdd vdd band3 sky130_fd_sc_hd__inv_1
 Xband4 band4_b vss vss vdd vdd band4 sky130_fd_sc_hd__inv_1
+Cw_band0 band0 vss 2f
+Cw_band1 band1 vss 2f
+Cw_band2 band2 vss 2f
+Cw_band3 band3 vss 2f
+Cw_band4 band4 vss 2f
 Vd0 d0_b 0 {vdd}
 Vd1 d1_b 0 {vdd}
 Vd2 d2_b 0 {vdd}
@@ -101,7 +107,7 @@ Cw_d9 d9 vss 2f
 Cw_d10 d10 vss 2f
 Cw_d11 d11 vss 2f
 
-* Start every run from a kicked stage
+* Start from the operating point with one stage kicked
 .ic v(xring.stage1)=0
 .options method=trap
 
@@ -109,96 +115,164 @@ Cw_d11 d11 vss 2f
 set num_threads=1
 option noinit
 
-* Keep results in the constant plot
-setplot const
+* Use KLU, which runs these transients faster than the default solver
+option klu
+
+* Run one transient and pause it after each band
+* The ring keeps running across band changes, so only the first band pays for start-up.
+* The step is 50 points a cycle at 1125 MHz, and the stop time is never reached.
+stop when time > 6n
+tran 17.8p 300n 0 17.8p
+
+* Start the search at band 16, as the controller does
+let supply = v(vdd)[0]
+let half = supply/2
 let targets = vector(3)
 let targets[0] = 1/875e6
 let targets[1] = 1/1000e6
 let targets[2] = 1/1125e6
+let order = vector(3)
 let period = vector(32)*0
+let duty = vector(32)*0
+let clock_duty = vector(32)*0
+let power = vector(32)*0
 let tried = vector(32)*0
-let supply = 0
-let half = 0
-let cycle = 0
-let target = 0
+let chosen = vector(3)*0
+let start_edges = 3
+let settle_cycles = 1.5
+let measure_cycles = 2
+let band = 16
+let start = 0
+let expected = 1n
 let point = 0
-let band = 0
-let code = 0
-let runs = 0
-let searching = 1
-let previous_cycle = 0
-let previous_band = 0
-let slope = 0
-let next = 0
-let best = 0
-let across = 0
-let code_cycle = 0
-let step = 0
+let runs = 1
+let segments = 0
+let extensions = 0
+let measuring = 1
+let finished = 0
+let stopped = 0
 
-* Read the corner supply
-op
-let supply = v(vdd)
-let half = supply/2
-set supply = "$&supply"
-destroy all
+while finished eq 0
+  if measuring eq 1
 
-while point lt 3
-  let target = targets[point]
-  let period = vector(32)*0
-  let tried = vector(32)*0
-  let band = 14 + 4*(point - 1)
-  let code = 2048
-  let runs = 0
-  let searching = 1
-  let target_mhz = 1e-6/target
-
-  * Set the DAC at mid code
-  let bit = 0
-  let rest = code
-  while bit < 12
-    let level = (1 - rest % 2)*$supply
-    let rest = floor(rest/2)
-    alter vd$&bit dc = $&level
-    let bit = bit + 1
-  end
-
-  * Search for the band nearest the target at mid code, in at most five runs
-  * Each next band comes from a secant of the period over the band code through the last two runs,
-  * and the first run assumes 2.4 % of the period per band.
-  while searching
-    let bit = 0
-    let rest = band
-    while bit < 5
-      let level = (1 - rest % 2)*$supply
-      let rest = floor(rest/2)
-      alter vband$&bit dc = $&level
-      let bit = bit + 1
-    end
-
-    * Time the ring after 2 ns of start-up
-    tran 20p 7n 0 20p
+    * Find the rising edges at the load after the window start
+    let now = time[length(time) - 1]
     let last = length(time) - 2
     let t0 = time[0,last]
     let t1 = time[1,last+1]
-    let y0 = v(clk)[0,last]
-    let y1 = v(clk)[1,last+1]
+    let y0 = v(out)[0,last]
+    let y1 = v(out)[1,last+1]
     let crossing = t0 + (half - y0)*(t1 - t0)/(y1 - y0 + 1e-9)
-    let rising = (y0 lt half)*(y1 ge half)*(crossing gt 2n)
-    let edges = mean(rising)*length(rising)
-    let first = vecmin(rising*crossing + (1 - rising))
-    let final = vecmax(rising*crossing)
-    let cycle = 1
-    if edges gt 2.5
-      let cycle = (final - first)/(edges - 1)
-    end
-    let frequency = 1e-6/cycle
-    echo search run for $&target_mhz MHz at band $&band: $&frequency MHz
-    let period[band] = cycle
-    let tried[band] = 1
-    destroy all
-    let runs = runs + 1
+    let rising = (y0 lt half)*(y1 ge half)*(crossing gt start)
+    let falling = (y0 ge half)*(y1 lt half)*(crossing gt start)
+    let rises = mean(rising)*length(rising)
 
-    * Find the nearest band so far and its neighbour across the target
+    * Skip the first cycles after start-up
+    let skip = 0
+    if segments eq 0
+      let skip = start_edges - 1
+    end
+
+    if rises lt measure_cycles + skip + 0.5
+
+      * Run on when the band is slower than expected, and give up on a stopped ring
+      let until = now + (measure_cycles + skip + 1.2 - rises)*expected
+      let extensions = extensions + 1
+      if extensions gt 6
+        echo band $&band gave too few edges at the load, so the ring is taken as stopped
+        let stopped = 1
+        let finished = 1
+      else
+        delete all
+        stop when time > $&until
+        resume
+      end
+    else
+
+      * Open the window at the first rising edge that counts
+      let first = vecmin(rising*crossing + (1 - rising))
+      let counted = 0
+      while counted lt skip
+        let later = rising*(crossing gt first)
+        let first = vecmin(later*crossing + (1 - later))
+        let counted = counted + 1
+      end
+
+      * Time the measured cycles and their high time at the load
+      let closing = first
+      let counted = 0
+      while counted lt measure_cycles
+        let later = rising*(crossing gt closing)
+        let closing = vecmin(later*crossing + (1 - later))
+        let counted = counted + 1
+      end
+      let up = rising*(crossing ge first)*(crossing lt closing)
+      let down = falling*(crossing gt first)*(crossing lt closing)
+      let high = (mean(down*crossing) - mean(up*crossing))*length(crossing)
+
+      * Time the ring's own clock over the same cycles, its edges leading the load's by less than half a cycle
+      let cycle = (closing - first)/measure_cycles
+      let y0 = v(clk)[0,last]
+      let y1 = v(clk)[1,last+1]
+      let crossing = t0 + (half - y0)*(t1 - t0)/(y1 - y0 + 1e-9)
+      let rising = (y0 lt half)*(y1 ge half)*(crossing gt first - cycle/2)
+      let falling = (y0 ge half)*(y1 lt half)*(crossing gt first - cycle/2)
+      let clock_first = vecmin(rising*crossing + (1 - rising))
+      let clock_closing = clock_first
+      let counted = 0
+      while counted lt measure_cycles
+        let later = rising*(crossing gt clock_closing)
+        let clock_closing = vecmin(later*crossing + (1 - later))
+        let counted = counted + 1
+      end
+      let up = rising*(crossing ge clock_first)*(crossing lt clock_closing)
+      let down = falling*(crossing gt clock_first)*(crossing lt clock_closing)
+      let clock_high = (mean(down*crossing) - mean(up*crossing))*length(crossing)
+      let clock_duty[band] = 100*clock_high/(clock_closing - clock_first)
+
+      * Average the buffer supply power over the same cycles
+      let inside = (t1 gt first)*(t0 lt closing)
+      let current = i(vbuffer)
+      let charge = mean(inside*(current[0,last] + current[1,last+1])*(t1 - t0)/2)*length(t0)
+
+      let period[band] = (closing - first)/measure_cycles
+      let duty[band] = 100*high/(closing - first)
+      let power[band] = 1000*supply*charge/(closing - first)
+      let tried[band] = 1
+      let frequency = 1e-6/period[band]
+      let percent = duty[band]
+      let clock_percent = clock_duty[band]
+      echo band $&band runs at $&frequency MHz with $&percent % duty at the load and $&clock_percent % at clk
+      let segments = segments + 1
+      let extensions = 0
+      let measuring = 0
+
+      * Take the frequencies nearest the first band first
+      if segments eq 1
+        let distance = abs(targets - period[band])
+        let order[0] = 0
+        let order[1] = 1
+        let order[2] = 2
+        if distance[1] lt distance[0]
+          let order[0] = 1
+          let order[1] = 0
+          if distance[2] lt distance[0]
+            let order[1] = 2
+            let order[2] = 0
+          end
+        end
+        if distance[2] lt distance[1]
+          let order[0] = 2
+          let order[1] = 1
+          let order[2] = 0
+        end
+      end
+    end
+  else
+
+    * Find the nearest band so far to the target and its neighbour across it
+    let slot = order[point]
+    let target = targets[slot]
     let best = band
     let index = 0
     while index lt 32
@@ -209,138 +283,139 @@ while point lt 3
       end
       let index = index + 1
     end
-    let across = best + 1
-    if period[best] lt target
-      let across = best - 1
+    let across = best - 1
+    if period[best] gt target
+      let across = best + 1
     end
 
-    * Predict the next band
-    let slope = -0.024*cycle
-    if runs gt 1
-      if band ne previous_band
-        let slope = (cycle - previous_cycle)/(band - previous_band)
-      end
+    * Fit the period a band over every band tried, or assume 2.8 % of the period
+    let slope = -0.028*target
+    if segments gt 1
+      let centre = mean(tried*vector(32))*32/segments
+      let level = mean(tried*period)*32/segments
+      let spread = mean(tried*(vector(32) - centre)*(vector(32) - centre))
+      let slope = mean(tried*(vector(32) - centre)*(period - level))/spread
     end
     if slope ge 0
-      let slope = -0.024*cycle
+      let slope = -0.028*target
     end
-    let previous_cycle = cycle
-    let previous_band = band
-    let next = floor(band + (target - cycle)/slope + 0.5)
-    if next lt 0
-      let next = 0
-    end
-    if next gt 31
-      let next = 31
-    end
-    if tried[next] eq 1
-      let next = across
-    end
-    let band = next
 
-    * Stop once the neighbour across the target is known
-    * A band within 0.6 % of the target also ends the search, because half the smallest band step (1.5 % at ss) is larger.
+    * Stop within half a band step, with the neighbour known, at a range end or after four bands
+    let done = 0
+    if abs(period[best] - target) le 0.5*abs(slope)
+      let done = 1
+    end
     if across lt 0
-      let searching = 0
+      let done = 1
     end
     if across gt 31
-      let searching = 0
+      let done = 1
     end
-    if searching
+    if done eq 0
       if tried[across] eq 1
-        let searching = 0
+        let done = 1
       end
     end
-    if abs(period[best] - target) lt 0.006*target
-      let searching = 0
+    if runs ge 4
+      let done = 1
     end
-    if runs ge 5
-      let searching = 0
+    if segments ge 9
+      let done = 1
+    end
+
+    if done eq 1
+      let chosen[slot] = best
+      let frequency = 1e-6/period[best]
+      echo using band $&best at $&frequency MHz after $&runs bands
+      let point = point + 1
+      let runs = 0
+      if point gt 2
+        let finished = 1
+      end
+    else
+
+      * Switch to the predicted band 50 ps from now
+      let next = floor(best + (target - period[best])/slope + 0.5)
+      if next lt 0
+        let next = 0
+      end
+      if next gt 31
+        let next = 31
+      end
+      if tried[next] eq 1
+        let next = across
+      end
+      let now = time[length(time) - 1]
+      let switch = now + 50p
+      let edge = switch + 50p
+      let old = band
+      let new = next
+      let level = vector(5)*0
+      let final_level = vector(5)*0
+      let bit = 0
+      while bit lt 5
+        let level[bit] = (1 - old % 2)*supply
+        let final_level[bit] = (1 - new % 2)*supply
+        let old = floor(old/2)
+        let new = floor(new/2)
+        let bit = bit + 1
+      end
+      let from0 = level[0]
+      let from1 = level[1]
+      let from2 = level[2]
+      let from3 = level[3]
+      let from4 = level[4]
+      let to0 = final_level[0]
+      let to1 = final_level[1]
+      let to2 = final_level[2]
+      let to3 = final_level[3]
+      let to4 = final_level[4]
+      alter @vband0[pwl] = [ 0 $&from0 $&switch $&from0 $&edge $&to0 ]
+      alter @vband1[pwl] = [ 0 $&from1 $&switch $&from1 $&edge $&to1 ]
+      alter @vband2[pwl] = [ 0 $&from2 $&switch $&from2 $&edge $&to2 ]
+      alter @vband3[pwl] = [ 0 $&from3 $&switch $&from3 $&edge $&to3 ]
+      alter @vband4[pwl] = [ 0 $&from4 $&switch $&from4 $&edge $&to4 ]
+
+      * Settle for a cycle and a half, then wait for two whole cycles
+      let expected = period[best] + slope*(next - best)
+      let band = next
+      let start = edge + settle_cycles*expected
+      let until = start + (measure_cycles + 1.05)*expected
+      let runs = runs + 1
+      let measuring = 1
+      delete all
+      stop when time > $&until
+      resume
     end
   end
+end
 
-  * Set the chosen band
-  let bit = 0
-  let rest = best
-  while bit < 5
-    let level = (1 - rest % 2)*$supply
-    let rest = floor(rest/2)
-    alter vband$&bit dc = $&level
-    let bit = bit + 1
+* Report the three frequencies in rising order
+* A frequency that no band brings within 3 % is out of the ring's range, so its duty is
+* printed as not measured rather than read at another frequency.
+let point = 0
+while point lt 3
+  let best = chosen[point]
+  let miss = 1
+  if stopped eq 0
+    let miss = abs(period[best]/targets[point] - 1)
   end
-  echo using band $&best after $&runs search runs
-
-  * Move the DAC toward the target, assuming 90 ppm of frequency a code
-  * The transient starts from the operating point at each code, so the DAC's slow pole has settled.
-  let code_cycle = period[best]
-  let step = floor((code_cycle - target)/(target*90e-6) + 0.5)
-  let code = 2048 + step
-  if code lt 0
-    let code = 0
+  if miss lt 0.03
+    let value = duty[best]
+    let ring = 1e-6/period[best]
+    let watts = power[best]
+    let clock_value = clock_duty[best]
+    echo "duty_pct = $&value"
+    echo "clk_duty_pct = $&clock_value"
+    echo "ring_mhz = $&ring"
+    echo "buffer_power_mw = $&watts"
+  else
+    let wanted = 1e-6/targets[point]
+    echo no band reaches $&wanted MHz
+    echo "duty_pct = nan"
   end
-  if code gt 4095
-    let code = 4095
-  end
-  let bit = 0
-  let rest = code
-  while bit < 12
-    let level = (1 - rest % 2)*$supply
-    let rest = floor(rest/2)
-    alter vd$&bit dc = $&level
-    let bit = bit + 1
-  end
-  echo using DAC code $&code
-
-  * Run eight cycles after 4 ns of start-up
-  let cycles = 8
-  let begin = 4n
-  let finish = begin + (cycles + 1.5)*target
-  tran 5p $&finish 0 5p
-  let last = length(time) - 2
-  let t0 = time[0,last]
-  let t1 = time[1,last+1]
-  let y0 = v(out)[0,last]
-  let y1 = v(out)[1,last+1]
-  let crossing = t0 + (half - y0)*(t1 - t0)/(y1 - y0 + 1e-9)
-  let rising = (y0 lt half)*(y1 ge half)*(crossing gt begin)
-  let start = vecmin(rising*crossing + (1 - rising))
-
-  * Find the rising edge that closes the last cycle
-  * A while loop counts the cycles, because repeat takes its count when the enclosing loop is read.
-  let stop = start
-  let counted = 0
-  while counted lt cycles
-    let later = rising*(crossing gt stop)
-    let stop = vecmin(later*crossing + (1 - later))
-    let counted = counted + 1
-  end
-
-  * Sum the high times inside the window, zero when an edge is missing
-  let up = rising*(crossing lt stop)
-  let down = (y0 ge half)*(y1 lt half)*(crossing gt start)*(crossing lt stop)
-  let rises = mean(up)*length(up)
-  let falls = mean(down)*length(down)
-  echo counted $&rises rising and $&falls falling edges at the load
-  let duty = 0
-  let ring = 0
-  if abs(rises - cycles) + abs(falls - cycles) lt 0.5
-    let high = (mean(down*crossing) - mean(up*crossing))*length(crossing)
-    let duty = 100*high/(stop - start)
-    let ring = 1e-6*cycles/(stop - start)
-  end
-  echo "duty_pct = $&duty"
-  echo "ring_mhz = $&ring"
-
-  * Average the buffer supply power over the same cycles
-  if stop gt finish
-    let start = begin
-    let stop = finish
-  end
-  meas tran buffer_current avg i(vbuffer) from=$&start to=$&stop
-  let power = 1000*supply*buffer_current
-  echo "buffer_power_mw = $&power"
-  destroy all
   let point = point + 1
 end
+echo "bands_run = $&segments"
 .endc
 .end

@@ -22,9 +22,9 @@ MID_CODE = 2048
 TOP_CODE = 4095
 BAND_KV = 8
 KV_CODES = (0, 7, 15)
+END_KV_CODES = (0, 15)
 FAST_SWING = 0.15
-DAC_TRANSFER_CODES = (0, 256, 512, 768, 1024, 1280, 1536, 1792, 2047, 2048, 2304, 2560, 2816, 3072, 3328, 3584,
-                      3840, 4095)
+DAC_TRANSFER_CODES = (0, 512, 1024, 2047, 2048, 3072, 3584, 4095)
 PUMP_POINTS = (0.75, 0.825, 0.9, 0.975, 1.05)
 DIVIDER_CLOCK_HZ = 1.0e9
 DRIFT_TIMES = (0.0, 0.1e-6, 0.2e-6, 0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6, 16e-6, 32e-6, 60e-6)
@@ -34,12 +34,16 @@ BENCH_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc
 
 # Windows of the ring runs: settle, then count edges
 MID_BAND = 16
-RING_STEP_PS = 25
-RING_SETTLE_NS = 100.0
-BAND_SETTLE_NS, BAND_COUNT_NS = 3.0, 6.0
-FAST_SETTLE_NS, FAST_COUNT_NS = 7.0, 6.0
-CODE_SETTLE_NS, CODE_STEP_NS = 3.0, 100.0
+BAND_WINDOWS = (0, 1, 2, 4, 8, 16, 31, 21)
+CHECK_BAND = 21
+RING_STEP_PS = 20
+PARK_NS = (0.2, 1.2)
+RING_SETTLE_NS = 12.0
+BAND_SETTLE_NS, BAND_COUNT_NS = 2.5, 4.0
+FAST_SETTLE_NS, KV_SETTLE_NS, FAST_COUNT_NS = 7.0, 3.0, 6.0
+POLE_WATCH_NS = 36.0
 SETTLED = 0.003
+SUPERPOSED = 0.005
 
 
 def log(message):
@@ -161,46 +165,31 @@ def stepping_bits(prefix, width, schedule):
     return {f"{prefix}{bit}": [(when, (value >> bit) & 1) for when, value in schedule] for bit in range(width)}
 
 
-def window_frequency(edges, start, stop, least=3):
-    inside = edges[(edges >= start) & (edges <= stop)]
-    if inside.size < least:
-        raise SystemExit(f"characterize: {inside.size} clock edges between {start * 1e9:.2f} and "
-                         f"{stop * 1e9:.2f} ns, need {least}")
-    return (inside.size - 1) / (inside[-1] - inside[0])
-
-
-def fit_settling(t, f, t0):
-    """Fit f = final + (start - final) exp(-(t - t0) / tau); returns start, final, tau."""
-    t = np.asarray(t, dtype=float)
-    f = np.asarray(f, dtype=float)
-    keep = t > t0
-    t, f = t[keep], f[keep]
-    if t.size < 6:
-        raise ValueError("fewer than six samples after the step")
-    best = None
-    for tau in np.geomspace(2e-9, 2e-6, 400):
-        basis = np.column_stack([np.ones_like(t), np.exp(-(t - t0) / tau)])
-        solution, residual, _, _ = np.linalg.lstsq(basis, f, rcond=None)
-        error = float(np.sum((basis @ solution - f) ** 2))
-        if best is None or error < best[0]:
-            best = (error, tau, solution)
-    _, tau, (final, amplitude) = best
-    if tau <= 2.01e-9 or tau >= 1.99e-6:
-        raise ValueError(f"settling time constant {tau:.3g} s at the end of the search range")
-    return final + amplitude, final, tau
-
-
-# Ring oscillator with its bias, mid-rail, DAC and loads, fast node held through the filter
-def ring_body(decks, title, temperature, levels, hold):
+# Ring oscillator with its bias, mid-rail and loads, fast node held through the filter
+def ring_body(decks, title, temperature, levels, hold, slow=None):
+    """slow: None puts the DAC on islow, with its code bits among the levels. Otherwise (current, resistance)
+    drive islow from the DAC's own operating point at that code."""
     vdd = decks.vdd
     body = decks.head(title, temperature)
-    body += f"""* oscillator with its bias, mid-rail and DAC
+    body += """* oscillator with its bias and mid-rail
 Xbias vdd 0 bias_enable settle i_pump i_mid i_ring i_dac i_window vref bias
 Xmidrail vdd 0 i_mid vref vmid midrail
 Xring vdd 0 i_ring islow_ring vfast vmid band0 band1 band2 band3 band4 kv0 kv1 kv2 kv3 ring_enable clk ring
 Vislow islow islow_ring 0
-Xdac vdd 0 i_dac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 islow dac
-
+"""
+    if slow is None:
+        body += "Xdac vdd 0 i_dac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 islow dac\n"
+    else:
+        current, resistance = slow
+        body += f"""
+* DAC output as its own operating point: current and output resistance
+Idac islow 0 DC {current:.9g}
+Ipole islow 0 PULSE(0 0 1 100p 100p 1 2)
+Rdac islow 0 {resistance:.6g}
+XMdac_load dac_drain i_dac 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=64 mult=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Vdac_drain dac_drain 0 1.0
+"""
+    body += f"""
 * fast node held through the loop filter at levels about the mid-rail's own
 Xfilter vfast vhold 0 filter
 Vhold vhold 0 {hold}
@@ -225,10 +214,12 @@ XMwindow_diode i_window i_window vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=
 Cw_i_pump i_pump 0 10f
 Cw_i_window i_window 0 10f
 
-* controls: bias filters shorted, ring released after the operating point
+* controls: bias filters shorted, ring parked for 1 ns after an operating point taken while it runs
 """
+    # Take the operating point with the ring enabled, because a parked ring leaves the bias unloaded, and the
+    # bias then needed over 100 ns to settle once the ring started
     body += control("bias_enable", 1, vdd) + control("settle", 1, vdd)
-    body += control("ring_enable", [(0, 0), (0.5e-9, 1)], vdd)
+    body += control("ring_enable", [(0, 1), (PARK_NS[0] * 1e-9, 0), (PARK_NS[1] * 1e-9, 1)], vdd)
     for name, value in levels.items():
         body += control(name, value, vdd)
     return body
@@ -241,17 +232,17 @@ def ring_edges(decks, name, vectors=("clk",)):
 
 
 class Schedule:
-    """Consecutive windows of one ring run, each with its band, kv code, DAC code and fast-node offset."""
+    """Consecutive windows of one ring run, each with its band, kv code and fast-node offset."""
 
     def __init__(self):
         self.windows = []
         self.time = 0.0
 
-    def add(self, label, length_ns, band, kv, code, offset, settle_ns):
+    def add(self, label, length_ns, band, kv, offset, settle_ns):
         start = self.time
         self.time += length_ns * 1e-9
         self.windows.append({"label": label, "start": start, "end": self.time, "count_from": start + settle_ns * 1e-9,
-                             "band": band, "kv": kv, "code": code, "offset": offset})
+                             "band": band, "kv": kv, "offset": offset})
 
     def steps(self, key):
         return [(window["start"], window[key]) for window in self.windows]
@@ -265,125 +256,238 @@ class Schedule:
         return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-# One ring run a temperature: settle at the mid band, sweep the bands, step the fast node and kv, step the DAC
-def ring_tables(decks, temperature, vmid):
-    tag = f"{temperature:+.0f}".replace("+", "p").replace("-", "m")
-    schedule = Schedule()
-    schedule.add("settle", RING_SETTLE_NS, MID_BAND, BAND_KV, MID_CODE, 0.0, RING_SETTLE_NS - BAND_COUNT_NS)
-    for band in range(32):
-        schedule.add(f"band {band}", BAND_SETTLE_NS + BAND_COUNT_NS, band, BAND_KV, MID_CODE, 0.0, BAND_SETTLE_NS)
-    for kv in KV_CODES:
-        for offset in (-FAST_SWING, 0.0, FAST_SWING):
-            schedule.add(f"kv {kv} {offset:+.2f}", FAST_SETTLE_NS + FAST_COUNT_NS, MID_BAND, kv, MID_CODE, offset,
-                         FAST_SETTLE_NS)
-    schedule.add("code mid", CODE_SETTLE_NS + BAND_COUNT_NS, MID_BAND, BAND_KV, MID_CODE, 0.0, CODE_SETTLE_NS)
-    schedule.add("code 0", CODE_STEP_NS, MID_BAND, BAND_KV, 0, 0.0, 2.0)
-    schedule.add("code top", CODE_STEP_NS, MID_BAND, BAND_KV, TOP_CODE, 0.0, 2.0)
-    stop = schedule.time
+def superposed_bands(periods, check=None):
+    """Every band's frequency from the periods of band 0 and of each band bit alone, which nearly add because
+    each bit switches its own capacitor on every stage. A pairwise term in the bits' own period changes takes up
+    what band 31 shows beyond the sum. Measured bands keep their own value, except the check band."""
+    base = periods[0]
+    steps = [periods[1 << bit] - base for bit in range(5)]
 
+    def summed(band, pairwise):
+        own = [step for bit, step in enumerate(steps) if band >> bit & 1]
+        return base + sum(own) + pairwise * (sum(own) ** 2 - sum(step ** 2 for step in own))
+
+    pairwise = (periods[31] - summed(31, 0.0)) / (sum(steps) ** 2 - sum(step ** 2 for step in steps))
+    bands = [1.0 / periods[band] if band in periods and band != check else 1.0 / summed(band, pairwise)
+             for band in range(32)]
+    return bands, pairwise
+
+
+def fit_decay(t, f, t0, final):
+    """Time constant of f = final + amplitude exp(-(t - t0) / tau) with the final value known."""
+    t = np.asarray(t, dtype=float)
+    f = np.asarray(f, dtype=float)
+    keep = t > t0
+    t, f = t[keep], f[keep] - final
+    if t.size < 4:
+        raise ValueError("fewer than four samples after the step")
+    best = None
+    for tau in np.geomspace(2e-9, 2e-6, 600):
+        shape = np.exp(-(t - t0) / tau)
+        amplitude = float(shape @ f / (shape @ shape))
+        error = float(np.sum((amplitude * shape - f) ** 2))
+        if best is None or error < best[0]:
+            best = (error, tau)
+    tau = best[1]
+    if tau <= 2.01e-9 or tau >= 1.99e-6:
+        raise ValueError(f"settling time constant {tau:.3g} s at the end of the search range")
+    return tau
+
+
+def counted(edges, window, temperature):
+    """Frequency over a count window, logging a window whose first and last periods still differ."""
+    begin, end = window["count_from"], window["end"]
+    inside = edges[(edges >= begin) & (edges <= end)]
+    if inside.size < 2:
+        raise SystemExit(f"characterize: {inside.size} clock edges in the {window['label']} window at "
+                         f"{temperature:g} C, need 2")
+    periods = np.diff(inside)
+    if periods.size > 1 and abs(periods[0] / periods[-1] - 1) > SETTLED:
+        log(f"{temperature:g} C: {window['label']} still moving, periods {periods[0] * 1e12:.1f} then "
+            f"{periods[-1] * 1e12:.1f} ps")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+# One ring deck a temperature: bands, fast node and kv, then the DAC's end codes and at the corner's own
+# temperature the slow pole
+def ring_tables(decks, temperature, vmid, own, shape=None):
+    """shape: the DAC transfer of the corner's own temperature, from which the other temperatures take their
+    inner codes."""
+    tag = f"{temperature:+.0f}".replace("+", "p").replace("-", "m")
     name = f"ring_{tag}"
+    currents, resistance = dac_transfer(decks, temperature, vmid, shape)
+    kv_codes = KV_CODES if own else END_KV_CODES
+
+    def norton(code):
+        level, volts = currents[code]
+        return level - volts / resistance
+
+    # Lay out the windows of the main run: the settle window also counts band 16, as the end-code runs do
+    schedule = Schedule()
+    schedule.add("settle", RING_SETTLE_NS, MID_BAND, BAND_KV, 0.0, RING_SETTLE_NS - BAND_COUNT_NS)
+    for band in [band for band in BAND_WINDOWS if band != MID_BAND] + [MID_BAND]:
+        schedule.add(f"band {band}", BAND_SETTLE_NS + BAND_COUNT_NS, band, BAND_KV, 0.0, BAND_SETTLE_NS)
+    # Alternate the order of the fast-node points, so that a new kv code starts where the last one ended
+    for index, kv in enumerate(kv_codes):
+        for offset in (-FAST_SWING, FAST_SWING)[::1 - 2 * (index % 2)]:
+            settle = KV_SETTLE_NS if offset == schedule.windows[-1]["offset"] else FAST_SETTLE_NS
+            schedule.add(f"kv {kv} {offset:+.2f}", settle + FAST_COUNT_NS, MID_BAND, kv, offset, settle)
+    stop = schedule.time
     levels = {}
     levels.update(stepping_bits("band", 5, schedule.steps("band")))
     levels.update(stepping_bits("kv", 4, schedule.steps("kv")))
-    levels.update(stepping_bits("d", 12, schedule.steps("code")))
-    body = ring_body(decks, f"recoda ring at {temperature:g} C", temperature, levels, schedule.offset_source(vmid))
-    decks.run(name, body, f"tran {RING_STEP_PS}p {stop * 1e9:.3f}n 0 {RING_STEP_PS}p\n"
-                          f"wrdata {name}.txt v(clk) v(vfast)")
+    body = ring_body(decks, f"recoda ring at {temperature:g} C", temperature, levels, schedule.offset_source(vmid),
+                     (norton(MID_CODE), resistance))
+
+    # Hold every stepping control at the settle window's level for the end-code runs
+    held = []
+    for bit in range(5):
+        level = decks.vdd * (1 - ((MID_BAND >> bit) & 1))
+        held.append(f"alter @Vc_band{bit}[pwl] = [ 0 {level:g} 1 {level:g} ]")
+    for bit in range(4):
+        level = decks.vdd * (1 - ((BAND_KV >> bit) & 1))
+        held.append(f"alter @Vc_kv{bit}[pwl] = [ 0 {level:g} 1 {level:g} ]")
+    held.append(f"alter @Vhold[pwl] = [ 0 {vmid:g} 1 {vmid:g} ]")
+    step = f"{RING_STEP_PS}p"
+    end_top = RING_SETTLE_NS + (POLE_WATCH_NS if own else 0.0)
+    lines = [f"tran {step} {stop * 1e9:.3f}n 0 {step}", f"wrdata {name}.txt v(clk) v(vfast)", "destroy all"]
+    lines += held
+    lines += [f"alter Idac dc={norton(0):.9g}", f"tran {step} {RING_SETTLE_NS:g}n 0 {step}",
+              f"wrdata {name}_code0.txt v(clk)", "destroy all", f"alter Idac dc={norton(TOP_CODE):.9g}"]
+    if own:
+        lines.append(f"alter @Ipole[pulse] = [ 0 {norton(MID_CODE) - norton(TOP_CODE):.9g} "
+                     f"{RING_SETTLE_NS + 0.5:g}n 100p 100p 1 2 ]")
+    lines += [f"tran {step} {end_top:g}n 0 {step}", f"wrdata {name}_top.txt v(clk)"]
+    decks.run(name, body, "\n".join(lines))
+
+    # Count each window of the main run
     edges, data = ring_edges(decks, name, ("clk", "vfast"))
     t_fast, v_fast = data["vfast"]
-
-    # Measure each window, and check it had settled by comparing its halves
     frequencies, fast_levels = {}, {}
     for window in schedule.windows:
-        begin, end = window["count_from"], window["end"]
-        frequency = window_frequency(edges, begin, end, 2)
-        frequencies[window["label"]] = frequency
-        inside = (t_fast >= begin) & (t_fast <= end)
+        frequencies[window["label"]] = counted(edges, window, temperature)
+        inside = (t_fast >= window["count_from"]) & (t_fast <= window["end"])
         fast_levels[window["label"]] = float(np.mean(v_fast[inside]))
-        if not window["label"].startswith("code "):
-            halves = (window_frequency(edges, begin, begin + 4e-9, 2), window_frequency(edges, end - 4e-9, end, 2))
-            if abs(halves[1] / halves[0] - 1) > SETTLED:
-                log(f"{temperature:g} C: {window['label']} still moving, {halves[0] / 1e6:.2f} then "
-                    f"{halves[1] / 1e6:.2f} MHz")
-    bands = [frequencies[f"band {band}"] for band in range(32)]
-    rest = frequencies["band 16"] if MID_BAND == 16 else frequencies[f"band {MID_BAND}"]
+
+    # Fill the bands from band 0 and the single bits, and check them on a band of three bits
+    periods = {band: 1.0 / frequencies[f"band {band}"] for band in BAND_WINDOWS}
+    summed = periods[0] + sum(periods[1 << bit] - periods[0] for bit in range(5))
+    bands, _ = superposed_bands(periods, CHECK_BAND)
+    error = bands[CHECK_BAND] / frequencies[f"band {CHECK_BAND}"] - 1
+    bands[CHECK_BAND] = frequencies[f"band {CHECK_BAND}"]
+    rest = frequencies[f"band {MID_BAND}"]
     log(f"{temperature:g} C: bands {bands[0] / 1e6:.1f} to {bands[-1] / 1e6:.1f} MHz at code {MID_CODE}, "
-        f"band {MID_BAND} {rest / 1e6:.2f} MHz after {RING_SETTLE_NS:.0f} ns "
-        f"({frequencies['settle'] / 1e6:.2f} MHz while settling)")
+        f"band {MID_BAND} {rest / 1e6:.2f} MHz, band 31 {(summed / periods[31] - 1) * 100:+.3f} % from the plain "
+        f"sum of its bits, band {CHECK_BAND} built {error * 100:+.3f} % from its own run")
+    if abs(error) > SUPERPOSED:
+        raise SystemExit(f"characterize: band {CHECK_BAND} built from its bits misses its own run by "
+                         f"{error * 100:+.2f} % at {temperature:g} C, so the bands cannot be built from the bits")
 
     # Fast-node law at each kv code, as ratios to the swept band's rest frequency
     fast_rows = []
-    for kv in KV_CODES:
-        labels = [f"kv {kv} {offset:+.2f}" for offset in (-FAST_SWING, 0.0, FAST_SWING)]
-        volts = [fast_levels[label] for label in labels]
-        ratios = [frequencies[label] / rest for label in labels]
+    for kv in kv_codes:
+        low, high = (f"kv {kv} {offset:+.2f}" for offset in (-FAST_SWING, FAST_SWING))
+        volts = [fast_levels[low], fast_levels[f"band {MID_BAND}"], fast_levels[high]]
+        ratios = [frequencies[low] / rest, 1.0, frequencies[high] / rest]
         fast_rows.append((kv, volts, ratios))
         slope = (ratios[2] - ratios[0]) / (volts[2] - volts[0]) * rest
         log(f"{temperature:g} C: band {MID_BAND} kv {kv:2d}: Kv {slope / 1e6:7.1f} MHz/V over "
-            f"{volts[0]:.3f} to {volts[2]:.3f} V, rest {ratios[1] * rest / 1e6:.2f} MHz")
+            f"{volts[0]:.3f} to {volts[2]:.3f} V")
 
-    # DAC steps: settle from mid code to the rails, each fitted as one pole
-    code_frequency = {MID_CODE: frequencies["code mid"]}
-    poles = []
-    for label, code in (("code 0", 0), ("code top", TOP_CODE)):
-        window = next(w for w in schedule.windows if w["label"] == label)
-        inside = edges[(edges >= window["start"]) & (edges <= window["end"])]
-        group = 8
-        times = [0.5 * (inside[k] + inside[k + group]) for k in range(0, inside.size - group, group)]
-        values = [group / (inside[k + group] - inside[k]) for k in range(0, inside.size - group, group)]
-        try:
-            _, final, tau = fit_settling(times, values, window["start"] + 1e-9)
-        except ValueError as error:
-            raise SystemExit(f"characterize: DAC step to code {code} at {temperature:g} C: {error}")
-        if not final > 0.2 * code_frequency[MID_CODE]:
-            raise SystemExit(f"characterize: the ring runs at {final / 1e6:.1f} MHz after a DAC step to code "
+    # DAC end codes, counted in the same window as the settle window at mid code
+    settle = schedule.windows[0]
+    code_frequency = {MID_CODE: frequencies["settle"]}
+    for code, suffix in ((0, "code0"), (TOP_CODE, "top")):
+        code_edges, _ = ring_edges(decks, f"{name}_{suffix}")
+        code_frequency[code] = counted(code_edges, settle, temperature)
+        if not code_frequency[code] > 0.2 * code_frequency[MID_CODE]:
+            raise SystemExit(f"characterize: the ring runs at {code_frequency[code] / 1e6:.1f} MHz at DAC code "
                              f"{code} at {temperature:g} C, against {code_frequency[MID_CODE] / 1e6:.1f} MHz at "
                              "mid code: it nearly stops, so no DAC ratio can be taken")
-        code_frequency[code] = final
-        poles.append(1 / (2 * math.pi * tau))
-    log(f"{temperature:g} C: band {MID_BAND} at codes 0, {MID_CODE}, {TOP_CODE}: "
-        + ", ".join(f"{code_frequency[c] / 1e6:.2f}" for c in (0, MID_CODE, TOP_CODE))
-        + f" MHz, slow pole {poles[0] / 1e6:.2f} and {poles[1] / 1e6:.2f} MHz")
 
-    # Read the DAC transfer at the operating point and map it through the ring's current law, piecewise
-    # linear between the three measured codes so that a bending law cannot turn over
-    currents = dac_transfer(decks, temperature, vmid)
+    # Fit the slow pole to the step from the top code back to mid code
+    pole = None
+    if own:
+        top_edges, _ = ring_edges(decks, f"{name}_top")
+        group = 4
+        step_at = (RING_SETTLE_NS + 0.5) * 1e-9
+        after = top_edges[top_edges > step_at]
+        times = [0.5 * (after[k] + after[k + group]) for k in range(0, after.size - group, group)]
+        values = [group / (after[k + group] - after[k]) for k in range(0, after.size - group, group)]
+        try:
+            tau = fit_decay(times, values, step_at + 1e-9, rest)
+        except ValueError as error:
+            raise SystemExit(f"characterize: DAC step back to mid code at {temperature:g} C: {error}")
+        pole = 1 / (2 * math.pi * tau)
+    log(f"{temperature:g} C: band {MID_BAND} at codes 0, {MID_CODE}, {TOP_CODE}: "
+        + ", ".join(f"{code_frequency[c] / 1e6:.2f}" for c in (0, MID_CODE, TOP_CODE)) + " MHz"
+        + (f", slow pole {pole / 1e6:.2f} MHz" if pole else ""))
+
+    # Map the DAC transfer through the ring's current law, piecewise linear between the three measured codes so
+    # that a bending law cannot turn over
     points = (0, MID_CODE, TOP_CODE)
     if not all(code_frequency[a] < code_frequency[b] for a, b in zip(points, points[1:])):
         raise SystemExit(f"characterize: ring frequency does not rise with the DAC code at {temperature:g} C: "
                          + ", ".join(f"{code_frequency[c] / 1e6:.2f}" for c in points) + " MHz")
-    law = ([currents[c] for c in points], [code_frequency[c] for c in points])
+    law = ([currents[c][0] for c in points], [code_frequency[c] for c in points])
     mid = code_frequency[MID_CODE]
-    dac_rows = [(code, float(np.interp(currents[code], *law) / mid)) for code in DAC_TRANSFER_CODES]
-    return {"temperature": temperature, "bands": bands, "fast": fast_rows, "dac": dac_rows,
-            "pole": float(np.exp(np.mean(np.log(poles))))}
+    dac_rows = [(code, float(np.interp(currents[code][0], *law) / mid)) for code in DAC_TRANSFER_CODES]
+    return {"temperature": temperature, "bands": bands, "fast": fast_rows, "dac": dac_rows, "pole": pole,
+            "currents": currents, "resistance": resistance}
 
 
-def dac_transfer(decks, temperature, vmid):
+# DAC current and islow level at each code, and the DAC's output resistance, at operating points with the ring
+# running on islow
+def dac_transfer(decks, temperature, vmid, shape=None):
+    """shape: (currents, resistance) of the own temperature. When given, only the end and mid codes run, and each
+    inner code keeps its share of the span between the measured codes on either side."""
     tag = f"{temperature:+.0f}".replace("+", "p").replace("-", "m")
     name = f"dac_{tag}"
+    nudge = 0.02
     levels = {**bits("band", 5, MID_BAND), **bits("kv", 4, BAND_KV), **bits("d", 12, 0)}
     body = ring_body(decks, f"recoda DAC transfer at {temperature:g} C", temperature, levels, f"{vmid}")
+
+    def set_code(code):
+        return [f"alter Vc_d{bit} dc={decks.vdd * (1 - ((code >> bit) & 1))}" for bit in range(12)]
+
+    codes = DAC_TRANSFER_CODES if shape is None else (0, MID_CODE, TOP_CODE)
     lines = []
-    for code in DAC_TRANSFER_CODES:
-        for bit in range(12):
-            level = decks.vdd * (1 - ((code >> bit) & 1))
-            lines.append(f"alter Vc_d{bit} dc={level}")
-        lines += ["op", f"let islow_{code} = i(Vislow)", f'echo "islow {code} $&islow_{code}"']
+    for code in codes:
+        lines += set_code(code)
+        lines += ["op", f"let islow_{code} = i(Vislow)", f"let level_{code} = v(islow)",
+                  f'echo "islow {code} $&islow_{code} $&level_{code}"']
+    if shape is None:
+        lines += set_code(MID_CODE)
+        lines += [f"alter Vislow dc={nudge}", "op", "let nudged = i(Vislow)", 'echo "nudged $&nudged"']
     text = decks.run(name, body, "\n".join(lines), strict=False)
     currents = {}
-    for match in re.finditer(r"^islow (\d+) (\S+)", text, re.MULTILINE):
-        value = abs(float(match.group(2)))
-        if math.isfinite(value):
-            currents[int(match.group(1))] = value
-    if sorted(currents) != sorted(DAC_TRANSFER_CODES):
+    for match in re.finditer(r"^islow (\d+) (\S+) (\S+)", text, re.MULTILINE):
+        value, level = abs(float(match.group(2))), float(match.group(3))
+        if math.isfinite(value) and math.isfinite(level):
+            currents[int(match.group(1))] = (value, level)
+    nudged = re.search(r"^nudged (\S+)", text, re.MULTILINE)
+    if sorted(currents) != sorted(codes) or not (nudged or shape):
         raise SystemExit(f"characterize: DAC transfer incomplete at {temperature:g} C, see {name}.log")
-    values = [currents[code] for code in DAC_TRANSFER_CODES]
+    if shape is not None:
+        own, resistance = shape
+        for code in DAC_TRANSFER_CODES:
+            if code not in currents:
+                low, high = (0, MID_CODE) if code < MID_CODE else (MID_CODE, TOP_CODE)
+                share = (own[code][0] - own[low][0]) / (own[high][0] - own[low][0])
+                currents[code] = tuple(currents[low][k] + share * (currents[high][k] - currents[low][k])
+                                       for k in range(2))
+    values = [currents[code][0] for code in DAC_TRANSFER_CODES]
     if any(b <= a for a, b in zip(values, values[1:])):
         log(f"{temperature:g} C: DAC current is not monotonic: {values}")
         raise SystemExit(f"characterize: DAC current does not rise with the code at {temperature:g} C")
-    log(f"{temperature:g} C: DAC {values[0] * 1e6:.3f} to {values[-1] * 1e6:.3f} uA into the ring")
-    return currents
+
+    # The output resistance comes from moving the DAC's output alone by the nudge
+    if shape is None:
+        change = abs(float(nudged.group(1))) - currents[MID_CODE][0]
+        resistance = min(nudge / change, 1e12) if change > 0 else 1e12
+    log(f"{temperature:g} C: DAC {values[0] * 1e6:.3f} to {values[-1] * 1e6:.3f} uA into the ring, output "
+        f"{resistance / 1e6:.1f} MOhm")
+    return currents, resistance
 
 
 # Pump currents and net charge over the fast node, PFD delay and reset pulse
@@ -678,9 +782,9 @@ Cw_fb fb 0 20f
     body += control("counter_reset", [(0, 1), (1.05e-9, 0)], vdd)
     for bit in range(3):
         body += control(f"s{bit}", 0, vdd)
-    stop = 1.2e-9 + 2.6 * 18 * period
     lines = []
     for swallow in range(5):
+        stop = 1.2e-9 + (2 * (14 + swallow) + 12) * period
         for bit in range(3):
             lines.append(f"alter Vc_s{bit} dc={vdd * (1 - ((swallow >> bit) & 1))}")
         lines += [f"tran 25p {stop * 1e9:.3f}n 0 25p", f"wrdata divider_{swallow}.txt v(clk) v(fb)", "destroy all"]
@@ -791,9 +895,12 @@ def characterize(env, folder):
     settle, drift = startup_tables(decks)
 
     # Ring at the three temperatures, with the slow pole at the corner's own
-    rings = [ring_tables(decks, temperature, vmid) for temperature in TEMPERATURES]
-    own = min(rings, key=lambda ring: abs(ring["temperature"] - env["temperature"]))
-    pole = own["pole"]
+    own = min(TEMPERATURES, key=lambda temperature: abs(temperature - env["temperature"]))
+    first = ring_tables(decks, own, vmid, True)
+    shape = (first["currents"], first["resistance"])
+    rings = [first if temperature == own else ring_tables(decks, temperature, vmid, False, shape)
+             for temperature in TEMPERATURES]
+    pole = first["pole"]
 
     blocks = {
         "vdd_v": env["vdd"], "temperature_c": env["temperature"], "f_ref_hz": F_REF, "vmid_v": vmid,
@@ -807,6 +914,11 @@ def characterize(env, folder):
                    "window_delay_s": window_delay, "startup_settle_s": settle})
     write_tables(folder, env, blocks, pump_rows, rings, drift)
     total = sum(decks.cpu.values())
+    shares = {}
+    for name, seconds in decks.cpu.items():
+        kind = re.sub(r"_(\d+|m40|p27|p125)$", "", name)
+        shares[kind] = shares.get(kind, 0.0) + seconds
+    log("CPU by deck: " + ", ".join(f"{kind} {seconds:.0f} s" for kind, seconds in shares.items()))
     log(f"tables written, {len(decks.cpu)} ngspice runs, {total:.0f} s CPU")
     return total
 

@@ -24,8 +24,10 @@ Vmid vmid 0 0.9
 Vfast vfast vmid 0
 Cw_clk clk 0 10f
 
-* Short the bias filters for the first 8 cycles
-Vsettle settle 0 pwl(0 {vdd} 129n {vdd} 130n 0)
+* Keep the bias filters open
+* Static figures are operating points and every dither run starts from one, so no opening step
+* reaches the averages.
+Vsettle settle 0 0
 
 * Drive the code as the controller does, 1 ns after each reference edge
 Vcode0 code0 0 pulse(0 0 1n 100p 100p 15.9n 32n)
@@ -85,97 +87,98 @@ set num_threads=1
 
 * Keep results in the constant plot
 setplot const
-let carries = vector(2)
-let carries[0] = 2047
-let carries[1] = 3071
-let errors = vector(2)
-let dnl = vector(2)
-let ring_current = vector(3)
-let dac_current = vector(3)
-let ends = vector(4)
-op
-let supply = v(vdd)
-set supply_value = "$&supply"
-destroy all
+let codes = vector(8)
+let codes[0] = 4095
+let codes[1] = 0
+let codes[2] = 1023
+let codes[3] = 1024
+let codes[4] = 2047
+let codes[5] = 2048
+let codes[6] = 3071
+let codes[7] = 3072
+let dac_static = vector(8)
+let copy_static = vector(8)
+let errors = vector(3)
+let dnl = vector(3)
 
-* Find full scale and LSB at the operating point
-foreach code 0 4095
-  let rest = $code
-  let bit = 0
-  while bit < 12
-    let level = (1 - rest % 2)*$supply_value
-    alter vcode$&bit pulse = [ $&level $&level 1n 100p 100p 15.9n 32n ]
-    let rest = floor(rest/2)
-    let bit = bit + 1
-  end
-  op
-  if $code = 0
-    let ends[0] = i(vdac_sink)
-    let ends[1] = i(vring_supply) - i(vdac_sink)
-  else
-    let ends[2] = i(vdac_sink)
-    let ends[3] = i(vring_supply) - i(vdac_sink)
-  end
-  destroy all
-end
-let lsb_dac = (ends[2] - ends[0])/4095
-let lsb_copy = (ends[3] - ends[1])/4095
-
-* Hold each side of a carry, then dither across it
-* The filters open after 8 cycles and the currents are averaged over cycles 10 to 18.
-* Every run opens them at the same time, so the opening step is common to all three.
+* Hold each code at its operating point
+* The deck starts with every controller input low, which is code 4095, so the first solution
+* needs no alter and gives the supply for the others.
 let index = 0
-while index < 2
-  let carry = carries[index]
-  echo carry $&carry
-  let run = 0
-  while run < 3
-    let code_low = carry
-    let code_high = carry
-    if run = 1
-      let code_low = carry + 1
-    end
-    if run > 0
-      let code_high = carry + 1
-    end
-    let rest_low = code_low
-    let rest_high = code_high
+while index < 8
+  if index > 0
+    let rest = codes[index]
     let bit = 0
     while bit < 12
-      let level_low = (1 - rest_low % 2)*$supply_value
-      let level_high = (1 - rest_high % 2)*$supply_value
-      alter vcode$&bit pulse = [ $&level_low $&level_high 1n 100p 100p 15.9n 32n ]
-      let rest_low = floor(rest_low/2)
-      let rest_high = floor(rest_high/2)
+      let level = (1 - rest % 2)*$supply_value
+      alter vcode$&bit pulse = [ $&level $&level 1n 100p 100p 15.9n 32n ]
+      let rest = floor(rest/2)
       let bit = bit + 1
     end
-    tran 10p 289n 0 500p
-    meas tran ring_average avg i(vring_supply) from=161n to=289n
-    meas tran dac_average avg i(vdac_sink) from=161n to=289n
-    let ring_current[run] = ring_average
-    let dac_current[run] = dac_average
-    destroy all
-    let run = run + 1
   end
-  let copy = ring_current - dac_current
-  let errors[index] = (copy[2] - (copy[0] + copy[1])/2)/lsb_copy
-  let dnl[index] = (dac_current[1] - dac_current[0])/lsb_dac - 1
+  let code = codes[index]
+  echo static code $&code
+  op
+  if index = 0
+    let supply = v(vdd)
+    set supply_value = "$&supply"
+  end
+  let dac_static[index] = i(vdac_sink)
+  let copy_static[index] = i(vring_supply) - i(vdac_sink)
+  destroy all
+  let index = index + 1
+end
+let lsb_dac = (dac_static[0] - dac_static[1])/4095
+let lsb_copy = (copy_static[0] - copy_static[1])/4095
+
+* Dither across each row carry from the low code's operating point
+* Only the row carries switch a row line against all three column lines, and which of them is
+* worst changes with the corner. The ring's slow pole settles with about 57 ns, so the current is
+* averaged over cycles 10 to 16, when about 0.015 LSB of the start remains. A longer step than
+* 2 ns between edges moves the result by under 0.002 LSB.
+let index = 0
+while index < 3
+  let low = 2 + 2*index
+  let carry = codes[low]
+  echo dither $&carry
+  let rest_low = carry
+  let rest_high = carry + 1
+  let bit = 0
+  while bit < 12
+    let level_low = (1 - rest_low % 2)*$supply_value
+    let level_high = (1 - rest_high % 2)*$supply_value
+    alter vcode$&bit pulse = [ $&level_low $&level_high 1n 100p 100p 15.9n 32n ]
+    let rest_low = floor(rest_low/2)
+    let rest_high = floor(rest_high/2)
+    let bit = bit + 1
+  end
+  tran 10p 257n 0 2n
+  let copy = i(vring_supply) - i(vdac_sink)
+  meas tran copy_average avg copy from=161n to=257n
+  let static_mean = (copy_static[low] + copy_static[low + 1])/2
+  let errors[index] = (copy_average - static_mean)/lsb_copy
+  let dnl[index] = (dac_static[low + 1] - dac_static[low])/lsb_dac - 1
+  destroy all
   let index = index + 1
 end
 
 * Report
 let worst = vecmax(abs(errors))
-let full_scale = ends[2]*1e6
+let full_scale = dac_static[0]*1e6
 let lsb = lsb_dac*1e9
-let error_2047 = errors[0]
-let error_3071 = errors[1]
-let dnl_2048 = dnl[0]
-let dnl_3072 = dnl[1]
+let error_1023 = errors[0]
+let error_2047 = errors[1]
+let error_3071 = errors[2]
+let dnl_1024 = dnl[0]
+let dnl_2048 = dnl[1]
+let dnl_3072 = dnl[2]
 echo "dither_error_lsb = $&worst"
+echo "dither_1023_lsb = $&error_1023"
 echo "dither_2047_lsb = $&error_2047"
 echo "dither_3071_lsb = $&error_3071"
 echo "full_scale_ua = $&full_scale"
 echo "lsb_na = $&lsb"
+echo "dnl_1024_lsb = $&dnl_1024"
 echo "dnl_2048_lsb = $&dnl_2048"
 echo "dnl_3072_lsb = $&dnl_3072"
 .endc

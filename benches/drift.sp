@@ -59,7 +59,8 @@ Vd11 d11 0 0
 
 * Start every run from a kicked stage
 .ic v(xring.stage1)=0
-.options method=trap
+* KLU runs this size of deck about a quarter faster than the default solver
+.options method=trap klu
 
 .control
 set num_threads=1
@@ -78,6 +79,7 @@ let band = 16
 let code = 2048
 let frequency = 0
 let count_error = 100/64
+let timed = vector(32)*0
 op
 let supply_level = v(vdd)
 set supply_value = "$&supply_level"
@@ -128,31 +130,51 @@ foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     let bit = bit + 1
   end
   echo run $run of 16: band $&band, DAC code $&code, $&temperature C
-  tran 20p 8n 0 20p
 
-  * Time the clk edges from 3 ns on, rising or falling, whichever gives two
-  let last = length(time) - 2
-  let t0 = time[0,last]
-  let t1 = time[1,last+1]
-  let y0 = v(clk)[0,last]
-  let y1 = v(clk)[1,last+1]
-  let cross = t0 + (half - y0)*(t1 - t0)/(y1 - y0 + 1e-12)
-  let rising = (y0 lt half)*(y1 ge half)
-  let falling = (y0 ge half)*(y1 lt half)
-  let key = rising*cross + (1 - rising)
-  let count = mean((key ge 3n)*(key lt 8n))*length(key)
-  if count < 1.5
-    let key = falling*cross + (1 - falling)
+  * Reuse a band already timed at 27 C and mid code instead of simulating it again
+  let known = 0
+  if temperature = 27
+    if code = 2048
+      if timed[band] > 0
+        let known = timed[band]
+      end
+    end
+  end
+  if known > 0
+    let frequency = known
+    echo frequency $&frequency MHz, timed before
+  else
+    tran 20p 8n 0 20p
+
+    * Time the clk edges from 3 ns on, rising or falling, whichever gives two
+    let last = length(time) - 2
+    let t0 = time[0,last]
+    let t1 = time[1,last+1]
+    let y0 = v(clk)[0,last]
+    let y1 = v(clk)[1,last+1]
+    let cross = t0 + (half - y0)*(t1 - t0)/(y1 - y0 + 1e-12)
+    let rising = (y0 lt half)*(y1 ge half)
+    let falling = (y0 ge half)*(y1 lt half)
+    let key = rising*cross + (1 - rising)
     let count = mean((key ge 3n)*(key lt 8n))*length(key)
+    if count < 1.5
+      let key = falling*cross + (1 - falling)
+      let count = mean((key ge 3n)*(key lt 8n))*length(key)
+    end
+    let first = vecmin(key + (key lt 3n))
+    let final = vecmax(key*(key lt 8n))
+    let frequency = 0
+    if count > 1.5
+      let frequency = (count - 1)/(final - first)/1e6
+    end
+    destroy all
+    echo frequency $&frequency MHz
+    if temperature = 27
+      if code = 2048
+        let timed[band] = frequency
+      end
+    end
   end
-  let first = vecmin(key + (key lt 3n))
-  let final = vecmax(key*(key lt 8n))
-  let frequency = 0
-  if count > 1.5
-    let frequency = (count - 1)/(final - first)/1e6
-  end
-  destroy all
-  echo frequency $&frequency MHz
 
   * Step toward 1 GHz in the search, and keep the nearer of the last two bands
   if $run < 6

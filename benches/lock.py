@@ -31,7 +31,6 @@ KV_TARGET = 1.34e9
 R_FILTER = 1.5e3
 CODES = 4096
 MID_CODE = 2048
-NOMINAL_STEP = 90e-6
 STEP_PS = 500.0
 START_GEAR = 2
 FINEST_GEAR = 8
@@ -46,7 +45,7 @@ ACQUIRE, TRACK = 1, 2
 CONTROLS = (["bias_enable", "settle", "pump_enable", "ring_enable", "counter_reset", "force_up", "force_dn",
              "s0", "s1", "s2"] + [f"band{bit}" for bit in range(5)] + [f"kv{bit}" for bit in range(4)]
             + [f"d{bit}" for bit in range(12)])
-CHECK_VECTORS = ["v(ref)", "v(fb)", "v(early)", "v(xpll.vfast)", "v(xpll.clk)", "v(vdd)", "i(vdd)"]
+CHECK_VECTORS = ["v(ref)", "v(fb)", "v(early)", "v(xpll.vfast)", "v(xpll.vmid)", "v(xpll.clk)", "v(vdd)", "i(vdd)"]
 SETTLING_VECTORS = ["v(ref)", "v(fb)", "v(vfast)", "v(vmid)"]
 FIT_VECTORS = ["v(clk)", "v(vfast)", "v(vmid)", "i(vislow)", "v(islow)"]
 
@@ -55,6 +54,10 @@ SMALL_V = 0.02
 LARGE_V = 0.1
 SEGMENT_NS = 12.0
 MEASURE_NS = 6.0
+
+# DAC step of the fit run, early enough that the gain is taken after SETTLE_NS
+DAC_STEP_CODES = 192
+STEP_AT_NS = 50.0
 
 
 def log(message):
@@ -85,7 +88,7 @@ def bench_cells(env):
 
 
 def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_TEMP"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SystemExit(f"lock: missing environment {', '.join(missing)}")
@@ -95,6 +98,7 @@ def environment():
         "dir": Path(os.environ["SIGNOFF_DIR"]),
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "corner": os.environ["SIGNOFF_CORNER"],
+        "temperature": float(os.environ["SIGNOFF_TEMP"]),
     }
 
 
@@ -112,7 +116,8 @@ def levels(band, code, kv, pump=0, counter_reset=1):
     return values
 
 
-def controller_cells(input_wires):
+def controller_cells(input_wires, wired=()):
+    """Controller drivers and receivers; wired names the control lines whose wire the loop netlist already holds."""
     inputs = ["ref", "fb", "early", "flag"]
     lines = ["* controller inputs, one cell input each"]
     lines += [f"Xin_{name} {name} 0 0 vbench vbench {name}_in sky130_fd_sc_hd__buf_1" for name in inputs]
@@ -120,8 +125,16 @@ def controller_cells(input_wires):
         lines += [f"Cw_{name}_in {name}_in 0 10f" for name in inputs]
     lines += ["", "* controller outputs, each driven by a kit inverter from its complement"]
     for name in CONTROLS:
-        lines += [f"Xout_{name} c_{name} 0 0 vbench vbench {name} sky130_fd_sc_hd__inv_1", f"Cw_{name} {name} 0 10f"]
+        lines.append(f"Xout_{name} c_{name} 0 0 vbench vbench {name} sky130_fd_sc_hd__inv_1")
+        if name not in wired:
+            lines.append(f"Cw_{name} {name} 0 10f")
     return "\n".join(lines) + "\n"
+
+
+def loop_wires():
+    """Control lines whose wire estimate the loop netlist carries itself."""
+    text = (ROOT / "circuits" / "pll.sp").read_text()
+    return set(re.findall(r"^Cw_(\w+) \1 ", text, re.MULTILINE))
 
 
 def reference_source(vdd, delay_ns):
@@ -154,12 +167,13 @@ Abridge_out [{outputs}] [{analog}] to_analog
 """
 
 
-def build_controller(work, name, band, code, kv, start, gear, live_ns=0.0, cap=CYCLE_CAP, preset=None):
+def build_controller(work, name, band, code, kv, start, gear, live_ns=0.0, cap=CYCLE_CAP, preset=None, hold=False):
     vvp = work / f"{name}.vvp"
     sources = sorted(str(path) for path in (ROOT / "logic").glob("*.sv"))
     preset = code * 256 if preset is None else preset
     parameters = {"BAND": band, "CODE": code, "PRESET": preset, "KV": kv, "GEAR": gear, "SWALLOW": SWALLOW, "START": start,
-                  "RELEASE_NS": RELEASE_NS, "LIVE_NS": live_ns, "HOLD": HOLD_CYCLES, "CYCLE_CAP": cap}
+                  "RELEASE_NS": RELEASE_NS, "LIVE_NS": live_ns, "HOLD": HOLD_CYCLES, "CYCLE_CAP": cap,
+                  "HOLD_CODE": int(hold)}
     command = (["iverilog", "-g2012", "-s", "lock_top", "-o", str(vvp)]
                + [f"-Plock_top.{key}={value}" for key, value in parameters.items()]
                + [str(ROOT / "benches" / "lock_top.sv")] + sources)
@@ -266,14 +280,14 @@ def window_frequency(edges, start, stop):
 
 
 def window_mean(t, v, start, stop):
-    inside = (t >= start) & (t <= stop)
-    if not np.any(inside):
-        raise SystemExit("lock: no sample in the averaging window")
-    return float(np.mean(v[inside]))
+    try:
+        return measure.window_mean(t, v, start, stop)
+    except ValueError as error:
+        raise SystemExit(f"lock: {error}")
 
 
 # Ring fit: one transistor run of the ring with its bias, DAC, fast node and loads
-def fit_deck(env, band, code, kv, name):
+def fit_deck(env, band, code, kv, title):
     vdd = env["vdd"]
     names = ["bias_enable", "settle", "pump_enable", "ring_enable"] + [f"band{bit}" for bit in range(5)] \
         + [f"kv{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(12)]
@@ -324,7 +338,7 @@ Ikick 0 vfast dc 0
                  f"Xout_{name}b {name} 0 0 vbench vbench {name}b sky130_fd_sc_hd__inv_1\n")
     body += ".ic v(xring.stage1)=0\n.options method=trap\n"
     body += f".save {' '.join(FIT_VECTORS)}\n.tran 5p 2u 0 20p\n.end\n"
-    deck = env["dir"] / f"{name}.sp"
+    deck = env["dir"] / f"{title}.sp"
     deck.write_text(body)
     return deck, names
 
@@ -370,89 +384,64 @@ class RingFit:
         _, mid = data["v(vmid)"]
         _, current = data["i(vislow)"]
         _, node = data["v(islow)"]
-        return {"f": frequency, "dv": window_mean(t, fast - mid, start, self.time),
+        return {"f": frequency, "time": self.time - measure_s / 2, "dv": window_mean(t, fast - mid, start, self.time),
                 "vmid": window_mean(t, mid, start, self.time), "i": window_mean(t, current, start, self.time),
                 "node": window_mean(t, node, start, self.time), "data": data, "edges": edges}
 
 
-def kv_at(ring, kv):
-    ring.set(kv=kv, kick=SMALL_V)
-    high = ring.segment()
-    ring.set(kick=-SMALL_V)
-    low = ring.segment()
-    ring.set(kick=SMALL_V)
-    again = ring.segment()
+def ring_choice(tables, temperature):
+    """Band and kv code for the target from the characterised ring at this corner, and a DAC code estimate."""
+    try:
+        rings = measure.read_ring_table(Path(tables) / "ring.txt")
+    except ValueError as error:
+        raise SystemExit(f"lock: {error}")
+    ring = min(rings, key=lambda record: abs(record["temperature"] - temperature))
+    if abs(ring["temperature"] - temperature) > 0.5:
+        raise SystemExit(f"lock: the ring table holds no run at the corner's {temperature:g} C")
 
-    # Average the two high segments, so a slow drift under the three cancels
-    gain = ((high["f"] + again["f"]) / 2 - low["f"]) / ((high["dv"] + again["dv"]) / 2 - low["dv"])
-    log(f"ring fit: kv {kv:2d} gives {gain / 1e6:7.1f} MHz/V")
-    return gain
+    # Take the band nearest the target at mid code
+    band = min(range(len(ring["bands"])), key=lambda b: abs(ring["bands"][b] - TARGET_HZ))
+    band_hz = ring["bands"][band]
+
+    # Interpolate the chord gain over the kv codes on a geometric law, scaled to the chosen band
+    chords = {kv: (ratios[-1] - ratios[0]) / (volts[-1] - volts[0]) * band_hz
+              for kv, (volts, ratios) in ring["kv"].items()}
+    codes = sorted(chords)
+    if min(chords.values()) <= 0:
+        raise SystemExit("lock: the ring's frequency does not rise with the fast node in the ring table")
+    gains = {kv: math.exp(np.interp(kv, codes, [math.log(chords[c]) for c in codes])) for kv in range(16)}
+    kv = min(gains, key=lambda code: abs(math.log(gains[code] / KV_TARGET)))
+
+    # Estimate the code for the target from the DAC ratios
+    dac_codes = sorted(ring["dac"])
+    ratios = [ring["dac"][code] for code in dac_codes]
+    code = int(round(float(np.interp(TARGET_HZ / band_hz, ratios, dac_codes))))
+    log(f"ring choice: band {band} ({band_hz / 1e6:.2f} MHz at code {MID_CODE}), kv {kv} "
+        f"({gains[kv] / 1e6:.0f} MHz/V on the chord), code {code} for the target")
+    return band, kv, code
 
 
-def ring_fit(spice, env):
-    ring = RingFit(spice, env)
+def ring_fit(spice, env, tables):
+    band, kv, target_code = ring_choice(tables, env["temperature"])
 
-    # Search the band at mid code, five halvings and the neighbour across the target
-    measured = {}
-    low, high = 0, 31
-    ring.advance(10e-9)
-    while high - low > 1:
-        middle = (low + high) // 2
-        ring.set(band=middle)
-        measured[middle] = ring.segment(8e-9, 4e-9)["f"]
-        log(f"ring fit: band {middle:2d} at code {MID_CODE}: {measured[middle] / 1e6:8.2f} MHz")
-        if measured[middle] > TARGET_HZ:
-            high = middle
-        else:
-            low = middle
-    for band in (low, high):
-        if band not in measured:
-            ring.set(band=band)
-            measured[band] = ring.segment(8e-9, 4e-9)["f"]
-            log(f"ring fit: band {band:2d} at code {MID_CODE}: {measured[band] / 1e6:8.2f} MHz")
-    band = min((low, high), key=lambda b: abs(measured[b] - TARGET_HZ))
+    # Start the DAC below the target code, so that its step lands on it
+    code = int(min(max(target_code, DAC_STEP_CODES), CODES - 1))
+    start_code = code - DAC_STEP_CODES
+    ring = RingFit(spice, env, band, start_code, kv, name="fit")
+    before = ring.segment(STEP_AT_NS * 1e-9, 10e-9)
 
-    ring.set(band=band)
-
-    # Find the kv code nearest the target gain on a geometric law, then check its neighbour
-    gains = {kv: kv_at(ring, kv) for kv in (0, 15)}
-    if min(gains.values()) <= 0:
-        raise SystemExit("lock: the ring's frequency does not rise with the fast node")
-    ratio = (gains[15] / gains[0]) ** (1 / 15)
-    if ratio > 1.01:
-        guess = int(min(max(round(math.log(KV_TARGET / gains[0]) / math.log(ratio)), 0), 15))
-        if guess not in gains:
-            gains[guess] = kv_at(ring, guess)
-        neighbour = guess + (1 if gains[guess] < KV_TARGET else -1)
-        if 0 <= neighbour <= 15 and neighbour not in gains:
-            gains[neighbour] = kv_at(ring, neighbour)
-    else:
-        log(f"ring fit: the gain moves by a ratio of {ratio ** 15:.3f} over the kv codes, so the nearer end is used")
-    kv = min(gains, key=lambda code_: abs(math.log(gains[code_] / KV_TARGET)))
-
-    # Start again from the operating point at that band and kv code
-    # A kv change can move the bias currents behind their slow filters, so
-    # everything the model uses is measured in a run that never changes kv.
-    ring = RingFit(spice, env, band, MID_CODE, kv, name="fit_kv")
-    ring.advance(20e-9)
-
-    # Step the DAC toward the code for the target and fit the slow pole to the response
-    before = ring.segment(10e-9, 6e-9)
-    start_code = ring.code
-    code = int(min(max(round(start_code + (TARGET_HZ - before["f"]) / (NOMINAL_STEP * TARGET_HZ)), 0), CODES - 1))
-
-    # Step at least 192 codes, so that the pole is fitted well above the ring's noise
-    if abs(code - start_code) < 192:
-        code = start_code + (192 if TARGET_HZ >= before["f"] else -192)
+    # Step the DAC and fit the slow pole to the response
     step_time = ring.time
     ring.set(code=code)
-    after = ring.segment(SETTLE_NS * 1e-9, 10e-9)
+    after = ring.segment((SETTLE_NS - STEP_AT_NS) * 1e-9, 10e-9)
     edges = after["edges"]
     periods = edges[(edges > step_time - 10e-9)]
     midpoints = (periods[1:] + periods[:-1]) / 2
     instant = 1 / np.diff(periods)
-    tau, final, initial = measure.step_time_constant(midpoints, instant, step_time)
-    # Take the step's size from the fitted exponential, because the kv change above may still drift
+    try:
+        tau, final, initial = measure.step_time_constant(midpoints, instant, step_time)
+    except ValueError as error:
+        raise SystemExit(f"lock: slow pole from the DAC step: {error}")
     per_code = (final - initial) / (code - start_code)
     per_amp = (final - initial) / (after["i"] - before["i"])
     log(f"ring fit: DAC step {start_code} to {code} at band {band}, kv {kv}: {initial / 1e6:.2f} to "
@@ -460,24 +449,32 @@ def ring_fit(spice, env):
     if per_code <= 0 or per_amp <= 0:
         raise SystemExit("lock: the ring frequency does not rise with the DAC current")
 
-    # Take the tuning curve at that code through five fast-node points
-    points = []
-    for offset in (-LARGE_V, -SMALL_V, 0.0, SMALL_V, LARGE_V):
-        ring.set(kick=offset)
-        segment = ring.segment()
-        points.append((segment["dv"], segment["f"]))
-        if offset == 0.0:
-            centre = segment
-    points.sort()
-    slope = (points[3][1] - points[1][1]) / (points[3][0] - points[1][0])
-    log(f"ring fit: kv {kv} chosen, {slope / 1e6:.1f} MHz/V at the rest point; tuning points "
-        + ", ".join(f"{dv * 1e3:+.1f} mV {f / 1e6:.2f} MHz" for dv, f in points))
+    # Step the fast node around the rest point, taking out the rest of the slow pole's settling
+    # The slow node is still within a few ppm of its final value here, and each
+    # segment is corrected by the fitted exponential so that it cannot tilt the gain.
+    def residue(segment):
+        return (initial - final) * math.exp(-(segment["time"] - step_time) / tau)
 
-    # Preset the loop at the code that gives the target at this kv code
+    segments = {}
+    for label, kick in (("high", SMALL_V), ("low", -SMALL_V), ("again", SMALL_V), ("bottom", -LARGE_V),
+                        ("top", LARGE_V), ("centre", 0.0)):
+        ring.set(kick=kick)
+        segment = ring.segment()
+        segment["f"] -= residue(segment)
+        segments[label] = segment
+    high, low, again, centre = segments["high"], segments["low"], segments["again"], segments["centre"]
+    slope = ((high["f"] + again["f"]) / 2 - low["f"]) / ((high["dv"] + again["dv"]) / 2 - low["dv"])
+    points = sorted((segments[label]["dv"], segments[label]["f"]) for label in ("bottom", "low", "centre", "high", "top"))
+    log(f"ring fit: kv {kv} at {slope / 1e6:.1f} MHz/V at the rest point; tuning points "
+        + ", ".join(f"{dv * 1e3:+.1f} mV {f / 1e6:.2f} MHz" for dv, f in points))
+    if slope <= 0:
+        raise SystemExit("lock: the ring's frequency does not rise with the fast node")
+
+    # Preset the loop at the code that gives the target
     preset = int(min(max(round(code + (TARGET_HZ - centre["f"]) / per_code), 0), CODES - 1))
-    fit = {"band": band, "code": preset, "fit_code": code, "kv": kv, "f0": centre["f"], "i0": centre["i"], "islow_v": centre["node"],
-           "dv0": centre["dv"], "kv_hz_per_v": slope, "per_amp": per_amp, "per_code": per_code, "tau": tau,
-           "points": points, "gains": {str(key): value for key, value in gains.items()}}
+    fit = {"band": band, "code": preset, "fit_code": code, "kv": kv, "f0": centre["f"], "i0": centre["i"],
+           "islow_v": centre["node"], "dv0": centre["dv"], "kv_hz_per_v": slope, "per_amp": per_amp,
+           "per_code": per_code, "tau": tau, "points": points}
     print(f"fit_band = {band}")
     print(f"fit_code = {code}")
     print(f"preset_code = {preset}")
@@ -675,6 +672,10 @@ def settling_run(spice, env, fit, step_ps=STEP_PS, code_offset=0):
     inside = (t_fast >= cycle_edges[start + 1]) & (t_fast <= cycle_edges[end - 1] + T_REF)
     window_codes = codes[start + 1:end]
     figures["locked_preset"] = int(round(float(np.mean(window_codes)) * 256))
+    _, v_mid = data["v(vmid)"]
+    figures["fast_offset_v"] = window_mean(t_fast, v_fast - v_mid, cycle_edges[start + 1], cycle_edges[end - 1] + T_REF)
+    print(f"settled_code = {np.mean(window_codes):.3f}")
+    print(f"settled_fast_offset_mv = {figures['fast_offset_v'] * 1e3:.3f}")
     log(f"settling run: lock asserted at cycle {start + 1}, held for {HOLD_CYCLES} more")
     print(f"lock_cycle = {start + 1}")
     print(f"lock_error_ps = {figures['lock_error_ps']:.2f}")
@@ -704,7 +705,9 @@ def cpu_seconds():
 
 
 # Check run: the whole loop on transistors, early then late, from a settled ring
-def check_run(spice, env, band, preset, kv, rest_offset):
+def check_run(spice, env, fit, figures):
+    band, kv, preset = fit["band"], fit["kv"], figures["locked_preset"]
+    rest_offset = figures["mean_offset_ps"] * 1e-12
     work = env["dir"]
     vdd = env["vdd"]
     source_delay = 2.0
@@ -712,7 +715,7 @@ def check_run(spice, env, band, preset, kv, rest_offset):
     code = int(round(preset / 256))
     log(f"check run: band {band}, kv {kv}, accumulator preset {preset / 256:.3f} codes from the settling run")
     vvp = build_controller(work, "check", band, code, kv, TRACK, FINEST_GEAR, live_ns=settle_stop * 1e9 + 0.01,
-                           cap=2 * CHECK_CYCLES + 4, preset=preset)
+                           cap=2 * CHECK_CYCLES + 4, preset=preset, hold=True)
     body = f"""* recoda transistor loop with the controller
 .include {env['header']}
 .include {env['netlist']}
@@ -729,7 +732,7 @@ Xpll vdd 0 ref out fb early flag {' '.join(CONTROLS)} pll
 Xload out 0 0 vbench vbench load_out sky130_fd_sc_hd__clkbuf_16
 Cw_out out 0 200f
 
-""" + controller_cells(input_wires=True) + reference_source(vdd, source_delay) + controller_bridge(vvp, vdd)
+""" + controller_cells(True, loop_wires()) + reference_source(vdd, source_delay) + controller_bridge(vvp, vdd)
     body += initial_levels(levels(band, code, kv), vdd)
     body += ".ic v(xpll.xring.stage1)=0\n.options method=trap\n"
     body += f".save {' '.join(CHECK_VECTORS)}\n.tran 5p 1u 0 20p\n.end\n"
@@ -738,21 +741,34 @@ Cw_out out 0 200f
     started = cpu_seconds()
     spice.load(deck, "check")
 
-    # Settle the ring with the pump held, stopping in a low half of the reference
+    # Settle the ring with the pump held and the DAC dithering about the preset, stopping in a low half of the reference
     spice.run_until(settle_stop, "check")
     data = spice.write("check.txt", CHECK_VECTORS)
     ref_edges = measure.crossings(*data["v(ref)"], vdd / 2)
     fb_edges = measure.crossings(*data["v(fb)"], vdd / 2)
     driver_delay = float(np.median(ref_edges - (source_delay * 1e-9 + T_REF * np.round(
         (ref_edges - source_delay * 1e-9) / T_REF))))
-    recent = fb_edges[-5:]
-    if recent.size < 5:
-        raise SystemExit("lock: fewer than five feedback edges while the ring settled")
-    period, first = np.polyfit(np.arange(recent.size), recent, 1)
+    try:
+        period = measure.edge_period(fb_edges, 5)
+    except ValueError as error:
+        raise SystemExit(f"lock: feedback period while the ring settled: {error}")
     free_drift = period - T_REF
     log(f"check run: ring settled {settle_stop * 1e9:.1f} ns with the pump held, feedback period "
         f"{period * 1e9:.5f} ns ({free_drift * 1e12:+.2f} ps a cycle), reference driver {driver_delay * 1e12:.0f} ps")
     print(f"check_free_drift_ps = {free_drift * 1e12:.3f}")
+
+    # Compare the held ring with the fitted oscillator at the settled code and the held fast node
+    # The pump is held, so the fast node sits at its idle level rather than its
+    # settled mean. The fitted gain takes that difference out, and what remains
+    # is the transistor ring's departure from the fit at the settled code.
+    t_fast, v_fast = data["v(xpll.vfast)"]
+    _, v_mid = data["v(xpll.vmid)"]
+    held = window_mean(t_fast, v_fast - v_mid, settle_stop - 5 * T_REF, settle_stop)
+    free_error = T_REF / period - 1
+    expected = fit["kv_hz_per_v"] * (held - figures.get("fast_offset_v", held)) / TARGET_HZ
+    print(f"check_held_fast_offset_mv = {held * 1e3:.3f}")
+    print(f"check_free_error_ppm = {free_error * 1e6:.1f}")
+    print(f"check_fit_error_ppm = {(free_error - expected) * 1e6:.1f}")
 
     # Run ten cycles from each offset, early first
     phases = []
@@ -822,7 +838,7 @@ Cw_out out 0 200f
     print(f"power_mw = {power * 1e3:.3f}")
 
 
-def stage(name, env, step_ps=STEP_PS, code_offset=0):
+def stage(name, env, tables, step_ps=STEP_PS, code_offset=0):
     """Run one stage in this process: ngspice and Icarus load once a process."""
     work = env["dir"]
     env["bench_cells"] = bench_cells(env)
@@ -830,7 +846,7 @@ def stage(name, env, step_ps=STEP_PS, code_offset=0):
     state_path = work / "lock_state.json"
     state = json.loads(state_path.read_text()) if state_path.exists() else {}
     if name == "fit":
-        state["fit"] = ring_fit(spice, env)
+        state["fit"] = ring_fit(spice, env, tables)
     elif name == "settling":
         figures, result = settling_run(spice, env, state["fit"], step_ps, code_offset)
         state["figures"] = figures
@@ -838,7 +854,7 @@ def stage(name, env, step_ps=STEP_PS, code_offset=0):
     elif name == "check":
         fit = state["fit"]
         figures = state["figures"]
-        check_run(spice, env, fit["band"], figures["locked_preset"], fit["kv"], figures["mean_offset_ps"] * 1e-12)
+        check_run(spice, env, fit, figures)
     state_path.write_text(json.dumps(state, indent=1))
 
 
@@ -847,8 +863,8 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(env, step_ps=STEP_PS, code_offset=0):
-    """Settling and check runs at the corner; returns the settling run's start and trajectory or None."""
+def run(env, tables, step_ps=STEP_PS, code_offset=0):
+    """Fit, settling and check runs at the corner; returns the settling run's start and trajectory or None."""
     work = Path(env["dir"]) / "lock"
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
@@ -858,14 +874,15 @@ def run(env, step_ps=STEP_PS, code_offset=0):
         state_path.unlink()
     log(f"corner {env['corner']}, vdd {env['vdd']} V, run folder {work}")
     variables = dict(os.environ, SIGNOFF_HEADER=str(env["header"]), SIGNOFF_NETLIST=str(env["netlist"]),
-                     SIGNOFF_DIR=str(work), SIGNOFF_VDD=str(env["vdd"]), SIGNOFF_CORNER=str(env["corner"]))
+                     SIGNOFF_DIR=str(work), SIGNOFF_VDD=str(env["vdd"]), SIGNOFF_CORNER=str(env["corner"]),
+                     SIGNOFF_TEMP=str(env["temperature"]))
     total = 0.0
     for name in ("fit", "settling", "check"):
         log(f"{name} run")
         sys.stdout.flush()
         started = child_cpu_seconds()
-        command = [sys.executable, str(Path(__file__).resolve()), "--stage", name, "--step-ps", str(step_ps),
-                   "--code-offset", str(code_offset)]
+        command = [sys.executable, str(Path(__file__).resolve()), "--stage", name, "--tables", str(tables),
+                   "--step-ps", str(step_ps), "--code-offset", str(code_offset)]
         result = subprocess.run(command, env=variables)
         cpu = child_cpu_seconds() - started
         total += cpu
@@ -882,14 +899,15 @@ def run(env, step_ps=STEP_PS, code_offset=0):
 def main():
     parser = argparse.ArgumentParser(description="Recoda loop from a 500 ps phase step")
     parser.add_argument("--stage", choices=["fit", "settling", "check"], help="run one stage in this process")
+    parser.add_argument("--tables", type=Path, required=True, help="characterization folder at this corner")
     parser.add_argument("--step-ps", type=float, default=STEP_PS, help="phase step of the settling run, fb late")
     parser.add_argument("--code-offset", type=int, default=0, help="DAC preset away from the fitted code")
     arguments = parser.parse_args()
     env = environment()
     if arguments.stage:
-        stage(arguments.stage, env, arguments.step_ps, arguments.code_offset)
+        stage(arguments.stage, env, arguments.tables.resolve(), arguments.step_ps, arguments.code_offset)
         return 0
-    run(env, arguments.step_ps, arguments.code_offset)
+    run(env, arguments.tables.resolve(), arguments.step_ps, arguments.code_offset)
     return 0
 
 

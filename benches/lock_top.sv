@@ -13,7 +13,8 @@ module lock_top #(
     parameter real RELEASE_NS = 6.0,
     parameter real LIVE_NS = 0.0,
     parameter int HOLD = 100,
-    parameter int CYCLE_CAP = 1000
+    parameter int CYCLE_CAP = 1000,
+    parameter int HOLD_CODE = 0
 ) (
     input  logic ref_in,
     input  logic fb_in,
@@ -65,15 +66,26 @@ module lock_top #(
     logic        ctl_lock, ctl_cal_fail;
 
     // Clock the controller from the harness until the run goes live
-    assign controller_clock = programming ? program_clock : (live && ref_in);
+    assign controller_clock = programming ? program_clock : ((live || HOLD_CODE != 0) && ref_in);
+
+    // Hold the integral path at its preset before the run goes live
+    // With HOLD_CODE set, the reference clocks the controller while the pump is
+    // held, with alternating decisions and no window flags. The accumulator then
+    // stays within one finest step of its preset, and the delta-sigma modulator
+    // dithers the DAC as it does in lock, so the slow node settles on the dither.
+    logic hold_early = 1'b0;
+    logic controller_early, controller_flag;
+    always @(negedge ref_in) if (!programming && !live) hold_early <= !hold_early;
+    assign controller_early = live ? early_in : hold_early;
+    assign controller_flag  = live ? flag_in : 1'b0;
 
     recoda_controller controller (
         .ref_clk      (controller_clock),
         .rst_n        (rst_n),
         .enable       (enable),
         .fb           (fb_in),
-        .early        (early_in),
-        .flag         (flag_in),
+        .early        (controller_early),
+        .flag         (controller_flag),
         .reg_write    (reg_write),
         .reg_addr     (reg_addr),
         .reg_wdata    (reg_wdata),

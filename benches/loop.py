@@ -76,6 +76,8 @@ def stage_model(env):
 
 
 def stage_lock(env):
+    # Characterise the ring at the corner's own temperature alone, which is all the comparison reads
+    characterize.TEMPERATURES = (env["temperature"],)
     tables = characterization(env)
 
     # Run the transistor settling and check runs
@@ -86,7 +88,7 @@ def stage_lock(env):
         raise SystemExit(f"loop: the transistor loop cannot run: {error}")
     if not hasattr(lock, "run"):
         raise SystemExit("loop: benches/lock.py has no run(env) for the transistor loop")
-    result = lock.run(env)
+    result = lock.run(env, tables)
     print(f"lock_cpu_s = {cpu_seconds() - started:.1f}", flush=True)
     if result is None:
         log("the transistor loop did not settle, so the model is not compared")

@@ -17,25 +17,23 @@ JITTER = ROOT / "build" / "model" / "recoda_jitter"
 STAGES = ["stage1", "stage2", "stage3"]
 GATE_LINES = ["pbias", "nbias"]
 BAND_CODES = 32
-DAC_MID = 2048
 INJECTION = 5e-6
-KV_CODE = 8
-TARGET_HZ = 1.0e9
+DAC_NUDGE = 0.02
 
-KICKS = 24
+KICKS = 20
 KICK_CHARGE = 2e-15
 KICK_WIDTH = 20e-12
 KICK_START = 20e-9
+PARK = (0.2e-9, 1.2e-9)
 KICK_SPACING_CYCLES = 6.618
 SETTLE_CYCLES = 2
 STEPS_PER_CYCLE = 100
 TIME_STEP = 10e-12
-PROBE_NS = 20
-BAND_PROBE_NS = 12
+PROBE_NS = 16
 PHASE_POINTS = 10
 HARMONICS = 7
 
-NOISE_SWEEP = "dec 8 1k 100meg"
+NOISE_SWEEP = "dec 6 5k 100meg"
 WHITE_LOW_HZ = 10e6
 WHITE_HIGH_HZ = 100e6
 
@@ -47,6 +45,7 @@ BOLTZMANN = 1.380649e-23
 
 LOOP_KEYS = ["n", "f_ref_hz", "kv_hz_per_v", "icp_a", "r_ohm", "c2_f", "bandwidth_hz", "dac_lsb_hz",
              "slow_pole_hz", "integral_gain", "decision_delay_cycles"]
+CODE_KEYS = {"band": BAND_CODES - 1, "dac_code": 4095, "kv_code": 15}
 BENCH_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__clkbuf_16"]
 
 
@@ -76,12 +75,15 @@ def read_loop(path):
             values[match[1]] = float(match[2])
         except ValueError:
             fail(f"{path.name} line {number}: {match[2]!r} is not a number")
-    missing = [key for key in LOOP_KEYS if key not in values]
+    missing = [key for key in LOOP_KEYS + list(CODE_KEYS) if key not in values]
     if missing:
         fail(f"{path.name} lacks {', '.join(missing)}")
     for key in LOOP_KEYS:
         if not math.isfinite(values[key]) or (values[key] <= 0 and key != "decision_delay_cycles"):
             fail(f"{path.name}: {key} = {values[key]} is out of range")
+    for key, top in CODE_KEYS.items():
+        if not (values[key] == int(values[key]) and 0 <= values[key] <= top):
+            fail(f"{path.name}: {key} = {values[key]} is not a code from 0 to {top}")
     return values
 
 
@@ -142,17 +144,21 @@ def bench_cells(env):
 
 # Write the decks
 
-def control_levels(band, code):
+def control_levels(codes, slow=None):
     values = {"bias_enable": 1, "settle": 0, "pump_enable": 1, "ring_enable": 1, "up": 0, "upb": 1, "dn": 0,
               "dnb": 1}
-    values.update({f"band{bit}": (band >> bit) & 1 for bit in range(5)})
-    values.update({f"kv{bit}": (KV_CODE >> bit) & 1 for bit in range(4)})
-    values.update({f"d{bit}": (code >> bit) & 1 for bit in range(12)})
+    values.update({f"band{bit}": (codes["band"] >> bit) & 1 for bit in range(5)})
+    values.update({f"kv{bit}": (codes["kv_code"] >> bit) & 1 for bit in range(4)})
+    if slow is None:
+        values.update({f"d{bit}": (codes["dac_code"] >> bit) & 1 for bit in range(12)})
     return values
 
 
-def oscillator(env, folder, band, code, title):
-    """Ring with its bias, mid-rail, idle pump, filter, DAC and loads, in the ports of the loop."""
+def oscillator(env, folder, codes, title, slow=None, ammeter=False):
+    """Ring with its bias, mid-rail, idle pump, filter, DAC and loads, in the ports of the loop.
+
+    slow: (current, resistance) drives islow from the DAC's own operating point instead of the DAC, in the decks
+    whose figures the DAC's devices do not enter. ammeter puts Vislow in series with the DAC output."""
     vdd = env["vdd"]
     (folder / "ring_probe.spice").write_text(probed_ring(Path(env["netlist"]).read_text()))
     (folder / "bench_cells.spice").write_text(bench_cells(env))
@@ -172,7 +178,7 @@ Xmidrail vdd 0 i_mid vref vmid midrail
 Xpump vdd 0 i_pump pump_enable up upb dn dnb vfast pump
 Xfilter vfast vmid 0 filter
 Xring vdd 0 i_ring islow vfast vmid {' '.join(f'band{bit}' for bit in range(5))} {' '.join(f'kv{bit}' for bit in range(4))} ring_enable clk {' '.join(STAGES + GATE_LINES)} ring_probe
-Xdac vdd 0 i_dac {' '.join(f'd{bit}' for bit in range(12))} islow dac
+@@DAC@@
 Xprescaler vdd 0 clk 0 pclk prescaler
 Xbuffer vdd 0 clk out buffer
 Xload out 0 0 vbench vbench load_out sky130_fd_sc_hd__clkbuf_16
@@ -190,15 +196,26 @@ Cw_i_mid i_mid 0 10f
 
 * control levels, each driven by a kit inverter from its complement
 """
-    for name, value in control_levels(band, code).items():
-        text += (f"Vc_{name} c_{name} 0 {vdd * (1 - value)}\n"
+    if slow is None:
+        output = "islow_dac" if ammeter else "islow"
+        dac = f"Xdac vdd 0 i_dac {' '.join(f'd{bit}' for bit in range(12))} {output} dac\n"
+        if ammeter:
+            dac += "Vislow islow islow_dac 0\n"
+    else:
+        current, resistance = slow
+        dac = (f"Idac islow 0 DC {current:.9g}\nRdac islow 0 {resistance:.6g}\n"
+               "XMdac_load dac_drain i_dac 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=64 mult=64 ad=0.145 as=0.145 "
+               "pd=1.58 ps=1.58\nVdac_drain dac_drain 0 1.0\n")
+    text = text.replace("@@DAC@@\n", dac)
+    for name, value in control_levels(codes, slow).items():
+        source = f"{vdd * (1 - value)}"
+
+        # Park the ring for 1 ns after an operating point taken while it runs, so that it starts at once
+        if name == "ring_enable":
+            source = f"PWL(0 0 {PARK[0]:g} 0 {PARK[0] + 1e-10:g} {vdd} {PARK[1]:g} {vdd} {PARK[1] + 1e-10:g} 0)"
+        text += (f"Vc_{name} c_{name} 0 {source}\n"
                  f"Xc_{name} c_{name} 0 0 vbench vbench {name} sky130_fd_sc_hd__inv_1\n")
     return text
-
-
-def set_levels(env, band, code):
-    vdd = env["vdd"]
-    return "\n".join(f"alter Vc_{name} dc={vdd * (1 - value)}" for name, value in control_levels(band, code).items())
 
 
 def run_deck(folder, name, text):
@@ -232,29 +249,31 @@ set wr_vecnames
 """
 
 
-# Pick the band for the 1 GHz setting
-def band_periods(env, folder):
-    text = oscillator(env, folder, 0, DAC_MID, "band probe") + control(
-        f"tran 10p {BAND_PROBE_NS}n 0 10p\nwrdata probe_low.txt v(clk)\ndestroy all\n"
-        + set_levels(env, BAND_CODES - 1, DAC_MID)
-        + f"\ntran 10p {BAND_PROBE_NS}n 0 10p\nwrdata probe_high.txt v(clk)\n")
-    run_deck(folder, "band_probe", text)
-    periods = []
-    for name in ("probe_low", "probe_high"):
-        data = read_columns(folder / f"{name}.txt", 2)
-        edges = rising_edges(data[:, 0], data[:, 1], env["vdd"] / 2)
-        edges = edges[edges > BAND_PROBE_NS * 1e-9 / 2]
-        if edges.size < 3:
-            fail(f"{name}: the ring does not oscillate ({edges.size} edges)")
-        periods.append(float(np.mean(np.diff(edges))))
-    return periods
+# Take the DAC's output at the locked code as a current and an output resistance
+def dac_output(env, folder, codes):
+    text = oscillator(env, folder, codes, "DAC output", ammeter=True) + control(f"""op
+let level = i(Vislow)
+let node = v(islow)
+echo "dac $&level $&node"
+alter Vislow dc={DAC_NUDGE}
+op
+let nudged = i(Vislow)
+echo "nudged $&nudged"
+""", direct_gmin=False)
+    output = run_deck(folder, "dac_output", text)
+    match = re.search(r"^dac (\S+) (\S+)", output, re.MULTILINE)
+    nudged = re.search(r"^nudged (\S+)", output, re.MULTILINE)
+    if not (match and nudged):
+        fail("the DAC output deck printed no current, see dac_output.log")
+    current, node, lowered = float(match[1]), float(match[2]), float(nudged[1])
+    if not (current >= 0 and math.isfinite(node) and math.isfinite(lowered)):
+        fail(f"DAC output current {current:.4g} A at {node:.4g} V is out of range")
 
-
-def nearest_band(periods):
-    """The band whose period lies nearest the target, periods being linear in the binary band capacitance."""
-    low, high = periods
-    band = round((1.0 / TARGET_HZ - low) / ((high - low) / (BAND_CODES - 1)))
-    return min(max(band, 0), BAND_CODES - 1)
+    # The nudge lowers the DAC's output alone
+    change = current - lowered
+    resistance = min(DAC_NUDGE / change, 1e12) if change > 0 else 1e12
+    log(f"DAC at code {codes['dac_code']}: {current * 1e6:.3f} uA at {node:.4f} V, output {resistance / 1e6:.1f} MOhm")
+    return current - node / resistance, resistance
 
 
 # Measure edges and phase shifts
@@ -327,7 +346,7 @@ def fourier_value(coefficients, phases):
 
 
 # Kick the first stage for its impulse sensitivity
-def kick_deck(env, folder, band, period):
+def kick_deck(env, folder, codes, slow, period):
     kicks = kick_times(period)
     time_step = min(TIME_STEP, period / STEPS_PER_CYCLE)
     points = ["0 0"]
@@ -338,7 +357,7 @@ def kick_deck(env, folder, band, period):
     vectors = "v(clk) " + " ".join(f"v({node})" for node in STAGES + GATE_LINES)
     lines = " ".join(f"v({line})" for line in GATE_LINES)
     step = f"tran {time_step * 1e12:.3g}p {PROBE_NS}n 0 {time_step * 1e12:.3g}p"
-    text = oscillator(env, folder, band, DAC_MID, "charge kicks") + f"""
+    text = oscillator(env, folder, codes, "charge kicks", slow) + f"""
 * charge kicks into the first stage
 Ikick 0 {STAGES[0]} PWL({' '.join(points)})
 
@@ -370,9 +389,9 @@ def line_gains(rest, moves, carrier, carriers):
 
 
 # Run noise at the bias point
-def noise_deck(env, folder, band, gains, waveform):
+def noise_deck(env, folder, codes, slow, gains, waveform):
     vdd = env["vdd"]
-    held = oscillator(env, folder, band, DAC_MID, "bias noise").replace(f"Vdd vdd 0 {vdd}\n", f"Vdd vdd 0 dc {vdd} ac 1\n")
+    held = oscillator(env, folder, codes, "bias noise").replace(f"Vdd vdd 0 {vdd}\n", f"Vdd vdd 0 dc {vdd} ac 1\n")
     held += "\n* stage nodes held at one point of the cycle\n"
     for index, node in enumerate(STAGES):
         held += f"Vhold_{node} {node} 0 {waveform[0][index]:.6f}\n"
@@ -392,7 +411,7 @@ wrdata noise_current.txt all
     run_deck(folder, "noise_bias", held + control(body))
 
     # hold the stages at points along the cycle
-    text = oscillator(env, folder, band, DAC_MID, "stage noise").replace(f"Vdd vdd 0 {vdd}\n", f"Vdd vdd 0 dc {vdd} ac 1\n")
+    text = oscillator(env, folder, codes, "stage noise", slow).replace(f"Vdd vdd 0 {vdd}\n", f"Vdd vdd 0 dc {vdd} ac 1\n")
     text += "\n* stage nodes and gate lines held at one point of the cycle\n"
     for index, node in enumerate(STAGES + GATE_LINES):
         text += f"Vhold_{node} {node} 0 {waveform[0][index]:.6f}\n"
@@ -518,14 +537,14 @@ def jitter(env, folder, loop_file):
         fail(f"{JITTER} not built")
     log(f"corner {env['corner']}, {env['vdd']} V")
 
-    # pick the band
-    periods = band_periods(env, folder)
-    band = nearest_band(periods)
-    log(f"band 0 at {1e-6 / periods[0]:.1f} MHz, band 31 at {1e-6 / periods[1]:.1f} MHz: band {band}")
+    # take the locked codes, and the DAC's output there for the decks that leave its devices out
+    codes = {key: int(loop[key]) for key in CODE_KEYS}
+    log(f"locked at band {codes['band']}, kv {codes['kv_code']}, DAC code {codes['dac_code']}")
+    slow = dac_output(env, folder, codes)
 
     # kick the first stage
-    period = periods[0] + band * (periods[1] - periods[0]) / (BAND_CODES - 1)
-    text, kicks = kick_deck(env, folder, band, period)
+    period = 1.0 / (loop["n"] * loop["f_ref_hz"])
+    text, kicks = kick_deck(env, folder, codes, slow, period)
     run_deck(folder, "ring_kicks", text)
     data = read_columns(folder / "kicks.txt", 2 + len(STAGES) + len(GATE_LINES))
     time, clock = data[:, 0], data[:, 1]
@@ -582,7 +601,7 @@ def jitter(env, folder, loop_file):
         f"{gains[1] * 1e-1:.3f} %/mV")
 
     # run the noise analyses
-    noise_deck(env, folder, band, gains, waveform)
+    noise_deck(env, folder, codes, slow, gains, waveform)
     frequency, fast, _ = read_noise(folder / "noise_fast.txt")
     frequency_current, current, _ = read_noise(folder / "noise_current.txt")
     stage_runs = []
@@ -707,7 +726,7 @@ def self_test(folder):
 
     # garbled and missing inputs
     loop = folder / "loop_test.txt"
-    loop.write_text("".join(f"{key} = 1\n" for key in LOOP_KEYS))
+    loop.write_text("".join(f"{key} = 1\n" for key in LOOP_KEYS + list(CODE_KEYS)))
     check("complete loop file read", read_loop(loop)["n"] == 1.0)
     for text, what in (("n = 16\n", "loop file without its keys"), ("n = sixteen\n", "loop value not a number"),
                        ("n 16\n", "loop line without equals")):

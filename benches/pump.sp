@@ -3,6 +3,7 @@ Pump match, own charge, full swing and reference spur
 .include include/refdrive.sp
 
 .param skew=25 rhold=10 rforce=1 upforce=0 dnforce=0 vhold=0.9 ringon=1
+.param stair=0 kvstep=0
 .param b0=0 b1=0 b2=0 b3=0 b4=1 k0=1 k1=1 k2=1 k3=0
 .param fuon=1u fuoff=2u fdon=1u fdoff=2u
 
@@ -86,13 +87,15 @@ Vd10 d10 0 0
 Vd11 d11 0 {vdd}
 
 * Hold the fast node and force the pump
-* The sweeps hold vfast through 10 Ohm and force the pump inputs through 1 Ohm over the PFD's own drive. The transients raise both to open circuits, except that the own-charge runs keep vfast held.
-Vhold hold 0 {vhold}
+* The sweep transient holds vfast through 10 Ohm and forces the pump inputs through 1 Ohm over the PFD's own drive, Up until 45 ns and Down after. The other transients raise both to open circuits, except that the own-charge runs keep vfast held.
+* The staircase adds 50 mV every 5 ns to the held level, once under each force, and the currents are read at the end of each step.
+Vhold hold_base 0 PWL(0 {vhold} 6n {vhold} 6.1n {vhold+kvstep})
+Vstair hold hold_base PWL(0 0 5n {stair*0.00} 5.05n {stair*0.05} 10n {stair*0.05} 10.05n {stair*0.10} 15n {stair*0.10} 15.05n {stair*0.15} 20n {stair*0.15} 20.05n {stair*0.20} 25n {stair*0.20} 25.05n {stair*0.25} 30n {stair*0.25} 30.05n {stair*0.30} 35n {stair*0.30} 35.05n {stair*0.35} 40n {stair*0.35} 40.05n {stair*0.40} 45n {stair*0.40} 45.05n 0 55n {stair*0.00} 55.05n {stair*0.05} 60n {stair*0.05} 60.05n {stair*0.10} 65n {stair*0.10} 65.05n {stair*0.15} 70n {stair*0.15} 70.05n {stair*0.20} 75n {stair*0.20} 75.05n {stair*0.25} 80n {stair*0.25} 80.05n {stair*0.30} 85n {stair*0.30} 85.05n {stair*0.35} 90n {stair*0.35} 90.05n {stair*0.40})
 Rhold hold vfast {rhold}
-Vupforce upforce 0 {upforce*vdd}
-Vupbforce upbforce 0 {vdd-upforce*vdd}
-Vdnforce dnforce 0 {dnforce*vdd}
-Vdnbforce dnbforce 0 {vdd-dnforce*vdd}
+Vupforce upforce 0 PWL(0 {upforce*vdd} 45n {upforce*vdd} 45.1n 0)
+Vupbforce upbforce 0 PWL(0 {vdd-upforce*vdd} 45n {vdd-upforce*vdd} 45.1n {vdd})
+Vdnforce dnforce 0 PWL(0 0 45n 0 45.1n {dnforce*vdd})
+Vdnbforce dnbforce 0 PWL(0 {vdd} 45n {vdd} 45.1n {vdd-dnforce*vdd})
 Rupforce upforce up {rforce}
 Rupbforce upbforce upb {rforce}
 Rdnforce dnforce dn {rforce}
@@ -106,27 +109,24 @@ set num_threads=1
 option noinit
 set wr_singlescale
 
-* Sweep the fast node with Up alone
-echo "pump: Up alone over the fast node"
+* Sweep the fast node with Up, then with Down
+* One transient holds each level for 5 ns, which settles the currents to DC at a single operating point. A DC sweep needed a gmin-stepped operating point at every level and cost five times as much, and a ramp reads the pump's output capacitance as mismatch.
+echo "pump: Up, then Down, over the fast node"
 alterparam ringon = 0
 alterparam upforce = 1
-alterparam dnforce = 0
-reset
-dc Vhold 0.7 1.1 0.05
-wrdata sweep_up.txt v(vfast) i(Vsense) v(xpump.xp) v(xpump.suf) v(vdd)
-
-* Sweep the fast node with Down alone
-echo "pump: Down alone over the fast node"
-alterparam upforce = 0
 alterparam dnforce = 1
+alterparam vhold = 0.7
+alterparam stair = 1
 reset
-dc Vhold 0.7 1.1 0.05
-wrdata sweep_dn.txt v(vfast) i(Vsense) v(xpump.yn) v(xpump.sdf)
+tran 200p 95n 0 200p
+wrdata sweep.txt v(vfast) i(Vsense) v(xpump.xp) v(xpump.suf) v(vdd) v(xpump.yn) v(xpump.sdf)
 destroy all
 
 * Take the own charge at zero offset with the fast node held at each end of the span and at the middle
 * The ring is stopped here, because the held node leaves it nothing to do.
+alterparam upforce = 0
 alterparam dnforce = 0
+alterparam stair = 0
 alterparam rforce = 1e12
 alterparam skew = 0
 foreach level 75 90 105
@@ -192,6 +192,9 @@ echo "ring_mhz = $best_mhz"
 
 * Pick the kv code as calibration does
 * Kv is measured at code 7 and the code is taken from the ring's geometric law, ratio 1.113 a code, toward 1810 MHz/V, the gain that puts the bandwidth 20 % high at N = 18.
+* Each run holds vfast at 0.85 V, steps it to 0.95 V at 6 ns and counts three cycles at each level. The ring follows the held node within a cycle, so the second count skips one edge after the step.
+alterparam vhold = 0.85
+alterparam kvstep = 0.1
 set code = 7
 foreach pass 1 2
   let rest = $code
@@ -203,22 +206,18 @@ foreach pass 1 2
     alterparam k$&bit = $bit_value
     let bit = bit + 1
   end
-  foreach level 85 95
-    let hold_level = $level/100
-    set hold_value = "$&hold_level"
-    alterparam vhold = $hold_value
-    reset
-    tran 20p 7n 0 20p
-    meas tran start when v(clk)=0.9 rise=2
-    meas tran stop when v(clk)=0.9 rise=5
-    let mhz = 3/(stop - start)/1e6
-    set mhz_$level = "$&mhz"
-    destroy all
-  end
-  let kv = ($mhz_95 - $mhz_85)/0.1
-  echo "pump: kv code $code gives $&kv MHz/V"
+  reset
+  tran 20p 12n 0 20p
+  meas tran low_start when v(clk)=0.9 rise=2
+  meas tran low_stop when v(clk)=0.9 rise=5
+  meas tran high_start when v(clk)=0.9 rise=2 td=6.1n
+  meas tran high_stop when v(clk)=0.9 rise=5 td=6.1n
+  let kv = (3/(high_stop - high_start) - 3/(low_stop - low_start))/0.1/1e6
+  set kv_value = "$&kv"
+  destroy all
+  echo "pump: kv code $code gives $kv_value MHz/V"
   if $pass = 1
-    let next = 7 + floor(ln(1810/kv)/ln(1.113) + 0.5)
+    let next = 7 + floor(ln(1810/$kv_value)/ln(1.113) + 0.5)
     if next < 0
       let next = 0
     end
@@ -229,9 +228,11 @@ foreach pass 1 2
   end
 end
 echo "kv_code = $code"
-echo "kv_mhz_per_v = $&kv"
+echo "kv_mhz_per_v = $kv_value"
+alterparam kvstep = 0
 
 * Run the PFD at four offsets
+* The pulse at 1 ns settles the filter and the mid-rail, and the two periods from 9 to 41 ns are measured. One period alone scatters by 1 dB from run to run, because the ring's ripple does not fit a whole number of its cycles into it.
 alterparam vhold = 0.9
 alterparam rhold = 1e12
 alterparam rforce = 1e12

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Pump bench figures from the sweeps and transients that the pump deck writes."""
+"""Pump bench figures from the transients that the pump deck writes."""
 
 import math
 import os
@@ -15,13 +15,20 @@ F_REF = 62.5e6
 PERIODS = 2
 SPAN = (0.75, 1.05)
 HOLD_LEVELS = (75, 90, 105)
+OFFSETS = (-25, 25, -40, 40)
 KV_BUDGET = 1810e6
+STEPS = 9
+UP_READS = tuple(4.9e-9 + 5e-9 * k for k in range(STEPS))
+DOWN_READS = tuple(54.9e-9 + 5e-9 * k for k in range(STEPS))
+SWEEP_NAMES = ["vfast", "i", "xp", "suf", "vdd", "yn", "sdf"]
 FORCE_ENDS = (40e-9, 78e-9)
 FORCE_AVERAGE = 1e-9
 
 
 def window_charge(t, i, periods):
     """Mean charge per reference period over the last `periods` periods, in coulombs."""
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i, dtype=float)
     start = t[-1] - periods / F_REF
     if start < t[0]:
         raise ValueError("transient shorter than the charge window")
@@ -48,6 +55,11 @@ def ring_gain(log):
     return gain
 
 
+def spur_gain(measured):
+    """Gain for the spur: the measured Kv, or the budget's 1810 MHz/V where that is higher."""
+    return max(measured, KV_BUDGET)
+
+
 def pulse_width(t, v, level):
     """Width of the last whole high pulse of v at `level`, in seconds."""
     rises = measure.crossings(t, v, level, "rise")
@@ -68,33 +80,56 @@ def settled_level(t, v, end, span):
     return float(np.mean(v[inside]))
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    print("pump_post: reading the sweeps in", folder)
-    gain = ring_gain(folder / "run.log")
-    spur_gain = max(gain, KV_BUDGET)
+def staircase(wave, reads):
+    """Every vector at the end of each step of one staircase, checked to rise over the span."""
+    t = wave["vfast"][0]
+    if reads[0] < t[0] or reads[-1] > t[-1]:
+        raise ValueError("sweep transient ends before its last step")
+    part = {name: np.interp(reads, *values) for name, values in wave.items()}
+    volts = part["vfast"]
+    if volts.min() > SPAN[0] or volts.max() < SPAN[1] or np.any(np.diff(volts) <= 0):
+        raise ValueError(f"staircase read from {reads[0]:.3g} s does not rise over {SPAN[0]} to {SPAN[1]} V")
+    return part
 
-    # Compare Up and Down over the span
-    up = measure.read_wrdata(folder / "sweep_up.txt", ["vfast", "i", "xp", "suf", "vdd"], single_scale=True)
-    down = measure.read_wrdata(folder / "sweep_dn.txt", ["vfast", "i", "yn", "sdf"], single_scale=True)
+
+def sweep_figures(path):
+    """Mismatch, pump current and headroom from the sweep transient."""
+    wave = measure.read_wrdata(path, SWEEP_NAMES, single_scale=True)
+    up, down = staircase(wave, UP_READS), staircase(wave, DOWN_READS)
+
+    # compare Up and Down over the span
     grid = np.linspace(SPAN[0], SPAN[1], 25)
-    up_v, down_v = up["vfast"][1], down["vfast"][1]
-    for name, volts in (("Up", up_v), ("Down", down_v)):
-        if volts.min() > SPAN[0] or volts.max() < SPAN[1] or np.any(np.diff(volts) <= 0):
-            raise ValueError(f"{name} sweep does not cover {SPAN[0]} to {SPAN[1]} V in order")
-    i_up = np.interp(grid, up_v, up["i"][1])
-    i_down = np.interp(grid, down_v, -down["i"][1])
+    i_up = np.interp(grid, up["vfast"], up["i"])
+    i_down = np.interp(grid, down["vfast"], -down["i"])
     mismatch = measure.mismatch_pct(grid, i_up, i_down, *SPAN)
     icp = (np.interp(0.9, grid, i_up) + np.interp(0.9, grid, i_down)) / 2
 
-    # Read the headroom at the span ends
-    supply = np.interp(SPAN[1], up_v, up["vdd"][1])
-    source_vsd = supply - np.interp(SPAN[1], up_v, up["xp"][1])
-    cascode_vsd = np.interp(SPAN[1], up_v, up["suf"][1] - up_v)
-    sink_vds = np.interp(SPAN[0], down_v, down["yn"][1])
-    cascode_vds = np.interp(SPAN[0], down_v, down_v - down["sdf"][1])
+    # read the headroom at the span ends
+    supply = np.interp(SPAN[1], up["vfast"], up["vdd"])
+    return {
+        "mismatch_pct": mismatch,
+        "icp_ua": icp * 1e6,
+        "up_source_vsd_v": supply - np.interp(SPAN[1], up["vfast"], up["xp"]),
+        "up_cascode_vsd_v": np.interp(SPAN[1], up["vfast"], up["suf"] - up["vfast"]),
+        "down_sink_vds_v": np.interp(SPAN[0], down["vfast"], down["yn"]),
+        "down_cascode_vds_v": np.interp(SPAN[0], down["vfast"], down["vfast"] - down["sdf"]),
+    }
 
-    # Take the own charge at zero offset across the span
+
+def worst_charge(charges):
+    """The level whose own charge has the largest magnitude, and that magnitude."""
+    level = max(charges, key=lambda key: abs(charges[key]))
+    return level, abs(charges[level])
+
+
+def figures(folder):
+    """Every figure of the pump bench, in print order."""
+    folder = Path(folder)
+    measured_gain = ring_gain(folder / "run.log")
+    gain = spur_gain(measured_gain)
+    result = sweep_figures(folder / "sweep.txt")
+
+    # take the own charge at zero offset across the span
     own = {}
     for level in HOLD_LEVELS:
         print(f"pump_post: zero offset at {level / 100:.2f} V")
@@ -105,48 +140,54 @@ def main():
             up_width = pulse_width(*wave["up"], half)
             down_width = pulse_width(*wave["dn"], half)
 
-    # Take spur and charge at each offset
+    # take spur and charge at each offset
     spurs, charges, powers = {}, {}, []
-    for offset in (-25, 25, -40, 40):
+    for offset in OFFSETS:
         print(f"pump_post: transient at {offset} ps")
         wave = measure.read_wrdata(folder / f"tran_{offset}", ["vfast", "i", "vdd", "idd"], single_scale=True)
         t, vfast = wave["vfast"]
-        spurs[offset] = measure.spur_from_vfast(t, vfast, spur_gain, F_REF, PERIODS)
+        spurs[offset] = measure.spur_from_vfast(t, vfast, gain, F_REF, PERIODS)
         charges[offset] = window_charge(t, wave["i"][1], PERIODS)
         powers.append(measure.average_power(t, wave["vdd"][1], wave["idd"][1], t[-1] - PERIODS / F_REF, t[-1]))
 
-    # Read the fast node with the pump forced each way
+    # read the fast node with the pump forced each way
     print("pump_post: forced runs")
     wave = measure.read_wrdata(folder / "force", ["vfast", "vmid", "up", "dn"], single_scale=True)
     full = [settled_level(*wave["vfast"], end, FORCE_AVERAGE) for end in FORCE_ENDS]
     rail = [settled_level(*wave["vmid"], end, FORCE_AVERAGE) for end in FORCE_ENDS]
 
-    # Print the figures
-    worst_level = max(own, key=lambda level: abs(own[level]))
-    print(f"mismatch_pct = {mismatch:.4f}")
-    print(f"icp_ua = {icp * 1e6:.3f}")
-    print(f"spur_dbc = {max(spurs[-25], spurs[25]):.2f}")
-    print(f"spur_40ps_dbc = {max(spurs[-40], spurs[40]):.2f}")
-    print(f"spur_gain_mhz_per_v = {spur_gain / 1e6:.1f}")
-    print(f"net_charge_fc = {abs(own[worst_level]) * 1e15:.3f}")
-    for level in HOLD_LEVELS:
-        print(f"charge_{level}_fc = {own[level] * 1e15:.3f}")
-    print(f"charge_early_fc = {charges[-25] * 1e15:.3f}")
-    print(f"charge_late_fc = {charges[25] * 1e15:.3f}")
-    print(f"reset_up_ps = {up_width * 1e12:.1f}")
-    print(f"reset_dn_ps = {down_width * 1e12:.1f}")
-    print(f"vfast_up_v = {full[0]:.4f}")
-    print(f"vfast_dn_v = {full[1]:.4f}")
-    print(f"vmid_up_v = {rail[0]:.4f}")
-    print(f"vmid_dn_v = {rail[1]:.4f}")
-    print(f"power_mw = {max(powers) * 1e3:.4f}")
-    print(f"up_source_vsd_v = {source_vsd:.4f}")
-    print(f"up_cascode_vsd_v = {cascode_vsd:.4f}")
-    print(f"down_sink_vds_v = {sink_vds:.4f}")
-    print(f"down_cascode_vds_v = {cascode_vds:.4f}")
-    checked = list(spurs.values()) + list(charges.values()) + list(own.values()) + full
-    if not all(math.isfinite(x) for x in checked):
+    # collect the figures
+    _, net = worst_charge(own)
+    result = {
+        "mismatch_pct": result["mismatch_pct"],
+        "icp_ua": result["icp_ua"],
+        "spur_dbc": max(spurs[-25], spurs[25]),
+        "spur_40ps_dbc": max(spurs[-40], spurs[40]),
+        "kv_measured_mhz_per_v": measured_gain / 1e6,
+        "spur_gain_mhz_per_v": gain / 1e6,
+        "net_charge_fc": net * 1e15,
+        **{f"charge_{level}_fc": own[level] * 1e15 for level in HOLD_LEVELS},
+        "charge_early_fc": charges[-25] * 1e15,
+        "charge_late_fc": charges[25] * 1e15,
+        "reset_up_ps": up_width * 1e12,
+        "reset_dn_ps": down_width * 1e12,
+        "vfast_up_v": full[0],
+        "vfast_dn_v": full[1],
+        "vmid_up_v": rail[0],
+        "vmid_dn_v": rail[1],
+        "power_mw": max(powers) * 1e3,
+        **{key: result[key] for key in ("up_source_vsd_v", "up_cascode_vsd_v", "down_sink_vds_v", "down_cascode_vds_v")},
+    }
+    if not all(math.isfinite(value) for value in result.values()):
         raise ValueError("a figure is not finite")
+    return result
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    print("pump_post: reading the transients in", folder)
+    for name, value in figures(folder).items():
+        print(f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

@@ -67,16 +67,25 @@ Cw_settle settle 0 10f
 
 .control
 set num_threads=1
+
+* Keep only the probed nets
+* Saving every node of the ring and DAC over the whole run costs more time than the solver does.
+save v(clk) v(vdd) v(vref) v(vmid) v(i_ring) v(xbias.ring_diode) v(i_dac) v(xbias.dac_diode) i(Vbias_sense) i(Vmidrail_sense)
+
+* Ramp the supply and open the filters at 2 us
+* The run ends 220 ns after the opening. The switch charge moves the gate lines at once, and they then
+* relax toward the diodes with the filters' 16 us or longer time constant, so the largest departure falls
+* inside the run. The gate offsets printed early and late show that the step only decays.
 echo ramping the supply from zero
-tran 20p 4.05u 0 20p uic
+tran 20p 2.22u 0 20p uic
 
 * Measure frequency over thirty cycles every 50 ns
 * Thirty cycles keep one time step of edge error under 0.05 %, well below the 0.25 % of the hold row.
 echo measuring frequency in 50 ns windows
-let windows = 79
+let windows = 43
 setplot const
-let frequency = vector(80)
-let window_start = vector(80)
+let frequency = vector(44)
+let window_start = vector(44)
 setplot tran1
 let index = 1
 while index <= windows
@@ -94,7 +103,7 @@ while index <= windows
   let index = index + 1
 end
 
-* Reference is the mean of the last 200 ns before release
+* Take the reference as the mean of the last 200 ns before release
 let reference = (frequency[36] + frequency[37] + frequency[38] + frequency[39])/4
 echo frequency before release $&reference MHz
 
@@ -111,7 +120,7 @@ while index >= 1
 end
 let startup_settle_us = window_start[settle_index]*1e6
 
-* Largest departure after the filters open
+* Find the largest departure after the filters open
 let startup_drift_pct = 0
 let index = 40
 while index <= windows
@@ -122,23 +131,26 @@ while index <= windows
   let index = index + 1
 end
 let final = frequency[windows]
-echo frequency at 3.95 us $&final MHz
+echo frequency at 2.15 us $&final MHz
 
-* Report what the filter capacitors still have to travel
-* The filters settle for tens of us after opening, far beyond this run, so the gate offsets show the drift still to come.
+* Report the gate offsets soon after the opening and at the end
 let ring_gate = v(i_ring) - v(xbias.ring_diode)
 let dac_gate = v(i_dac) - v(xbias.dac_diode)
-meas tran ring_gate_offset avg ring_gate from=3.9u to=4u
-meas tran dac_gate_offset avg dac_gate from=3.9u to=4u
+meas tran ring_gate_early avg ring_gate from=2.05u to=2.1u
+meas tran dac_gate_early avg dac_gate from=2.05u to=2.1u
+meas tran ring_gate_offset avg ring_gate from=2.17u to=2.22u
+meas tran dac_gate_offset avg dac_gate from=2.17u to=2.22u
+let ring_gate_early_mv = ring_gate_early*1e3
+let dac_gate_early_mv = dac_gate_early*1e3
 let ring_gate_offset_mv = ring_gate_offset*1e3
 let dac_gate_offset_mv = dac_gate_offset*1e3
 
 * Report the references and the block supply currents
-meas tran vref_level avg v(vref) from=3.5u to=4u
-meas tran vmid_level avg v(vmid) from=3.5u to=4u
-meas tran bias_current avg i(Vbias_sense) from=3.5u to=4u
-meas tran midrail_current avg i(Vmidrail_sense) from=3.5u to=4u
-meas tran supply_level avg v(vdd) from=3.5u to=4u
+meas tran vref_level avg v(vref) from=2.1u to=2.22u
+meas tran vmid_level avg v(vmid) from=2.1u to=2.22u
+meas tran bias_current avg i(Vbias_sense) from=2.1u to=2.22u
+meas tran midrail_current avg i(Vmidrail_sense) from=2.1u to=2.22u
+meas tran supply_level avg v(vdd) from=2.1u to=2.22u
 let startup_vref_v = vref_level
 let startup_vmid_v = vmid_level
 let bias_supply_ua = bias_current*1e6
@@ -146,6 +158,8 @@ let midrail_supply_ua = midrail_current*1e6
 let bias_power_uw = bias_current*supply_level*1e6
 echo "startup_settle_us = $&startup_settle_us"
 echo "startup_drift_pct = $&startup_drift_pct"
+echo "ring_gate_early_mv = $&ring_gate_early_mv"
+echo "dac_gate_early_mv = $&dac_gate_early_mv"
 echo "ring_gate_offset_mv = $&ring_gate_offset_mv"
 echo "dac_gate_offset_mv = $&dac_gate_offset_mv"
 echo "startup_vref_v = $&startup_vref_v"

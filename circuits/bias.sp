@@ -52,6 +52,12 @@ Cw_node_a node_a vss 2f $ wire estimate
 Cw_node_b node_b vss 2f $ wire estimate
 Cw_emitter_b emitter_b vss 2f $ wire estimate
 
+* Clamp the core nodes to the rails
+* The xhigh strips' voltage coefficient makes their resistance fall and then turn negative at tens of volts. A DC iterate that overshoots on a node with no junction toward one rail runs away until the kit's expression overflows, and gmin stepping can settle on such a state. Every node that a strip reaches without such a junction gets a minimum one: an n+ diode toward vss, or the drain of an off PMOS toward vdd, because the kit's pd2nw diode model draws 12 nA in reverse.
+XDnode_a_low vss node_a sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2 $ the emitter and PMOS drain clamp only upward
+XDnode_b_low vss node_b sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2 $ the emitter and PMOS drain clamp only upward
+XDemitter_b_low vss emitter_b sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2 $ the emitter clamps only upward
+
 * Copy the core current into 0.9 V with a 150 mV tap
 XR2a_1 vref_core tap vss sky130_fd_pr__res_xhigh_po_1p41 l={5*r2l} $ 5 of the 6 parts, four strips in parallel
 XR2a_2 vref_core tap vss sky130_fd_pr__res_xhigh_po_1p41 l={5*r2l} $ R2a strip
@@ -65,6 +71,11 @@ XCtap tap vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF: quiets the pump refer
 XCvref_core vref_core vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
 Cw_vref_core vref_core vss 2f $ wire estimate
 Cw_tap tap vss 2f $ wire estimate
+
+* Clamp the output divider as the core
+XDvref_core_low vss vref_core sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2 $ the PMOS drain clamps only upward
+XDtap_low vss tap sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2 $ strips and a gate only
+XMtap_high tap vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off: its drain junction is the clamp
 
 * Core amplifier, first stage
 XMbg_tail bg_tail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units: 10 uA slews the Miller capacitor
@@ -82,6 +93,12 @@ XMbg_source bgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=2 mult=2 a
 XMbg_gain bgate bg_first vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice XMbg_load for twice its current
 XCbg_miller bg_first bg_zero sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF Miller: the large source gates sit on bgate
 XRbg_zero bg_zero bgate vss sky130_fd_pr__res_xhigh_po_0p69 l=10 $ 30 kOhm moves the zero into the left half plane
+
+* Clamp the zero node as the core
+* A node between a MIM plate and a strip has no junction at all.
+XDbg_zero_low vss bg_zero sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2 $ minimum junction
+XMbg_zero_high bg_zero vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off: its drain junction is the clamp
+Cw_bg_zero bg_zero vss 1f $ wire estimate
 
 * Start the core when its current is low
 * The multiplier's sink sets the threshold, so the core starts only after the multiplier does.
@@ -133,6 +150,8 @@ XRamp_zero amp_zero amp_out vss sky130_fd_pr__res_xhigh_po_0p69 l=6 $ 19 kOhm mo
 XMamp_off amp_out enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
 XMpass i_pump amp_out sense vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ source follower into the resistors
 Cw_amp_zero amp_zero vss 1f $ wire estimate
+XDamp_zero_low vss amp_zero sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2 $ clamps the zero node as at bg_zero
+XMamp_zero_high amp_zero vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamps the zero node as at bg_zero
 Cw_amp_out amp_out vss 2f $ wire estimate
 Cw_sense sense vss 2f $ wire estimate
 
@@ -149,4 +168,6 @@ Cw_pump3 pump3 vss 1f $ wire estimate
 XRvref vref_core vref vss sky130_fd_pr__res_xhigh_po_0p69 l=32 $ 100 kOhm into the midrail gate: no DC current
 XCvref vref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF: pole near 0.5 MHz
 Cw_vref vref vss 2f $ wire estimate
+XDvref_low vss vref sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2 $ the only junctions on vref, as at bg_zero
+XMvref_high vref vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ the only junctions on vref, as at bg_zero
 .ends

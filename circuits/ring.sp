@@ -10,65 +10,53 @@ Cw_pbias pbias vss 10f $ wire estimate
 Cw_foot foot vss 10f $ wire estimate
 
 * Decode kv into a thermometer
-* Slices 4, 8 and 12 take h1, kv3 and h3 directly.
-Xh1 kv3 kv2 vss vss vdd vdd h1 sky130_fd_sc_hd__or2_1
-Xh3 kv3 kv2 vss vss vdd vdd h3 sky130_fd_sc_hd__and2_1
-Xl1 kv1 kv0 vss vss vdd vdd l1 sky130_fd_sc_hd__or2_1
-Xl3 kv1 kv0 vss vss vdd vdd l3 sky130_fd_sc_hd__and2_1
-Xt1 h1 l1 vss vss vdd vdd t1 sky130_fd_sc_hd__or2_1
-Xt2 h1 kv1 vss vss vdd vdd t2 sky130_fd_sc_hd__or2_1
-Xt3 h1 l3 vss vss vdd vdd t3 sky130_fd_sc_hd__or2_1
-Xt5 h1 l1 kv3 vss vss vdd vdd t5 sky130_fd_sc_hd__a21o_1
-Xt6 h1 kv1 kv3 vss vss vdd vdd t6 sky130_fd_sc_hd__a21o_1
-Xt7 h1 l3 kv3 vss vss vdd vdd t7 sky130_fd_sc_hd__a21o_1
-Xt9 kv3 l1 h3 vss vss vdd vdd t9 sky130_fd_sc_hd__a21o_1
-Xt10 kv3 kv1 h3 vss vss vdd vdd t10 sky130_fd_sc_hd__a21o_1
-Xt11 kv3 l3 h3 vss vss vdd vdd t11 sky130_fd_sc_hd__a21o_1
-Xt13 h3 l1 vss vss vdd vdd t13 sky130_fd_sc_hd__and2_1
-Xt14 h3 kv1 vss vss vdd vdd t14 sky130_fd_sc_hd__and2_1
-Xt15 h3 l3 vss vss vdd vdd t15 sky130_fd_sc_hd__and2_1
-Xt1_inv t1 vss vss vdd vdd t1_b sky130_fd_sc_hd__inv_1
-Xt2_inv t2 vss vss vdd vdd t2_b sky130_fd_sc_hd__inv_1
-Xt3_inv t3 vss vss vdd vdd t3_b sky130_fd_sc_hd__inv_1
-Xt4_inv h1 vss vss vdd vdd t4_b sky130_fd_sc_hd__inv_1
-Xt5_inv t5 vss vss vdd vdd t5_b sky130_fd_sc_hd__inv_1
-Xt6_inv t6 vss vss vdd vdd t6_b sky130_fd_sc_hd__inv_1
-Xt7_inv t7 vss vss vdd vdd t7_b sky130_fd_sc_hd__inv_1
-Xt8_inv kv3 vss vss vdd vdd t8_b sky130_fd_sc_hd__inv_1
-Xt9_inv t9 vss vss vdd vdd t9_b sky130_fd_sc_hd__inv_1
-Xt10_inv t10 vss vss vdd vdd t10_b sky130_fd_sc_hd__inv_1
-Xt11_inv t11 vss vss vdd vdd t11_b sky130_fd_sc_hd__inv_1
-Xt12_inv h3 vss vss vdd vdd t12_b sky130_fd_sc_hd__inv_1
-Xt13_inv t13 vss vss vdd vdd t13_b sky130_fd_sc_hd__inv_1
-Xt14_inv t14 vss vss vdd vdd t14_b sky130_fd_sc_hd__inv_1
-Xt15_inv t15 vss vss vdd vdd t15_b sky130_fd_sc_hd__inv_1
+* Slices 4, 8 and 12 take h1, kv3 and h3 directly, and every slice gets both polarities.
+Xh1_nor kv3 kv2 vss vss vdd vdd h1_b sky130_fd_sc_hd__nor2_1
+Xh1_inv h1_b vss vss vdd vdd h1 sky130_fd_sc_hd__inv_1
+Xh3_nand kv3 kv2 vss vss vdd vdd h3_b sky130_fd_sc_hd__nand2_1
+Xh3_inv h3_b vss vss vdd vdd h3 sky130_fd_sc_hd__inv_1
+Xkv3_inv kv3 vss vss vdd vdd kv3_b sky130_fd_sc_hd__inv_1
+Xl1_nor kv1 kv0 vss vss vdd vdd l1_b sky130_fd_sc_hd__nor2_1
+Xl1_inv l1_b vss vss vdd vdd l1 sky130_fd_sc_hd__inv_1
+Xl3_nand kv1 kv0 vss vss vdd vdd l3_b sky130_fd_sc_hd__nand2_1
+Xl3_inv l3_b vss vss vdd vdd l3 sky130_fd_sc_hd__inv_1
+Xt1_nor h1 l1 vss vss vdd vdd t1_b sky130_fd_sc_hd__nor2_1
+Xt2_nor h1 kv1 vss vss vdd vdd t2_b sky130_fd_sc_hd__nor2_1
+Xt3_nor h1 l3 vss vss vdd vdd t3_b sky130_fd_sc_hd__nor2_1
+Xt5_aoi h1 l1 kv3 vss vss vdd vdd t5_b sky130_fd_sc_hd__a21oi_1
+Xt6_aoi h1 kv1 kv3 vss vss vdd vdd t6_b sky130_fd_sc_hd__a21oi_1
+Xt7_aoi h1 l3 kv3 vss vss vdd vdd t7_b sky130_fd_sc_hd__a21oi_1
+Xt9_aoi kv3 l1 h3 vss vss vdd vdd t9_b sky130_fd_sc_hd__a21oi_1
+Xt10_aoi kv3 kv1 h3 vss vss vdd vdd t10_b sky130_fd_sc_hd__a21oi_1
+Xt11_aoi kv3 l3 h3 vss vss vdd vdd t11_b sky130_fd_sc_hd__a21oi_1
+Xt13_nand h3 l1 vss vss vdd vdd t13_b sky130_fd_sc_hd__nand2_1
+Xt14_nand h3 kv1 vss vss vdd vdd t14_b sky130_fd_sc_hd__nand2_1
+Xt15_nand h3 l3 vss vss vdd vdd t15_b sky130_fd_sc_hd__nand2_1
+Xt1_inv t1_b vss vss vdd vdd t1 sky130_fd_sc_hd__inv_1
+Xt2_inv t2_b vss vss vdd vdd t2 sky130_fd_sc_hd__inv_1
+Xt3_inv t3_b vss vss vdd vdd t3 sky130_fd_sc_hd__inv_1
+Xt5_inv t5_b vss vss vdd vdd t5 sky130_fd_sc_hd__inv_1
+Xt6_inv t6_b vss vss vdd vdd t6 sky130_fd_sc_hd__inv_1
+Xt7_inv t7_b vss vss vdd vdd t7 sky130_fd_sc_hd__inv_1
+Xt9_inv t9_b vss vss vdd vdd t9 sky130_fd_sc_hd__inv_1
+Xt10_inv t10_b vss vss vdd vdd t10 sky130_fd_sc_hd__inv_1
+Xt11_inv t11_b vss vss vdd vdd t11 sky130_fd_sc_hd__inv_1
+Xt13_inv t13_b vss vss vdd vdd t13 sky130_fd_sc_hd__inv_1
+Xt14_inv t14_b vss vss vdd vdd t14 sky130_fd_sc_hd__inv_1
+Xt15_inv t15_b vss vss vdd vdd t15 sky130_fd_sc_hd__inv_1
 Cw_thermometer h1 vss 4f $ wire estimate, widest fan-out
 
 * Fast pair slices
-* A unit is a pair with a 5 uA tail and 11 kOhm in each source, and a half unit has half the
-* devices and twice the resistors. A slice that is off has its gate on vmid, so it still
-* gives the same current to the ring and the dump, and the rest point does not move.
-* The resistors are repeated, because ngspice ignores m and mult on the kit resistor.
+* A unit is a pair with a 5 uA tail and 11 kOhm in each source. A slice that is off has its
+* gate on vmid, so it still gives the same current to the ring and the dump, and the rest
+* point does not move. Each source resistor is one kit resistor of the slice's width, because
+* ngspice ignores m and mult on the kit resistor. Half-unit slices use half-width fingers.
 
 * Base slice, 8 units
 XMfast0 pbias vfast fast0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, lvt for headroom at 0.75 V
 XMdump0 dump_sum vmid dump0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMfast0
-XRfast0_0 fast0 tail0 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5 $ 11 kOhm, near the device 1/gm, so their temperature drifts partly cancel
-XRfast0_1 fast0 tail0 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast0_2 fast0 tail0 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast0_3 fast0 tail0 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast0_4 fast0 tail0 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast0_5 fast0 tail0 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast0_6 fast0 tail0 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast0_7 fast0 tail0 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump0_0 dump0 tail0 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5 $ matches XRfast0_0
-XRdump0_1 dump0 tail0 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump0_2 dump0 tail0 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump0_3 dump0 tail0 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump0_4 dump0 tail0 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump0_5 dump0 tail0 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump0_6 dump0 tail0 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump0_7 dump0 tail0 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
+XRfast0 fast0 tail0 vss sky130_fd_pr__res_xhigh_po_2p85 l=1.83 $ 1.4 kOhm, 8 units of 11 kOhm: near the device 1/gm, so their drifts partly cancel
+XRdump0 dump0 tail0 vss sky130_fd_pr__res_xhigh_po_2p85 l=1.83 $ matches XRfast0
 XMtail0 tail0 i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one bias unit for each pair unit
 
 * Slice 1, 1 unit
@@ -78,8 +66,8 @@ XMoff1n vmid t1_b gate1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 
 XMoff1p vmid t1 gate1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfast1 pbias gate1 fast1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMdump1 dump_sum vmid dump1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRfast1_0 fast1 tail1 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump1_0 dump1 tail1 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
+XRfast1 fast1 tail1 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
+XRdump1 dump1 tail1 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
 XMtail1 tail1 i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_gate1 gate1 vss 1f $ wire estimate
 
@@ -90,8 +78,8 @@ XMoff2n vmid t2_b gate2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 
 XMoff2p vmid t2 gate2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfast2 pbias gate2 fast2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMdump2 dump_sum vmid dump2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRfast2_0 fast2 tail2 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump2_0 dump2 tail2 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
+XRfast2 fast2 tail2 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
+XRdump2 dump2 tail2 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
 XMtail2 tail2 i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_gate2 gate2 vss 1f $ wire estimate
 
@@ -102,26 +90,21 @@ XMoff3n vmid t3_b gate3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 
 XMoff3p vmid t3 gate3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfast3 pbias gate3 fast3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMdump3 dump_sum vmid dump3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRfast3_0 fast3 tail3 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump3_0 dump3 tail3 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
+XRfast3 fast3 tail3 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
+XRdump3 dump3 tail3 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
 XMtail3 tail3 i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_gate3 gate3 vss 1f $ wire estimate
 
 * Slice 4, 1 unit and a half
 XMon4n vfast h1 gate4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMon4p vfast t4_b gate4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMoff4n vmid t4_b gate4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMon4p vfast h1_b gate4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMoff4n vmid h1_b gate4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff4p vmid h1 gate4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfast4 pbias gate4 fast4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdump4 dump_sum vmid dump4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMfast4_half pbias gate4 fast4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdump4_half dump_sum vmid dump4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRfast4_0 fast4 tail4 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast4_half fast4 tail4 vss sky130_fd_pr__res_xhigh_po_0p35 l=2.97
-XRdump4_0 dump4 tail4 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump4_half dump4 tail4 vss sky130_fd_pr__res_xhigh_po_0p35 l=2.97
-XMtail4 tail4 i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMtail4_half tail4 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfast4 pbias gate4 fast4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdump4 dump_sum vmid dump4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRfast4 fast4 tail4 vss sky130_fd_pr__res_xhigh_po_0p69 l=2.295 $ 11 kOhm over the slice's units
+XRdump4 dump4 tail4 vss sky130_fd_pr__res_xhigh_po_0p69 l=2.295
+XMtail4 tail4 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw_gate4 gate4 vss 1f $ wire estimate
 
 * Slice 5, 1 unit and a half
@@ -129,16 +112,11 @@ XMon5n vfast t5 gate5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as
 XMon5p vfast t5_b gate5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff5n vmid t5_b gate5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff5p vmid t5 gate5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfast5 pbias gate5 fast5 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdump5 dump_sum vmid dump5 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMfast5_half pbias gate5 fast5 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdump5_half dump_sum vmid dump5 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRfast5_0 fast5 tail5 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast5_half fast5 tail5 vss sky130_fd_pr__res_xhigh_po_0p35 l=2.97
-XRdump5_0 dump5 tail5 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump5_half dump5 tail5 vss sky130_fd_pr__res_xhigh_po_0p35 l=2.97
-XMtail5 tail5 i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMtail5_half tail5 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfast5 pbias gate5 fast5 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdump5 dump_sum vmid dump5 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRfast5 fast5 tail5 vss sky130_fd_pr__res_xhigh_po_0p69 l=2.295
+XRdump5 dump5 tail5 vss sky130_fd_pr__res_xhigh_po_0p69 l=2.295
+XMtail5 tail5 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw_gate5 gate5 vss 1f $ wire estimate
 
 * Slice 6, 1 unit and a half
@@ -146,16 +124,11 @@ XMon6n vfast t6 gate6 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as
 XMon6p vfast t6_b gate6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff6n vmid t6_b gate6 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff6p vmid t6 gate6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfast6 pbias gate6 fast6 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdump6 dump_sum vmid dump6 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMfast6_half pbias gate6 fast6 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdump6_half dump_sum vmid dump6 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRfast6_0 fast6 tail6 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast6_half fast6 tail6 vss sky130_fd_pr__res_xhigh_po_0p35 l=2.97
-XRdump6_0 dump6 tail6 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump6_half dump6 tail6 vss sky130_fd_pr__res_xhigh_po_0p35 l=2.97
-XMtail6 tail6 i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMtail6_half tail6 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfast6 pbias gate6 fast6 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdump6 dump_sum vmid dump6 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRfast6 fast6 tail6 vss sky130_fd_pr__res_xhigh_po_0p69 l=2.295
+XRdump6 dump6 tail6 vss sky130_fd_pr__res_xhigh_po_0p69 l=2.295
+XMtail6 tail6 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw_gate6 gate6 vss 1f $ wire estimate
 
 * Slice 7, 2 units
@@ -165,24 +138,20 @@ XMoff7n vmid t7_b gate7 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 
 XMoff7p vmid t7 gate7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfast7 pbias gate7 fast7 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMdump7 dump_sum vmid dump7 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRfast7_0 fast7 tail7 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast7_1 fast7 tail7 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump7_0 dump7 tail7 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump7_1 dump7 tail7 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
+XRfast7 fast7 tail7 vss sky130_fd_pr__res_xhigh_po_0p69 l=1.72
+XRdump7 dump7 tail7 vss sky130_fd_pr__res_xhigh_po_0p69 l=1.72
 XMtail7 tail7 i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_gate7 gate7 vss 1f $ wire estimate
 
 * Slice 8, 2 units
 XMon8n vfast kv3 gate8 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMon8p vfast t8_b gate8 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMoff8n vmid t8_b gate8 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMon8p vfast kv3_b gate8 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMoff8n vmid kv3_b gate8 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff8p vmid kv3 gate8 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfast8 pbias gate8 fast8 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMdump8 dump_sum vmid dump8 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRfast8_0 fast8 tail8 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast8_1 fast8 tail8 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump8_0 dump8 tail8 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump8_1 dump8 tail8 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
+XRfast8 fast8 tail8 vss sky130_fd_pr__res_xhigh_po_0p69 l=1.72
+XRdump8 dump8 tail8 vss sky130_fd_pr__res_xhigh_po_0p69 l=1.72
 XMtail8 tail8 i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_gate8 gate8 vss 1f $ wire estimate
 
@@ -191,18 +160,11 @@ XMon9n vfast t9 gate9 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as
 XMon9p vfast t9_b gate9 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff9n vmid t9_b gate9 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff9p vmid t9 gate9 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfast9 pbias gate9 fast9 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdump9 dump_sum vmid dump9 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMfast9_half pbias gate9 fast9 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdump9_half dump_sum vmid dump9 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRfast9_0 fast9 tail9 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast9_1 fast9 tail9 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast9_half fast9 tail9 vss sky130_fd_pr__res_xhigh_po_0p35 l=2.97
-XRdump9_0 dump9 tail9 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump9_1 dump9 tail9 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump9_half dump9 tail9 vss sky130_fd_pr__res_xhigh_po_0p35 l=2.97
-XMtail9 tail9 i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMtail9_half tail9 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfast9 pbias gate9 fast9 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdump9 dump_sum vmid dump9 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRfast9 fast9 tail9 vss sky130_fd_pr__res_xhigh_po_1p41 l=2.905
+XRdump9 dump9 tail9 vss sky130_fd_pr__res_xhigh_po_1p41 l=2.905
+XMtail9 tail9 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw_gate9 gate9 vss 1f $ wire estimate
 
 * Slice 10, 2 units and a half
@@ -210,18 +172,11 @@ XMon10n vfast t10 gate10 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218
 XMon10p vfast t10_b gate10 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff10n vmid t10_b gate10 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff10p vmid t10 gate10 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfast10 pbias gate10 fast10 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdump10 dump_sum vmid dump10 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMfast10_half pbias gate10 fast10 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdump10_half dump_sum vmid dump10 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRfast10_0 fast10 tail10 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast10_1 fast10 tail10 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast10_half fast10 tail10 vss sky130_fd_pr__res_xhigh_po_0p35 l=2.97
-XRdump10_0 dump10 tail10 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump10_1 dump10 tail10 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump10_half dump10 tail10 vss sky130_fd_pr__res_xhigh_po_0p35 l=2.97
-XMtail10 tail10 i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMtail10_half tail10 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfast10 pbias gate10 fast10 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdump10 dump_sum vmid dump10 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRfast10 fast10 tail10 vss sky130_fd_pr__res_xhigh_po_1p41 l=2.905
+XRdump10 dump10 tail10 vss sky130_fd_pr__res_xhigh_po_1p41 l=2.905
+XMtail10 tail10 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw_gate10 gate10 vss 1f $ wire estimate
 
 * Slice 11, 3 units
@@ -231,28 +186,20 @@ XMoff11n vmid t11_b gate11 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12
 XMoff11p vmid t11 gate11 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfast11 pbias gate11 fast11 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMdump11 dump_sum vmid dump11 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRfast11_0 fast11 tail11 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast11_1 fast11 tail11 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast11_2 fast11 tail11 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump11_0 dump11 tail11 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump11_1 dump11 tail11 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump11_2 dump11 tail11 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
+XRfast11 fast11 tail11 vss sky130_fd_pr__res_xhigh_po_1p41 l=2.415
+XRdump11 dump11 tail11 vss sky130_fd_pr__res_xhigh_po_1p41 l=2.415
 XMtail11 tail11 i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_gate11 gate11 vss 1f $ wire estimate
 
 * Slice 12, 3 units
 XMon12n vfast h3 gate12 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMon12p vfast t12_b gate12 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMoff12n vmid t12_b gate12 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMon12p vfast h3_b gate12 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMoff12n vmid h3_b gate12 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff12p vmid h3 gate12 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfast12 pbias gate12 fast12 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMdump12 dump_sum vmid dump12 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRfast12_0 fast12 tail12 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast12_1 fast12 tail12 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast12_2 fast12 tail12 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump12_0 dump12 tail12 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump12_1 dump12 tail12 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump12_2 dump12 tail12 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
+XRfast12 fast12 tail12 vss sky130_fd_pr__res_xhigh_po_1p41 l=2.415
+XRdump12 dump12 tail12 vss sky130_fd_pr__res_xhigh_po_1p41 l=2.415
 XMtail12 tail12 i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_gate12 gate12 vss 1f $ wire estimate
 
@@ -261,20 +208,11 @@ XMon13n vfast t13 gate13 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218
 XMon13p vfast t13_b gate13 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff13n vmid t13_b gate13 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff13p vmid t13 gate13 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfast13 pbias gate13 fast13 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdump13 dump_sum vmid dump13 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMfast13_half pbias gate13 fast13 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdump13_half dump_sum vmid dump13 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRfast13_0 fast13 tail13 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast13_1 fast13 tail13 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast13_2 fast13 tail13 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast13_half fast13 tail13 vss sky130_fd_pr__res_xhigh_po_0p35 l=2.97
-XRdump13_0 dump13 tail13 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump13_1 dump13 tail13 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump13_2 dump13 tail13 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump13_half dump13 tail13 vss sky130_fd_pr__res_xhigh_po_0p35 l=2.97
-XMtail13 tail13 i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMtail13_half tail13 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfast13 pbias gate13 fast13 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdump13 dump_sum vmid dump13 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRfast13 fast13 tail13 vss sky130_fd_pr__res_xhigh_po_1p41 l=2.065
+XRdump13 dump13 tail13 vss sky130_fd_pr__res_xhigh_po_1p41 l=2.065
+XMtail13 tail13 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=7 mult=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw_gate13 gate13 vss 1f $ wire estimate
 
 * Slice 14, 4 units
@@ -284,14 +222,8 @@ XMoff14n vmid t14_b gate14 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12
 XMoff14p vmid t14 gate14 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfast14 pbias gate14 fast14 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMdump14 dump_sum vmid dump14 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRfast14_0 fast14 tail14 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast14_1 fast14 tail14 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast14_2 fast14 tail14 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast14_3 fast14 tail14 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump14_0 dump14 tail14 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump14_1 dump14 tail14 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump14_2 dump14 tail14 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump14_3 dump14 tail14 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
+XRfast14 fast14 tail14 vss sky130_fd_pr__res_xhigh_po_1p41 l=1.805
+XRdump14 dump14 tail14 vss sky130_fd_pr__res_xhigh_po_1p41 l=1.805
 XMtail14 tail14 i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_gate14 gate14 vss 1f $ wire estimate
 
@@ -300,22 +232,11 @@ XMon15n vfast t15 gate15 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218
 XMon15p vfast t15_b gate15 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff15n vmid t15_b gate15 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff15p vmid t15 gate15 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfast15 pbias gate15 fast15 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdump15 dump_sum vmid dump15 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMfast15_half pbias gate15 fast15 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdump15_half dump_sum vmid dump15 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRfast15_0 fast15 tail15 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast15_1 fast15 tail15 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast15_2 fast15 tail15 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast15_3 fast15 tail15 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRfast15_half fast15 tail15 vss sky130_fd_pr__res_xhigh_po_0p35 l=2.97
-XRdump15_0 dump15 tail15 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump15_1 dump15 tail15 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump15_2 dump15 tail15 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump15_3 dump15 tail15 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump15_half dump15 tail15 vss sky130_fd_pr__res_xhigh_po_0p35 l=2.97
-XMtail15 tail15 i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMtail15_half tail15 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfast15 pbias gate15 fast15 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=9 mult=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdump15 dump_sum vmid dump15 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=9 mult=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRfast15 fast15 tail15 vss sky130_fd_pr__res_xhigh_po_2p85 l=3.305
+XRdump15 dump15 tail15 vss sky130_fd_pr__res_xhigh_po_2p85 l=3.305
+XMtail15 tail15 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw_gate15 gate15 vss 1f $ wire estimate
 
 * Return the dump current to the sum

@@ -397,7 +397,11 @@ circuit was simulated for this review.
        into calibration failure.
      - The exit keeps the DAC code at the rail on the new band, resets the gear
        to 4 DAC steps and restarts the acquire timer.
-     - Logic bench cases at the top and bottom rail.
+     - Logic bench cases at the top and bottom rail (both lock, 317 and 286
+       cycles after the exit). The Icarus testbench checks the code kept at
+       the rail, the gear, the cleared timer and the hold, and lists as misses
+       its two older band layouts with 18 and 21 % gaps, which no exit can
+       bridge and which end in calibration failure.
    * - RA-1
      - high
      - N = 16, bandwidth 20 % low, fb high 5 ns, ring 4.3 % fast at mid code:
@@ -406,7 +410,11 @@ circuit was simulated for this review.
        in calibration failure without reaching a rail.
      - The integrator holds its code for 32 cycles at the start of acquire and
        after the rail exit, while the proportional path pulls the phase in.
-     - Logic bench case from the worst starting phase.
+     - Logic bench case from 64 starting phases at the reviewer's settings
+       (all lock, the slowest after 518 cycles). The loop model locks from
+       every phase without the hold as well (slowest 959 cycles), so this case
+       does not reproduce the failure and the hold is kept on the review's
+       arithmetic.
    * - RA-2
      - medium
      - From the search's mid-code start the DAC never reaches a rail when the
@@ -430,4 +438,5 @@ circuit was simulated for this review.
        rail, so calibration fails one cycle after the exit.
      - The exit clears the rail count together with the gear and the acquire
        timer.
-     - Logic bench rail cases.
+     - Logic bench rail cases and the Icarus rail cases, which read the rail
+       count after the exit.

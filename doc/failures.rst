@@ -278,3 +278,11 @@ Threads of the shared ngspice library
    ``set num_threads=1`` has no effect on the shared ngspice library, which
    ran several OpenMP threads a process. The lock bench sets
    ``OMP_NUM_THREADS=1`` in the environment.
+
+Frequency read between pump pulses
+   The logic bench read the ring's frequency at the falling reference edge,
+   between pump pulses, and every lock case came out 110 ppm off the target.
+   That reading leaves out each cycle's net pump charge (0.73 fC of mismatch at
+   0.9 V and the sampler's 2.8 ps offset). The bench now takes the mean
+   frequency as N times the fb edges over the measured time, and every lock
+   case reads within 1.5 ppm.

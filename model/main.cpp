@@ -119,10 +119,23 @@ UnlockCount temperature_ramp(const Tables& tables, unsigned n, double start_c) {
     auto legs = static_cast<unsigned long>(std::ceil(std::abs(other_c - start_c) / step_c));
     UnlockCounter counter;
     unsigned low = dac_top, high = 0;
+    unsigned reported = 0;
     loop.on_cycle = [&](const CycleRecord& record) {
         counter.add(record, loop.controls().pump_enable);
         low = std::min(low, record.dac);
         high = std::max(high, record.dac);
+
+        // Report each event with the loop's state when it happened
+        if (counter.count().total() > reported && reported < 8) {
+            reported = counter.count().total();
+            char text[240];
+            std::snprintf(text, sizeof text,
+                          "ramp N = %u event at %.1f C, cycle %u: lock %d, band %u, kv %u, DAC %u, vfast %.3f V, "
+                          "phase error %.0f ps",
+                          n, loop.plant().temperature_c(), record.cycle, int(record.lock), record.band, record.kv,
+                          record.dac, record.vfast_v, record.phase_error_s * 1e12);
+            progress(text);
+        }
     };
     for (unsigned long k = 1; k <= 2 * legs; ++k) {
         double share = k <= legs ? double(k) / legs : double(2 * legs - k) / legs;
@@ -156,7 +169,10 @@ void write_loop_file(const std::string& path, const Tables& tables, const Calibr
          << "dac_lsb_hz = " << lsb << "\n"
          << "slow_pole_hz = " << tables.slow_pole_hz << "\n"
          << "integral_gain = " << finest_gear_steps << "\n"
-         << "decision_delay_cycles = " << decision_delay << "\n";
+         << "decision_delay_cycles = " << decision_delay << "\n"
+         << "band = " << calibration.band << "\n"
+         << "dac_code = " << calibration.dac << "\n"
+         << "kv_code = " << calibration.kv << "\n";
     if (!file) throw std::runtime_error(path + ": cannot write");
 }
 

@@ -562,3 +562,103 @@ def test_step_time_constant_bad_input_raises():
         measure.step_time_constant(t, 1e9 - 1e7 * np.exp(-t / 1e-6), 0.0)
     with pytest.raises(ValueError):
         measure.step_time_constant(t, 1e9 - 1e7 * np.exp(-t / 5e-9), 19.5e-9)
+
+
+# time averages over a window
+
+def test_window_mean_of_a_ramp_on_an_uneven_grid():
+    t = uneven_grid(40e-9)
+    v = 0.9 + 1e7 * t
+    assert measure.window_mean(t, v, 10e-9, 30e-9) == pytest.approx(0.9 + 1e7 * 20e-9, rel=1e-12)
+
+
+def test_window_mean_weights_samples_by_time():
+    # Dense samples on the high half of a square wave would double a plain mean
+    t = np.concatenate((np.linspace(0.0, 10e-9, 11), np.linspace(10.001e-9, 20e-9, 101)))
+    v = np.where(t <= 10e-9, 0.0, 1.0)
+    assert measure.window_mean(t, v, 0.0, 20e-9) == pytest.approx(0.5, abs=1e-3)
+    assert measure.window_mean(t, -v, 0.0, 20e-9) == pytest.approx(-0.5, abs=1e-3)
+
+
+def test_window_mean_bad_input_raises():
+    t = np.arange(0.0, 10e-9, 1e-9)
+    v = np.ones(t.size)
+    with pytest.raises(ValueError):
+        measure.window_mean(t, v, 5e-9, 5e-9)
+    with pytest.raises(ValueError):
+        measure.window_mean(t, v, 6e-9, 2e-9)
+    with pytest.raises(ValueError):
+        measure.window_mean(t, v, -1e-9, 5e-9)
+    with pytest.raises(ValueError):
+        measure.window_mean(t, v, 2e-9, 12e-9)
+    with pytest.raises(ValueError):
+        measure.window_mean(t, np.where(t > 3e-9, np.nan, 1.0), 1e-9, 5e-9)
+
+
+# period of the last feedback edges
+
+@pytest.mark.parametrize("period", [16e-9, 16.056e-9, 15.944e-9])
+def test_edge_period_known_answer(period):
+    edges = 3.1e-9 + period * np.arange(12)
+    assert measure.edge_period(edges, 5) == pytest.approx(period, rel=1e-12)
+    assert measure.edge_period(edges, 12) - 16e-9 == pytest.approx(period - 16e-9, abs=1e-18)
+
+
+def test_edge_period_reads_the_last_edges():
+    edges = np.concatenate((np.arange(6) * 15e-9, 75e-9 + np.arange(1, 6) * 16e-9))
+    assert measure.edge_period(edges, 5) == pytest.approx(16e-9, rel=1e-12)
+
+
+def test_edge_period_bad_input_raises():
+    edges = np.arange(10) * 16e-9
+    with pytest.raises(ValueError):
+        measure.edge_period(edges[:4], 5)
+    with pytest.raises(ValueError):
+        measure.edge_period(np.delete(edges, 7), 5)
+    with pytest.raises(ValueError):
+        measure.edge_period(np.sort(np.append(edges, 120e-9)), 5)
+    with pytest.raises(ValueError):
+        measure.edge_period(edges[::-1], 5)
+    with pytest.raises(ValueError):
+        measure.edge_period(np.where(edges > 100e-9, np.nan, edges), 5)
+    with pytest.raises(ValueError):
+        measure.edge_period(edges, 2)
+
+
+# characterised ring table
+
+def test_read_ring_table():
+    records = measure.read_ring_table(CASES / "ring_table.txt")
+    assert len(records) == 1
+    ring = records[0]
+    assert ring["temperature"] == 27.0
+    assert ring["bands"] == [800e6, 850e6, 1010e6]
+    assert ring["dac"] == {0: 0.8, 2048: 1.0, 4095: 1.2}
+    assert ring["kv"][0] == ([0.75, 0.9, 1.05], [0.9, 1.0, 1.1])
+    assert ring["kv"][15] == ([0.75, 0.9, 1.05], [0.5, 1.0, 1.5])
+
+
+RING_GARBLED = {
+    "empty": "",
+    "before_temperature": "band 0 1e9\ntemperature 27\n",
+    "band_gap": "temperature 27\nband 0 1e9\nband 2 1.1e9\ndac 0 1\nkv 0 0.8 1 0.9 1.1\n",
+    "text_value": "temperature 27\nband 0 abc\ndac 0 1\nkv 0 0.8 1 0.9 1.1\n",
+    "odd_kv": "temperature 27\nband 0 1e9\ndac 0 1\nkv 0 0.8 1 0.9\n",
+    "falling_kv": "temperature 27\nband 0 1e9\ndac 0 1\nkv 0 0.9 1 0.8 1.1\n",
+    "unknown_row": "temperature 27\nband 0 1e9\ndac 0 1\nkv 0 0.8 1 0.9 1.1\nslope 0 1\n",
+    "no_dac": "temperature 27\nband 0 1e9\nkv 0 0.8 1 0.9 1.1\n",
+    "not_finite": "temperature 27\nband 0 inf\ndac 0 1\nkv 0 0.8 1 0.9 1.1\n",
+}
+
+
+@pytest.mark.parametrize("case", sorted(RING_GARBLED))
+def test_read_ring_table_refuses_garbled_tables(tmp_path, case):
+    path = tmp_path / f"{case}.txt"
+    path.write_text(RING_GARBLED[case])
+    with pytest.raises(ValueError):
+        measure.read_ring_table(path)
+
+
+def test_read_ring_table_missing_file_raises(tmp_path):
+    with pytest.raises(ValueError):
+        measure.read_ring_table(tmp_path / "absent.txt")

@@ -544,3 +544,115 @@ def step_time_constant(t, y, t_step, shortest=0.2e-9, longest=2e-6):
     if abs(final - initial) <= max(3 * noise, 1e-6 * max(abs(final), abs(initial))):
         raise ValueError("no step in the response above its noise")
     return tau, float(final), float(initial)
+
+
+def window_mean(t, v, start, stop):
+    """Time average of v between start and stop, trapezoidal over uneven steps.
+
+    The window ends are interpolated, so a sample's weight is the time it
+    stands for, not one count. A window outside the data, or an empty one,
+    raises.
+    """
+    t, v = _signal(t, v)
+    if not start < stop:
+        raise ValueError("the window's start must come before its stop")
+    if start < t[0] or stop > t[-1]:
+        raise ValueError("averaging window lies outside the data")
+
+    # interpolate the window ends
+    inside = (t > start) & (t < stop)
+    time = np.concatenate(([start], t[inside], [stop]))
+    value = np.interp(time, t, v)
+
+    # integrate over the window
+    area = np.sum(np.diff(time) * (value[1:] + value[:-1]) / 2)
+    return float(area / (stop - start))
+
+
+def edge_period(edges, count):
+    """Period of the last `count` edges by a straight-line fit of time against edge number.
+
+    Gaps or doubled edges, which make one interval stray from the fitted period
+    by more than a quarter of it, raise, as do fewer than `count` edges.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if count < 3:
+        raise ValueError("count must be at least 3")
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise ValueError("edge times must be a 1-D array of finite values")
+    if edges.size < count:
+        raise ValueError(f"{edges.size} edges, need {count}")
+    recent = edges[-count:]
+    if np.any(np.diff(recent) <= 0):
+        raise ValueError("edge times must increase")
+
+    # fit time against edge number
+    period, _ = np.polyfit(np.arange(count, dtype=float), recent, 1)
+    if np.any(np.abs(np.diff(recent) / period - 1) > 0.25):
+        raise ValueError("an interval strays from the fitted period by more than a quarter")
+    return float(period)
+
+
+def read_ring_table(path):
+    """Read the characterised ring table into one record a temperature.
+
+    Rows are "temperature T", then "band B f_hz" for bands 0, 1, 2 in order,
+    "dac CODE ratio" and "kv CODE v1 r1 v2 r2 ..." with rising fast-node
+    levels. Each record holds temperature, bands (a list), dac ({code: ratio})
+    and kv ({code: (volts, ratios)}). Comments start with #. Any other row, a
+    gap in the bands, a value that is not finite or a temperature without
+    bands raises.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error.strerror})") from None
+    records = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        tag, values = fields[0], fields[1:]
+        try:
+            numbers = [float(value) for value in values]
+        except ValueError:
+            raise ValueError(f"{path}: value not a number on line {number}: {line!r}") from None
+        if not all(math.isfinite(value) for value in numbers):
+            raise ValueError(f"{path}: value not finite on line {number}")
+
+        # start a temperature, or add to the current one
+        if tag == "temperature":
+            if len(numbers) != 1:
+                raise ValueError(f"{path}: temperature row needs one value, line {number}")
+            records.append({"temperature": numbers[0], "bands": [], "dac": {}, "kv": {}})
+            continue
+        if not records:
+            raise ValueError(f"{path}: {tag!r} row before any temperature row, line {number}")
+        record = records[-1]
+        if tag == "band":
+            if len(numbers) != 2 or numbers[0] != len(record["bands"]):
+                raise ValueError(f"{path}: band row out of order or malformed, line {number}")
+            if numbers[1] <= 0:
+                raise ValueError(f"{path}: band frequency not positive, line {number}")
+            record["bands"].append(numbers[1])
+        elif tag == "dac":
+            if len(numbers) != 2 or numbers[0] != int(numbers[0]):
+                raise ValueError(f"{path}: malformed dac row, line {number}")
+            record["dac"][int(numbers[0])] = numbers[1]
+        elif tag == "kv":
+            pairs = numbers[1:]
+            if len(pairs) < 4 or len(pairs) % 2 or numbers[0] != int(numbers[0]):
+                raise ValueError(f"{path}: kv row needs a code and two or more level pairs, line {number}")
+            volts, ratios = pairs[0::2], pairs[1::2]
+            if any(b <= a for a, b in zip(volts, volts[1:])):
+                raise ValueError(f"{path}: fast-node levels do not rise, line {number}")
+            record["kv"][int(numbers[0])] = (volts, ratios)
+        else:
+            raise ValueError(f"{path}: unknown row {tag!r} on line {number}")
+    if not records:
+        raise ValueError(f"{path}: no temperature")
+    for record in records:
+        if not (record["bands"] and record["dac"] and record["kv"]):
+            raise ValueError(f"{path}: the table at {record['temperature']:g} C lacks bands, dac or kv rows")
+    return records

@@ -62,7 +62,7 @@ def main():
     # label it as an estimate
     axes.set_xlabel("offset from 1 GHz (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
-    axes.set_title(f"Locked output phase noise by source, {options.label}\n"
+    axes.set_title(f"Locked output phase noise by source, {options.label}, loop model\n"
                    "estimate from simulated sensitivities and device noise, not a noise simulation", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")

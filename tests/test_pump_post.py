@@ -1,0 +1,234 @@
+# Tests of the pump bench figures
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import pump_post  # noqa: E402
+
+F_REF = pump_post.F_REF
+PERIOD = 1 / F_REF
+VDD = 1.8
+
+
+def write_single(path, t, columns):
+    """Write vectors in ngspice's single-scale wrdata layout."""
+    np.savetxt(path, np.column_stack([t] + list(columns)), fmt="%.12e")
+
+
+def pulse(t, start, width, edge=20e-12):
+    """Trapezoid from 0 to 1 whose half-level crossings are `width` apart."""
+    corners_t = [start - edge / 2, start + edge / 2, start + width - edge / 2, start + width + edge / 2]
+    return np.interp(t, corners_t, [0.0, 1.0, 1.0, 0.0])
+
+
+def charge_pulses(t, charge, amplitude=100e-6, width=200e-12):
+    """Up pulse of `amplitude` and a Down pulse that leaves `charge` each period."""
+    down_width = width - charge / amplitude
+    current = np.zeros_like(t)
+    for k in range(int(t[-1] / PERIOD) + 1):
+        start = 1e-9 + k * PERIOD
+        current += amplitude * (pulse(t, start, width) - pulse(t, start, down_width))
+    return current
+
+
+def sweep_currents(v, up_slope, down_slope):
+    """Up and Down magnitudes of 100 uA at 0.9 V with the given relative slopes per volt."""
+    return 100e-6 * (1 + up_slope * (v - 0.9)), 100e-6 * (1 + down_slope * (v - 0.9))
+
+
+def write_sweep(path, up_slope=0.1, down_slope=-0.1):
+    """Staircase from 0.7 V in 50 mV steps of 5 ns under Up until 45 ns, then again under Down from 45 ns."""
+    t = np.arange(0.0, 95.0001e-9, 0.1e-9)
+    on_up = t < 45e-9
+    step = np.where(on_up, np.floor(t / 5e-9), np.clip(np.floor((t - 50e-9) / 5e-9), 0, 8))
+    vfast = 0.7 + 0.05 * step
+    up, down = sweep_currents(vfast, up_slope, down_slope)
+    current = np.where(on_up, up, -down)
+    vdd = np.full_like(t, VDD)
+    xp = vdd - 0.3
+    suf = vfast + 0.2
+    yn = np.full_like(t, 0.25)
+    sdf = vfast - 0.15
+    write_single(path, t, [vfast, current, xp, suf, vdd, yn, sdf])
+
+
+def write_zero(path, charge, up_width=200e-12, down_width=190e-12):
+    t = np.arange(0.0, 25.0001e-9, 1e-12)
+    current = charge_pulses(t, charge)
+    up = np.zeros_like(t)
+    down = np.zeros_like(t)
+    for start in (1e-9, 1e-9 + PERIOD):
+        up += VDD * pulse(t, start, up_width)
+        down += VDD * pulse(t, start, down_width)
+    write_single(path, t, [np.full_like(t, 0.9), current, up, down, np.full_like(t, VDD)])
+
+
+def write_tran(path, ripple, charge=0.0, supply_ma=1.0):
+    """Fast node 0.9 - ripple * sin(2 pi f_ref t), ending on a whole period."""
+    t = np.arange(0.0, 2 * PERIOD + 1e-15, 10e-12)
+    vfast = 0.9 - ripple * np.sin(2 * math.pi * F_REF * t)
+    current = charge_pulses(t, charge)
+    write_single(path, t, [vfast, current, np.full_like(t, VDD), np.full_like(t, -supply_ma * 1e-3)])
+
+
+def write_force(path, high=1.04, low=0.76):
+    t = np.arange(0.0, 78.0001e-9, 0.1e-9)
+    vfast = np.where(t <= 40e-9, high, low)
+    vmid = np.full_like(t, 0.9)
+    write_single(path, t, [vfast, vmid, VDD * (t <= 40e-9), VDD * (t > 40e-9)])
+
+
+def make_folder(folder, kv=2500.0, own=(0.8, -0.3, 0.4), ripples=(1e-3, 2e-3, 3e-3, 4e-3), **sweep):
+    """A run folder with known figures: zero-offset charges in fC and ripples in V for -25, 25, -40, 40 ps."""
+    folder.mkdir(exist_ok=True)
+    (folder / "run.log").write_text(f"pump: runs done\nkv_code = 5\nkv_mhz_per_v = {kv}\n")
+    write_sweep(folder / "sweep.txt", **sweep)
+    for level, charge in zip(pump_post.HOLD_LEVELS, own):
+        write_zero(folder / f"zero_{level}", charge * 1e-15)
+    for offset, ripple in zip(pump_post.OFFSETS, ripples):
+        write_tran(folder / f"tran_{offset}", ripple, charge=offset * 1e-12 * 100e-6)
+    write_force(folder / "force")
+    return folder
+
+
+def expected_spur(ripple, gain_mhz):
+    """Spur of a sinusoidal ripple: the phase amplitude is Kv * a / f_ref, each sideband half of it."""
+    return 20 * math.log10(gain_mhz * 1e6 * ripple / (2 * F_REF))
+
+
+# charge and pulse width
+
+def test_window_charge_known_answer():
+    t = np.arange(0.0, 2 * PERIOD, 2e-12)
+    for charge in (1.5e-15, -0.7e-15):
+        assert pump_post.window_charge(t, charge_pulses(t, charge), 1) == pytest.approx(charge, rel=0.01)
+
+
+def test_window_charge_needs_the_window():
+    t = np.arange(0.0, 0.5 * PERIOD, 1e-12)
+    with pytest.raises(ValueError):
+        pump_post.window_charge(t, np.zeros_like(t), 1)
+
+
+def test_pulse_width_takes_the_last_pulse():
+    t = np.arange(0.0, 20e-9, 2e-12)
+    for first, last in ((150e-12, 250e-12), (250e-12, 150e-12)):
+        v = pulse(t, 1e-9, first) + pulse(t, 10e-9, last)
+        assert pump_post.pulse_width(t, v, 0.5) == pytest.approx(last, abs=1e-12)
+
+
+def test_pulse_width_needs_a_whole_pulse():
+    t = np.arange(0.0, 20e-9, 2e-12)
+    with pytest.raises(ValueError):
+        pump_post.pulse_width(t, np.zeros_like(t), 0.5)
+    with pytest.raises(ValueError):
+        pump_post.pulse_width(t, (t > 10e-9).astype(float), 0.5)
+
+
+# worst cases
+
+def test_worst_charge_in_both_orders():
+    assert pump_post.worst_charge({75: -1.2, 90: 0.3, 105: 0.8}) == (75, 1.2)
+    assert pump_post.worst_charge({75: 0.8, 90: 0.3, 105: -1.2}) == (105, 1.2)
+
+
+def test_spur_gain_takes_the_higher():
+    assert pump_post.spur_gain(2500e6) == 2500e6
+    assert pump_post.spur_gain(1500e6) == pump_post.KV_BUDGET
+
+
+# sweeps
+
+def test_sweep_mismatch_known_answer(tmp_path):
+    write_sweep(tmp_path / "sweep.txt", up_slope=0.1, down_slope=-0.1)
+    result = pump_post.sweep_figures(tmp_path / "sweep.txt")
+    assert result["mismatch_pct"] == pytest.approx(3.0, abs=0.01)
+    assert result["icp_ua"] == pytest.approx(100.0, abs=0.01)
+    assert result["up_source_vsd_v"] == pytest.approx(0.3, abs=1e-6)
+    assert result["up_cascode_vsd_v"] == pytest.approx(0.2, abs=1e-6)
+    assert result["down_sink_vds_v"] == pytest.approx(0.25, abs=1e-6)
+    assert result["down_cascode_vds_v"] == pytest.approx(0.15, abs=1e-6)
+
+
+@pytest.mark.parametrize("up_slope, down_slope", [(0.2, 0.0), (0.0, 0.2), (-0.2, 0.0)])
+def test_sweep_mismatch_worst_end_in_every_order(tmp_path, up_slope, down_slope):
+    write_sweep(tmp_path / "sweep.txt", up_slope=up_slope, down_slope=down_slope)
+    grid = np.linspace(0.75, 1.05, 25)
+    up, down = sweep_currents(grid, up_slope, down_slope)
+    expected = np.max(np.abs(up - down) / ((up + down) / 2)) * 100
+    assert pump_post.sweep_figures(tmp_path / "sweep.txt")["mismatch_pct"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_sweep_short_of_the_span_fails(tmp_path):
+    write_sweep(tmp_path / "sweep.txt")
+    table = np.loadtxt(tmp_path / "sweep.txt")
+    table[:, 1] = np.minimum(table[:, 1], 1.0)
+    np.savetxt(tmp_path / "sweep.txt", table)
+    with pytest.raises(ValueError):
+        pump_post.sweep_figures(tmp_path / "sweep.txt")
+
+
+# whole folder
+
+def test_figures_known_answers(tmp_path):
+    result = pump_post.figures(make_folder(tmp_path))
+    assert result["spur_dbc"] == pytest.approx(expected_spur(2e-3, 2500), abs=0.05)
+    assert result["spur_40ps_dbc"] == pytest.approx(expected_spur(4e-3, 2500), abs=0.05)
+    assert result["spur_gain_mhz_per_v"] == pytest.approx(2500)
+    assert result["net_charge_fc"] == pytest.approx(0.8, rel=0.01)
+    assert result["charge_90_fc"] == pytest.approx(-0.3, rel=0.02)
+    assert result["charge_early_fc"] == pytest.approx(-2.5, rel=0.01)
+    assert result["charge_late_fc"] == pytest.approx(2.5, rel=0.01)
+    assert result["reset_up_ps"] == pytest.approx(200, abs=0.5)
+    assert result["reset_dn_ps"] == pytest.approx(190, abs=0.5)
+    assert result["vfast_up_v"] == pytest.approx(1.04)
+    assert result["vfast_dn_v"] == pytest.approx(0.76)
+    assert result["power_mw"] == pytest.approx(1.8, rel=1e-6)
+    assert result["mismatch_pct"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_figures_pick_the_worse_side_in_both_orders(tmp_path):
+    early = pump_post.figures(make_folder(tmp_path / "early", ripples=(3e-3, 1e-3, 5e-3, 2e-3), own=(0.2, -0.9, 0.1)))
+    late = pump_post.figures(make_folder(tmp_path / "late", ripples=(1e-3, 3e-3, 2e-3, 5e-3), own=(0.2, 0.1, 0.9)))
+    for result in (early, late):
+        assert result["spur_dbc"] == pytest.approx(expected_spur(3e-3, 2500), abs=0.05)
+        assert result["spur_40ps_dbc"] == pytest.approx(expected_spur(5e-3, 2500), abs=0.05)
+        assert result["net_charge_fc"] == pytest.approx(0.9, rel=0.01)
+
+
+def test_figures_use_the_budget_gain_when_the_ring_is_slower(tmp_path):
+    result = pump_post.figures(make_folder(tmp_path, kv=1500.0))
+    assert result["spur_gain_mhz_per_v"] == pytest.approx(1810)
+    assert result["spur_dbc"] == pytest.approx(expected_spur(2e-3, 1810), abs=0.05)
+
+
+@pytest.mark.parametrize("damage", ["no_gain_line", "zero_gain", "garbled_sweep", "missing_zero", "missing_force",
+                                    "short_tran", "nan_in_tran"])
+def test_missing_or_garbled_input_fails(tmp_path, damage):
+    folder = make_folder(tmp_path / "run")
+    if damage == "no_gain_line":
+        (folder / "run.log").write_text("pump: runs done\nkv_code = 5\n")
+    elif damage == "zero_gain":
+        (folder / "run.log").write_text("kv_mhz_per_v = 0\n")
+    elif damage == "garbled_sweep":
+        (folder / "sweep.txt").write_text(" 0.0 0.7 1e-4\n 1e-9 abc 1e-4\n")
+    elif damage == "missing_zero":
+        (folder / "zero_90").unlink()
+    elif damage == "missing_force":
+        (folder / "force").unlink()
+    elif damage == "short_tran":
+        table = np.loadtxt(folder / "tran_25")
+        np.savetxt(folder / "tran_25", table[table[:, 0] < 0.5 * PERIOD])
+    elif damage == "nan_in_tran":
+        text = (folder / "tran_-40").read_text().splitlines()
+        fields = text[10].split()
+        fields[1] = "nan"
+        text[10] = " ".join(fields)
+        (folder / "tran_-40").write_text("\n".join(text) + "\n")
+    with pytest.raises(ValueError):
+        pump_post.figures(folder)

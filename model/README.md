@@ -9,8 +9,10 @@ Every number comes from block runs at the corner. `benches/characterize.py` writ
 | `corner.txt` | the corner's name |
 | `blocks.txt` | mid-rail, filter R and C2, slow pole, PFD delay and reset pulse, sampler offset and delay, window threshold and delay, divider delay, `fb` high time at N = 14 to 18, start-up settling time |
 | `pump.txt` | Up and Down currents and the net charge a cycle at zero offset, against `vfast` from 0.75 to 1.05 V |
-| `ring.txt` | at -40, 27 and 125 °C: every band at mid code, the DAC transfer as ratios to mid code, and three fast-node points for a few `kv` codes |
+| `ring.txt` | at -40, 27 and 125 °C: every band at mid code, the DAC transfer as ratios to mid code, and three fast-node points for `kv` codes 0, 7 and 15 (0 and 15 away from the corner's own temperature) |
 | `drift.txt` | the ring's relative frequency change against time after the bias filters open |
+
+The ring runs are the costly part of the bench, so each one measures only what the tables hold. The DAC's current and output level come from operating points of the DAC with the ring on `islow`, and the ring's transient runs then take `islow` from a current source at that level with the DAC's measured output resistance beside it. This removes the DAC's 535 devices from every ring time step and halves the run time. The operating point is taken with the ring enabled and the ring is parked for 1 ns before it starts, because a ring parked through the operating point leaves the bias unloaded, and the bias then took over 100 ns to settle. The bands come from band 0 and each band bit alone, whose periods add, and band 31 is measured as a check that fails the bench above 1 %. Away from the corner's own temperature the DAC runs only at codes 0, 2048 and 4095 and keeps the own temperature's shape in between, and the fast-node law is measured at `kv` codes 0 and 15.
 
 The ring law is separable. A band's rest frequency is multiplied by the DAC ratio and by a quadratic in `vfast` about the mid-rail, whose slope is interpolated geometrically between the measured `kv` codes. Temperature is interpolated through the three tables.
 
