@@ -98,8 +98,8 @@ let band_start = 3n
 let band_window = 5n
 let band_settle = 0.5n
 let settle_time = 10n
-let kv_window = 6n
-let kv_wait = 4n
+let kv_window = 8n
+let kv_wait = 5.5n
 let code_time = 2*kv_window
 let small = 0.02
 let large = 0.15
@@ -148,11 +148,11 @@ foreach run 1 2 3 4 5 6 7 8 9
   end
 
   * Set the band of the run, or count it up every window in runs 1 and 2
-  * Each window holds a period and a half down to 330 MHz at DAC zero and 600 MHz at full
+  * Each window holds a period and a half down to 330 MHz at DAC zero and 430 MHz at full
   * scale, and each time step is a fiftieth of a period at the run's highest frequency.
   if $run < 3
     echo band sweep at DAC code $&code, run $run of 9
-    let band_window = 5n - 2n*($run - 1)
+    let band_window = 5n - 1n*($run - 1)
     let tran_step = 20p - 8p*($run - 1)
     let delay = band_start + band_window*1
     let width = band_window*1 - edge
@@ -205,9 +205,11 @@ foreach run 1 2 3 4 5 6 7 8 9
     echo band $&band at DAC code $&code, run $run of 9
   end
 
-  * Count the kv code up every 12 ns after 10 ns at code 0, stepping the fast node 20 mV
+  * Count the kv code up every 16 ns after 10 ns at code 0, stepping the fast node 20 mV
   * either way in each code. The down step starts one window early, so the first code
-  * follows the same 40 mV step as the others.
+  * follows the same 40 mV step as the others. The ring follows the fast node with a lag
+  * of a few ns, so each window is read from 5.5 ns on. At tt this reads Kv 3 to 5 % below
+  * a 7.5 ns wait, where a 4 ns wait read 11 to 16 % below it.
   if $run = 8
     echo kv sweep at band $&nearest, run 8 of 9
     let delay = settle_time + code_time*1

@@ -47,8 +47,9 @@ Cw_out out vss 200f
 Cw_serializer_clock serializer_clock vss 20f
 
 * Drive the static levels through kit inverters
-* The band sources sit at the complement of their bits, and the search below steps them by alter
-* while the transient is paused. The DAC holds its mid code and the fast node rests on the mid-rail.
+* The band sources sit at the complement of their bits, start at band 16, and the search below
+* steps them by alter while the transient is paused. The DAC holds its mid code and the fast
+* node rests on the mid-rail.
 Vhigh high_b 0 0
 Vlow low_b 0 {vdd}
 Xhigh high_b vss vss vdd vdd high sky130_fd_sc_hd__inv_1
@@ -124,7 +125,7 @@ option klu
 stop when time > 6n
 tran 17.8p 300n 0 17.8p
 
-* Start the search at band 16, as the controller does
+* Set up the search from band 16, where the controller starts
 let supply = v(vdd)[0]
 let half = supply/2
 let targets = vector(3)
@@ -138,6 +139,10 @@ let clock_duty = vector(32)*0
 let power = vector(32)*0
 let tried = vector(32)*0
 let chosen = vector(3)*0
+
+* Measure from the third rising edge after start-up and from a cycle and a half after each band
+* change, where the duty has settled within 0.1 %, and time two cycles to average the small
+* alternation between successive cycles.
 let start_edges = 3
 let settle_cycles = 1.5
 let measure_cycles = 2

@@ -41,7 +41,7 @@ PARK_NS = (0.2, 1.2)
 RING_SETTLE_NS = 12.0
 BAND_SETTLE_NS, BAND_COUNT_NS = 2.5, 4.0
 FAST_SETTLE_NS, KV_SETTLE_NS, FAST_COUNT_NS = 7.0, 3.0, 6.0
-POLE_WATCH_NS = 36.0
+POLE_WATCH_NS = 24.0
 SETTLED = 0.003
 SUPERPOSED = 0.005
 
@@ -325,7 +325,8 @@ def ring_tables(decks, temperature, vmid, own, shape=None):
     # Lay out the windows of the main run: the settle window also counts band 16, as the end-code runs do
     schedule = Schedule()
     schedule.add("settle", RING_SETTLE_NS, MID_BAND, BAND_KV, 0.0, RING_SETTLE_NS - BAND_COUNT_NS)
-    for band in [band for band in BAND_WINDOWS if band != MID_BAND] + [MID_BAND]:
+    windows = [band for band in BAND_WINDOWS if band != MID_BAND and (own or band != CHECK_BAND)]
+    for band in windows + [MID_BAND]:
         schedule.add(f"band {band}", BAND_SETTLE_NS + BAND_COUNT_NS, band, BAND_KV, 0.0, BAND_SETTLE_NS)
     # Alternate the order of the fast-node points, so that a new kv code starts where the last one ended
     for index, kv in enumerate(kv_codes):
@@ -370,15 +371,18 @@ def ring_tables(decks, temperature, vmid, own, shape=None):
         fast_levels[window["label"]] = float(np.mean(v_fast[inside]))
 
     # Fill the bands from band 0 and the single bits, and check them on a band of three bits
-    periods = {band: 1.0 / frequencies[f"band {band}"] for band in BAND_WINDOWS}
+    # The check runs at the corner's own temperature only
+    periods = {band: 1.0 / frequencies[f"band {band}"] for band in windows + [MID_BAND]}
     summed = periods[0] + sum(periods[1 << bit] - periods[0] for bit in range(5))
     bands, _ = superposed_bands(periods, CHECK_BAND)
-    error = bands[CHECK_BAND] / frequencies[f"band {CHECK_BAND}"] - 1
-    bands[CHECK_BAND] = frequencies[f"band {CHECK_BAND}"]
+    error = 0.0
+    if own:
+        error = bands[CHECK_BAND] / frequencies[f"band {CHECK_BAND}"] - 1
+        bands[CHECK_BAND] = frequencies[f"band {CHECK_BAND}"]
     rest = frequencies[f"band {MID_BAND}"]
     log(f"{temperature:g} C: bands {bands[0] / 1e6:.1f} to {bands[-1] / 1e6:.1f} MHz at code {MID_CODE}, "
         f"band {MID_BAND} {rest / 1e6:.2f} MHz, band 31 {(summed / periods[31] - 1) * 100:+.3f} % from the plain "
-        f"sum of its bits, band {CHECK_BAND} built {error * 100:+.3f} % from its own run")
+        f"sum of its bits" + (f", band {CHECK_BAND} built {error * 100:+.3f} % from its own run" if own else ""))
     if abs(error) > SUPERPOSED:
         raise SystemExit(f"characterize: band {CHECK_BAND} built from its bits misses its own run by "
                          f"{error * 100:+.2f} % at {temperature:g} C, so the bands cannot be built from the bits")
@@ -913,6 +917,12 @@ def characterize(env, folder):
     blocks.update({"sampler_offset_s": sampler_offset, "window_threshold_s": window_threshold,
                    "window_delay_s": window_delay, "startup_settle_s": settle})
     write_tables(folder, env, blocks, pump_rows, rings, drift)
+
+    # Keep the DAC's operating points for the jitter estimate of the same bench
+    text = f"# code current_a islow_v at {own:g} C, output resistance {first['resistance']!r} ohm\n"
+    text += "".join(f"{code} {float(current)!r} {float(level)!r}\n"
+                    for code, (current, level) in sorted(first["currents"].items()))
+    (folder / "dac_output.txt").write_text(text)
     total = sum(decks.cpu.values())
     shares = {}
     for name, seconds in decks.cpu.items():

@@ -134,7 +134,7 @@ let lsb_copy = (copy_static[0] - copy_static[1])/4095
 * Dither across each row carry from the low code's operating point
 * Only the row carries switch a row line against all three column lines, and which of them is
 * worst changes with the corner. The ring's slow pole settles with about 57 ns, so the current is
-* averaged over cycles 10 to 16, when about 0.015 LSB of the start remains. A longer step than
+* averaged over cycles 10 to 14, when about 0.02 LSB of the start remains. A longer step than
 * 2 ns between edges moves the result by under 0.002 LSB.
 let index = 0
 while index < 3
@@ -152,9 +152,9 @@ while index < 3
     let rest_high = floor(rest_high/2)
     let bit = bit + 1
   end
-  tran 10p 257n 0 2n
+  tran 10p 225n 0 2n
   let copy = i(vring_supply) - i(vdac_sink)
-  meas tran copy_average avg copy from=161n to=257n
+  meas tran copy_average avg copy from=161n to=225n
   let static_mean = (copy_static[low] + copy_static[low + 1])/2
   let errors[index] = (copy_average - static_mean)/lsb_copy
   let dnl[index] = (dac_static[low + 1] - dac_static[low])/lsb_dac - 1

@@ -115,6 +115,7 @@ echo ".include divider_header.sp" >> divider_alone.sp
 echo ".include divider_block.sp" >> divider_alone.sp
 echo ".end" >> divider_alone.sp
 source divider_alone.sp
+option klu
 
 * Plan the runs
 * Five runs check each modulus at its locked frequency. The search then bisects from 1400 MHz
@@ -158,7 +159,8 @@ repeat 30
     let edge = period/10
     let pw = period/2 - edge
     let tstep = period/50
-    let tstop = 0.35e-9 + (n + 12.5)*period
+    let tstop = 0.35e-9 + (n + 16)*period
+    let tguess = 0.35e-9 + (n + 8)*period + 0.5e-9
     set n = "$&n"
     set period = "$&period"
 
@@ -170,23 +172,39 @@ repeat 30
     alter vs0 dc = $&level0
     alter vs1 dc = $&level1
     alter vs2 dc = $&level2
+    * Pause where the second fb edge is due, and run on three cycles at a time until it is there
+    * The first edge comes 7 to 10 input cycles after reset, later in cycles at higher frequencies.
+    delete all
+    stop when time > $&tguess
     tran $&tstep $&tstop 0 $&tstep
+    let extensions = 0
+    while extensions lt 6
 
-    * Find fb's first two rising edges and the fall between them
-    let last = length(time) - 2
-    let t0 = time[0,last]
-    let t1 = time[1,last+1]
-    let y0 = v(fb)[0,last]
-    let y1 = v(fb)[1,last+1]
-    let half = $supply/2
-    let crossing = t0 + (half - y0)*(t1 - t0)/(y1 - y0 + 1e-9)
-    let rising = (y0 lt half)*(y1 ge half)
-    let falling = (y0 ge half)*(y1 lt half)
-    let rise_key = rising*crossing + (1 - rising)
-    let fall_key = falling*crossing + (1 - falling)
-    let r1 = vecmin(rise_key)
-    let r2 = vecmin(rise_key + (rise_key le r1))
-    let f1 = vecmin(fall_key + (fall_key le r1))
+      * Find fb's first two rising edges and the fall between them
+      let last = length(time) - 2
+      let t0 = time[0,last]
+      let t1 = time[1,last+1]
+      let y0 = v(fb)[0,last]
+      let y1 = v(fb)[1,last+1]
+      let half = $supply/2
+      let crossing = t0 + (half - y0)*(t1 - t0)/(y1 - y0 + 1e-9)
+      let rising = (y0 lt half)*(y1 ge half)
+      let falling = (y0 ge half)*(y1 lt half)
+      let rise_key = rising*crossing + (1 - rising)
+      let fall_key = falling*crossing + (1 - falling)
+      let r1 = vecmin(rise_key)
+      let r2 = vecmin(rise_key + (rise_key le r1))
+      let f1 = vecmin(fall_key + (fall_key le r1))
+      let extensions = extensions + 1
+      if r2 lt 1
+        let extensions = 6
+      else
+        let until = time[length(time) - 1] + 3*$period
+        delete all
+        stop when time > $&until
+        resume
+      end
+    end
 
     * Check that the first whole fb period is N input cycles
     * A missing edge reads as 1 s, so it fails the check.

@@ -32,6 +32,7 @@ R_FILTER = 1.5e3
 CODES = 4096
 MID_CODE = 2048
 STEP_PS = 500.0
+STEP_TOLERANCE = 0.2
 START_GEAR = 2
 FINEST_GEAR = 8
 HOLD_CYCLES = 100
@@ -649,8 +650,10 @@ def settling_run(spice, env, fit, step_ps=STEP_PS, code_offset=0):
     paired, offsets = measure.phase_pairs(ref_edges, fb_edges)
     by_edge = dict(zip(np.round(paired * 1e15).astype(np.int64), offsets))
     trajectory = [by_edge.get(int(round(edge * 1e15))) for edge in cycle_edges]
-    if trajectory[0] is None or abs(trajectory[0] * 1e12 - step_ps) > 25:
+    # Give the model the step as it landed, since the first feedback edge can stray by tens of ps
+    if trajectory[0] is None or abs(trajectory[0] * 1e12 - step_ps) > STEP_TOLERANCE * step_ps:
         raise SystemExit(f"lock: the first offset is {trajectory[0]} s, not the {step_ps:.0f} ps step")
+    print(f"step_measured_ps = {trajectory[0] * 1e12:.1f}")
 
     # Judge lock and measure over the 100 cycles after it was asserted
     start, end, fell = measure.hold_span([record["lock"] for record in cycles], HOLD_CYCLES)
@@ -659,7 +662,7 @@ def settling_run(spice, env, fit, step_ps=STEP_PS, code_offset=0):
     # Hand the model the trajectory up to the first cycle without a feedback edge near it
     usable = trajectory[:trajectory.index(None)] if None in trajectory else trajectory
     result = {"band": fit["band"], "code": fit["code"], "kv": fit["kv"], "n": N, "gear": START_GEAR,
-              "step_ps": step_ps, "offsets_ps": [offset * 1e12 for offset in usable]}
+              "step_ps": trajectory[0] * 1e12, "offsets_ps": [offset * 1e12 for offset in usable]}
     if start is None or end is None or fell:
         why = "lock fell" if fell else "lock was never asserted" if start is None else "the run ended first"
         log(f"settling run: {why} after {len(cycles)} cycles, so no loop figure is given")
@@ -673,7 +676,7 @@ def settling_run(spice, env, fit, step_ps=STEP_PS, code_offset=0):
     window_codes = codes[start + 1:end]
     figures["locked_preset"] = int(round(float(np.mean(window_codes)) * 256))
     _, v_mid = data["v(vmid)"]
-    figures["fast_offset_v"] = window_mean(t_fast, v_fast - v_mid, cycle_edges[start + 1], cycle_edges[end - 1] + T_REF)
+    figures["fast_offset_v"] = window_mean(t_fast, v_fast - v_mid, cycle_edges[start + 1], cycle_edges[end - 1])
     print(f"settled_code = {np.mean(window_codes):.3f}")
     print(f"settled_fast_offset_mv = {figures['fast_offset_v'] * 1e3:.3f}")
     log(f"settling run: lock asserted at cycle {start + 1}, held for {HOLD_CYCLES} more")

@@ -18,16 +18,16 @@ STAGES = ["stage1", "stage2", "stage3"]
 GATE_LINES = ["pbias", "nbias"]
 BAND_CODES = 32
 INJECTION = 5e-6
-DAC_NUDGE = 0.02
 
 KICKS = 20
 KICK_CHARGE = 2e-15
 KICK_WIDTH = 20e-12
-KICK_START = 20e-9
+KICK_START = 12e-9
 PARK = (0.2e-9, 1.2e-9)
-KICK_SPACING_CYCLES = 6.618
+KICK_SPACING_CYCLES = 5.618
 SETTLE_CYCLES = 2
 STEPS_PER_CYCLE = 100
+FREQUENCY_STEPS = 50
 TIME_STEP = 10e-12
 PROBE_NS = 16
 PHASE_POINTS = 10
@@ -154,11 +154,11 @@ def control_levels(codes, slow=None):
     return values
 
 
-def oscillator(env, folder, codes, title, slow=None, ammeter=False):
+def oscillator(env, folder, codes, title, slow=None):
     """Ring with its bias, mid-rail, idle pump, filter, DAC and loads, in the ports of the loop.
 
     slow: (current, resistance) drives islow from the DAC's own operating point instead of the DAC, in the decks
-    whose figures the DAC's devices do not enter. ammeter puts Vislow in series with the DAC output."""
+    whose figures the DAC's devices do not enter."""
     vdd = env["vdd"]
     (folder / "ring_probe.spice").write_text(probed_ring(Path(env["netlist"]).read_text()))
     (folder / "bench_cells.spice").write_text(bench_cells(env))
@@ -197,10 +197,7 @@ Cw_i_mid i_mid 0 10f
 * control levels, each driven by a kit inverter from its complement
 """
     if slow is None:
-        output = "islow_dac" if ammeter else "islow"
-        dac = f"Xdac vdd 0 i_dac {' '.join(f'd{bit}' for bit in range(12))} {output} dac\n"
-        if ammeter:
-            dac += "Vislow islow islow_dac 0\n"
+        dac = f"Xdac vdd 0 i_dac {' '.join(f'd{bit}' for bit in range(12))} islow dac\n"
     else:
         current, resistance = slow
         dac = (f"Idac islow 0 DC {current:.9g}\nRdac islow 0 {resistance:.6g}\n"
@@ -249,31 +246,26 @@ set wr_vecnames
 """
 
 
-# Take the DAC's output at the locked code as a current and an output resistance
-def dac_output(env, folder, codes):
-    text = oscillator(env, folder, codes, "DAC output", ammeter=True) + control(f"""op
-let level = i(Vislow)
-let node = v(islow)
-echo "dac $&level $&node"
-alter Vislow dc={DAC_NUDGE}
-op
-let nudged = i(Vislow)
-echo "nudged $&nudged"
-""", direct_gmin=False)
-    output = run_deck(folder, "dac_output", text)
-    match = re.search(r"^dac (\S+) (\S+)", output, re.MULTILINE)
-    nudged = re.search(r"^nudged (\S+)", output, re.MULTILINE)
-    if not (match and nudged):
-        fail("the DAC output deck printed no current, see dac_output.log")
-    current, node, lowered = float(match[1]), float(match[2]), float(nudged[1])
-    if not (current >= 0 and math.isfinite(node) and math.isfinite(lowered)):
-        fail(f"DAC output current {current:.4g} A at {node:.4g} V is out of range")
-
-    # The nudge lowers the DAC's output alone
-    change = current - lowered
-    resistance = min(DAC_NUDGE / change, 1e12) if change > 0 else 1e12
-    log(f"DAC at code {codes['dac_code']}: {current * 1e6:.3f} uA at {node:.4f} V, output {resistance / 1e6:.1f} MOhm")
-    return current - node / resistance, resistance
+# Take the DAC's output at the locked code from the characterization's operating points
+def dac_output(folder, code):
+    path = Path(folder) / "characterization" / "dac_output.txt"
+    if not path.is_file():
+        fail(f"{path} missing, so the DAC's output is unknown")
+    lines = path.read_text().splitlines()
+    match = re.search(r"output resistance (\S+) ohm", lines[0]) if lines else None
+    try:
+        rows = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        fail(f"{path.name} holds a field that is not a number")
+    if not match or rows.ndim != 2 or rows.shape[1] != 3 or rows.shape[0] < 2 or np.any(np.diff(rows[:, 0]) <= 0):
+        fail(f"{path.name} is not a table of DAC operating points")
+    resistance = float(match[1])
+    if not (code >= rows[0, 0] and code <= rows[-1, 0] and resistance > 0):
+        fail(f"DAC code {code} or output resistance {resistance:g} outside {path.name}")
+    current = float(np.interp(code, rows[:, 0], rows[:, 1]))
+    level = float(np.interp(code, rows[:, 0], rows[:, 2]))
+    log(f"DAC at code {code}: {current * 1e6:.3f} uA at {level:.4f} V, output {resistance / 1e6:.1f} MOhm")
+    return current - level / resistance, resistance
 
 
 # Measure edges and phase shifts
@@ -356,7 +348,8 @@ def kick_deck(env, folder, codes, slow, period):
     stop = kicks[-1] + KICK_SPACING_CYCLES * period
     vectors = "v(clk) " + " ".join(f"v({node})" for node in STAGES + GATE_LINES)
     lines = " ".join(f"v({line})" for line in GATE_LINES)
-    step = f"tran {time_step * 1e12:.3g}p {PROBE_NS}n 0 {time_step * 1e12:.3g}p"
+    probe_step = period / FREQUENCY_STEPS
+    step = f"tran {probe_step * 1e12:.3g}p {PROBE_NS}n 0 {probe_step * 1e12:.3g}p"
     text = oscillator(env, folder, codes, "charge kicks", slow) + f"""
 * charge kicks into the first stage
 Ikick 0 {STAGES[0]} PWL({' '.join(points)})
@@ -540,7 +533,7 @@ def jitter(env, folder, loop_file):
     # take the locked codes, and the DAC's output there for the decks that leave its devices out
     codes = {key: int(loop[key]) for key in CODE_KEYS}
     log(f"locked at band {codes['band']}, kv {codes['kv_code']}, DAC code {codes['dac_code']}")
-    slow = dac_output(env, folder, codes)
+    slow = dac_output(folder.parent, codes["dac_code"])
 
     # kick the first stage
     period = 1.0 / (loop["n"] * loop["f_ref_hz"])

@@ -87,15 +87,15 @@ Vd10 d10 0 0
 Vd11 d11 0 {vdd}
 
 * Hold the fast node and force the pump
-* The sweep transient holds vfast through 10 Ohm and forces the pump inputs through 1 Ohm over the PFD's own drive, Up until 45 ns and Down after. The other transients raise both to open circuits, except that the own-charge runs keep vfast held.
-* The staircase adds 50 mV every 5 ns to the held level, once under each force, and the currents are read at the end of each step.
+* The sweep transient holds vfast through 10 Ohm and forces the pump inputs through 1 Ohm over the PFD's own drive, Up until 90 ns and Down after. The other transients raise both to open circuits, except that the own-charge runs keep vfast held.
+* The staircase adds 50 mV every 10 ns to the held level, once under each force, and the currents are read at the end of each step. The regulated cascodes settle with a tail near 8 ns, which leaves 0.03 % of the current after 10 ns.
 Vhold hold_base 0 PWL(0 {vhold} 6n {vhold} 6.1n {vhold+kvstep})
-Vstair hold hold_base PWL(0 0 5n {stair*0.00} 5.05n {stair*0.05} 10n {stair*0.05} 10.05n {stair*0.10} 15n {stair*0.10} 15.05n {stair*0.15} 20n {stair*0.15} 20.05n {stair*0.20} 25n {stair*0.20} 25.05n {stair*0.25} 30n {stair*0.25} 30.05n {stair*0.30} 35n {stair*0.30} 35.05n {stair*0.35} 40n {stair*0.35} 40.05n {stair*0.40} 45n {stair*0.40} 45.05n 0 55n {stair*0.00} 55.05n {stair*0.05} 60n {stair*0.05} 60.05n {stair*0.10} 65n {stair*0.10} 65.05n {stair*0.15} 70n {stair*0.15} 70.05n {stair*0.20} 75n {stair*0.20} 75.05n {stair*0.25} 80n {stair*0.25} 80.05n {stair*0.30} 85n {stair*0.30} 85.05n {stair*0.35} 90n {stair*0.35} 90.05n {stair*0.40})
+Vstair hold hold_base PWL(0 0 10n {stair*0.00} 10.05n {stair*0.05} 20n {stair*0.05} 20.05n {stair*0.10} 30n {stair*0.10} 30.05n {stair*0.15} 40n {stair*0.15} 40.05n {stair*0.20} 50n {stair*0.20} 50.05n {stair*0.25} 60n {stair*0.25} 60.05n {stair*0.30} 70n {stair*0.30} 70.05n {stair*0.35} 80n {stair*0.35} 80.05n {stair*0.40} 90n {stair*0.40} 90.05n 0 110n {stair*0.00} 110.05n {stair*0.05} 120n {stair*0.05} 120.05n {stair*0.10} 130n {stair*0.10} 130.05n {stair*0.15} 140n {stair*0.15} 140.05n {stair*0.20} 150n {stair*0.20} 150.05n {stair*0.25} 160n {stair*0.25} 160.05n {stair*0.30} 170n {stair*0.30} 170.05n {stair*0.35} 180n {stair*0.35} 180.05n {stair*0.40})
 Rhold hold vfast {rhold}
-Vupforce upforce 0 PWL(0 {upforce*vdd} 45n {upforce*vdd} 45.1n 0)
-Vupbforce upbforce 0 PWL(0 {vdd-upforce*vdd} 45n {vdd-upforce*vdd} 45.1n {vdd})
-Vdnforce dnforce 0 PWL(0 0 45n 0 45.1n {dnforce*vdd})
-Vdnbforce dnbforce 0 PWL(0 {vdd} 45n {vdd} 45.1n {vdd-dnforce*vdd})
+Vupforce upforce 0 PWL(0 {upforce*vdd} 90n {upforce*vdd} 90.1n 0)
+Vupbforce upbforce 0 PWL(0 {vdd-upforce*vdd} 90n {vdd-upforce*vdd} 90.1n {vdd})
+Vdnforce dnforce 0 PWL(0 0 90n 0 90.1n {dnforce*vdd})
+Vdnbforce dnbforce 0 PWL(0 {vdd} 90n {vdd} 90.1n {vdd-dnforce*vdd})
 Rupforce upforce up {rforce}
 Rupbforce upbforce upb {rforce}
 Rdnforce dnforce dn {rforce}
@@ -110,7 +110,7 @@ option noinit
 set wr_singlescale
 
 * Sweep the fast node with Up, then with Down
-* One transient holds each level for 5 ns, which settles the currents to DC at a single operating point. A DC sweep needed a gmin-stepped operating point at every level and cost five times as much, and a ramp reads the pump's output capacitance as mismatch.
+* One transient holds each level for 10 ns and needs a single operating point. A DC sweep needed a gmin-stepped operating point at every level and cost four times as much, and a ramp reads the pump's output capacitance as mismatch.
 echo "pump: Up, then Down, over the fast node"
 alterparam ringon = 0
 alterparam upforce = 1
@@ -118,7 +118,7 @@ alterparam dnforce = 1
 alterparam vhold = 0.7
 alterparam stair = 1
 reset
-tran 200p 95n 0 200p
+tran 200p 190n 0 200p
 wrdata sweep.txt v(vfast) i(Vsense) v(xpump.xp) v(xpump.suf) v(vdd) v(xpump.yn) v(xpump.sdf)
 destroy all
 
@@ -161,8 +161,8 @@ foreach step 8 4 2 1 0
   reset
   tran 20p 7n 0 20p
   meas tran start when v(clk)=0.9 rise=2
-  meas tran stop when v(clk)=0.9 rise=5
-  let mhz = 3/(stop - start)/1e6
+  meas tran stop when v(clk)=0.9 rise=4
+  let mhz = 2/(stop - start)/1e6
   echo "pump: band $band runs at $&mhz MHz"
   let error = abs(mhz - 1125)
   if error < $best_error
@@ -192,7 +192,7 @@ echo "ring_mhz = $best_mhz"
 
 * Pick the kv code as calibration does
 * Kv is measured at code 7 and the code is taken from the ring's geometric law, ratio 1.113 a code, toward 1810 MHz/V, the gain that puts the bandwidth 20 % high at N = 18.
-* Each run holds vfast at 0.85 V, steps it to 0.95 V at 6 ns and counts three cycles at each level. The ring follows the held node within a cycle, so the second count skips one edge after the step.
+* Each run holds vfast at 0.85 V, steps it to 0.95 V at 6 ns and times two cycles at each level. The ring follows the held node within a cycle, so the second count skips one edge after the step. Two cycles leave room for a ring that starts late or runs well below the target.
 alterparam vhold = 0.85
 alterparam kvstep = 0.1
 set code = 7
@@ -209,10 +209,10 @@ foreach pass 1 2
   reset
   tran 20p 12n 0 20p
   meas tran low_start when v(clk)=0.9 rise=2
-  meas tran low_stop when v(clk)=0.9 rise=5
+  meas tran low_stop when v(clk)=0.9 rise=4
   meas tran high_start when v(clk)=0.9 rise=2 td=6.1n
-  meas tran high_stop when v(clk)=0.9 rise=5 td=6.1n
-  let kv = (3/(high_stop - high_start) - 3/(low_stop - low_start))/0.1/1e6
+  meas tran high_stop when v(clk)=0.9 rise=4 td=6.1n
+  let kv = (2/(high_stop - high_start) - 2/(low_stop - low_start))/0.1/1e6
   set kv_value = "$&kv"
   destroy all
   echo "pump: kv code $code gives $kv_value MHz/V"

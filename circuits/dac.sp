@@ -121,8 +121,14 @@ Cw_bit_d7 bit_d7 vss 5f $ wire estimate
 
 * Decode rows and columns of the top four bits
 * Row 2 and column 2 are copies of d11 and d9 taken through a NOR like row 3 and column 3, so the
-* carries at 2048 and 3072 see the same edges.
-Xrow1 bit_b11 bit_b10 vss vss vdd vdd row1 sky130_fd_sc_hd__nand2_2
+* carries at 2048 and 3072 see the same edges. Row 1 is a NAND of kit devices whose series pull-down
+* sets how far its falling edge trails the column lines at the carry to 1024. With the kit's nand2_2
+* that carry dithered 0.7 to 1.5 LSB high at tt, ss and ff_hot, so keep its width with that row.
+XMrow1_up_a row1 bit_b11 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the pull-up of the kit's nand2_2
+XMrow1_up_b row1 bit_b10 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMrow1_up_a
+XMrow1_down_a row1 bit_b11 row1_stack vss sky130_fd_pr__nfet_01v8 w=1.45 l=0.15 ad=0.42 as=0.42 pd=3.48 ps=3.48 $ sets the carry at 1023, see above
+XMrow1_down_b row1_stack bit_b10 vss vss sky130_fd_pr__nfet_01v8 w=1.45 l=0.15 ad=0.42 as=0.42 pd=3.48 ps=3.48 $ as XMrow1_down_a
+Cw_row1_stack row1_stack vss 1f $ wire estimate
 Xrow2 bit_b11 vss vss vss vdd vdd row2 sky130_fd_sc_hd__nor2_4
 Xrow3 bit_b11 bit_b10 vss vss vdd vdd row3 sky130_fd_sc_hd__nor2_4
 Xcolumn1 bit_b9 bit_b8 vss vss vdd vdd column1 sky130_fd_sc_hd__nand2_2

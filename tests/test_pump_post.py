@@ -42,10 +42,10 @@ def sweep_currents(v, up_slope, down_slope):
 
 
 def write_sweep(path, up_slope=0.1, down_slope=-0.1):
-    """Staircase from 0.7 V in 50 mV steps of 5 ns under Up until 45 ns, then again under Down from 45 ns."""
-    t = np.arange(0.0, 95.0001e-9, 0.1e-9)
-    on_up = t < 45e-9
-    step = np.where(on_up, np.floor(t / 5e-9), np.clip(np.floor((t - 50e-9) / 5e-9), 0, 8))
+    """Staircase from 0.7 V in 50 mV steps of 10 ns under Up until 90 ns, then again under Down from 90 ns."""
+    t = np.arange(0.0, 190.0001e-9, 0.1e-9)
+    on_up = t < 90e-9
+    step = np.where(on_up, np.floor(t / 10e-9), np.clip(np.floor((t - 100e-9) / 10e-9), 0, 8))
     vfast = 0.7 + 0.05 * step
     up, down = sweep_currents(vfast, up_slope, down_slope)
     current = np.where(on_up, up, -down)

@@ -28,6 +28,8 @@ The `model` bench runs `benches/loop.py model`, which characterizes the blocks a
 
 The program starts the loop cold at N = 14 to 18 and prints the lock time, the bandwidth Kv·Icp·R/N/2π from the chosen band and `kv` code, and the chord count and Kv for each N. It then ramps the locked loop from -40 to 125 °C and back at 10 °C/ms, calibrated at each end, at N = 14 and 18, and counts losses of lock, new searches and calibration failures. For N = 16 it writes `OUT/loop.txt` for the jitter estimate.
 
+The jitter estimate in `benches/noise.py` then runs the ring open-loop at the band, `kv` code and DAC code that the model locked on at N = 16, which `loop.txt` carries. Twenty charge kicks into the first stage give the impulse sensitivity, two small currents into the gate lines give the ring's gain to each, and `.noise` at ten points of the cycle and at the bias point gives the sources. The decks whose figures the DAC's devices do not enter take `islow` from the DAC's operating point in `dac_output.txt`. `build/model/recoda_jitter` closes the loop around the sources and prints each one's share in ps rms. It is an estimate from simulated sensitivities and device noise, not a simulation of random noise.
+
 The `lock` bench gives the program the transistor loop's start and trajectory with `--compare START_FILE`. The model then starts in acquire at the same gear, band, `kv` and DAC code, with the fast node at the mid-rail, the PFD idle and `fb` late by the step at the first reference edge, and prints `model_error_pct`.
 
 ## Caveats
