@@ -6,7 +6,7 @@ BUILD := build
 SV := $(sort $(wildcard logic/*.sv))
 BENCHES := band drift dac pump sampler window divider buffer startup
 
-.PHONY: all lock build model test test-measure test-logic test-model test-jitter logic-bench signoff benches plots clean
+.PHONY: all lock build model test test-measure test-logic test-model test-jitter logic-bench signoff benches crossings plots clean
 
 all: lock
 
@@ -50,6 +50,19 @@ logic-bench: build
 benches:
 	for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt -j 1 || exit 1; \
+	done
+
+# Run the shortest block benches at the passive-against-transistor crossings
+CROSSING_BENCHES ?= sampler window dac drift divider pump startup
+CROSSINGS ?= ss_passive_low ff_passive_high
+crossings: build
+	@mkdir -p $(BUILD)/crossings
+	for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
+				--out $(BUILD)/crossings/$$bench.$$corner > $(BUILD)/crossings/$$bench.$$corner.log 2>&1; \
+			echo "crossings: $$bench at $$corner exit $$?"; \
+		done; \
 	done
 
 # Run the whole sign-off

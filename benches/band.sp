@@ -7,7 +7,7 @@ Vring_supply vdd vdd_ring 0
 * Oscillator core with its bias and mid-rail
 Xbias vdd 0 enable settle i_pump i_mid i_ring i_dac i_window vref bias
 Xmidrail vdd 0 i_mid vref vmid midrail
-Xring vdd_ring 0 i_ring islow vfast vmid band0 band1 band2 band3 band4 kv0 kv1 kv2 kv3 enable clk ring
+Xring vdd_ring 0 i_ring islow vfast vmid band0 band1 band2 band3 band4 kv0 kv1 kv2 kv3 ring_enable clk ring
 Xdac vdd 0 i_dac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 islow dac
 Cw_i_ring i_ring 0 15f
 Cw_i_dac i_dac 0 15f
@@ -71,8 +71,14 @@ Vd9 d9 0 0
 Vd10 d10 0 0
 Vd11 d11 0 0
 
-* Start every run from a kicked stage
-.ic v(xring.stage1)=0
+* Start the ring with a short disable pulse through a kit buffer
+* Kick the ring this way, not with an initial condition on a stage node. At ss with the DAC at
+* full scale that initial condition leads the operating point to a false solution, with the
+* return mirror pulled far down and the ring running at half its frequency.
+Vring_enable_reg ring_enable_reg 0 PULSE({vdd} 0 0.1n 0.05n 0.05n 0.2n 1)
+Xring_enable_buf ring_enable_reg 0 0 vdd vdd ring_enable sky130_fd_sc_hd__buf_1
+Cw_ring_enable ring_enable 0 5f
+
 * KLU runs this size of deck about a quarter faster than the default solver
 .options method=trap klu
 
@@ -148,11 +154,11 @@ foreach run 1 2 3 4 5 6 7 8 9
   end
 
   * Set the band of the run, or count it up every window in runs 1 and 2
-  * Each window holds a period and a half down to 330 MHz at DAC zero and 430 MHz at full
+  * Each window holds a period and a half down to 250 MHz at DAC zero and 430 MHz at full
   * scale, and each time step is a fiftieth of a period at the run's highest frequency.
   if $run < 3
     echo band sweep at DAC code $&code, run $run of 9
-    let band_window = 5n - 1n*($run - 1)
+    let band_window = 6.5n - 2.5n*($run - 1)
     let tran_step = 20p - 8p*($run - 1)
     let delay = band_start + band_window*1
     let width = band_window*1 - edge

@@ -40,7 +40,8 @@ RING_STEP_PS = 20
 PARK_NS = (0.2, 1.2)
 RING_SETTLE_NS = 12.0
 BAND_SETTLE_NS, BAND_COUNT_NS = 2.5, 4.0
-FAST_SETTLE_NS, KV_SETTLE_NS, FAST_COUNT_NS = 7.0, 3.0, 6.0
+FAST_SETTLE_NS, KV_SETTLE_NS = 7.0, 3.0
+LOW_COUNT_NS, HIGH_COUNT_NS = 10.0, 5.0
 POLE_WATCH_NS = 24.0
 SETTLED = 0.003
 SUPERPOSED = 0.005
@@ -189,6 +190,12 @@ Rdac islow 0 {resistance:.6g}
 XMdac_load dac_drain i_dac 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=64 mult=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Vdac_drain dac_drain 0 1.0
 """
+    # Take the operating point by gmin stepping. Plain Newton lands at ff_hot on a false solution of the kit's
+    # xhigh_po voltage coefficient, with the pair tails at tens of volts and the ring at 1.7 times its rate
+    body += """
+* operating point by gmin stepping
+.options noopiter
+"""
     body += f"""
 * fast node held through the loop filter at levels about the mid-rail's own
 Xfilter vfast vhold 0 filter
@@ -332,7 +339,10 @@ def ring_tables(decks, temperature, vmid, own, shape=None):
     for index, kv in enumerate(kv_codes):
         for offset in (-FAST_SWING, FAST_SWING)[::1 - 2 * (index % 2)]:
             settle = KV_SETTLE_NS if offset == schedule.windows[-1]["offset"] else FAST_SETTLE_NS
-            schedule.add(f"kv {kv} {offset:+.2f}", settle + FAST_COUNT_NS, MID_BAND, kv, offset, settle)
+            # The low point counts longer, because the ring runs near 300 MHz there at high kv codes when slow
+            # and cold
+            count = LOW_COUNT_NS if offset < 0 else HIGH_COUNT_NS
+            schedule.add(f"kv {kv} {offset:+.2f}", settle + count, MID_BAND, kv, offset, settle)
     stop = schedule.time
     levels = {}
     levels.update(stepping_bits("band", 5, schedule.steps("band")))

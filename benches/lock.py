@@ -40,6 +40,9 @@ CYCLE_CAP = 800
 CHECK_CYCLES = 10
 CHECK_STEP_PS = 50.0
 SETTLE_NS = 150.0
+PROBE_NS, PROBE_WINDOW_NS = 40.0, 20.0
+PROBE_ROUNDS = 3
+PROBE_CLOSE_CODES = 1.0
 RELEASE_NS = 6.0
 ACQUIRE, TRACK = 1, 2
 
@@ -708,17 +711,8 @@ def cpu_seconds():
 
 
 # Check run: the whole loop on transistors, early then late, from a settled ring
-def check_run(spice, env, fit, figures):
-    band, kv, preset = fit["band"], fit["kv"], figures["locked_preset"]
-    rest_offset = figures["mean_offset_ps"] * 1e-12
-    work = env["dir"]
+def check_deck(env, name, vvp, band, code, kv, source_delay):
     vdd = env["vdd"]
-    source_delay = 2.0
-    settle_stop = source_delay * 1e-9 + (math.ceil((SETTLE_NS - source_delay) / (T_REF * 1e9)) - 0.25) * T_REF
-    code = int(round(preset / 256))
-    log(f"check run: band {band}, kv {kv}, accumulator preset {preset / 256:.3f} codes from the settling run")
-    vvp = build_controller(work, "check", band, code, kv, TRACK, FINEST_GEAR, live_ns=settle_stop * 1e9 + 0.01,
-                           cap=2 * CHECK_CYCLES + 4, preset=preset, hold=True)
     body = f"""* recoda transistor loop with the controller
 .include {env['header']}
 .include {env['netlist']}
@@ -739,9 +733,66 @@ Cw_out out 0 200f
     body += initial_levels(levels(band, code, kv), vdd)
     body += ".ic v(xpll.xring.stage1)=0\n.options method=trap\n"
     body += f".save {' '.join(CHECK_VECTORS)}\n.tran 5p 1u 0 20p\n.end\n"
-    deck = work / "check.sp"
+    deck = env["dir"] / f"{name}.sp"
     deck.write_text(body)
+    return deck
+
+
+def probe_round(spice, env, fit, figures, trials, source_delay=2.0):
+    """One probe of the transistor ring, pump held; returns the preset for the next round and its shift."""
+    band, kv = fit["band"], fit["kv"]
+    preset = trials[-1]["next"] if trials else figures["locked_preset"]
+    code = int(round(preset / 256))
+    name = f"probe{len(trials) + 1}"
+    vvp = build_controller(env["dir"], name, band, code, kv, TRACK, FINEST_GEAR, live_ns=1e6,
+                           cap=2 * CHECK_CYCLES + 4, preset=preset, hold=True)
+    deck = check_deck(env, name, vvp, band, code, kv, source_delay)
+    spice.load(deck, name)
+
+    # Measure the ring from the operating point of the code
+    stop = PROBE_NS * 1e-9
+    spice.run_until(stop, name)
+    data = spice.write(f"{name}.txt", ["v(xpll.clk)", "v(xpll.vfast)", "v(xpll.vmid)"])
+    edges = measure.crossings(*data["v(xpll.clk)"], env["vdd"] / 2)
+    start = stop - PROBE_WINDOW_NS * 1e-9
+    frequency = window_frequency(edges, start, stop)
+    t_fast, v_fast = data["v(xpll.vfast)"]
+    _, v_mid = data["v(xpll.vmid)"]
+    held = window_mean(t_fast, v_fast - v_mid, start, stop)
+
+    # Move the preset so that the ring, with the fast node back at its settled offset, runs at the target
+    # A second round takes the gain per code from the two probes, since the
+    # fitted one comes from a step that had not fully settled.
+    wanted = TARGET_HZ + fit["kv_hz_per_v"] * (held - figures.get("fast_offset_v", held))
+    per_code = fit["per_code"]
+    if trials and trials[-1]["preset"] != preset:
+        measured = (frequency - trials[-1]["f"]) / ((preset - trials[-1]["preset"]) / 256)
+        if measured > 0:
+            per_code = measured
+    shift = (wanted - frequency) / per_code
+    log(f"check probe {len(trials) + 1}: code {preset / 256:.2f}, ring at {frequency / 1e6:.3f} MHz with the "
+        f"fast node held at {held * 1e3:+.2f} mV, {wanted / 1e6:.3f} MHz wanted, "
+        f"{per_code / 1e3:.1f} kHz a code, shift {shift:+.2f} codes")
+    print(f"check_probe{len(trials) + 1}_error_ppm = {(frequency / wanted - 1) * 1e6:.1f}")
+    following = int(min(max(round(preset + shift * 256), 0), (CODES - 1) * 256))
+    return {"preset": preset, "f": frequency, "shift": shift, "next": following}
+
+
+def check_run(spice, env, fit, figures):
+    band, kv = fit["band"], fit["kv"]
+    rest_offset = figures["mean_offset_ps"] * 1e-12
+    work = env["dir"]
+    vdd = env["vdd"]
+    source_delay = 2.0
+    settle_stop = source_delay * 1e-9 + (math.ceil((SETTLE_NS - source_delay) / (T_REF * 1e9)) - 0.25) * T_REF
     started = cpu_seconds()
+    preset = figures["check_preset"]
+    code = int(round(preset / 256))
+    log(f"check run: band {band}, kv {kv}, accumulator preset {preset / 256:.3f} codes, "
+        f"{figures['locked_preset'] / 256:.3f} in the settling run")
+    vvp = build_controller(work, "check", band, code, kv, TRACK, FINEST_GEAR, live_ns=settle_stop * 1e9 + 0.01,
+                           cap=2 * CHECK_CYCLES + 4, preset=preset, hold=True)
+    deck = check_deck(env, "check", vvp, band, code, kv, source_delay)
     spice.load(deck, "check")
 
     # Settle the ring with the pump held and the DAC dithering about the preset, stopping in a low half of the reference
@@ -783,6 +834,9 @@ Cw_out out 0 200f
         period = float(np.mean(np.diff(recent)))
         upcoming = recent[-1] + period * np.arange(1, 4)
         target_fb = upcoming[upcoming > now + 0.1 * T_REF][0]
+        # Fail on a feedback edge that the live pump would meet before the first reference edge
+        if upcoming[(upcoming > now) & (upcoming < target_fb)].size:
+            raise SystemExit(f"lock: a feedback edge falls before the {name} check's first reference edge")
         target_ref = target_fb - offset
         spice.command(reference_pulse(vdd, target_ref - driver_delay))
         stop = target_ref + (CHECK_CYCLES - 0.25) * T_REF
@@ -854,6 +908,10 @@ def stage(name, env, tables, step_ps=STEP_PS, code_offset=0):
         figures, result = settling_run(spice, env, state["fit"], step_ps, code_offset)
         state["figures"] = figures
         state["result"] = result
+    elif name == "probe":
+        trials = state.setdefault("probes", [])
+        trials.append(probe_round(spice, env, state["fit"], state["figures"], trials))
+        state["figures"]["check_preset"] = trials[-1]["next"]
     elif name == "check":
         fit = state["fit"]
         figures = state["figures"]
@@ -880,7 +938,12 @@ def run(env, tables, step_ps=STEP_PS, code_offset=0):
                      SIGNOFF_DIR=str(work), SIGNOFF_VDD=str(env["vdd"]), SIGNOFF_CORNER=str(env["corner"]),
                      SIGNOFF_TEMP=str(env["temperature"]))
     total = 0.0
-    for name in ("fit", "settling", "check"):
+    stages = ["fit", "settling"] + ["probe"] * PROBE_ROUNDS + ["check"]
+    for name in stages:
+        state = json.loads(state_path.read_text()) if state_path.exists() else {}
+        # Skip a second probe once the first landed close to the wanted frequency
+        if name == "probe" and state.get("probes") and abs(state["probes"][-1]["shift"]) < PROBE_CLOSE_CODES:
+            continue
         log(f"{name} run")
         sys.stdout.flush()
         started = child_cpu_seconds()
@@ -889,7 +952,8 @@ def run(env, tables, step_ps=STEP_PS, code_offset=0):
         result = subprocess.run(command, env=variables)
         cpu = child_cpu_seconds() - started
         total += cpu
-        print(f"{name}_run_cpu_s = {cpu:.1f}", flush=True)
+        label = f"probe{len(state.get('probes', [])) + 1}" if name == "probe" else name
+        print(f"{label}_run_cpu_s = {cpu:.1f}", flush=True)
         if result.returncode != 0:
             raise SystemExit(f"lock: the {name} run failed")
         state = json.loads(state_path.read_text())
@@ -901,7 +965,7 @@ def run(env, tables, step_ps=STEP_PS, code_offset=0):
 
 def main():
     parser = argparse.ArgumentParser(description="Recoda loop from a 500 ps phase step")
-    parser.add_argument("--stage", choices=["fit", "settling", "check"], help="run one stage in this process")
+    parser.add_argument("--stage", choices=["fit", "settling", "probe", "check"], help="run one stage in this process")
     parser.add_argument("--tables", type=Path, required=True, help="characterization folder at this corner")
     parser.add_argument("--step-ps", type=float, default=STEP_PS, help="phase step of the settling run, fb late")
     parser.add_argument("--code-offset", type=int, default=0, help="DAC preset away from the fitted code")

@@ -49,6 +49,7 @@ module lock_top #(
     logic        program_clock = 1'b0;
     logic        released = 1'b0;
     logic        live = 1'b0;
+    logic        pump_live = 1'b0;
     logic        rst_n = 1'b0;
     logic        enable = 1'b0;
     logic        reg_write = 1'b0;
@@ -112,7 +113,7 @@ module lock_top #(
     logic [11:0] dac_out;
     assign bias_enable   = programming ? 1'b1 : ctl_bias_enable;
     assign settle        = programming ? 1'b0 : ctl_settle;
-    assign pump_enable   = live ? ctl_pump_enable : 1'b0;
+    assign pump_enable   = (live || pump_live) ? ctl_pump_enable : 1'b0;
     assign ring_enable   = programming ? 1'b1 : ctl_ring_enable;
     assign counter_reset = released ? ctl_counter_reset : 1'b1;
     assign force_up      = live ? ctl_force_up : 1'b0;
@@ -175,6 +176,13 @@ module lock_top #(
     // Release the divider at a fixed time, independent of the reference
     initial begin
         #(RELEASE_NS) released = 1'b1;
+    end
+
+    // Enable the pump at LIVE_NS when the code was held
+    // The PFD acts on the first live reference edge itself, so a pump enabled
+    // by that edge would give the first cycle of the check no correction.
+    initial if (HOLD_CODE != 0) begin
+        #(LIVE_NS) pump_live = 1'b1;
     end
 
     // Go live at the first reference edge after LIVE_NS

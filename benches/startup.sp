@@ -63,7 +63,8 @@ Cw_settle_mid settle_mid 0 5f
 Xsettle_inv2 settle_mid 0 0 vdd vdd settle sky130_fd_sc_hd__inv_2
 Cw_settle settle 0 10f
 
-.options method=trap
+* KLU runs this size of deck faster than the default solver
+.options method=trap klu
 
 .control
 set num_threads=1

@@ -34,7 +34,7 @@ Cw_clk clk vss 15f
 Cw_vfast vfast vss 10f
 Cw_vmid vmid vss 10f
 Cw_vref vref vss 10f
-Cw_islow islow vss 10f
+Cw_islow islow vss 15f
 Cw_up up vss 3f
 Cw_upb upb vss 3f
 Cw_dn dn vss 3f
@@ -42,7 +42,7 @@ Cw_dnb dnb vss 3f
 Cw_pclk pclk vss 5f
 Cw_mc mc vss 5f
 Cw_i_ring i_ring vss 10f
-Cw_i_dac i_dac vss 10f
+Cw_i_dac i_dac vss 15f
 Cw_i_pump i_pump vss 10f
 Cw_i_mid i_mid vss 10f
 Cw_i_window i_window vss 10f

@@ -12,12 +12,36 @@ Operation
 ---------
 
 After ``enable`` the controller holds the bias filters shorted for 64
-reference cycles, then searches the 32 bands with the pump off and the DAC at
-mid code. It then turns the pump on and acquires with a geared integrator,
-which starts at 4 DAC steps and halves its step at every early/late reversal
-down to 1/64 step. Lock is asserted after 64 cycles at the finest gear with no
-window flag. In lock the proportional path holds the phase and the integral
-path carries the frequency error, so the fast node stays near 0.9 V.
+reference cycles (settle), then searches the 32 bands with the pump off, the
+fast node on the mid-rail and the DAC at mid code. The search makes five binary
+comparisons and one more on the neighbouring band across the target, and keeps
+the nearer count. The first three count ``fb`` for 32 reference cycles and the
+last three for 64, each after 8 cycles to settle.
+
+In the gain state the controller then forces the PFD's Up output on for 128
+cycles and its Down output for 128, each after 8 to settle, so the fast node
+sits at ``vmid`` ± 150 mV. The difference of the two counts is the chord of
+the tuning curve over 0.3 V, and the controller picks the ``kv`` code whose
+chord lies nearest the target count (register 6). Each code step changes Kv by
+about ×1.11.
+
+It then turns the pump on and acquires with a geared integrator. The
+integrator holds its code for 32 cycles while the proportional path pulls the
+phase in, then starts at 4 DAC steps and halves its step at every early/late
+reversal down to 1/64 step. Lock is asserted after 64 cycles at the finest gear
+with no window flag. In lock the proportional path holds the phase and the
+integral path carries the frequency error, so the fast node stays near 0.9 V.
+
+If the DAC stays at a rail for 256 cycles in acquire, the controller moves one
+band toward the rail, keeps the code at the rail, restarts at 4 DAC steps with
+the 32-cycle hold, and tries once more. A second rail, or 4096 cycles in
+acquire without lock, ends in calibration failure, where the loop keeps
+running on the nearest band with ``lock`` low. A target that no band reaches
+from the search's mid-code start ends there too. In track, window flags in 24
+of the last 32 cycles or 256 cycles at a rail send the controller back to the
+search. A run of 8 same-sign decisions during which the window has flagged
+raises the step to one DAC step until the next reversal. A watchdog on ``fb``
+clears ``lock`` when 4 ``fb`` edges pass without a reference edge.
 
 Ports
 -----
@@ -43,14 +67,18 @@ Ports
    * - ``bias_enable``, ``settle``, ``pump_enable``, ``ring_enable``, ``counter_reset``
      - in
      - from the controller
-   * - ``s0`` to ``s2``, ``band0`` to ``band4``, ``d0`` to ``d9``
+   * - ``force_up``, ``force_dn``
      - in
-     - swallow count, band and DAC code from the controller
+     - hold the PFD's Up or Down output on for the Kv count
+   * - ``s0`` to ``s2``, ``band0`` to ``band4``, ``kv0`` to ``kv3``, ``d0`` to ``d11``
+     - in
+     - swallow count, band, Kv code and DAC code from the controller
 
 Controller registers
 --------------------
 
-Registers are written at the rising edge of the reference with ``reg_write``.
+Registers are written at the rising edge of the reference with ``reg_write``
+and reset asynchronously.
 
 .. list-table::
    :header-rows: 1
@@ -61,36 +89,51 @@ Registers are written at the rising edge of the reference with ``reg_write``.
      - Reset
    * - 0
      - read/write
-     - [2:0] S, [5:4] start state (0 normal, 1 acquire, 2 track), [8] band override enable
+     - [2:0] S, [5:4] start state (0 normal, 1 acquire, 2 track), [8] band override, [9] Kv override
      - 0x0002
    * - 1
      - read/write
-     - [4:0] band override
+     - [4:0] band for the override and preset starts
      - 16
    * - 2
      - read/write
-     - accumulator preset [15:0]
-     - 0x0000
+     - [3:0] Kv code for the override and preset starts
+     - 7
    * - 3
      - read/write
-     - [1:0] accumulator preset [17:16]
-     - 0x0002
+     - accumulator preset [15:0]
+     - 0x0000
    * - 4
+     - read/write
+     - [3:0] accumulator preset [19:16]
+     - 0x8
+   * - 5
      - read/write
      - [3:0] starting gear of acquire (0 is 4 DAC steps, 8 is 1/64 step)
      - 0
+   * - 6
+     - read/write
+     - [7:0] target chord count of the gain state
+     - 52
    * - 8
      - read
-     - [0] lock, [1] calibration failure, [6:4] state, [11:8] gear
+     - [0] lock, [1] calibration failure, [2] rail retry used, [6:4] state, [11:8] gear
      -
    * - 9
      - read
-     - [9:0] DAC code
+     - [11:0] DAC code
      -
    * - 10
      - read
-     - [4:0] band
+     - [4:0] band, [11:8] Kv code
      -
+   * - 11
+     - read
+     - [8:0] last chord count
+     -
+
+The states read in register 8 are reset (0), settle (1), search (2), gain (3),
+acquire (4), track (5) and failure (6).
 
 A change of S outside reset restarts the band search from its first
 comparison, and the counter receives the new S only then. A write of S in the

@@ -7,44 +7,52 @@ a 2 Gb/s link. A 62.5 MHz reference and an integer divide of N = 14 + S
 
 The loop is hybrid. A tristate PFD drives a proportional charge pump, whose
 current flows through a 1.5 kΩ resistor into the fast control node of a
-three-stage ring oscillator. The pump integrates nothing, so its Up/Down
-mismatch shows up as reference spur and never as phase offset. The pump current
-is 150 mV across resistors of the filter resistor's own kind, and its output
-devices are regulated cascodes with compensated amplifiers, so the match holds
-over the 0.75 to 1.05 V that the fast node may take. A sense-amplifier flop
-decides early or late at every reference edge, and a digital integrator in the
-controller steers a 10-bit current DAC into the ring's slow control. A 5-bit
-band bank sets the range.
+three-stage ring oscillator. The resistor's other end is the mid-rail `vmid`,
+0.9 V from a PNP bandgap, and the ring's fast pair compares `vfast` with `vmid`
+itself. The pump integrates nothing, so its Up/Down mismatch shows up as
+reference spur and never as phase offset. The pump current is 150 mV from the
+same bandgap across a resistor of the filter resistor's own kind, and its
+output devices are regulated cascodes with compensated amplifiers, so the
+match holds over the 0.75 to 1.05 V that the fast node may take.
+
+A sense-amplifier flop decides early or late at every reference edge, and a
+geared digital integrator in the controller steers a 12-bit current-steering
+DAC into the ring's slow control, through a delta-sigma modulator on the low
+8 bits of a 20-bit accumulator. A 5-bit band bank sets the range, and a 4-bit
+Kv code, set after the band search from two counts with the PFD forced up and
+down, holds the loop bandwidth near 2 MHz over process, supply and temperature.
 
 ## Block diagram
 
 ```
  ref ──┬─► pfd ──up/dn──► pump ──► vfast ──┬──► ring ──clk──┬──► buffer ──► serializer
-       │                     filter R ─► vmid (midrail)     │
-       ├─► sampler ─early─► controller ─dac[9:0]─► dac ─islow┘
-       ├─► window ──flag──►     │  band[4:0] ──────────────► ring
+       │                     filter R ─► vmid (midrail) ◄─ vref (bias)
+       ├─► sampler ─early─► controller ─dac[11:0]─► dac ─islow┘
+       ├─► window ──flag──►     │  band[4:0], kv[3:0] ──────► ring
+       │                        ├─ force_up/force_dn ──────► pfd
        │                        └─ s[2:0] ─► counter ◄─mc─► prescaler ◄── clk
        └──────────────── fb ◄── counter
 ```
 
-| Block | File | Function |
-|---|---|---|
-| bias | `circuits/bias.sp` | beta multiplier with start-up, 150 mV V/R pump reference, filtered mirror gate lines |
-| midrail | `circuits/midrail.sp` | 0.9 V replica that sinks and sources the pump current |
-| pfd | `circuits/pfd.sp` | tristate PFD |
-| pump | `circuits/pump.sp` | current-steering pump with regulated cascodes |
-| filter | `circuits/filter.sp` | 1.5 kΩ and 1 pF on the fast node |
-| sampler | `circuits/sampler.sp` | early/late sense-amplifier flop |
-| window | `circuits/window.sp` | flags a phase error over about 75 ps |
-| ring | `circuits/ring.sp` | three-stage ring, band bank, slow RC, level restorer |
-| dac | `circuits/dac.sp` | 10-bit binary current DAC |
-| prescaler | `circuits/prescaler.sp` | TSPC divide by 2 or 3 |
-| counter | `circuits/counter.sp` | program and swallow counters from kit cells |
-| buffer | `circuits/buffer.sp` | inverter chain into the serializer load |
-| controller | `logic/recoda_controller.sv` | sequencer, band search, geared integrator, lock detection, registers |
+| Block | File | Ports | Function |
+|---|---|---|---|
+| bias | `circuits/bias.sp` | vdd vss enable settle i_pump i_mid i_ring i_dac i_window vref | beta multiplier with start-up, PNP bandgap giving `vref` = 0.9 V and the 150 mV pump reference, filtered mirror outputs |
+| midrail | `circuits/midrail.sp` | vdd vss i_mid vref vmid | buffers `vref`, sinks and sources the pump current |
+| pfd | `circuits/pfd.sp` | vdd vss ref fb force_up force_dn up upb dn dnb | tristate PFD with forced outputs for the Kv count |
+| pump | `circuits/pump.sp` | vdd vss i_pump enable up upb dn dnb vfast | current-steering pump with regulated cascodes |
+| filter | `circuits/filter.sp` | vfast vmid vss | 1.5 kΩ and 1 pF from kit resistors and MIM |
+| sampler | `circuits/sampler.sp` | vdd vss ref fb early | early/late sense-amplifier flop |
+| window | `circuits/window.sp` | vdd vss i_window ref fb flag | flags a phase error over about 75 ps (poly RC delay, `i_window` unused) |
+| ring | `circuits/ring.sp` | vdd vss i_ring islow vfast vmid band0..band4 kv0..kv3 enable clk | three-stage ring, band bank, Kv slices, slow RC, level restorer |
+| dac | `circuits/dac.sp` | vdd vss i_dac d0..d11 islow | 12-bit current-steering DAC, unary top bits |
+| prescaler | `circuits/prescaler.sp` | vdd vss clk mc pclk | TSPC divide by 2 or 3 |
+| counter | `circuits/counter.sp` | vdd vss pclk s0 s1 s2 reset mc fb | program and swallow counters from kit cells |
+| buffer | `circuits/buffer.sp` | vdd vss clk out | inverter chain into the serializer load |
+| controller | `logic/recoda_controller.sv` | see the datasheet | sequencer, band search, Kv count, geared integrator, lock detection, registers |
 
-`circuits/pll.sp` joins the blocks. The datasheet (`doc/datasheet.rst`) holds
-the ports, the register map and every figure by corner.
+`circuits/pll.sp` joins the blocks with estimated wire loads. The datasheet
+(`doc/datasheet.rst`) holds the register map, the start-up sequence and the
+block figures that no row holds.
 
 ## Results
 
@@ -105,16 +113,18 @@ Two commands do the whole set-up:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the controller and runs the transistor loop at the typical corner (`signoff sim signoff/recoda.toml lock --corner tt`) |
-| `make test` | runs the measurement tests (pytest) and the controller's lint, synthesis check and self-checking testbench (Icarus) |
+| `make` | builds the controller and the loop model, and runs the lock bench at the typical corner (`signoff sim signoff/recoda.toml lock --corner tt`) |
+| `make test` | runs the measurement tests (pytest), the controller's lint, synthesis check and Icarus testbench, the loop model's tests and the jitter estimate's self-tests |
 
 Other targets:
 
 | Command | What it does |
 |---|---|
+| `make logic-bench` | runs the controller in Verilator around the loop model (bench `logic`) |
 | `make benches` | runs every block bench once at the typical corner |
-| `make signoff` | runs `signoff run signoff/recoda.toml`, every bench at every corner with the mismatch samples |
-| `make plots` | redraws the datasheet plots from a band bench run and a lock bench run |
+| `make signoff` | runs `signoff run` on both configurations, every bench at every corner with the mismatch samples |
+| `make crossings` | runs the shortest block benches at the passive-against-transistor crossings, outside CI |
+| `make plots` | redraws the tuning and lock plots from a band bench run and a lock bench run |
 
 `.ci/run` installs the packages, builds, runs `make test`, runs `signoff run`
 on every configuration in `signoff/`, and prints `signoff/pending`.
