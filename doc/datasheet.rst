@@ -144,7 +144,9 @@ Figures
 
 The figures of every row by corner, with the run that made each, are in the
 results table of the README. The block figures below are the ones that no row
-holds.
+holds. They come from the schematic (transistors with junction areas and
+estimated wire loads) through ``signoff sim`` at each corner, except where a
+line says model.
 
 .. list-table::
    :header-rows: 1
@@ -153,75 +155,187 @@ holds.
      - tt
      - ss
      - ff
+     - ss_cold
+     - ff_hot
      - Run
-   * - Ring gain on the fast node near 1 GHz (MHz/V)
-     - 1406
-     - 691
-     - 2120
+   * - Kv at the code nearest 1.34 GHz/V (GHz/V)
+     - 1.373
+     - 1.387
+     - 1.333
+     - 1.396
+     - 1.272
      - band bench
-   * - DAC step at the band and code for 1 GHz (ppm of frequency)
-     - 185
-     - 119
-     - 225
-     - lock bench oscillator fit, with the DAC's DC step of 62 to 64 nA
-   * - Pump current (µA)
-     - 97.7
-     - 83.2
-     - 119.2
+   * - Kv at codes 0 and 15 (GHz/V)
+     - 0.715, 3.695
+     - 0.463, 2.345
+     - 0.968, 5.009
+     - 0.762, 3.453
+     - 0.410, 2.157
+     - band bench, before its enable kick
+   * - DAC step at the rest band (ppm of frequency)
+     - 151.9
+     - 124.1
+     - 177.8
+     - 132.2
+     - 112.0
+     - band bench
+   * - Ring drift at a fixed band and code over -40 to 125 °C (%)
+     - 12.8
+     - 8.8
+     - 20.0
+     - 8.8
+     - 16.2
+     - drift bench
+   * - Bandgap ``vref`` (V)
+     - 0.9006
+     - 0.8980
+     - 0.8975
+     - 0.8981
+     - 0.8999
+     - DC operating point of bias and mid-rail
+   * - Pump reference Icp·R (mV)
+     - 150.2
+     - 149.7
+     - 149.6
+     - 149.7
+     - 150.0
+     - DC operating point of bias and mid-rail
+   * - PFD reset pulse, Up and Down (ps)
+     - 209, 208
+     - 269, 271
+     - 156, 157
+     - 278, 272
+     - 205, 203
      - pump bench, nominal
-   * - Pump's own net charge in lock (fC)
-     - +0.06
-     - -0.15
-     - -0.44
+   * - Pump's own net charge a cycle (fC)
+     - 0.04
+     - 1.08
+     - 0.13
+     - 0.17
+     - 1.17
      - pump bench, nominal
-   * - Sampler skew, nominal (ps)
-     - -1.0
-     - -1.1
-     - -0.7
-     - sampler bench
    * - Feedback high time over S = 0 to 4 (ns)
      - 8.06 to 9.20
      - 8.07 to 9.21
      - 8.04 to 9.18
+     - 8.10 to 9.24
+     - 8.03 to 9.17
      - divider bench
-   * - Buffer power (mW)
-     - 1.35 to 1.39
-     - 1.23 to 1.28
-     - 1.47 to 1.54
-     - buffer bench, 20 samples
-   * - Fast-node rest point in lock (V)
-     - 0.902
-     - 0.859
-     - 0.946
-     - lock bench, settling run
+   * - Lock time, worst over N (µs)
+     - 16.08
+     - 17.74
+     - 15.42
+     - 131
+     - 17.97
+     - model bench (model)
+   * - Loop bandwidth over N (MHz)
+     - 1.90 to 2.11
+     - 1.95 to 2.17
+     - 2.03
+     - 1.89 to 2.11
+     - 1.90 to 2.12
+     - model bench (model)
+
+The mid-rail holds ``vmid`` within 7.3 mV of ``vref`` at every corner 38 ns
+after it starts to sink or source 110 µA, and within -5.0 to +1.6 mV over 10
+mismatch samples at tt. The bias block draws 210 µW and the mid-rail 156 µW
+at tt. The ring draws 3.3 mW at mid code at tt against its 3.0 mW budget.
+
+Jitter estimate
+---------------
+
+The integrated jitter from 10 kHz to 31 MHz is an estimate from the loop
+model, built from ``.noise`` of every block at its operating point and the
+ring's impulse sensitivity from charge kicks in one transient. No figure here
+comes from a noiseless transient. The table gives each source's share in ps rms
+from the model bench at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss
+     - ff
+     - ss_cold
+     - ff_hot
+     - Budget
+   * - Ring stages
+     - 3.7
+     - 3.4
+     - 4.9
+     - 6.0
+     - 3.0
+     - 3.5 (ring devices)
+   * - Ring's own mirrors
+     - 20.1
+     - 17.8
+     - 26.7
+     - 29.7
+     - 12.2
+     -
+   * - Fast node
+     - 1.1
+     - 1.3
+     - 0.8
+     - 1.0
+     -
+     - 2.0
+   * - Bias and DAC current
+     - 4.6
+     - 4.5
+     - 5.9
+     - 5.7
+     - 3.1 (DAC)
+     - 1.5
+   * - Integral path
+     - 0.9
+     - 1.0
+     - 1.3
+     - 1.2
+     -
+     - 1.5
+   * - Reference, PFD and divider
+     - 0.06
+     - 0.06
+     - 0.05
+     - 0.05
+     -
+     - 1.5
+   * - Total
+     - 21.0
+     - 18.7
+     - 27.9
+     - 30.8
+     - 13.1
+     - 4.8
+
+The tt and ff_hot columns come from the model bench after its ring decks took
+their operating point by gmin stepping, the others from the run before that
+change, whose tt total was 20.9 ps. The ff_hot run printed only the three
+largest shares. The plot below is the tt estimate by source.
+
+.. image:: phase_noise.png
 
 Lock bench
 ----------
 
-A transistor run of the whole loop from the 500 ps step to the end of the lock
-run takes about 300 reference cycles (4.7 µs at tt), which would take about
-80 CPU minutes at the measured rate of about 1000 CPU seconds per simulated
-microsecond (a 0.2 µs run at tt took 223 CPU seconds). The lock bench therefore uses the specification's two-run form at
-every corner:
+The lock bench's two runs are described in the README. As it stands it needs
+about 80 CPU minutes a corner (characterization 4.5, fit 7, settling 25 to 28,
+probes of the starting code 8 and the check 33 to 38), so it stops at its
+45-minute limit in CI and prints no row there. A development run at tt, outside
+``signoff sim`` and on the blocks of that afternoon, settled with a lock error
+of 9.39 ps, a static phase error of 4.97 ps and the fast node within 0.897 to
+0.901 V over the 100 cycles after lock (fitted oscillator). Its check run on
+transistors counted 16 ring cycles in all 27 feedback periods, had one
+wrong-sign cycle (the pump turned on at the first early edge, a bench fault now
+fixed and not yet run) and drifted 89.8 ps a cycle, because the fit placed the
+transistor ring 0.6 % slow. The loop drew 5.94 mW.
 
-* The settling run keeps the bias, mid-rail, PFD, pump, filter, sampler,
-  window and DAC on transistors and the controller in Icarus, and replaces the
-  ring, prescaler and counter with an oscillator and divider fitted at that
-  corner to the transistor ring. The fit takes the frequency at the chosen band
-  and code, its slope with the DAC current, and a parabola of frequency against
-  the fast node through its two rails and its rest point. The ring's slow pole
-  is taken as its 3 MHz design value. The lock, phase-error and fast-node
-  figures come from this run.
-* The check run puts the whole loop on transistors for ten reference cycles,
-  started at the settled band and code with the feedback 50 ps late. It counts
-  the ring cycles in every feedback period and compares the sign of every
-  sampler decision and fast-node push with the sign of the offset. The power
-  figure comes from this run.
-
-The plot below is the settling run at tt (schematic, with the oscillator and
-dividers fitted at tt), from the lock bench run that settled after 293 cycles.
-The tuning plot is the band bench at tt (schematic). Both were drawn by
-``tools/plots.py`` (``make plots``) from those runs' folders.
+The plots below are from the first revision of the loop (10-bit DAC, no Kv
+code): its settling run at tt, which settled after 293 cycles, and the band
+bench at tt. They are kept until the second revision's settling run
+completes. Both were drawn by ``tools/plots.py`` (``make plots``).
 
 .. image:: lock_transient.png
 
@@ -230,21 +344,22 @@ The tuning plot is the band bench at tt (schematic). Both were drawn by
 Known limits
 ------------
 
-* The ring's gain on the fast node is 691 MHz/V at ss and 2120 MHz/V at ff,
-  outside the 1.34 GHz/V ±30 % that holds the bandwidth, so the bandwidth rows
-  of the loop model are expected to fail when the model is built. The high gain
-  at ff also makes the reference spur with the feedback 40 ps off miss
-  -35 dBc in 3 of 10 samples.
-* The DAC step is about 100 to 360 ppm of frequency over corners and bands,
-  against 100 ppm in the plan, and the DAC covers 10 to 37 % of frequency.
-* At a fixed band and code the ring drifts 12.5 % over temperature and supply
-  at tt, far more than the DAC range left after a search. A large temperature
-  swing after lock sends the controller back to search.
-* The mid-rail adds about 46 nV/√Hz at 1 MHz to the fast node, against a
-  10 nV/√Hz share in the jitter budget.
-* The PFD's reset pulse is 149 ps at ff and 251 ps at ss.
-* The ring's clock duty spreads by about ±2 % at ff under mismatch. The buffer
-  offsets the ring's mean, which leaves about 0.5 % of margin on the duty row.
-* A 1.26 MHz frequency step in track loses lock in the controller testbench's
-  loop model, and the loop searches again. A 1.0 MHz step keeps lock.
-* The crossings (ss at -40 °C, ff at 125 °C and 1.71 V) have not been run.
+* The ring's own mirrors set the jitter estimate at 13 to 31 ps against
+  10 ps, because their gate lines are not filtered.
+* The bands at mid code do not reach 1125 MHz at ss and ss_cold or come down
+  to 875 MHz at ff_hot, so the DAC must carry the rest, N = 18 does not lock
+  at ss_cold, and the output duty cannot be measured there.
+* The drift margin is negative at ff and ff_hot (-1.3 and -0.6 %), because the
+  bias currents rise 33 to 54 % from -40 to 125 °C.
+* With the pump fully on, the fast node sits on 0.75 or 1.05 V by the plan's
+  own arithmetic, so small offsets fail the own rows at ss, ff and ss_cold.
+* The DAC's dither error is 2.26 LSB at ss_cold, and each cell's error follows
+  the skew of its code line.
+* The PFD's reset pulse is 269 to 278 ps at ss and ss_cold and 156 ps at ff.
+* After a rail exit the loop can lock 0 to 5.5 % from the rail, so a later
+  drift sends track back to search. This is a limit of preset starts.
+* A cold start whose target lies beyond the DAC's reach from the search's
+  mid-code start ends in calibration failure.
+* The band bench starts the ring with a pulse on its enable, which disturbs
+  the bias for about 10 ns and reads band 0 at DAC zero high at ss and
+  ss_cold.

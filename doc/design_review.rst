@@ -206,7 +206,7 @@ First transistor loop
      - Current-steering DAC cells with a dump node at ``islow``'s level,
        cascoded sources, unary top bits and a large gate-line capacitor.
      - Own row ``dac_dither`` (DAC bench ``dither_error_lsb``) at every
-       corner; lock bench.
+       corner, pending at ss_cold (2.26 LSB); lock bench, pending.
    * - RV-2
      - high
      - The lock run ended 20 cycles after the fourth reversal at the finest
@@ -214,7 +214,8 @@ First transistor loop
      - The settling run ends after lock has been asserted and held for 100
        cycles, and every loop figure is taken over those cycles.
      - Lock bench rows ``lock_typical``, ``lock_corners``,
-       ``static_phase_error`` and the fast-node rows.
+       ``static_phase_error`` and the fast-node rows, pending: the bench
+       stops at its time limit in CI.
    * - RV-3
      - high
      - The ten-cycle transistor check did not start in lock, a missing
@@ -223,7 +224,7 @@ First transistor loop
        prints the offset's drift per cycle, and counts a missing decision
        wrong.
      - Own rows ``lock_check_count``, ``lock_check_sign`` and
-       ``lock_check_drift``; measurement tests.
+       ``lock_check_drift``, pending as the lock bench; measurement tests.
    * - RV-4
      - medium
      - The fitted oscillator took Kv from a parabola through the pump's full
@@ -239,7 +240,8 @@ First transistor loop
      - ``vmid`` and the pump's 150 mV come from a PNP bandgap, the ring's pair
        compares ``vfast`` with ``vmid``, and the benches take ``vmid`` from the
        mid-rail block.
-     - Own rows ``pump_full_up`` and ``pump_full_down`` at every corner.
+     - Own rows ``pump_full_up`` and ``pump_full_down`` at every corner,
+       pending at ss, ff and ss_cold.
    * - RV-6
      - high
      - Kv at 1 GHz spanned 474 to 2120 MHz/V over the corners, so the bandwidth
@@ -254,7 +256,8 @@ First transistor loop
        resistor gave about 6.6, 9 and 4 ps rms by the plan's own arithmetic.
      - The pair's reference is ``vmid``, a quiet bandgap output, and a lower
        slow-path resistor with a larger capacitor.
-     - Model row ``jitter`` with every source from ``.noise``.
+     - Model row ``jitter`` with every source from ``.noise``, pending (13 to
+       31 ps, most of it from the ring's own mirrors).
    * - RV-8
      - high
      - The ring moves 10.5 % over temperature at a fixed band and code, more
@@ -264,7 +267,8 @@ First transistor loop
        base current. The locked row ``drift_margin`` replaces ``ring_drift``,
        because it holds the DAC span left after the worst search against the
        drift, which is what decides whether the loop stays locked.
-     - Row ``drift_margin`` at every corner; model row ``temperature_ramp``.
+     - Row ``drift_margin`` at every corner, pending at ff and ff_hot; model
+       row ``temperature_ramp``, pending at ss, ff and ss_cold.
    * - RV-9
      - medium
      - The kit scales mismatch by ``mult``, so every ``m=`` drew one finger's
@@ -282,7 +286,8 @@ First transistor loop
      - In track 24 window flags came before 32 same-sign decisions, so a
        frequency step above about 1.0 MHz lost lock.
      - The boost needs 8 same-sign decisions in a run with flags.
-     - Logic bench frequency steps of 1.26 and 1.5 MHz.
+     - Logic bench frequency steps of 1.26 and 1.5 MHz. The +1.5 MHz step is a
+       listed miss, so ``logic_failures`` is pending.
    * - RV-12
      - medium
      - A window that kept flagging held acquire forever with neither lock nor
@@ -340,8 +345,9 @@ Second revision of the plan
      - 128-cycle counts each way, a target count from the band bench's
        chord-to-slope ratio, and a code spanning 5 times with no step above
        ×1.15.
-     - Model rows ``bandwidth_low`` and ``bandwidth_high`` at five corners;
-       own rows ``kv_span`` and ``kv_step``.
+     - Model rows ``bandwidth_low`` and ``bandwidth_high`` at five corners
+       (1.89 to 2.24 MHz); own rows ``kv_span`` and ``kv_step``, pending at
+       ss_cold and ss.
    * - PR-2
      - high
      - If ``kv`` switches tail units in and out, the rest frequency moves by
@@ -355,7 +361,8 @@ Second revision of the plan
        the fine gear, so lock took about 30 µs.
      - The filters open without a step, and the own row on that drift holds
        0.25 %.
-     - Own row ``startup_hold`` at five corners; model row ``lock_time``.
+     - Own row ``startup_hold`` at five corners; model row ``lock_time``,
+       pending at ss_cold, where N = 18 never locks.
    * - PR-4
      - high
      - At N = 18 with the bandwidth 20 % high, 3 fC of the pump's own charge

@@ -286,3 +286,140 @@ Frequency read between pump pulses
    0.9 V and the sampler's 2.8 ps offset). The bench now takes the mean
    frequency as N times the fb edges over the measured time, and every lock
    case reads within 1.5 ppm.
+
+Kit resistor false solutions
+   The operating point of the bias block failed with ``out of range for ^``,
+   or settled on false states such as ``vref_core`` at -556 V, because the
+   kit's xhigh_po resistor model has a voltage coefficient that turns its
+   resistance negative at tens of volts. A node that such a resistor reaches
+   without a junction toward a rail ran away during gmin stepping. Every such
+   node in the bias block now carries a minimum junction clamp, downward with
+   an n+ diode and upward with the drain of an off PMOS, because the kit's
+   pd2nw diode leaks 12 nA in reverse and moved ``vref`` by 1.4 mV.
+
+The same false solutions in the ring
+   The ring's pair source resistors gave the same false solutions in plain
+   Newton operating points: tail nodes at 23 to 182 V and the ring at 1952 MHz
+   at ff_hot in the model's characterization, and ``fast14`` at 3.2 kV with
+   the ring at half speed in the band bench's full-scale sweep at ss. The
+   characterization's ring decks take their operating point by gmin stepping
+   (``noopiter``), and the band bench starts the ring with a short pulse on its
+   enable instead of an initial condition. The pulse opens the ring's foot and
+   disturbs its bias lines for about 10 ns, which reads band 0 at DAC zero up
+   to 40 % high at ss and ss_cold. Junction clamps in the ring, as in the bias
+   block, are the lasting fix and are not built yet.
+
+Mid-rail slew under the pump current
+   With the pump fully on, ``vmid`` moved by +95 and -225 mV after 38 ns,
+   because the mid-rail's tail of 5 µA slewed 1 pF Miller capacitors and its
+   output devices idled at 20 µA. The tail is now 20 µA, the Miller
+   capacitors 0.5 pF each with 6.4 kΩ in series, and the output devices idle
+   at 40 µA, which holds ``vmid`` within 7.3 mV at every corner. A wide lvt
+   output PMOS gave a 30 mV offset at ff_hot and a regular-threshold one could
+   not source 110 µA in time at ss_cold, so the output PMOS is lvt with
+   l = 0.5 µm in strong inversion.
+
+Fast node fully on without margin
+   With ``vmid`` at 0.9 V and Icp·R at 150 mV, the fast node with the pump
+   fully on sits exactly on 0.75 and 1.05 V, so any offset of the mid-rail or
+   of Icp·R fails one of the two rows. At ss_cold Icp·R is 158 mV, because
+   the current chain from the bias to the pump output runs 5 % above V/R. The
+   rows stay open. A smaller Icp·R, with the Kv code taking up the bandwidth,
+   is the fix, and it changes a budget of the plan, so it needs a review first.
+
+PFD reset pulse over the corners
+   The reset pulse is 269 to 278 ps at ss and ss_cold and 156 ps at ff,
+   against 150 to 250 ps. Every MOS stage of the reset loop scales by about
+   1.77 from ss_cold to ff, and an RC delay on kit resistors still scales by
+   1.35 to 1.45, because the resistor corner follows the process corner. More
+   than 20 variants reached a spread of 1.59 at best against the 1.67 that the
+   window allows. A delay referenced to a threshold voltage across an xhigh_po
+   resistor is the next candidate.
+
+Ring simulation cost
+   The ring's fast-pair slices used 93 unit kit resistors, each with a
+   nonlinear body expression, and a band bench run cost over 15 CPU minutes.
+   Each slice side is now one resistor of the slice's width, and the Kv
+   decoder uses inverting cells. The DAC, with about 230 instances, is still
+   about two thirds of each ring bench's cost.
+
+Kv read before the ring followed
+   The band bench read Kv 4 ns after each fast-node step, before the ring had
+   followed, and gave a Kv span of 4.94. It reads from 5.5 ns now, which gives
+   5.17 at tt.
+
+Bias currents with temperature
+   The drift margin fails at ff and ff_hot, because the DAC's mid-code
+   current rises by 54 % and the ring's base current by about as much from
+   -40 to 125 °C at ff, while the DAC's upper side shrinks when hot. Wider
+   starving devices made it worse (-6.7 % at ff). A bias current with a
+   smaller temperature coefficient is the fix, and it is not built yet.
+
+DAC carry at code 1023
+   The DAC bench tested only the carries at 2047 and 3071, while the carry at
+   1023 dithered 0.33 to 2.8 LSB, because the row-1 decoder gate rose fast and
+   fell slowly against the column lines. The bench now tests 1023 too, and the
+   row-1 gate is a NAND of kit devices with a 1.45 µm pull-down. At ss_cold the
+   dither error is still 2.26 LSB, because the column decoder falls 250 ps
+   after the others and the binary cells turn off 172 ps after they turn on.
+   Each cell's error follows the rise and fall skew of its code line at about
+   0.06 LSB a picosecond, so the lasting fix is a retiming latch at each cell,
+   which adds a clock port to the DAC and needs a review first.
+
+DAC step larger than the plan
+   The DAC step is 151 ppm at tt and 177 ppm at ff against 150, because the
+   ring's frequency rises less than in proportion to its current, so a span
+   of 40 % on the upper side needs a larger current than the lower side.
+
+Ring mirror noise
+   The jitter estimate is 21 ps at tt and 13 ps at ff_hot, 20 ps of it from the
+   flicker noise of the ring's own mirrors (the slow-path fold, the NMOS diode
+   and the slow copy), whose gate lines are not filtered. The DAC's current
+   noise adds 4.5 ps against a 1.5 ps share. Filtering these mirrors without
+   slowing the fast path is the next change to the ring.
+
+Band range at mid code
+   At ss and -40 °C band 31 at mid code reaches only 1005 MHz, and at ff_hot
+   band 0 at mid code is 961 MHz, so the search leaves N = 18 or N = 14 to the
+   DAC, which loses lock on the temperature ramp or never locks. The range
+   rows pass because they read the bands at the DAC's ends. The band bank must
+   cover 875 to 1125 MHz at mid code at every corner.
+
+Buffer duty offset
+   The buffer's last stage was sized to pull the first ring's high duty down,
+   so with the new ring it took 0.4 to 0.9 % off the load's duty. It is now
+   44/17.5 µm and follows the ring's clock within 0.3 %.
+
+Buffer and divider bench cost
+   The buffer bench started the ring afresh for every band it tried (3.7 CPU
+   minutes a sample). It now runs one transient that pauses to step the band.
+   The divider runs also solved the idle ring, DAC and bias, and the divider is
+   now copied by element name into a circuit of its own for its speed runs.
+
+Divider's fastest setting
+   The divider bench timed the ring at kv 0 and code 4092 with the fast pair
+   balanced, below its fastest setting. It now uses band 31, code 4095, kv 15
+   and the fast node 150 mV above the mid-rail.
+
+Loop solver on the co-simulated decks
+   KLU gave wrong answers on the lock bench's decks that hold ``d_cosim`` and
+   its bridges (the transistor ring at 522 MHz against 967 MHz with the
+   default solver), so those decks keep the default solver.
+
+Fitted centre frequency
+   The lock bench's fit read its centre frequency 12 ns after a +100 mV kick,
+   while the slow node still carried it, and came out 3 % high. The transistor
+   ring then started 0.6 % slow against the fit in the check run, which gave an
+   offset drift of 89.8 ps a cycle. A 40 ns probe of the ring from its
+   operating point does not predict it after 150 ns either (+3500 ppm). Both
+   are open.
+
+Lock bench cost
+   The lock bench needs about 80 CPU minutes a corner (characterization 4.5,
+   fit 7, settling 25 to 28, probes 8 and the check 33 to 38), because the
+   transistor loop costs about 4.5 CPU seconds a nanosecond with the 12-bit
+   DAC and the new ring. It stops at its time limit in CI.
+
+Start-up bench cost
+   The start-up deck holds about 700 kit devices over 2.2 µs at a 20 ps step
+   and costs about 26 CPU minutes a corner, so it was given a 50-minute limit.

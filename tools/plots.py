@@ -21,7 +21,7 @@ F_REF = 62.5e6
 def band_table(log_path):
     rows = []
     for line in Path(log_path).read_text().splitlines():
-        match = re.match(r"^band (\d+) ([\d.]+) ([\d.]+) ([\d.]+)\s*$", line.strip())
+        match = re.match(r"^band (\d+) ([\d.]+) ([\d.]+)\s*$", line.strip())
         if match:
             rows.append([float(value) for value in match.groups()])
     if len(rows) != 32:
@@ -33,7 +33,7 @@ def band_table(log_path):
 def tuning(log_path, output, label):
     table = band_table(log_path)
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for column, code in ((1, 0), (2, 512), (3, 1023)):
+    for column, code in ((1, 0), (2, 4095)):
         axis.plot(table[:, 0], table[:, column], marker=".", label=f"DAC code {code}")
     axis.axhspan(875, 1125, color="0.9", label="875 to 1125 MHz")
     axis.set_xlabel("band code")

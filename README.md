@@ -129,15 +129,42 @@ Other targets:
 `.ci/run` installs the packages, builds, runs `make test`, runs `signoff run`
 on every configuration in `signoff/`, and prints `signoff/pending`.
 
-## Lock bench
+## Loop benches
 
-The lock bench (`benches/lock.py`) first finds, at the corner, the band whose
-mid code lies nearest 1 GHz and the DAC code for 1 GHz, with the oscillator at
-the loop's own fast node. It then places the first reference edge 500 ps ahead
-of the first feedback edge and runs the whole transistor loop with the
-controller in ngspice's `d_cosim` (Icarus), starting in acquire at the one-step
-gear. The run ends when the gear has reached 1/64 step, the sampler has reversed
-four times there, and 20 more cycles have passed, or at a cap of reference
-cycles, in which case it prints no loop figure. The phase figures are taken over
-the last 20 cycles: `lock_error_ps` is the largest offset magnitude and
-`phase_error_ps` the magnitude of the mean offset.
+The loop model bench (`model`, `benches/loop.py model`) first measures the
+blocks at the corner through the sign-off netlists: the ring's frequency
+against band, DAC code, fast node and Kv code at -40, 27 and 125 °C, the
+DAC's transfer and slow pole, the pump's charge and mismatch against the fast
+node, the divider's delays and fb's high time, the sampler's offset, the
+window's threshold and the start-up settling. It then runs the C++ loop model
+(`model/`) around the Verilated controller from a cold start at N = 14 to 18,
+over a -40 to 125 °C ramp and for the bandwidth, and estimates the jitter from
+`.noise` of each block at its operating point and the ring's impulse
+sensitivity from charge kicks in one transient (`benches/noise.py`,
+`model/jitter.cpp`). The jitter is an estimate from simulated sensitivities and
+device noise, never from a noiseless transient.
+
+The lock bench (`lock`, `benches/loop.py lock`) runs the transistor loop at
+tt, ss and ff in the specification's two-run form, because the whole loop on
+transistors costs about 4.5 CPU seconds a nanosecond:
+
+* The settling run keeps the bias, mid-rail, PFD, pump, filter, sampler,
+  window and DAC on transistors and the controller in Icarus (`d_cosim`), and
+  replaces the ring, prescaler and counter with an oscillator and divider
+  fitted at the corner: Kv from small steps around the rest point after
+  150 ns, the slow pole from a DAC-step run, and fb's edge from the counter's
+  output stage. It starts in acquire at the one-step gear with a 500 ps phase
+  step and ends once lock has been asserted and held for 100 cycles. The lock,
+  phase-error and fast-node figures are taken over those 100 cycles, and none
+  is printed if lock fell.
+* The check run puts the whole loop on transistors for ten reference cycles,
+  started from a ring settled for 150 ns with the pump held, once early and
+  once late. It prints the count of ring cycles in every feedback period, the
+  cycles whose decision or fast-node push has the wrong sign (a missing
+  decision counts as wrong) and the drift of the offset per cycle.
+* The loop model then runs from the settling run's start, and
+  `model_error_pct` is the largest model-minus-transistor phase error after
+  the step over the size of the step.
+
+The bench needs about 80 CPU minutes a corner as it stands, more than its
+45-minute limit in CI, so its rows stand in `signoff/pending`.
