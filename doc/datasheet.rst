@@ -323,14 +323,39 @@ Lock bench
 The lock bench's two runs are described in the README. As it stands it needs
 about 80 CPU minutes a corner (characterization 4.5, fit 7, settling 25 to 28,
 probes of the starting code 8 and the check 33 to 38), so it stops at its
-45-minute limit in CI and prints no row there. A development run at tt, outside
-``signoff sim`` and on the blocks of that afternoon, settled with a lock error
-of 9.39 ps, a static phase error of 4.97 ps and the fast node within 0.897 to
-0.901 V over the 100 cycles after lock (fitted oscillator). Its check run on
-transistors counted 16 ring cycles in all 27 feedback periods, had one
+45-minute limit in CI and prints no row there. In the clean-clone sign-off
+run, before that limit, the settling runs at tt and ff printed the figures
+below (fitted oscillator, every other block on transistors). The ss run was
+still settling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff
+   * - Lock asserted at cycle
+     - 311
+     - 314
+   * - Lock error over the 100 cycles after lock (ps)
+     - 8.84
+     - 5.71
+   * - Static phase error (ps)
+     - 4.72
+     - 1.15
+   * - Fast node (V)
+     - 0.889 to 0.907
+     - 0.896 to 0.900
+   * - Settling run (CPU s)
+     - 1454
+     - 1584
+
+At tt the check run's three probes then brought the transistor ring to within
+86 ppm of its target before the limit. A development run at tt outside CI
+counted 16 ring cycles in all 27 feedback periods of its check run, had one
 wrong-sign cycle (the pump turned on at the first early edge, a bench fault now
-fixed and not yet run) and drifted 89.8 ps a cycle, because the fit placed the
-transistor ring 0.6 % slow. The loop drew 5.94 mW.
+fixed and not yet run), drifted 89.8 ps a cycle from a start 0.6 % slow, and
+drew 5.94 mW.
 
 The plots below are from the first revision of the loop (10-bit DAC, no Kv
 code): its settling run at tt, which settled after 293 cycles, and the band

@@ -14,6 +14,7 @@ SOURCES = {
     "model": "model",
     "lock": "settling run on the fitted oscillator, check run on transistors",
     "logic": "RTL around the model",
+    "flow": "not built",
 }
 
 
