@@ -64,6 +64,16 @@ def read_wrdata(path, names, single_scale=None):
     return result
 
 
+# Time points of a window, its ends interpolated
+def _window_times(t, start, stop, what):
+    if not start < stop:
+        raise ValueError(f"the {what}'s start must come before its stop")
+    if start < t[0] or stop > t[-1]:
+        raise ValueError(f"{what} lies outside the data")
+    inside = (t > start) & (t < stop)
+    return np.concatenate(([start], t[inside], [stop]))
+
+
 def _signal(t, v):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -312,14 +322,7 @@ def average_power(t, v_supply, i_supply, t_start, t_stop):
     """
     t, v = _signal(t, v_supply)
     _, i = _signal(t, i_supply)
-    if not t_start < t_stop:
-        raise ValueError("t_start must come before t_stop")
-    if t_start < t[0] or t_stop > t[-1]:
-        raise ValueError("power window lies outside the data")
-
-    # interpolate the window ends
-    inside = (t > t_start) & (t < t_stop)
-    time = np.concatenate(([t_start], t[inside], [t_stop]))
+    time = _window_times(t, t_start, t_stop, "power window")
     power = np.interp(time, t, v) * -np.interp(time, t, i)
 
     # integrate over the window
@@ -554,14 +557,7 @@ def window_mean(t, v, start, stop):
     raises.
     """
     t, v = _signal(t, v)
-    if not start < stop:
-        raise ValueError("the window's start must come before its stop")
-    if start < t[0] or stop > t[-1]:
-        raise ValueError("averaging window lies outside the data")
-
-    # interpolate the window ends
-    inside = (t > start) & (t < stop)
-    time = np.concatenate(([start], t[inside], [stop]))
+    time = _window_times(t, start, stop, "averaging window")
     value = np.interp(time, t, v)
 
     # integrate over the window
