@@ -130,6 +130,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list. It also needs ngspice 45 with the XSPICE `d_cosim` model and
 `libngspice`, Icarus Verilog, Verilator, Yosys with `read_slang`, the SKY130 PDK
 (sky130A) under `$PDK_ROOT`, and Python 3 with NumPy and pytest from Debian.
+`make plots` also needs matplotlib (`python3-matplotlib`), which CI does not
+use.
 
 ## Use
 
