@@ -22,10 +22,7 @@ def read_wrdata(path, names, single_scale=None):
 
     # load the table
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ValueError(f"{path}: cannot read ({error.strerror})") from None
+    text = _read_text(path)
     if not text.strip():
         raise ValueError(f"{path}: file is empty")
     try:
@@ -62,6 +59,14 @@ def read_wrdata(path, names, single_scale=None):
             raise ValueError(f"{path}: time of {name} does not increase at data row {row}")
         result[name] = (t.copy(), v.copy())
     return result
+
+
+# Read a file, a missing or unreadable one as a ValueError
+def _read_text(path):
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error.strerror})") from None
 
 
 # Time points of a window, its ends interpolated
@@ -471,10 +476,7 @@ def read_cycle_log(path):
     any other form raises.
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ValueError(f"{path}: cannot read ({error.strerror})") from None
+    text = _read_text(path)
     cycles = []
     mark = None
     for number, line in enumerate(text.splitlines(), start=1):
@@ -600,10 +602,7 @@ def read_ring_table(path):
     bands raises.
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ValueError(f"{path}: cannot read ({error.strerror})") from None
+    text = _read_text(path)
     records = []
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split("#", 1)[0].split()
