@@ -23,7 +23,7 @@ Cw_i_pump i_pump 0 10f
 Cw_i_window i_window 0 10f
 
 * Fast node through the loop filter, stepped against vmid in place of the pump
-* Four pulse sources in series give +20 mV, -20 mV, +150 mV and -150 mV in turn at each kv code.
+* Four pulse sources in series give +20 mV, -20 mV, +125 mV and -125 mV in turn at each kv code.
 Xfilter vfast fast_drive 0 filter
 Vsmall_up fast_drive step2 PULSE(0 0 1 0.1n 0.1n 1 2)
 Vsmall_down step2 step3 PULSE(0 0 1 0.1n 0.1n 1 2)
@@ -58,29 +58,48 @@ Xkv3_buf kv3_reg 0 0 vdd vdd kv3 sky130_fd_sc_hd__buf_1
 * Static controls at register levels
 Venable enable 0 {vdd}
 Vsettle settle 0 0
-Vd0 d0 0 0
-Vd1 d1 0 0
-Vd2 d2 0 0
-Vd3 d3 0 0
-Vd4 d4 0 0
-Vd5 d5 0 0
-Vd6 d6 0 0
-Vd7 d7 0 0
-Vd8 d8 0 0
-Vd9 d9 0 0
-Vd10 d10 0 0
-Vd11 d11 0 0
 
-* Start the ring with a short disable pulse through a kit buffer
-* Kick the ring this way, not with an initial condition on a stage node. At ss with the DAC at
-* full scale that initial condition leads the operating point to a false solution, with the
-* return mirror pulled far down and the ring running at half its frequency.
-Vring_enable_reg ring_enable_reg 0 PULSE({vdd} 0 0.1n 0.05n 0.05n 0.2n 1)
+* DAC code through kit buffers, held for a whole run
+Vreg_d0 d0_reg 0 0
+Xd0_buf d0_reg 0 0 vdd vdd d0 sky130_fd_sc_hd__buf_1
+Vreg_d1 d1_reg 0 0
+Xd1_buf d1_reg 0 0 vdd vdd d1 sky130_fd_sc_hd__buf_1
+Vreg_d2 d2_reg 0 0
+Xd2_buf d2_reg 0 0 vdd vdd d2 sky130_fd_sc_hd__buf_1
+Vreg_d3 d3_reg 0 0
+Xd3_buf d3_reg 0 0 vdd vdd d3 sky130_fd_sc_hd__buf_1
+Vreg_d4 d4_reg 0 0
+Xd4_buf d4_reg 0 0 vdd vdd d4 sky130_fd_sc_hd__buf_1
+Vreg_d5 d5_reg 0 0
+Xd5_buf d5_reg 0 0 vdd vdd d5 sky130_fd_sc_hd__buf_1
+Vreg_d6 d6_reg 0 0
+Xd6_buf d6_reg 0 0 vdd vdd d6 sky130_fd_sc_hd__buf_1
+Vreg_d7 d7_reg 0 0
+Xd7_buf d7_reg 0 0 vdd vdd d7 sky130_fd_sc_hd__buf_1
+Vreg_d8 d8_reg 0 0
+Xd8_buf d8_reg 0 0 vdd vdd d8 sky130_fd_sc_hd__buf_1
+Vreg_d9 d9_reg 0 0
+Xd9_buf d9_reg 0 0 vdd vdd d9 sky130_fd_sc_hd__buf_1
+Vreg_d10 d10_reg 0 0
+Xd10_buf d10_reg 0 0 vdd vdd d10 sky130_fd_sc_hd__buf_1
+Vreg_d11 d11_reg 0 0
+Xd11_buf d11_reg 0 0 vdd vdd d11 sky130_fd_sc_hd__buf_1
+
+* Enable the ring through a kit buffer
+Vring_enable_reg ring_enable_reg 0 {vdd}
 Xring_enable_buf ring_enable_reg 0 0 vdd vdd ring_enable sky130_fd_sc_hd__buf_1
 Cw_ring_enable ring_enable 0 5f
 
-* KLU runs this size of deck about a quarter faster than the default solver
-.options method=trap klu
+* Start the ring with 2 fC into its first stage
+* The operating point leaves the ring balanced at its switching point, and this kick starts it
+* without moving its bias lines. A disable pulse on the enable input starts it too, but it
+* drops the mirrors and disturbs the slow path for tens of ns, and an initial condition on a
+* stage node leads the operating point to a false solution at ss.
+Istart 0 xring.stage1 PULSE(0 100u 0.1n 10p 10p 10p 1)
+
+* KLU runs this size of deck about a quarter faster than the default solver, and the operating
+* point goes straight to gmin stepping, where plain Newton iteration never converges
+.options method=trap klu noopiter
 
 .control
 set num_threads=1
@@ -102,13 +121,24 @@ let offset = vector(64)
 let windows = 1
 let band_start = 3n
 let band_window = 5n
+let sweep_window = vector(4)
+let sweep_step = vector(4)
+let sweep_window[0] = 6.5n
+let sweep_window[1] = 4.5n
+let sweep_window[2] = 3.25n
+let sweep_window[3] = 2.5n
+let sweep_step[0] = 24p
+let sweep_step[1] = 16p
+let sweep_step[2] = 15p
+let sweep_step[3] = 10p
+let candidate_window = 4n
 let band_settle = 0.5n
 let settle_time = 10n
 let kv_window = 8n
 let kv_wait = 5.5n
 let code_time = 2*kv_window
 let small = 0.02
-let large = 0.15
+let large = 0.125
 let minus_small = -small
 let minus_large = -large
 let edge = 0.1n
@@ -124,22 +154,21 @@ let code = 0
 let kv_code = 0
 let tran_step = 20p
 let tran_stop = 8n
-op
-let supply_level = v(vdd)
+let supply_level = @vdd[dc]
 set supply_value = "$&supply_level"
-destroy all
+save xring.stage3 vfast vmid islow vring_supply#branch
 let supply = $supply_value
 let half = supply/2
 
-* Runs 1 and 2 sweep the bands at DAC zero and full scale, 3 to 5 time the likely bands at mid
-* code, 6 and 7 step the DAC either side of mid code, 8 steps the fast node by 20 mV at every
-* kv code, and 9 steps it by 150 mV at the code nearest the loop's Kv.
+* Runs 1 to 4 sweep the lower and upper bands at DAC zero and full scale, 5 times the likely
+* bands at mid code, 6 and 7 step the DAC either side of mid code, 8 steps the fast node by
+* 20 mV at every kv code, and 9 steps it by 125 mV at the code nearest the loop's Kv.
 foreach run 1 2 3 4 5 6 7 8 9
 
   * Set the DAC code of the run
   let code = 2048
-  if $run < 3
-    let code = 4095*($run - 1)
+  if $run < 5
+    let code = 4095*floor(($run - 1)/2)
   end
   if $run > 5
     if $run < 8
@@ -149,17 +178,19 @@ foreach run 1 2 3 4 5 6 7 8 9
   let bit = 0
   while bit < 12
     let level = $supply_value*(floor(code/2^bit) % 2)
-    alter vd$&bit dc = $&level
+    alter vreg_d$&bit dc = $&level
     let bit = bit + 1
   end
 
-  * Set the band of the run, or count it up every window in runs 1 and 2
-  * Each window holds a period and a half down to 250 MHz at DAC zero and 430 MHz at full
-  * scale, and each time step is a fiftieth of a period at the run's highest frequency.
-  if $run < 3
-    echo band sweep at DAC code $&code, run $run of 9
-    let band_window = 6.5n - 2.5n*($run - 1)
-    let tran_step = 20p - 8p*($run - 1)
+  * Set the band of the run, or count it up every window in runs 1 to 4
+  * Each window holds a period and a half of the slowest band of its half at ss and -40 C,
+  * and each time step is a fiftieth of a period of the fastest band of its half at ff.
+  if $run < 5
+    let sweep = $run - 1
+    let upper = sweep % 2
+    let band_window = sweep_window[sweep]
+    let tran_step = sweep_step[sweep]
+    echo band sweep at DAC code $&code, upper half $&upper, run $run of 9
     let delay = band_start + band_window*1
     let width = band_window*1 - edge
     let period = band_window*2
@@ -176,23 +207,136 @@ foreach run 1 2 3 4 5 6 7 8 9
     let width = band_window*8 - edge
     let period = band_window*16
     alter @vband3_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
-    let delay = band_start + band_window*16
-    let width = band_window*16 - edge
-    let period = band_window*32
-    alter @vband4_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
+    let level = $supply_value*upper
+    alter @vband4_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
     let index = 0
-    while index < 32
+    while index < 16
       let starts[index] = band_start + index*band_window + band_settle
       let stops[index] = band_start + (index + 1)*band_window
       let index = index + 1
     end
-    let windows = 32
-    let tran_stop = band_start + 32*band_window
-  else
-    let band = nearest
-    if $run < 6
-      let band = first_band + $run - 3
+    let windows = 16
+    let tran_stop = band_start + 16*band_window
+  end
+
+  * Step through the three likely bands at mid code in run 5
+  * Each register bit takes its three levels from one pulse, which toggles at the second or
+  * third window, or at the second and back at the third.
+  if $run = 5
+    let last_band = first_band + 2
+    echo bands $&first_band to $&last_band at DAC code $&code, run 5 of 9
+    let second = band_start + candidate_window
+    let third = band_start + 2*candidate_window
+    let width = candidate_window - edge
+    let level0 = $supply_value*(floor(first_band/1) % 2)
+    let level1 = $supply_value*(floor((first_band + 1)/1) % 2)
+    let level2 = $supply_value*(floor((first_band + 2)/1) % 2)
+    let level_end = level0
+    let switch_time = 0
+    let level_width = 1
+    if level1 = level0
+      if level2 <> level0
+        let level_end = level2
+        let switch_time = third
+      end
+    else
+      let level_end = level1
+      let switch_time = second
+      if level2 = level0
+        let level_width = width
+      end
     end
+    alter @vband0_reg[pulse] = [ $&level0 $&level_end $&switch_time $&edge $&edge $&level_width 2 ]
+    let level0 = $supply_value*(floor(first_band/2) % 2)
+    let level1 = $supply_value*(floor((first_band + 1)/2) % 2)
+    let level2 = $supply_value*(floor((first_band + 2)/2) % 2)
+    let level_end = level0
+    let switch_time = 0
+    let level_width = 1
+    if level1 = level0
+      if level2 <> level0
+        let level_end = level2
+        let switch_time = third
+      end
+    else
+      let level_end = level1
+      let switch_time = second
+      if level2 = level0
+        let level_width = width
+      end
+    end
+    alter @vband1_reg[pulse] = [ $&level0 $&level_end $&switch_time $&edge $&edge $&level_width 2 ]
+    let level0 = $supply_value*(floor(first_band/4) % 2)
+    let level1 = $supply_value*(floor((first_band + 1)/4) % 2)
+    let level2 = $supply_value*(floor((first_band + 2)/4) % 2)
+    let level_end = level0
+    let switch_time = 0
+    let level_width = 1
+    if level1 = level0
+      if level2 <> level0
+        let level_end = level2
+        let switch_time = third
+      end
+    else
+      let level_end = level1
+      let switch_time = second
+      if level2 = level0
+        let level_width = width
+      end
+    end
+    alter @vband2_reg[pulse] = [ $&level0 $&level_end $&switch_time $&edge $&edge $&level_width 2 ]
+    let level0 = $supply_value*(floor(first_band/8) % 2)
+    let level1 = $supply_value*(floor((first_band + 1)/8) % 2)
+    let level2 = $supply_value*(floor((first_band + 2)/8) % 2)
+    let level_end = level0
+    let switch_time = 0
+    let level_width = 1
+    if level1 = level0
+      if level2 <> level0
+        let level_end = level2
+        let switch_time = third
+      end
+    else
+      let level_end = level1
+      let switch_time = second
+      if level2 = level0
+        let level_width = width
+      end
+    end
+    alter @vband3_reg[pulse] = [ $&level0 $&level_end $&switch_time $&edge $&edge $&level_width 2 ]
+    let level0 = $supply_value*(floor(first_band/16) % 2)
+    let level1 = $supply_value*(floor((first_band + 1)/16) % 2)
+    let level2 = $supply_value*(floor((first_band + 2)/16) % 2)
+    let level_end = level0
+    let switch_time = 0
+    let level_width = 1
+    if level1 = level0
+      if level2 <> level0
+        let level_end = level2
+        let switch_time = third
+      end
+    else
+      let level_end = level1
+      let switch_time = second
+      if level2 = level0
+        let level_width = width
+      end
+    end
+    alter @vband4_reg[pulse] = [ $&level0 $&level_end $&switch_time $&edge $&edge $&level_width 2 ]
+    let index = 0
+    while index < 3
+      let starts[index] = band_start + index*candidate_window + band_settle
+      let stops[index] = band_start + (index + 1)*candidate_window
+      let index = index + 1
+    end
+    let windows = 3
+    let tran_stop = band_start + 3*candidate_window
+    let tran_step = 18p
+  end
+
+  * Hold the nearest band for the DAC steps and the kv runs
+  if $run > 5
+    let band = nearest
     let level = $supply_value*(floor(band/1) % 2)
     alter @vband0_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
     let level = $supply_value*(floor(band/2) % 2)
@@ -211,29 +355,31 @@ foreach run 1 2 3 4 5 6 7 8 9
     echo band $&band at DAC code $&code, run $run of 9
   end
 
-  * Count the kv code up every 16 ns after 10 ns at code 0, stepping the fast node 20 mV
+  * Count the kv code down every 16 ns after 10 ns at code 15, stepping the fast node 20 mV
   * either way in each code. The down step starts one window early, so the first code
   * follows the same 40 mV step as the others. The ring follows the fast node with a lag
   * of a few ns, so each window is read from 5.5 ns on. At tt this reads Kv 3 to 5 % below
-  * a 7.5 ns wait, where a 4 ns wait read 11 to 16 % below it.
+  * a 7.5 ns wait, where a 4 ns wait read 11 to 16 % below it. The ring still drifts by about
+  * 0.05 % in the first tens of ns, which read Kv at the first code about 1 % low, so the sweep
+  * starts at the highest code, where the drift is smallest against the step.
   if $run = 8
     echo kv sweep at band $&nearest, run 8 of 9
     let delay = settle_time + code_time*1
     let width = code_time*1 - edge
     let period = code_time*2
-    alter @vkv0_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
+    alter @vkv0_reg[pulse] = [ $supply_value 0 $&delay $&edge $&edge $&width $&period ]
     let delay = settle_time + code_time*2
     let width = code_time*2 - edge
     let period = code_time*4
-    alter @vkv1_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
+    alter @vkv1_reg[pulse] = [ $supply_value 0 $&delay $&edge $&edge $&width $&period ]
     let delay = settle_time + code_time*4
     let width = code_time*4 - edge
     let period = code_time*8
-    alter @vkv2_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
+    alter @vkv2_reg[pulse] = [ $supply_value 0 $&delay $&edge $&edge $&width $&period ]
     let delay = settle_time + code_time*8
     let width = code_time*8 - edge
     let period = code_time*16
-    alter @vkv3_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
+    alter @vkv3_reg[pulse] = [ $supply_value 0 $&delay $&edge $&edge $&width $&period ]
     let width = kv_window - edge
     let delay = settle_time
     alter @vsmall_up[pulse] = [ 0 $&small $&delay $&edge $&edge $&width $&code_time ]
@@ -243,7 +389,7 @@ foreach run 1 2 3 4 5 6 7 8 9
     let tran_stop = settle_time + 16*code_time
   end
 
-  * Hold the code nearest 1.34 GHz/V and step the fast node 150 mV up, then down
+  * Hold the code nearest 1.61 GHz/V and step the fast node 125 mV up, then down
   if $run = 9
     let kv_code = closest
     echo chord at kv code $&kv_code, run 9 of 9
@@ -326,15 +472,27 @@ foreach run 1 2 3 4 5 6 7 8 9
   end
 
   * Keep each run's figures
+  if $run < 5
+    let lowest = 16*upper
+    let index = 0
+    while index < 16
+      if sweep < 2
+        let low[lowest + index] = frequency[index]
+      else
+        let high[lowest + index] = frequency[index]
+      end
+      let index = index + 1
+    end
+  end
   if $run = 1
-    let low = frequency[0,31]
     meas tran islow_average avg v(islow) from=20n to=$&tran_stop
     let islow_zero = islow_average
   end
-  if $run = 2
-    let high = frequency[0,31]
+  if $run = 3
     meas tran islow_average avg v(islow) from=20n to=$&tran_stop
     let islow_full = islow_average
+  end
+  if $run = 4
 
     * Guess the band nearest 1 GHz at mid code, about 60 % of the way up each band
     let index = 0
@@ -354,12 +512,8 @@ foreach run 1 2 3 4 5 6 7 8 9
       let first_band = 29
     end
   end
-  if $run > 2
-    if $run < 6
-      let mid[$run - 3] = frequency[0]
-    end
-  end
   if $run = 5
+    let mid = frequency[0,2]
     let nearest = first_band
     let candidate = 1
     while candidate < 3
@@ -377,21 +531,20 @@ foreach run 1 2 3 4 5 6 7 8 9
 
   * Take Kv from each code's pair of windows, and the rest frequency from its lower window
   if $run = 8
-    let to = settle_time - kv_window
-    meas tran ring_average avg i(vring_supply) from=1n to=$&to
-    meas tran islow_average avg v(islow) from=1n to=$&to
+    meas tran ring_average avg i(vring_supply) from=$&settle_time to=$&tran_stop
+    meas tran islow_average avg v(islow) from=$&settle_time to=$&tran_stop
     let ring_supply_current = ring_average
     let islow_mid = islow_average
     let index = 0
     while index < 16
-      let up = 2*index
+      let up = 2*(15 - index)
       let kv[index] = 0
       let rest[index] = 0
       if frequency[up]*frequency[up + 1] > 0
         let kv[index] = (frequency[up] - frequency[up + 1])/(offset[up] - offset[up + 1])/1e3
         let rest[index] = frequency[up + 1] - 1e3*kv[index]*offset[up + 1]
       end
-      if abs(kv[index] - 1.34) < abs(kv[closest] - 1.34)
+      if abs(kv[index] - 1.61) < abs(kv[closest] - 1.61)
         let closest = index
       end
       let index = index + 1

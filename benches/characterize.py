@@ -38,13 +38,17 @@ BAND_WINDOWS = (0, 1, 2, 4, 8, 16, 31, 21)
 CHECK_BAND = 21
 RING_STEP_PS = 20
 PARK_NS = (0.2, 1.2)
-RING_SETTLE_NS = 12.0
-BAND_SETTLE_NS, BAND_COUNT_NS = 2.5, 4.0
+# Count windows hold two periods of the slowest band and of the slowest end code (448 and 382 MHz at ss and
+# -40 C), because a shorter window can catch a single edge
+RING_SETTLE_NS, SETTLE_COUNT_NS = 14.0, 6.0
+BAND_SETTLE_NS, BAND_COUNT_NS = 2.5, 5.0
 FAST_SETTLE_NS, KV_SETTLE_NS = 7.0, 3.0
 LOW_COUNT_NS, HIGH_COUNT_NS = 10.0, 5.0
 POLE_WATCH_NS = 24.0
 SETTLED = 0.003
 SUPERPOSED = 0.005
+SAMPLER_VECTORS = ["v(early)", "v(ref)", "v(fb)"]
+WINDOW_VECTORS = ["v(flag)", "v(ref)", "v(fb)"]
 
 
 def log(message):
@@ -111,9 +115,12 @@ class Decks:
                   "* supplies", f"Vdd vdd 0 {self.vdd}", f"Vbench vbench 0 {self.vdd}", ""]
         return "\n".join(lines) + "\n"
 
-    def run(self, name, body, control, strict=True):
+    def run(self, name, body, control, strict=True, save=None, klu=True):
+        """save: the vectors that the control lines read, so that no other node is stored at each time point."""
         deck = self.folder / f"{name}.sp"
-        deck.write_text(body + "\n.options method=trap\n.control\nset num_threads=1\n" + control
+        options = "method=trap klu" if klu else "method=trap"
+        saved = f"save {' '.join(save)}\n" if save else ""
+        deck.write_text(body + f"\n.options {options}\n.control\nset num_threads=1\n" + saved + control
                         + "\nquit\n.endc\n.end\n")
         started = time.process_time()
         before = os.times()
@@ -331,7 +338,7 @@ def ring_tables(decks, temperature, vmid, own, shape=None):
 
     # Lay out the windows of the main run: the settle window also counts band 16, as the end-code runs do
     schedule = Schedule()
-    schedule.add("settle", RING_SETTLE_NS, MID_BAND, BAND_KV, 0.0, RING_SETTLE_NS - BAND_COUNT_NS)
+    schedule.add("settle", RING_SETTLE_NS, MID_BAND, BAND_KV, 0.0, RING_SETTLE_NS - SETTLE_COUNT_NS)
     windows = [band for band in BAND_WINDOWS if band != MID_BAND and (own or band != CHECK_BAND)]
     for band in windows + [MID_BAND]:
         schedule.add(f"band {band}", BAND_SETTLE_NS + BAND_COUNT_NS, band, BAND_KV, 0.0, BAND_SETTLE_NS)
@@ -369,7 +376,7 @@ def ring_tables(decks, temperature, vmid, own, shape=None):
         lines.append(f"alter @Ipole[pulse] = [ 0 {norton(MID_CODE) - norton(TOP_CODE):.9g} "
                      f"{RING_SETTLE_NS + 0.5:g}n 100p 100p 1 2 ]")
     lines += [f"tran {step} {end_top:g}n 0 {step}", f"wrdata {name}_top.txt v(clk)"]
-    decks.run(name, body, "\n".join(lines))
+    decks.run(name, body, "\n".join(lines), save=["v(clk)", "v(vfast)"])
 
     # Count each window of the main run
     edges, data = ring_edges(decks, name, ("clk", "vfast"))
@@ -562,7 +569,8 @@ alter Vc_force_dn dc={vdd}
 tran 2p {stop * 1e9:.3f}n 0 10p
 wrdata pump_cycles.txt i(Vsense) v(vfast) v(ref) v(fb) v(up) v(dn)
 """
-    decks.run("pump", body.replace(f"PWL(0 {PUMP_POINTS[0]})", pwl), control_text)
+    decks.run("pump", body.replace(f"PWL(0 {PUMP_POINTS[0]})", pwl), control_text,
+              save=["i(Vsense)", "v(vfast)", "v(ref)", "v(fb)", "v(up)", "v(dn)"])
 
     # Read the forced currents: out of the pump is positive
     currents = {}
@@ -624,7 +632,8 @@ Vring_drain ring_drain 0 0.6
 Vdac_drain dac_drain 0 1.0
 Cw_vmid vmid 0 10f
 """
-    text = decks.run("passives", body, """op
+    # The AC run keeps the default solver
+    text = decks.run("passives", body, klu=False, control="""op
 let vmid_level = v(vmid)
 echo "vmid $&vmid_level"
 ac lin 1 100meg 100meg
@@ -660,7 +669,7 @@ def bisect(decks, name, body_for, decide, low, high, steps):
     """Bisect the skew in ps between low (decide False) and high (decide True)."""
     for step in range(steps):
         middle = 0.5 * (low + high)
-        text = decks.run(f"{name}_{step}", body_for(middle), decide["control"])
+        text = decks.run(f"{name}_{step}", body_for(middle), decide["control"], save=decide["save"])
         if decide["read"](text):
             high = middle
         else:
@@ -698,9 +707,11 @@ echo "sampler $&level $&pins $&tref $&tearly"
 
     # Early when fb leads: bisect from fb late (clear) to fb early (set)
     bisecting = control_text.replace("MEASURE_DELAY", "")
-    point = bisect(decks, "sampler", body, {"control": bisecting, "read": early}, 150.0, -150.0, 10)
+    decide = {"control": bisecting, "read": early, "save": SAMPLER_VECTORS}
+    point = bisect(decks, "sampler", body, decide, 150.0, -150.0, 10)
     decks.run("sampler_far", body(-200.0),
-              control_text.replace("MEASURE_DELAY", f"meas tran tearly when v(early)={vdd / 2} cross=last"))
+              control_text.replace("MEASURE_DELAY", f"meas tran tearly when v(early)={vdd / 2} cross=last"),
+              save=SAMPLER_VECTORS)
     far_early = early(Path(decks.folder / "sampler_far.log").read_text())
     level, pin_skew, t_ref, t_early = early.last
     if not far_early:
@@ -753,13 +764,15 @@ echo "window $&level $&pins $&tref $&tflag"
 
     # Find the pin skew of the drivers and the flag's clearing time from a run at zero
     decks.run("window_zero", body(0.0),
-              control_text.replace("MEASURE_DELAY", f"meas tran tflag when v(flag)={vdd / 2} cross=last"))
+              control_text.replace("MEASURE_DELAY", f"meas tran tflag when v(flag)={vdd / 2} cross=last"),
+              save=WINDOW_VECTORS)
     control_text = control_text.replace("MEASURE_DELAY", "")
     if flagged((decks.folder / "window_zero.log").read_text()):
         raise SystemExit("characterize: window flags with coincident edges")
     _, pin_offset, t_ref, t_clear = flagged.last
-    late = bisect(decks, "window_late", body, {"control": control_text, "read": flagged}, 0.0, 256.0, 7)
-    early = bisect(decks, "window_early", body, {"control": control_text, "read": flagged}, 0.0, -256.0, 7)
+    decide = {"control": control_text, "read": flagged, "save": WINDOW_VECTORS}
+    late = bisect(decks, "window_late", body, decide, 0.0, 256.0, 7)
+    early = bisect(decks, "window_early", body, decide, 0.0, -256.0, 7)
     late_threshold = (late + pin_offset) * 1e-12
     early_threshold = -(early + pin_offset) * 1e-12
     threshold = 0.5 * (late_threshold + early_threshold)
@@ -802,7 +815,7 @@ Cw_fb fb 0 20f
         for bit in range(3):
             lines.append(f"alter Vc_s{bit} dc={vdd * (1 - ((swallow >> bit) & 1))}")
         lines += [f"tran 25p {stop * 1e9:.3f}n 0 25p", f"wrdata divider_{swallow}.txt v(clk) v(fb)", "destroy all"]
-    decks.run("divider", body, "\n".join(lines))
+    decks.run("divider", body, "\n".join(lines), save=["v(clk)", "v(fb)"])
     highs, delays = [], []
     for swallow in range(5):
         data = decks.read(f"divider_{swallow}", ["clk", "fb"])
@@ -846,8 +859,8 @@ Cw_vmid vmid 0 10f
 """
     body += control("bias_enable", [(0, 0), (10e-9, 1)], vdd)
     body += control("settle", [(0, 1), (open_at, 0)], vdd)
-    decks.run("startup", body, f"tran 1n {stop * 1e9:.0f}n 0 5n\n"
-                               "wrdata startup.txt i(Vring_drain) i(Vdac_drain)")
+    decks.run("startup", body, f"tran 1n {stop * 1e9:.0f}n 0 5n\nwrdata startup.txt i(Vring_drain) i(Vdac_drain)",
+              save=["i(Vring_drain)", "i(Vdac_drain)"])
     data = decks.read("startup", ["ring", "dac"])
     t, ring = data["ring"]
     _, dac = data["dac"]

@@ -80,7 +80,9 @@ Cw_d10 d10 0 10f
 Cw_d11 d11 0 10f
 
 .nodeset v(islow)=1.1 v(islow_ring)=1.1 v(xring.slow_gate)=1.1
-.options method=trap reltol=2e-5 abstol=1e-13 vntol=1e-7
+* Keep reltol tight, because the figure is a 0.1 LSB difference of two 1000 LSB currents
+.options method=trap reltol=2e-5 abstol=1e-12 vntol=1e-6 klu
+.save v(vdd) i(vring_supply) i(vdac_sink)
 
 .control
 set num_threads=1
@@ -103,9 +105,10 @@ let dnl = vector(3)
 
 * Hold each code at its operating point
 * The deck starts with every controller input low, which is code 4095, so the first solution
-* needs no alter and gives the supply for the others.
-let index = 0
-while index < 8
+* needs no alter and gives the supply for the others. The low code of each carry is solved again
+* at the start of its dither run, so that run gives its static point.
+foreach point 0 1 3 5 7
+  let index = $point
   if index > 0
     let rest = codes[index]
     let bit = 0
@@ -126,7 +129,6 @@ while index < 8
   let dac_static[index] = i(vdac_sink)
   let copy_static[index] = i(vring_supply) - i(vdac_sink)
   destroy all
-  let index = index + 1
 end
 let lsb_dac = (dac_static[0] - dac_static[1])/4095
 let lsb_copy = (copy_static[0] - copy_static[1])/4095
@@ -154,6 +156,8 @@ while index < 3
   end
   tran 10p 225n 0 2n
   let copy = i(vring_supply) - i(vdac_sink)
+  let dac_static[low] = i(vdac_sink)[0]
+  let copy_static[low] = copy[0]
   meas tran copy_average avg copy from=161n to=225n
   let static_mean = (copy_static[low] + copy_static[low + 1])/2
   let errors[index] = (copy_average - static_mean)/lsb_copy

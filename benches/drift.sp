@@ -61,6 +61,7 @@ Vd11 d11 0 0
 .ic v(xring.stage1)=0
 * KLU runs this size of deck about a quarter faster than the default solver
 .options method=trap klu
+.save v(vdd) v(clk)
 
 .control
 set num_threads=1
@@ -144,7 +145,7 @@ foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     let frequency = known
     echo frequency $&frequency MHz, timed before
   else
-    tran 20p 8n 0 20p
+    tran 20p 7n 0 20p
 
     * Time the clk edges from 3 ns on, rising or falling, whichever gives two
     let last = length(time) - 2
@@ -156,13 +157,13 @@ foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     let rising = (y0 lt half)*(y1 ge half)
     let falling = (y0 ge half)*(y1 lt half)
     let key = rising*cross + (1 - rising)
-    let count = mean((key ge 3n)*(key lt 8n))*length(key)
+    let count = mean((key ge 3n)*(key lt 7n))*length(key)
     if count < 1.5
       let key = falling*cross + (1 - falling)
-      let count = mean((key ge 3n)*(key lt 8n))*length(key)
+      let count = mean((key ge 3n)*(key lt 7n))*length(key)
     end
     let first = vecmin(key + (key lt 3n))
-    let final = vecmax(key*(key lt 8n))
+    let final = vecmax(key*(key lt 7n))
     let frequency = 0
     if count > 1.5
       let frequency = (count - 1)/(final - first)/1e6

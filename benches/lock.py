@@ -27,8 +27,8 @@ T_REF = 1.0 / F_REF
 SWALLOW = 2
 N = 14 + SWALLOW
 TARGET_HZ = N * F_REF
-KV_TARGET = 1.34e9
-R_FILTER = 1.5e3
+KV_TARGET = 1.61e9
+R_FILTER = 1.25e3
 CODES = 4096
 MID_CODE = 2048
 STEP_PS = 500.0
@@ -49,7 +49,9 @@ ACQUIRE, TRACK = 1, 2
 CONTROLS = (["bias_enable", "settle", "pump_enable", "ring_enable", "counter_reset", "force_up", "force_dn",
              "s0", "s1", "s2"] + [f"band{bit}" for bit in range(5)] + [f"kv{bit}" for bit in range(4)]
             + [f"d{bit}" for bit in range(12)])
-CHECK_VECTORS = ["v(ref)", "v(fb)", "v(early)", "v(xpll.vfast)", "v(xpll.vmid)", "v(xpll.clk)", "v(vdd)", "i(vdd)"]
+CHECK_VECTORS = ["v(ref)", "v(fb)", "v(early)", "v(xpll.vfast)", "v(xpll.vmid)", "v(xpll.clk)", "v(vdd)", "i(vdd)",
+                 "v(xpll.islow)", "v(xpll.xring.slow_gate)"]
+SLOW_NODE = "xpll.xring.slow_gate"
 SETTLING_VECTORS = ["v(ref)", "v(fb)", "v(vfast)", "v(vmid)"]
 FIT_VECTORS = ["v(clk)", "v(vfast)", "v(vmid)", "i(vislow)", "v(islow)"]
 
@@ -58,6 +60,9 @@ SMALL_V = 0.02
 LARGE_V = 0.1
 SEGMENT_NS = 12.0
 MEASURE_NS = 6.0
+
+# Fitted oscillator's rate over the ring's frequency
+OSCILLATOR_RATE = 2
 
 # DAC step of the fit run, early enough that the gain is taken after SETTLE_NS
 DAC_STEP_CODES = 192
@@ -157,27 +162,39 @@ def initial_levels(values, vdd):
     return ".ic " + " ".join(f"v({name})={vdd * values[name]}" for name in CONTROLS) + "\n"
 
 
-def controller_bridge(vvp, vdd):
+def flip_mask(values):
+    return sum(values[name] << index for index, name in enumerate(CONTROLS))
+
+
+def controller_bridge(vvp, vdd, values):
+    """Controller and its bridges; the lines that start high come inverted from the harness, and their bridges too."""
     outputs = " ".join(f"c_{name}_d" for name in CONTROLS)
-    analog = " ".join(f"c_{name}" for name in CONTROLS)
-    return f"""
+    high = [name for name in CONTROLS if values[name]]
+    low = [name for name in CONTROLS if not values[name]]
+    text = f"""
 * controller in Icarus
 Abridge_in [ref_in fb_in early_in flag_in] [ref_d fb_d early_d flag_d] to_logic
 .model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
 Acontroller [ref_d fb_d early_d flag_d] [{outputs}] controller
 .model controller d_cosim simulation="ivlng" sim_args=["{vvp}"]
-Abridge_out [{outputs}] [{analog}] to_analog
 .model to_analog dac_bridge out_low={vdd} out_high=0 t_rise=100p t_fall=100p
+.model to_analog_flipped dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 """
+    for label, names, model in (("low", low, "to_analog"), ("high", high, "to_analog_flipped")):
+        if names:
+            text += (f"Abridge_{label} [{' '.join(f'c_{name}_d' for name in names)}] "
+                     f"[{' '.join(f'c_{name}' for name in names)}] {model}\n")
+    return text
 
 
-def build_controller(work, name, band, code, kv, start, gear, live_ns=0.0, cap=CYCLE_CAP, preset=None, hold=False):
+def build_controller(work, name, band, code, kv, start, gear, live_ns=0.0, cap=CYCLE_CAP, preset=None, hold=False,
+                     pump_ns=-1.0):
     vvp = work / f"{name}.vvp"
     sources = sorted(str(path) for path in (ROOT / "logic").glob("*.sv"))
     preset = code * 256 if preset is None else preset
     parameters = {"BAND": band, "CODE": code, "PRESET": preset, "KV": kv, "GEAR": gear, "SWALLOW": SWALLOW, "START": start,
                   "RELEASE_NS": RELEASE_NS, "LIVE_NS": live_ns, "HOLD": HOLD_CYCLES, "CYCLE_CAP": cap,
-                  "HOLD_CODE": int(hold)}
+                  "HOLD_CODE": int(hold), "FLIP": flip_mask(levels(band, code, kv)), "PUMP_NS": pump_ns}
     command = (["iverilog", "-g2012", "-s", "lock_top", "-o", str(vvp)]
                + [f"-Plock_top.{key}={value}" for key, value in parameters.items()]
                + [str(ROOT / "benches" / "lock_top.sv")] + sources)
@@ -461,29 +478,48 @@ def ring_fit(spice, env, tables):
 
     segments = {}
     for label, kick in (("high", SMALL_V), ("low", -SMALL_V), ("again", SMALL_V), ("bottom", -LARGE_V),
-                        ("top", LARGE_V), ("centre", 0.0)):
+                        ("top", LARGE_V)):
         ring.set(kick=kick)
         segment = ring.segment()
         segment["f"] -= residue(segment)
         segments[label] = segment
-    high, low, again, centre = segments["high"], segments["low"], segments["again"], segments["centre"]
+    high, low, again = segments["high"], segments["low"], segments["again"]
     slope = ((high["f"] + again["f"]) / 2 - low["f"]) / ((high["dv"] + again["dv"]) / 2 - low["dv"])
-    points = sorted((segments[label]["dv"], segments[label]["f"]) for label in ("bottom", "low", "centre", "high", "top"))
     log(f"ring fit: kv {kv} at {slope / 1e6:.1f} MHz/V at the rest point; tuning points "
-        + ", ".join(f"{dv * 1e3:+.1f} mV {f / 1e6:.2f} MHz" for dv, f in points))
+        + ", ".join(f"{segments[label]['dv'] * 1e3:+.1f} mV {segments[label]['f'] / 1e6:.2f} MHz"
+                    for label in ("bottom", "low", "high", "top")))
     if slope <= 0:
         raise SystemExit("lock: the ring's frequency does not rise with the fast node")
 
+    # Anchor the tuning points on the settled end of the DAC step
+    # A point taken just after the +100 mV kick read 0.8 % high at tt, so the
+    # level comes from the step's settled frequency at the fast node of the
+    # step's end, and the kicks give only the shape.
+    dv0 = after["dv"]
+    level = np.mean([segments[label]["f"] - slope * (segments[label]["dv"] - dv0) for label in ("high", "low", "again")])
+    shift = final - level
+    points = [(dv0, final)]
+    for label in ("bottom", "low", "high", "top"):
+        dv = segments[label]["dv"]
+        if abs(dv - dv0) > 2e-3:
+            points.append((dv, segments[label]["f"] + shift))
+    points.sort()
+    log(f"ring fit: settled at {final / 1e6:.3f} MHz with the fast node at {dv0 * 1e3:+.2f} mV, "
+        f"kicked curve moved by {shift / 1e6:+.3f} MHz")
+    if (np.diff([f for _, f in points]) <= 0).any():
+        raise SystemExit("lock: the anchored tuning points do not rise with the fast node")
+
     # Preset the loop at the code that gives the target
-    preset = int(min(max(round(code + (TARGET_HZ - centre["f"]) / per_code), 0), CODES - 1))
-    fit = {"band": band, "code": preset, "fit_code": code, "kv": kv, "f0": centre["f"], "i0": centre["i"],
-           "islow_v": centre["node"], "dv0": centre["dv"], "kv_hz_per_v": slope, "per_amp": per_amp,
-           "per_code": per_code, "tau": tau, "points": points}
+    preset = int(min(max(round(code + (TARGET_HZ - final) / per_code), 0), CODES - 1))
+    fit = {"band": band, "code": preset, "fit_code": code, "kv": kv, "f0": final, "i0": after["i"],
+           "islow_v": after["node"], "dv0": dv0, "kv_hz_per_v": slope,
+           "per_amp": per_amp, "per_code": per_code, "tau": tau, "points": points}
     print(f"fit_band = {band}")
     print(f"fit_code = {code}")
     print(f"preset_code = {preset}")
     print(f"fit_kv_code = {kv}")
-    print(f"fit_f0_mhz = {centre['f'] / 1e6:.3f}")
+    print(f"fit_f0_mhz = {final / 1e6:.3f}")
+    print(f"fit_anchor_shift_mhz = {shift / 1e6:.3f}")
     print(f"fit_kv_mhz_per_v = {slope / 1e6:.1f}")
     print(f"fit_slow_pole_mhz = {1 / (2 * math.pi * tau) / 1e6:.3f}")
     print(f"fit_dac_step_ppm = {per_code / TARGET_HZ * 1e6:.1f}")
@@ -494,18 +530,26 @@ def ring_fit(spice, env, tables):
 def oscillator_model(fit, vdd, edge_s):
     """Fitted ring and divider whose first rising fb clock edge falls at edge_s."""
     table = ", ".join(f"{dv - fit['dv0']:.6g}, {f - fit['f0']:.6g}" for dv, f in fit["points"])
+    period = 1 / (OSCILLATOR_RATE * fit["f0"])
     half_period = N / (2 * fit["f0"])
     # The oscillator's output rises as its phase passes 180 degrees
-    phase = (180 - 360 * ((edge_s / half_period) % 1)) % 360
+    phase = (180 - 360 * ((edge_s / period) % 1)) % 360
+    # Hold the ripple divider at zero until its output will rise on the oscillator edge at edge_s
+    # The divider counts up from its reset, so its last stage rises on the
+    # edge half its count after the release.
+    stages = int(round(math.log2(OSCILLATOR_RATE * N / 2)))
+    divider_release = edge_s - (2 ** (stages - 1) + 0.25) * period
     release = edge_s - half_period / 2
     low, high = 0.1, 3.0
-    return f"""
+    text = f"""
 * oscillator and dividers fitted at this corner
 * The ring's frequency follows the DAC current through the slow pole fitted to
 * a DAC step, and the fast node through the tuning points of the chosen kv
-* code. An XSPICE oscillator integrates twice the divided frequency and places
-* each edge exactly, independent of the analog time step, and the counter's
-* own output flop, wired to toggle, turns its edges into fb with its real loads.
+* code. An XSPICE oscillator places each edge exactly, a ripple divider of
+* toggle flops takes it down to twice fb's rate, and the counter's own output
+* flop, wired to toggle, turns its edges into fb with its real loads. The
+* oscillator reads its control only at its own edges, so it runs at twice the
+* ring's frequency to follow the pump's nanosecond pulses.
 .subckt oscillator_fit vdd vss islow vfast vmid fb
 Vislow islow islow_sense {fit['islow_v']:.6g}
 Rislow_sense islow_sense vss 1m
@@ -515,9 +559,20 @@ Cslow slow vss {fit['tau'] / 1e3:.6g}
 Cfast_gate vfast vss 30f
 Bfrequency frequency vss V = ({fit['f0']:.9g} + {fit['per_amp'] * 1e-6:.9g} * (v(slow) - {fit['i0'] * 1e6:.9g}) + pwl(v(vfast) - v(vmid) - {fit['dv0']:.6g}, {table})) * 1e-9
 Rfrequency frequency vss 1meg
-Aclock frequency clock_d divided
-.model divided d_osc cntl_array=[{low} {high}] freq_array=[{low * 2e9 / N:.9g} {high * 2e9 / N:.9g}] duty_cycle=0.5 init_phase={phase:.9f} rise_delay=1e-12 fall_delay=1e-12
-Aclock_bridge [clock_d] [clock] clock_bridge
+Aring frequency divide0 ring_model
+.model ring_model d_osc cntl_array=[{low} {high}] freq_array=[{low * OSCILLATOR_RATE * 1e9:.9g} {high * OSCILLATOR_RATE * 1e9:.9g}] duty_cycle=0.5 init_phase={phase:.9f} rise_delay=1e-12 fall_delay=1e-12
+Atoggle toggle_d toggle_model
+.model toggle_model d_pullup
+Aquiet quiet_d quiet_model
+.model quiet_model d_pulldown
+Vdivider_reset divider_reset vss PULSE({vdd} 0 {divider_release:.6g} 1p 1p 1 2)
+Adivider_reset [divider_reset] [divider_reset_d] divider_reset_bridge
+.model divider_reset_bridge adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12
+"""
+    for stage in range(stages):
+        text += f"Adivide{stage + 1} toggle_d divide{stage} quiet_d divider_reset_d divide{stage + 1} divide{stage + 1}_b divider\n"
+    text += ".model divider d_tff clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0\n"
+    text += f"""Aclock_bridge [divide{stages}] [clock] clock_bridge
 .model clock_bridge dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 Vreset reset_b vss PULSE(0 {vdd} {release:.6g} 50p 50p 1 2)
 Xfb clock fb_b reset_b vss vss vdd vdd fb sky130_fd_sc_hd__dfrtp_4
@@ -525,6 +580,7 @@ Xtoggle fb vss vss vdd vdd fb_b sky130_fd_sc_hd__inv_1
 Cw_fb_b fb_b vss 1f
 .ends
 """
+    return text
 
 
 def static_controls(values, vdd):
@@ -579,7 +635,7 @@ Cw_i_window i_window 0 10f
         values["counter_reset"] = 0
         body += static_controls(values, vdd) + reference_source(vdd, delay_ns)
     else:
-        body += controller_cells(input_wires=False) + reference_source(vdd, delay_ns) + controller_bridge(vvp, vdd)
+        body += controller_cells(input_wires=False) + reference_source(vdd, delay_ns) + controller_bridge(vvp, vdd, values)
         body += initial_levels(values, vdd)
     body += ".options method=trap\n"
     body += f".save {' '.join(SETTLING_VECTORS)}\n"
@@ -624,7 +680,9 @@ def settling_run(spice, env, fit, step_ps=STEP_PS, code_offset=0):
         f"first feedback edge at {first_fb * 1e9:.3f} ns")
 
     # Run until lock has been held, has fallen, or the cap
-    vvp = build_controller(work, "settling", fit["band"], fit["code"], fit["kv"], ACQUIRE, START_GEAR)
+    # Enable the pump 2 ns ahead of the first reference edge, so that the step's first cycle is corrected
+    vvp = build_controller(work, "settling", fit["band"], fit["code"], fit["kv"], ACQUIRE, START_GEAR,
+                           pump_ns=source_delay - 2.0)
     stop_ns = source_delay + (CYCLE_CAP + 2) * T_REF * 1e9
     body = settling_deck(env, vvp, fit, source_delay, stop_ns, first_fb - flop_delay)
     deck = work / "settling.sp"
@@ -729,7 +787,8 @@ Xpll vdd 0 ref out fb early flag {' '.join(CONTROLS)} pll
 Xload out 0 0 vbench vbench load_out sky130_fd_sc_hd__clkbuf_16
 Cw_out out 0 200f
 
-""" + controller_cells(True, loop_wires()) + reference_source(vdd, source_delay) + controller_bridge(vvp, vdd)
+""" + controller_cells(True, loop_wires()) + reference_source(vdd, source_delay) \
+        + controller_bridge(vvp, vdd, levels(band, code, kv))
     body += initial_levels(levels(band, code, kv), vdd)
     body += ".ic v(xpll.xring.stage1)=0\n.options method=trap\n"
     body += f".save {' '.join(CHECK_VECTORS)}\n.tran 5p 1u 0 20p\n.end\n"
@@ -752,13 +811,18 @@ def probe_round(spice, env, fit, figures, trials, source_delay=2.0):
     # Measure the ring from the operating point of the code
     stop = PROBE_NS * 1e-9
     spice.run_until(stop, name)
-    data = spice.write(f"{name}.txt", ["v(xpll.clk)", "v(xpll.vfast)", "v(xpll.vmid)"])
+    data = spice.write(f"{name}.txt", ["v(xpll.clk)", "v(xpll.vfast)", "v(xpll.vmid)", "v(xpll.islow)",
+                                       f"v({SLOW_NODE})"])
     edges = measure.crossings(*data["v(xpll.clk)"], env["vdd"] / 2)
     start = stop - PROBE_WINDOW_NS * 1e-9
     frequency = window_frequency(edges, start, stop)
     t_fast, v_fast = data["v(xpll.vfast)"]
     _, v_mid = data["v(xpll.vmid)"]
     held = window_mean(t_fast, v_fast - v_mid, start, stop)
+    node = window_mean(t_fast, data["v(xpll.islow)"][1], start, stop)
+    slow_end = float(data[f"v({SLOW_NODE})"][1][-1])
+    log(f"check probe {len(trials) + 1}: ring's slow node {(slow_end - node) * 1e3:+.3f} mV from the DAC node "
+        f"at {PROBE_NS:.0f} ns")
 
     # Move the preset so that the ring, with the fast node back at its settled offset, runs at the target
     # A second round takes the gain per code from the two probes, since the
@@ -821,6 +885,9 @@ def check_run(spice, env, fit, figures):
     free_error = T_REF / period - 1
     expected = fit["kv_hz_per_v"] * (held - figures.get("fast_offset_v", held)) / TARGET_HZ
     print(f"check_held_fast_offset_mv = {held * 1e3:.3f}")
+    t_node, v_node = data["v(xpll.islow)"]
+    node = window_mean(t_node, v_node, settle_stop - 5 * T_REF, settle_stop)
+    print(f"check_slow_node_mv = {(data[f'v({SLOW_NODE})'][1][-1] - node) * 1e3:.3f}")
     print(f"check_free_error_ppm = {free_error * 1e6:.1f}")
     print(f"check_fit_error_ppm = {(free_error - expected) * 1e6:.1f}")
 
@@ -924,8 +991,41 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def variables(env, work):
+    return dict(os.environ, SIGNOFF_HEADER=str(env["header"]), SIGNOFF_NETLIST=str(env["netlist"]),
+                SIGNOFF_DIR=str(work), SIGNOFF_VDD=str(env["vdd"]), SIGNOFF_CORNER=str(env["corner"]),
+                SIGNOFF_TEMP=str(env["temperature"]))
+
+
+def run_stages(env, tables, names, step_ps=STEP_PS, code_offset=0):
+    """Run each named stage in its own process; returns the state they leave, or None once lock fell."""
+    work = Path(env["dir"]) / "lock"
+    state_path = work / "lock_state.json"
+    state = {}
+    for name in names:
+        state = json.loads(state_path.read_text()) if state_path.exists() else {}
+        # Skip a further probe once the last one landed close to the wanted frequency
+        if name == "probe" and state.get("probes") and abs(state["probes"][-1]["shift"]) < PROBE_CLOSE_CODES:
+            continue
+        log(f"{name} run")
+        sys.stdout.flush()
+        started = child_cpu_seconds()
+        command = [sys.executable, str(Path(__file__).resolve()), "--stage", name, "--tables", str(tables),
+                   "--step-ps", str(step_ps), "--code-offset", str(code_offset)]
+        result = subprocess.run(command, env=variables(env, work))
+        cpu = child_cpu_seconds() - started
+        label = f"probe{len(state.get('probes', [])) + 1}" if name == "probe" else name
+        print(f"{label}_run_cpu_s = {cpu:.1f}", flush=True)
+        if result.returncode != 0:
+            raise SystemExit(f"lock: the {name} run failed")
+        state = json.loads(state_path.read_text())
+        if name == "settling" and state["figures"] is None:
+            return None
+    return state
+
+
 def run(env, tables, step_ps=STEP_PS, code_offset=0):
-    """Fit, settling and check runs at the corner; returns the settling run's start and trajectory or None."""
+    """Fit and settling runs at the corner; returns the settling run's start and trajectory, or None."""
     work = Path(env["dir"]) / "lock"
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
@@ -934,33 +1034,13 @@ def run(env, tables, step_ps=STEP_PS, code_offset=0):
     if state_path.exists():
         state_path.unlink()
     log(f"corner {env['corner']}, vdd {env['vdd']} V, run folder {work}")
-    variables = dict(os.environ, SIGNOFF_HEADER=str(env["header"]), SIGNOFF_NETLIST=str(env["netlist"]),
-                     SIGNOFF_DIR=str(work), SIGNOFF_VDD=str(env["vdd"]), SIGNOFF_CORNER=str(env["corner"]),
-                     SIGNOFF_TEMP=str(env["temperature"]))
-    total = 0.0
-    stages = ["fit", "settling"] + ["probe"] * PROBE_ROUNDS + ["check"]
-    for name in stages:
-        state = json.loads(state_path.read_text()) if state_path.exists() else {}
-        # Skip a second probe once the first landed close to the wanted frequency
-        if name == "probe" and state.get("probes") and abs(state["probes"][-1]["shift"]) < PROBE_CLOSE_CODES:
-            continue
-        log(f"{name} run")
-        sys.stdout.flush()
-        started = child_cpu_seconds()
-        command = [sys.executable, str(Path(__file__).resolve()), "--stage", name, "--tables", str(tables),
-                   "--step-ps", str(step_ps), "--code-offset", str(code_offset)]
-        result = subprocess.run(command, env=variables)
-        cpu = child_cpu_seconds() - started
-        total += cpu
-        label = f"probe{len(state.get('probes', [])) + 1}" if name == "probe" else name
-        print(f"{label}_run_cpu_s = {cpu:.1f}", flush=True)
-        if result.returncode != 0:
-            raise SystemExit(f"lock: the {name} run failed")
-        state = json.loads(state_path.read_text())
-        if name == "settling" and state["figures"] is None:
-            return None
-    log(f"fit, settling and check runs took {total:.0f} CPU seconds")
-    return state["result"]
+    state = run_stages(env, tables, ["fit", "settling"], step_ps, code_offset)
+    return None if state is None else state["result"]
+
+
+def check(env, tables):
+    """Probe and check runs on transistors, after run() has settled the loop."""
+    run_stages(env, tables, ["probe"] * PROBE_ROUNDS + ["check"])
 
 
 def main():
@@ -974,7 +1054,8 @@ def main():
     if arguments.stage:
         stage(arguments.stage, env, arguments.tables.resolve(), arguments.step_ps, arguments.code_offset)
         return 0
-    run(env, arguments.tables.resolve(), arguments.step_ps, arguments.code_offset)
+    if run(env, arguments.tables.resolve(), arguments.step_ps, arguments.code_offset) is not None:
+        check(env, arguments.tables.resolve())
     return 0
 
 

@@ -12,9 +12,11 @@ module lock_top #(
     parameter int START = 1,
     parameter real RELEASE_NS = 6.0,
     parameter real LIVE_NS = 0.0,
+    parameter real PUMP_NS = -1.0,
     parameter int HOLD = 100,
     parameter int CYCLE_CAP = 1000,
-    parameter int HOLD_CODE = 0
+    parameter int HOLD_CODE = 0,
+    parameter int FLIP = 0
 ) (
     input  logic ref_in,
     input  logic fb_in,
@@ -107,25 +109,33 @@ module lock_top #(
     );
 
     // Hold the preset levels until the run goes live
+    logic        bias_enable_level, settle_level, pump_enable_level, ring_enable_level, counter_reset_level;
+    logic        force_up_level, force_dn_level;
     logic [2:0]  s_out;
     logic [4:0]  band_out;
     logic [3:0]  kv_out;
     logic [11:0] dac_out;
-    assign bias_enable   = programming ? 1'b1 : ctl_bias_enable;
-    assign settle        = programming ? 1'b0 : ctl_settle;
-    assign pump_enable   = (live || pump_live) ? ctl_pump_enable : 1'b0;
-    assign ring_enable   = programming ? 1'b1 : ctl_ring_enable;
-    assign counter_reset = released ? ctl_counter_reset : 1'b1;
-    assign force_up      = live ? ctl_force_up : 1'b0;
-    assign force_dn      = live ? ctl_force_dn : 1'b0;
+    assign bias_enable_level   = programming ? 1'b1 : ctl_bias_enable;
+    assign settle_level        = programming ? 1'b0 : ctl_settle;
+    assign pump_enable_level   = (live || pump_live) ? ctl_pump_enable : 1'b0;
+    assign ring_enable_level   = programming ? 1'b1 : ctl_ring_enable;
+    assign counter_reset_level = released ? ctl_counter_reset : 1'b1;
+    assign force_up_level      = live ? ctl_force_up : 1'b0;
+    assign force_dn_level      = live ? ctl_force_dn : 1'b0;
     assign s_out         = programming ? 3'(SWALLOW) : ctl_s;
     assign band_out      = programming ? 5'(BAND) : ctl_band;
     assign kv_out        = programming ? 4'(KV) : ctl_kv;
     assign dac_out       = programming ? 12'(CODE) : ctl_dac;
-    assign {s2, s1, s0} = s_out;
-    assign {band4, band3, band2, band1, band0} = band_out;
-    assign {kv3, kv2, kv1, kv0} = kv_out;
-    assign {d11, d10, d9, d8, d7, d6, d5, d4, d3, d2, d1, d0} = dac_out;
+
+    // Invert the lines that start high, whose bridges are inverted to match
+    // The bridges hold logic 0 at the operating point and take the first
+    // value only after a delay, so a line driven true from time zero would
+    // dip for about 1 ns and kick the DAC and the ring's slow node.
+    logic [30:0] lines;
+    assign lines = {dac_out, kv_out, band_out, s_out, force_dn_level, force_up_level, counter_reset_level,
+                    ring_enable_level, pump_enable_level, settle_level, bias_enable_level} ^ 31'(FLIP);
+    assign {d11, d10, d9, d8, d7, d6, d5, d4, d3, d2, d1, d0, kv3, kv2, kv1, kv0, band4, band3, band2, band1, band0,
+            s2, s1, s0, force_dn, force_up, counter_reset, ring_enable, pump_enable, settle, bias_enable} = lines;
 
     task automatic tick();
         #0.002 program_clock = 1'b1;
@@ -183,6 +193,11 @@ module lock_top #(
     // by that edge would give the first cycle of the check no correction.
     initial if (HOLD_CODE != 0) begin
         #(LIVE_NS) pump_live = 1'b1;
+    end
+
+    // Enable the pump at PUMP_NS, ahead of the first live reference edge
+    initial if (PUMP_NS >= 0.0) begin
+        #(PUMP_NS) pump_live = 1'b1;
     end
 
     // Go live at the first reference edge after LIVE_NS

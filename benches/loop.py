@@ -80,21 +80,20 @@ def stage_lock(env):
     characterize.TEMPERATURES = (env["temperature"],)
     tables = characterization(env)
 
-    # Run the transistor settling and check runs
+    # Run the fit and the settling run
     started = cpu_seconds()
     try:
         import lock
     except ImportError as error:
         raise SystemExit(f"loop: the transistor loop cannot run: {error}")
-    if not hasattr(lock, "run"):
-        raise SystemExit("loop: benches/lock.py has no run(env) for the transistor loop")
     result = lock.run(env, tables)
     print(f"lock_cpu_s = {cpu_seconds() - started:.1f}", flush=True)
     if result is None:
-        log("the transistor loop did not settle, so the model is not compared")
+        log("the transistor loop did not settle, so neither the model comparison nor the check runs")
         return 0
 
     # Run the model from the same start and compare the phase trajectories
+    # The comparison comes before the check run, which is the longest stage.
     keys = ["band", "code", "kv", "n", "gear", "step_ps", "offsets_ps"]
     missing = [key for key in keys if key not in result]
     if missing:
@@ -106,6 +105,11 @@ def stage_lock(env):
     started = cpu_seconds()
     run_model([tables, env["dir"], "--compare", start])
     print(f"compare_cpu_s = {cpu_seconds() - started:.1f}", flush=True)
+
+    # Check the whole loop on transistors
+    started = cpu_seconds()
+    lock.check(env, tables)
+    print(f"check_cpu_s = {cpu_seconds() - started:.1f}", flush=True)
     return 0
 
 

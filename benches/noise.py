@@ -26,9 +26,9 @@ KICK_START = 12e-9
 PARK = (0.2e-9, 1.2e-9)
 KICK_SPACING_CYCLES = 5.618
 SETTLE_CYCLES = 2
-STEPS_PER_CYCLE = 100
+STEPS_PER_CYCLE = 200
 FREQUENCY_STEPS = 50
-TIME_STEP = 10e-12
+TIME_STEP = 5e-12
 PROBE_NS = 16
 PHASE_POINTS = 10
 HARMONICS = 7
@@ -231,11 +231,12 @@ def run_deck(folder, name, text):
     return output
 
 
-def control(body, direct_gmin=True):
+def control(body, direct_gmin=True, transient=False):
     # Go straight to gmin stepping in the noise decks, because a plain Newton start with the stages held trips
     # the kit's xhigh_po resistor model at ss and -40 C.
+    # KLU gives wrong noise spectra, so only the transient deck uses it
     return f"""
-.options method=trap{' noopiter' if direct_gmin else ''}
+.options method=trap{' noopiter' if direct_gmin else ''}{' klu' if transient else ''}
 .control
 set num_threads=1
 set wr_singlescale
@@ -357,8 +358,12 @@ Ikick 0 {STAGES[0]} PWL({' '.join(points)})
 * small currents into the gate lines for the ring's gain to each
 Iinject_p {GATE_LINES[0]} 0 dc 0
 Iinject_n vdd {GATE_LINES[1]} dc 0
-""" + control(f"""tran {time_step * 1e12:.3g}p {stop * 1e9:.3f}n 0 {time_step * 1e12:.3g}p
+""" + control(f"""save {vectors}
+tran {time_step * 1e12:.3g}p {stop * 1e9:.3f}n 0 {time_step * 1e12:.3g}p
 wrdata kicks.txt {vectors}
+destroy all
+{step}
+wrdata inject_none.txt v(clk) {lines}
 destroy all
 alter Iinject_p dc={INJECTION:g}
 {step}
@@ -368,7 +373,7 @@ alter Iinject_p dc=0
 alter Iinject_n dc={INJECTION:g}
 {step}
 wrdata inject_n.txt v(clk) {lines}
-""", direct_gmin=False)
+""", direct_gmin=False, transient=True)
     return text, kicks
 
 
@@ -570,9 +575,10 @@ def jitter(env, folder, loop_file):
                   for index in range(len(GATE_LINES))]
     waveform[:, len(STAGES):] = mean_lines
 
-    # find the ring's gain to each gate line
+    # Find the ring's gain to each gate line against a probe run without injection at the same time step,
+    # because the kick run's finer step alone moved the gains by 2 %
     carriers, moves = [], []
-    for name in ("inject_p", "inject_n"):
+    for name in ("inject_none", "inject_p", "inject_n"):
         run = read_columns(folder / f"{name}.txt", 2 + len(GATE_LINES))
         run_edges = rising_edges(run[:, 0], run[:, 1], env["vdd"] / 2)
         run_edges = run_edges[run_edges > PROBE_NS * 1e-9 / 2]
@@ -582,12 +588,14 @@ def jitter(env, folder, loop_file):
         moves.append(run[0, 2:])
 
     # The first sample of each run is its operating point.
-    rest = data[0, 2 + len(STAGES):]
+    probe_carrier = carriers.pop(0)
+    rest = moves.pop(0)
     for name, value in zip(("pbias", "nbias"), carriers):
-        if not 1e-4 < abs(value / carrier - 1) < 0.3:
-            fail(f"a {INJECTION * 1e6:g} uA injection on {name} moves the ring by {(value / carrier - 1) * 100:.3f} %")
+        if not 1e-4 < abs(value / probe_carrier - 1) < 0.3:
+            fail(f"a {INJECTION * 1e6:g} uA injection on {name} moves the ring by "
+                 f"{(value / probe_carrier - 1) * 100:.3f} %")
     try:
-        gains = line_gains(rest, moves, carrier, carriers)
+        gains = line_gains(rest, moves, probe_carrier, carriers)
     except ValueError as error:
         fail(str(error))
     log(f"gate lines at {rest[0]:.4f} and {rest[1]:.4f} V, ring gain {gains[0] * 1e-1:.3f} and "

@@ -12,17 +12,48 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tools import measure  # noqa: E402
 
 F_REF = 62.5e6
-PERIODS = 2
 SPAN = (0.75, 1.05)
 HOLD_LEVELS = (75, 90, 105)
-OFFSETS = (-25, 25, -40, 40)
-KV_BUDGET = 1810e6
+OFFSETS = (-40, -25, 25, 40)
+WINDOW_PERIODS = (1, 2, 2, 2)
+KV_BUDGET = 2172e6
 STEPS = 9
 UP_READS = tuple(9.9e-9 + 10e-9 * k for k in range(STEPS))
 DOWN_READS = tuple(109.9e-9 + 10e-9 * k for k in range(STEPS))
 SWEEP_NAMES = ["vfast", "i", "xp", "suf", "vdd", "yn", "sdf"]
-FORCE_ENDS = (40e-9, 78e-9)
+FORCE_SIDES = ("up", "down")
 FORCE_AVERAGE = 1e-9
+
+
+def period_spur(t, v, kv_hz_per_v, periods=1):
+    """Reference spur in dBc from the fast node over the last whole reference periods, small angles assumed.
+
+    The ripple about its mean over exactly those periods integrates into a phase that starts and ends at
+    zero, so the phase's coefficient at the reference needs no trend removed. A straight-line fit over one
+    or two periods would also take away part of the fundamental, by an amount that depends on where the
+    pulse falls in the window.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("fast-node record holds a value that is not finite")
+    start = t[-1] - periods / F_REF
+    if start < t[0] * (1 - 1e-9) - 1e-18:
+        raise ValueError(f"record shorter than {periods} reference periods")
+    inside = t > start
+    time = np.concatenate(([start], t[inside]))
+    volts = np.concatenate(([np.interp(start, t, v)], v[inside]))
+
+    # integrate the ripple about its mean
+    step = np.diff(time)
+    mean = np.sum(step * (volts[1:] + volts[:-1]) / 2) / np.sum(step)
+    ripple = volts - mean
+    phase = 2 * math.pi * kv_hz_per_v * np.concatenate(([0.0], np.cumsum(step * (ripple[1:] + ripple[:-1]) / 2)))
+
+    # take the coefficient at the reference by the trapezoid rule
+    product = phase * np.exp(-2j * math.pi * F_REF * (time - start))
+    c1 = np.sum(step * (product[1:] + product[:-1]) / 2) * F_REF / periods
+    return 20 * math.log10(abs(c1))
 
 
 def window_charge(t, i, periods):
@@ -56,7 +87,7 @@ def ring_gain(log):
 
 
 def spur_gain(measured):
-    """Gain for the spur: the measured Kv, or the budget's 1810 MHz/V where that is higher."""
+    """Gain for the spur: the measured Kv, or the budget's 2172 MHz/V where that is higher."""
     return max(measured, KV_BUDGET)
 
 
@@ -78,6 +109,17 @@ def settled_level(t, v, end, span):
     if np.count_nonzero(inside) < 2:
         raise ValueError(f"fewer than two samples in the {span:.3g} s before {end:.3g} s")
     return float(np.mean(v[inside]))
+
+
+def cut(t, v, end):
+    """Samples of v up to `end`, closed by a sample interpolated at `end`, which must lie inside the record."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if end > t[-1] * (1 + 1e-9):
+        raise ValueError(f"record ends at {t[-1]:.4g} s, before {end:.4g} s")
+    end = min(end, t[-1])
+    inside = t < end
+    return np.append(t[inside], end), np.append(v[inside], np.interp(end, t, v))
 
 
 def staircase(wave, reads):
@@ -140,21 +182,29 @@ def figures(folder):
             up_width = pulse_width(*wave["up"], half)
             down_width = pulse_width(*wave["dn"], half)
 
-    # take spur and charge at each offset
+    # take spur and charge in each window of the spur run
+    wave = measure.read_wrdata(folder / "spur", ["vfast", "i", "vdd", "idd"], single_scale=True)
+    start = logged(folder / "run.log", "spur_start_ns") * 1e-9
     spurs, charges, powers = {}, {}, []
-    for offset in OFFSETS:
-        print(f"pump_post: transient at {offset} ps")
-        wave = measure.read_wrdata(folder / f"tran_{offset}", ["vfast", "i", "vdd", "idd"], single_scale=True)
-        t, vfast = wave["vfast"]
-        spurs[offset] = measure.spur_from_vfast(t, vfast, gain, F_REF, PERIODS)
-        charges[offset] = window_charge(t, wave["i"][1], PERIODS)
-        powers.append(measure.average_power(t, wave["vdd"][1], wave["idd"][1], t[-1] - PERIODS / F_REF, t[-1]))
+    end = start
+    for offset, periods in zip(OFFSETS, WINDOW_PERIODS):
+        print(f"pump_post: window at {offset} ps")
+        end += periods / F_REF
+        t, vfast = cut(*wave["vfast"], end)
+        spurs[offset] = period_spur(t, vfast, gain, periods)
+        charges[offset] = window_charge(*cut(*wave["i"], end), periods)
+        powers.append(measure.average_power(t, cut(*wave["vdd"], end)[1], cut(*wave["idd"], end)[1],
+                                            end - periods / F_REF, end))
 
     # read the fast node with the pump forced each way
-    print("pump_post: forced runs")
-    wave = measure.read_wrdata(folder / "force", ["vfast", "vmid", "up", "dn"], single_scale=True)
-    full = [settled_level(*wave["vfast"], end, FORCE_AVERAGE) for end in FORCE_ENDS]
-    rail = [settled_level(*wave["vmid"], end, FORCE_AVERAGE) for end in FORCE_ENDS]
+    full, rail, drift = [], [], []
+    for side in FORCE_SIDES:
+        print(f"pump_post: {side} forced")
+        wave = measure.read_wrdata(folder / f"force_{side}", ["vfast", "vmid", "up", "dn"], single_scale=True)
+        t, vfast = wave["vfast"]
+        full.append(settled_level(t, vfast, t[-1], FORCE_AVERAGE))
+        rail.append(settled_level(*wave["vmid"], t[-1], FORCE_AVERAGE))
+        drift.append(full[-1] - vfast[0])
 
     # collect the figures
     _, net = worst_charge(own)
@@ -175,6 +225,8 @@ def figures(folder):
         "vfast_dn_v": full[1],
         "vmid_up_v": rail[0],
         "vmid_dn_v": rail[1],
+        "vfast_up_drift_mv": drift[0] * 1e3,
+        "vfast_dn_drift_mv": drift[1] * 1e3,
         "power_mw": max(powers) * 1e3,
         **{key: result[key] for key in ("up_source_vsd_v", "up_cascode_vsd_v", "down_sink_vds_v", "down_cascode_vds_v")},
     }

@@ -64,6 +64,7 @@ Xsettle_inv2 settle_mid 0 0 vdd vdd settle sky130_fd_sc_hd__inv_2
 Cw_settle settle 0 10f
 
 * KLU runs this size of deck faster than the default solver
+* Device bypass is left off. It saved up to a quarter of the cost a nanosecond but moved the ring's frequency by 5 % in a short start-up run.
 .options method=trap klu
 
 .control
@@ -71,21 +72,22 @@ set num_threads=1
 
 * Keep only the probed nets
 * Saving every node of the ring and DAC over the whole run costs more time than the solver does.
-save v(clk) v(vdd) v(vref) v(vmid) v(i_ring) v(xbias.ring_diode) v(i_dac) v(xbias.dac_diode) i(Vbias_sense) i(Vmidrail_sense)
+save v(clk) v(vdd) v(vref) v(vmid) v(xbias.tap) v(i_ring) v(xbias.ring_diode) v(i_dac) v(xbias.dac_diode) i(Vbias_sense) i(Vmidrail_sense)
 
 * Ramp the supply and open the filters at 2 us
 * The run ends 220 ns after the opening. The switch charge moves the gate lines at once, and they then
 * relax toward the diodes with the filters' 16 us or longer time constant, so the largest departure falls
 * inside the run. The gate offsets printed early and late show that the step only decays.
+* The step limit gives 50 steps a cycle at the fastest ring of the five corners (1165 MHz at ff_hot).
 echo ramping the supply from zero
-tran 20p 2.22u 0 20p uic
+tran 17p 2.22u 0 17p uic
 
 * Measure frequency over thirty cycles every 50 ns
 * Thirty cycles keep one time step of edge error under 0.05 %, well below the 0.25 % of the hold row.
 echo measuring frequency in 50 ns windows
 let windows = 43
 setplot const
-let frequency = vector(44)
+let frequency = vector(44)*0
 let window_start = vector(44)
 setplot tran1
 let index = 1
@@ -95,8 +97,11 @@ while index <= windows
   let last = 0
   meas tran first when v(clk)=0.9 rise=1 from=$&from_time
   meas tran last when v(clk)=0.9 rise=31 from=$&from_time
-  if last > first
-    let frequency[index] = 30/(last - first)/1e6
+  * A failed measure keeps the time of an earlier window, so only edges inside this window count.
+  if first >= from_time
+    if last > first
+      let frequency[index] = 30/(last - first)/1e6
+    end
   end
   let window_mhz = frequency[index]
   echo window $&from_time s $&window_mhz MHz
@@ -149,11 +154,13 @@ let dac_gate_offset_mv = dac_gate_offset*1e3
 * Report the references and the block supply currents
 meas tran vref_level avg v(vref) from=2.1u to=2.22u
 meas tran vmid_level avg v(vmid) from=2.1u to=2.22u
+meas tran tap_level avg v(xbias.tap) from=2.1u to=2.22u
 meas tran bias_current avg i(Vbias_sense) from=2.1u to=2.22u
 meas tran midrail_current avg i(Vmidrail_sense) from=2.1u to=2.22u
 meas tran supply_level avg v(vdd) from=2.1u to=2.22u
 let startup_vref_v = vref_level
 let startup_vmid_v = vmid_level
+let pump_reference_mv = tap_level*1e3
 let bias_supply_ua = bias_current*1e6
 let midrail_supply_ua = midrail_current*1e6
 let bias_power_uw = bias_current*supply_level*1e6
@@ -165,6 +172,7 @@ echo "ring_gate_offset_mv = $&ring_gate_offset_mv"
 echo "dac_gate_offset_mv = $&dac_gate_offset_mv"
 echo "startup_vref_v = $&startup_vref_v"
 echo "startup_vmid_v = $&startup_vmid_v"
+echo "pump_reference_mv = $&pump_reference_mv"
 echo "bias_supply_ua = $&bias_supply_ua"
 echo "midrail_supply_ua = $&midrail_supply_ua"
 echo "bias_power_uw = $&bias_power_uw"

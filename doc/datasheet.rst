@@ -20,8 +20,8 @@ last three for 64, each after 8 cycles to settle.
 
 In the gain state the controller then forces the PFD's Up output on for 128
 cycles and its Down output for 128, each after 8 to settle, so the fast node
-sits at ``vmid`` ± 150 mV. The difference of the two counts is the chord of
-the tuning curve over 0.3 V, and the controller picks the ``kv`` code whose
+sits at ``vmid`` ± 125 mV. The difference of the two counts is the chord of
+the tuning curve over 0.25 V, and the controller picks the ``kv`` code whose
 chord lies nearest the target count (register 6). Each code step changes Kv by
 about ×1.11.
 
@@ -158,7 +158,7 @@ line says model.
      - ss_cold
      - ff_hot
      - Run
-   * - Kv at the code nearest 1.34 GHz/V (GHz/V)
+   * - Kv at the code nearest 1.61 GHz/V (GHz/V)
      - 1.373
      - 1.387
      - 1.333

@@ -447,3 +447,112 @@ circuit was simulated for this review.
        timer.
      - Logic bench rail cases and the Icarus rail cases, which read the rail
        count after the exit.
+
+Filter resistor and pump swing
+------------------------------
+
+With Icp·R at 150 mV the plan places the fast node exactly on the 0.75 and
+1.05 V limits of the fully-on rows, so any error in the reference, the mirrors
+or the mid-rail fails one of them. The schematic read 0.729 to 1.058 V over the
+five corners. A change to 135 mV was put to one reviewer, who had only the
+specification and the plan and worked the cases by hand (P1-1 to P1-14). No
+circuit was simulated for this review. The reviewer's preferred form was built:
+R falls to 1.25 kΩ and C2 rises to 1.2 pF, while Icp stays 100 µA and the
+reference stays 150 mV. So Icp·R is 125 mV, Kv·R and the spur are unchanged,
+and the calibrated Kv rises by 1.2 times (1.61 GHz/V at N = 16). The gain
+state's target count stays at 52, because Kv·Icp·R does not change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1-1
+     - high
+     - At ss_cold the built half-span is 164.5 mV, 9.7 % over 150 mV. Scaled to
+       135 mV it still puts vfast at 0.7455 V with Down held.
+     - Icp·R of 125 mV, which keeps 0.754 V there with the same error.
+     - Pump bench ``vfast_dn_v`` and ``vfast_up_v`` at five corners.
+   * - P1-2
+     - medium
+     - vmid sits 2 to 7 mV below 0.9 V, which the margin must absorb.
+     - The pump bench prints vmid beside the held fast node.
+     - Pump bench at five corners.
+   * - P1-3
+     - medium
+     - The held rows read vfast against ground, so the mid-rail's output
+       resistance adds to Icp·R there (145 Ω would explain the ss_cold excess),
+       while the loop sees only vfast against vmid.
+     - The pump bench prints both.
+     - Pump bench at five corners.
+   * - P1-5
+     - medium
+     - The chord-to-slope ratio behind the target count was taken over 0.3 V.
+     - The count target stays 51.5, independent of Icp·R; the band bench
+       reads the chord over the new ±125 mV.
+     - Band bench chord, model bench bandwidth rows at N = 14 to 18.
+   * - P1-6
+     - medium
+     - At N = 18 the target Kv is 1.81 GHz/V, and ff_hot's top code reaches
+       2.16 GHz/V at the band nearest 1 GHz, one step to spare.
+     - None in the plan. The Kv code must reach the target at the 1125 MHz
+       band.
+     - Model bench bandwidth rows at N = 18 at five corners.
+   * - P1-7
+     - medium
+     - The spur's own-charge term grows with Kv·R, which P1-14 leaves
+       unchanged.
+     - None needed for P1-14.
+     - Pump bench spur rows with ten samples.
+   * - P1-8
+     - low
+     - A lower Icp would raise the mismatch share; P1-14 keeps 100 µA.
+     - None needed for P1-14.
+     - Pump bench mismatch row with ten samples.
+   * - P1-9
+     - low
+     - The fast node's jitter share grows with Kv; R's own noise falls to
+       4.55 nV/√Hz, so the share is 2.19 ps against 2.0.
+     - None.
+     - Model bench jitter estimate.
+   * - P1-12
+     - medium
+     - Kv moves by up to 1.47 times with temperature after the start-up
+       calibration (ss against ss_cold at the top code), so at N = 18 the
+       spur can reach -34.8 dBc. This is the plan's own fault, not moved by
+       the change.
+     - None yet.
+     - Not covered by a case.
+   * - P1-4
+     - low
+     - The held-pump figures come from the schematic, while the pump's rows
+       are judged on the extracted pump once it is drawn.
+     - The pump bench runs on the extracted netlist once the pump is drawn.
+     - Pending with the pump layout.
+   * - P1-10
+     - note
+     - The static phase error and the bang-bang path do not move, because
+       Kv·Icp·R is unchanged.
+     - None needed.
+     - Lock bench ``phase_error_ps``.
+   * - P1-11
+     - note
+     - Start-up and the mid-rail's load do not get harder.
+     - None needed.
+     - Model bench ``lock_time_us``.
+   * - P1-13
+     - note
+     - The Kv code spans 4.65 times at ss_cold, short of 5, with or without
+       the change; the targets still lie inside it.
+     - None from this change.
+     - Band bench ``kv_span``.
+   * - P1-14
+     - note
+     - A lower R at the same Icp gives the same Icp·R with Kv·R, the spur and
+       the mid-rail's load unchanged.
+     - Built.
+     - Pump, band, model and lock benches.

@@ -423,3 +423,187 @@ Lock bench cost
 Start-up bench cost
    The start-up deck holds about 700 kit devices over 2.2 µs at a 20 ps step
    and costs about 26 CPU minutes a corner, so it was given a 50-minute limit.
+
+Filter change, ring noise and bench costs
+-----------------------------------------
+
+Fully-on fast node read before it settled
+   The pump bench read the fast node 38 ns after turning the pump fully on,
+   while the mid-rail was still recovering from a +68 and -140 mV excursion,
+   and saw a half-span of 164 mV at ss_cold against 149.5 mV settled. The
+   forced runs now start with the force held at the operating point and
+   show one reference period of stability. The filter resistor was lowered
+   to 1.25 kΩ (see the design review, P1-14), which leaves about 20 mV of
+   margin on each side.
+
+Altered pulse delay without breakpoints
+   Changing fb's delay with ``alter`` in a paused transient gave no
+   breakpoints at the new edges, and the window charge moved by up to
+   1.1 fC. fb is now written as a PWL.
+
+Shell redirection inside ngspice
+   ``shell ... > file`` left the file empty, because ngspice takes ``>`` as its
+   own redirection. The deck now uses sed's own ``w`` command.
+
+Coarse step in the pump's charge
+   A 50 ps step limit got the pump's charge per pulse wrong by up to 1.1 fC.
+   The spur run keeps 17.8 ps, 50 steps a cycle at 1125 MHz.
+
+Line fit over one or two periods
+   A straight-line fit of the phase over one or two reference periods removed
+   part of the fundamental and read the spur up to 0.54 dB low. The spur is
+   now taken about the window's mean over whole periods.
+
+False state in the bias servo
+   In one mismatch sample of the pump-alone sweep the bias servo's output
+   went to 9.56 V and its zero node to -1.10 V, with about 10.7 V across the
+   high-resistance poly resistor, and the pump's Up current read 257 µA.
+   The node has no upward clamp. Open: a drain clamp like the one on the
+   zero node, or a resistor type without the voltage coefficient.
+
+Ring mirrors' flicker noise
+   The slow-path fold and the NMOS diode set most of the ring's jitter. The
+   fold and the slow copy are degenerated with 4.1 kΩ and the NMOS diode
+   carries four times its current, which cuts the ring mirrors' noise by
+   6.5 dB at 1 MHz. The estimate at tt fell from 21 to about 11 ps, still
+   over 10 ps. Longer diodes made the ring less current-starved and cut the
+   DAC's span.
+
+Degenerated copy out of saturation
+   The degenerated fold at W/L = 4 pushed the slow copy out of saturation at
+   full scale and cut the DAC span. It is now W/L = 8 with the drop held
+   under 0.3 V.
+
+Enable pulse as the band bench's start
+   The band bench started the ring with an enable pulse, which upset the slow
+   path and read the zero-code bands up to 40 % high at ss_cold. A 2 fC kick
+   on the first stage starts it now.
+
+First Kv code read low
+   The ring drifts by 0.45 to 0.6 % over about 100 ns after start-up, so the
+   first code of the Kv sweep read 1 to 3 % low and gave a step of ×1.156 at
+   ss. The sweep now counts down from code 15.
+
+Band coverage against jitter
+   A ring with 1.43 times the stage current and 2.2 times the band capacitor
+   area placed band 31 at mid code at 1209 MHz at ss_cold and band 0 at
+   843 MHz at ff_hot, but raised the stage noise from 3.5 to 6.8 ps and cut
+   the ff_hot DAC span to 37 %. It was not kept, and the band coverage at
+   mid code stays open.
+
+Acquisition beyond the proportional range
+   With a residual above about 10 % after the search, the pump saturates,
+   fb slips, and the sampler drives the DAC away from the target (ss_cold at
+   N = 18 and ff at 125 °C at N = 14, in the model). Preset starts from the
+   right code lock in 6 to 7 µs. Open: band coverage at mid code, or a DAC
+   preset from the last search count, which would change the controller and
+   needs a review first.
+
+Dither skew at ss_cold
+   The first-inverter loads cancel the controller's rise skew only at tt, so
+   at ss_cold the DAC cells turn off about 170 ps late and the dither error is
+   2.26 LSB. Matched gate pairs on every code path left the controller's own
+   skew, so every cell turned on late (-3.5 LSB). A switch driver with a long
+   NMOS, which turns each cell off about 150 ps after it turns on, brought the
+   error to at most 0.46 LSB at the five corners, and n-diffusion degeneration
+   of the sources lifted the drift margin to 0.63 % at ff and 0.94 % at
+   ff_hot. That DAC was not kept: at 125 °C and the ff corner its current fell
+   by 2.2 LSB from code 2047 to 2048, so it was not monotonic and the model
+   bench refused it. Open.
+
+DAC degeneration on poly
+   Degenerating the DAC's sources on high-resistance poly made the current's
+   temperature coefficient worse (hot over cold 1.60), because that resistor
+   falls when hot. N-diffusion, which rises when hot, gave 1.33.
+
+Tolerance in the DAC bench
+   A relative tolerance of 1e-4 moved the dither figure by 0.14 LSB, because
+   it is a 0.1 LSB difference of two 1000 LSB currents. The bench keeps
+   2e-5.
+
+Bandgap output settling
+   At ss_cold the bandgap's divider charges 1.5 pF with about a 0.4 µs time
+   constant, so vref was still 40 to 55 mV low when the filters opened. A
+   four times stronger divider with a precharged filter settled the bias
+   alone, but its start-up overshoot slowed the ring at tt, and it was
+   reverted. Open.
+
+Start-up bench step and stale measures
+   A 20 ps step gave only 43 to 47 steps a cycle at ff and ff_hot, so the
+   step is now 17 ps. A failed window measure reused an earlier window's edge
+   times, so the windows now accept only edges inside themselves.
+
+Device bypass
+   ngspice's device bypass cut the start-up deck's time by a fifth but moved
+   the ring's frequency by 5.5 % in a short run, so it is not used.
+
+Impulse sensitivity step
+   The charge-kick run at 100 steps a cycle gave an impulse sensitivity whose
+   mean was 44 % low, and that mean sets how much flicker noise reaches the
+   phase. The kick run takes 200 steps a cycle, and a probe run without
+   injection at the same step is the reference for the gate-line gains.
+
+Count windows at ss and -40 °C
+   A 4 ns window caught only one edge of band 0 at about 470 MHz. The band
+   windows are now 5 ns and the settle count 6 ns.
+
+Model start-up factor
+   The start-up factor's exponential underflowed on a slow path and took a
+   third of the model's CPU. It is skipped once it rounds to 1, with the
+   same figures.
+
+Controller bridges at the operating point
+   The lock bench's controller bridges sat at logic 0 during the operating
+   point, so every line that starts high dipped for about 1 ns, kicked islow
+   by 28 mV and left the ring 0.55 % slow for 60 ns. Each bridge is now split
+   by the line's starting level.
+
+Fit's centre point
+   The fit took its level from a point right after the +100 mV kick, which
+   read 0.8 % high, so the settling preset sat 147 codes below the transistor
+   ring's code at tt. The fit now takes its level from the settled end of the
+   DAC step.
+
+Fitted oscillator's control
+   The fitted oscillator read its control only at its own edges, every 4 ns,
+   so the pump's 2 ns fast-node pulses were sampled and not integrated, and
+   the proportional correction was about half the loop's. The oscillator now
+   runs at twice the ring's frequency into a four-stage toggle divider.
+
+Pump turned on at the first edge
+   In the settling run the pump came on at the first reference edge, so the
+   step's first cycle got no correction. It now comes on 2 ns before.
+
+Model's ring table against the transistor ring
+   The characterization's ring table reads 0.41 % (tt) and 1.05 % (ss) below
+   the transistor ring at the same code. Started from the same code, that
+   alone gives a model error of 53 and 204 % of the step, against 3.8 and
+   11.9 % when the model starts at its own code for the target. Open.
+
+Pump-enable kick in the check run
+   Turning the pump on pushes the fast node by +50 mV within about 1 ns, which
+   put the first early check cycle at -307 ps, gave wrong-sign cycles and set
+   most of the 20.8 ps a cycle of offset drift at tt. Open: turn the pump on
+   mid-cycle and allow recovery cycles before the ten counted ones.
+
+Ring creep with the pump held
+   With the pump held the transistor ring speeds up by 340 ppm (tt) and
+   730 ppm (ss) between 40 and 158 ns while its slow node stays within
+   0.01 mV of the DAC node. The floating plates of the unused band capacitors
+   charging from 0 V are the likely cause. Open.
+
+Lock bench limit
+   ``minutes`` is a wall-clock limit, and the lock bench needs about 65 CPU
+   minutes a corner, so it stopped in its check stage at 45 minutes. The limit
+   is now 90 minutes, which takes the whole CI over its CPU budget.
+
+Frequency count windows in the logic bench
+   The ring's mean and the fb count covered spans up to 25 ns apart while the
+   bias was still settling, and disagreed by 87 to 154 ppm. The ring is now
+   averaged over exactly the counted span.
+
+Bottom rail with a wide DAC
+   With the DAC spanning 66 %, no band's bottom rail lies above any target, and
+   the logic bench's rail case silently ran band 0. The case now searches N,
+   the table temperatures and then the plan's smallest 40 % span, prints the
+   setting, and fails when nothing qualifies.

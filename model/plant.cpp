@@ -116,8 +116,10 @@ struct Plant::State {
             sum += term.scale * term.table->dac_ratio(slow) * (1 + term.slope * offset + term.curve * offset * offset);
         }
         if (!warm) {
+            // Skip the start-up factor once it rounds to one, because exp() takes a slow path on underflow
             double settle_tau = tables.startup_settle_s / std::log(100.0);
-            if (settle_tau > 0) sum *= 1 - std::exp(-(now - bias_time) / settle_tau);
+            if (settle_tau > 0 && now - bias_time < 40 * settle_tau)
+                sum *= 1 - std::exp(-(now - bias_time) / settle_tau);
             if (filters_open) sum *= 1 + tables.drift(now - open_time);
         }
         return std::max(sum + step_hz, 0.0);

@@ -9,10 +9,12 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import pump_post  # noqa: E402
+from tools import measure  # noqa: E402
 
 F_REF = pump_post.F_REF
 PERIOD = 1 / F_REF
 VDD = 1.8
+SPUR_START = 25e-9
 
 
 def write_single(path, t, columns):
@@ -68,37 +70,70 @@ def write_zero(path, charge, up_width=200e-12, down_width=190e-12):
     write_single(path, t, [np.full_like(t, 0.9), current, up, down, np.full_like(t, VDD)])
 
 
-def write_tran(path, ripple, charge=0.0, supply_ma=1.0):
-    """Fast node 0.9 - ripple * sin(2 pi f_ref t), ending on a whole period."""
-    t = np.arange(0.0, 2 * PERIOD + 1e-15, 10e-12)
-    vfast = 0.9 - ripple * np.sin(2 * math.pi * F_REF * t)
-    current = charge_pulses(t, charge)
+def write_spur(path, ripples, charges, supply_ma=1.0):
+    """Spur run from 0 to 25 ns, then one window a period long and three two periods long, each of its own ripple."""
+    start = SPUR_START
+    t = np.arange(0.0, start + 7 * PERIOD + 1e-15, 10e-12)
+    window = np.clip(np.floor((t - start - PERIOD) / (2 * PERIOD)) + 1, 0, len(ripples) - 1).astype(int)
+    vfast = 0.9 - np.asarray(ripples)[window] * np.sin(2 * math.pi * F_REF * t)
+    current = np.zeros_like(t)
+    for k, charge in enumerate(charges):
+        inside = window == k
+        current[inside] = charge_pulses(t, charge)[inside]
     write_single(path, t, [vfast, current, np.full_like(t, VDD), np.full_like(t, -supply_ma * 1e-3)])
 
 
-def write_force(path, high=1.04, low=0.76):
-    t = np.arange(0.0, 78.0001e-9, 0.1e-9)
-    vfast = np.where(t <= 40e-9, high, low)
+def write_force(path, level, drift=0.0):
+    """One reference period with vfast at `level`, ending `drift` volts away from its start."""
+    t = np.arange(0.0, 16.0001e-9, 0.1e-9)
+    vfast = level + drift * t / t[-1]
     vmid = np.full_like(t, 0.9)
-    write_single(path, t, [vfast, vmid, VDD * (t <= 40e-9), VDD * (t > 40e-9)])
+    up = np.full_like(t, VDD if level > 0.9 else 0.0)
+    write_single(path, t, [vfast, vmid, up, VDD - up])
 
 
-def make_folder(folder, kv=2500.0, own=(0.8, -0.3, 0.4), ripples=(1e-3, 2e-3, 3e-3, 4e-3), **sweep):
-    """A run folder with known figures: zero-offset charges in fC and ripples in V for -25, 25, -40, 40 ps."""
+def make_folder(folder, kv=2500.0, own=(0.8, -0.3, 0.4), ripples=(4e-3, 1e-3, 2e-3, 3e-3), full=(1.04, 0.76),
+                **sweep):
+    """A run folder with known figures: zero-offset charges in fC and ripples in V for -40, -25, 25, 40 ps."""
     folder.mkdir(exist_ok=True)
-    (folder / "run.log").write_text(f"pump: runs done\nkv_code = 5\nkv_mhz_per_v = {kv}\n")
+    (folder / "run.log").write_text(f"pump: runs done\nkv_code = 5\nkv_mhz_per_v = {kv}\nspur_start_ns = 25\n")
     write_sweep(folder / "sweep.txt", **sweep)
     for level, charge in zip(pump_post.HOLD_LEVELS, own):
         write_zero(folder / f"zero_{level}", charge * 1e-15)
-    for offset, ripple in zip(pump_post.OFFSETS, ripples):
-        write_tran(folder / f"tran_{offset}", ripple, charge=offset * 1e-12 * 100e-6)
-    write_force(folder / "force")
+    write_spur(folder / "spur", ripples, [offset * 1e-12 * 100e-6 for offset in pump_post.OFFSETS])
+    for side, level in zip(pump_post.FORCE_SIDES, full):
+        write_force(folder / f"force_{side}", level)
     return folder
 
 
 def expected_spur(ripple, gain_mhz):
     """Spur of a sinusoidal ripple: the phase amplitude is Kv * a / f_ref, each sideband half of it."""
     return 20 * math.log10(gain_mhz * 1e6 * ripple / (2 * F_REF))
+
+
+# spur over one period
+
+@pytest.mark.parametrize("phase", [0.0, 0.7, 2.0, 4.5])
+@pytest.mark.parametrize("periods", [1, 2])
+def test_period_spur_of_a_sine_at_any_phase(phase, periods):
+    t = np.arange(0.0, 3 * PERIOD, 5e-12)
+    for ripple in (1e-3, 4e-3):
+        v = 0.9 + ripple * np.sin(2 * math.pi * F_REF * t + phase)
+        assert pump_post.period_spur(t, v, 2000e6, periods) == pytest.approx(expected_spur(ripple, 2000), abs=0.02)
+
+
+def test_period_spur_matches_the_long_fit_in_steady_state():
+    t = np.arange(0.0, 12 * PERIOD, 5e-12)
+    since = np.mod(t - 3e-9, PERIOD)
+    v = 0.9 + 3e-3 * np.exp(-since / 1.5e-9)
+    long_fit = measure.spur_from_vfast(t, v, 2000e6, F_REF, 12)
+    assert pump_post.period_spur(t, v, 2000e6) == pytest.approx(long_fit, abs=0.1)
+
+
+def test_period_spur_needs_a_whole_period():
+    t = np.arange(0.0, 0.9 * PERIOD, 5e-12)
+    with pytest.raises(ValueError):
+        pump_post.period_spur(t, np.full_like(t, 0.9), 2000e6)
 
 
 # charge and pulse width
@@ -188,13 +223,25 @@ def test_figures_known_answers(tmp_path):
     assert result["reset_dn_ps"] == pytest.approx(190, abs=0.5)
     assert result["vfast_up_v"] == pytest.approx(1.04)
     assert result["vfast_dn_v"] == pytest.approx(0.76)
+    assert result["vfast_up_drift_mv"] == pytest.approx(0.0, abs=1e-9)
     assert result["power_mw"] == pytest.approx(1.8, rel=1e-6)
     assert result["mismatch_pct"] == pytest.approx(3.0, abs=0.01)
 
 
+def test_forced_levels_and_drift_each_way(tmp_path):
+    folder = make_folder(tmp_path / "run", full=(0.76, 1.04))
+    write_force(folder / "force_up", 1.03, drift=2e-3)
+    write_force(folder / "force_down", 0.77, drift=-1e-3)
+    result = pump_post.figures(folder)
+    assert result["vfast_up_v"] == pytest.approx(1.03 + 2e-3 * (1 - 0.5e-9 / 16e-9), abs=1e-5)
+    assert result["vfast_dn_v"] == pytest.approx(0.77 - 1e-3 * (1 - 0.5e-9 / 16e-9), abs=1e-5)
+    assert result["vfast_up_drift_mv"] == pytest.approx(2.0 * (1 - 0.5e-9 / 16e-9), abs=0.01)
+    assert result["vfast_dn_drift_mv"] == pytest.approx(-1.0 * (1 - 0.5e-9 / 16e-9), abs=0.01)
+
+
 def test_figures_pick_the_worse_side_in_both_orders(tmp_path):
-    early = pump_post.figures(make_folder(tmp_path / "early", ripples=(3e-3, 1e-3, 5e-3, 2e-3), own=(0.2, -0.9, 0.1)))
-    late = pump_post.figures(make_folder(tmp_path / "late", ripples=(1e-3, 3e-3, 2e-3, 5e-3), own=(0.2, 0.1, 0.9)))
+    early = pump_post.figures(make_folder(tmp_path / "early", ripples=(5e-3, 3e-3, 1e-3, 2e-3), own=(0.2, -0.9, 0.1)))
+    late = pump_post.figures(make_folder(tmp_path / "late", ripples=(2e-3, 1e-3, 3e-3, 5e-3), own=(0.2, 0.1, 0.9)))
     for result in (early, late):
         assert result["spur_dbc"] == pytest.approx(expected_spur(3e-3, 2500), abs=0.05)
         assert result["spur_40ps_dbc"] == pytest.approx(expected_spur(5e-3, 2500), abs=0.05)
@@ -203,32 +250,37 @@ def test_figures_pick_the_worse_side_in_both_orders(tmp_path):
 
 def test_figures_use_the_budget_gain_when_the_ring_is_slower(tmp_path):
     result = pump_post.figures(make_folder(tmp_path, kv=1500.0))
-    assert result["spur_gain_mhz_per_v"] == pytest.approx(1810)
-    assert result["spur_dbc"] == pytest.approx(expected_spur(2e-3, 1810), abs=0.05)
+    assert result["spur_gain_mhz_per_v"] == pytest.approx(2172)
+    assert result["spur_dbc"] == pytest.approx(expected_spur(2e-3, 2172), abs=0.05)
 
 
-@pytest.mark.parametrize("damage", ["no_gain_line", "zero_gain", "garbled_sweep", "missing_zero", "missing_force",
-                                    "short_tran", "nan_in_tran"])
+@pytest.mark.parametrize("damage", ["no_gain_line", "zero_gain", "no_start_line", "garbled_sweep", "missing_zero",
+                                    "missing_force", "short_spur", "short_spur_window", "nan_in_spur"])
 def test_missing_or_garbled_input_fails(tmp_path, damage):
     folder = make_folder(tmp_path / "run")
     if damage == "no_gain_line":
-        (folder / "run.log").write_text("pump: runs done\nkv_code = 5\n")
+        (folder / "run.log").write_text("pump: runs done\nkv_code = 5\nspur_start_ns = 25\n")
     elif damage == "zero_gain":
-        (folder / "run.log").write_text("kv_mhz_per_v = 0\n")
+        (folder / "run.log").write_text("kv_mhz_per_v = 0\nspur_start_ns = 25\n")
+    elif damage == "no_start_line":
+        (folder / "run.log").write_text("pump: runs done\nkv_code = 5\nkv_mhz_per_v = 2500\n")
     elif damage == "garbled_sweep":
         (folder / "sweep.txt").write_text(" 0.0 0.7 1e-4\n 1e-9 abc 1e-4\n")
     elif damage == "missing_zero":
         (folder / "zero_90").unlink()
     elif damage == "missing_force":
-        (folder / "force").unlink()
-    elif damage == "short_tran":
-        table = np.loadtxt(folder / "tran_25")
-        np.savetxt(folder / "tran_25", table[table[:, 0] < 0.5 * PERIOD])
-    elif damage == "nan_in_tran":
-        text = (folder / "tran_-40").read_text().splitlines()
-        fields = text[10].split()
+        (folder / "force_down").unlink()
+    elif damage == "short_spur":
+        table = np.loadtxt(folder / "spur")
+        np.savetxt(folder / "spur", table[table[:, 0] < 25e-9 + 6.5 * PERIOD])
+    elif damage == "short_spur_window":
+        table = np.loadtxt(folder / "spur")
+        np.savetxt(folder / "spur", table[table[:, 0] > 24e-9 + PERIOD])
+    elif damage == "nan_in_spur":
+        text = (folder / "spur").read_text().splitlines()
+        fields = text[-100].split()
         fields[1] = "nan"
-        text[10] = " ".join(fields)
-        (folder / "tran_-40").write_text("\n".join(text) + "\n")
+        text[-100] = " ".join(fields)
+        (folder / "spur").write_text("\n".join(text) + "\n")
     with pytest.raises(ValueError):
         pump_post.figures(folder)

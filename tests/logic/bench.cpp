@@ -94,6 +94,7 @@ struct Sample {
     bool pump_enable, force_up, force_dn;
     unsigned long fb_rises;
     double fb_rise_s;
+    double sampled_s;   // when the ring frequency was read, at the falling reference edge
 };
 
 // A loop with every cycle kept
@@ -111,7 +112,7 @@ public:
             top.eval();
             Controls controls = loop.controls();
             samples.push_back({record, (status >> 4) & 7, (status >> 8) & 15, controls.pump_enable, controls.force_up,
-                               controls.force_dn, loop.fb_rises(), loop.last_fb_rise_s()});
+                               controls.force_dn, loop.fb_rises(), loop.last_fb_rise_s(), loop.time_s()});
         };
         loop.run_cycles(4);
     }
@@ -184,6 +185,27 @@ public:
         double sum = 0;
         for (std::size_t i = samples.size() - count; i < samples.size(); ++i) sum += samples[i].record.frequency_hz;
         return sum / double(count);
+    }
+
+    // Ring frequency averaged over a time span, from the cycle readings joined by straight lines, or 0 when the
+    // readings do not bracket the span
+    double ring_frequency_between(double from_s, double to_s) const {
+        if (samples.size() < 2 || to_s <= from_s || samples.front().sampled_s > from_s ||
+            samples.back().sampled_s < to_s)
+            return 0;
+        double area = 0;
+        for (std::size_t i = 1; i < samples.size(); ++i) {
+            double left = samples[i - 1].sampled_s, right = samples[i].sampled_s;
+            double start = std::max(left, from_s), end = std::min(right, to_s);
+            if (end <= start || right <= left) continue;
+            auto at = [&](double time) {
+                double share = (time - left) / (right - left);
+                return samples[i - 1].record.frequency_hz +
+                       share * (samples[i].record.frequency_hz - samples[i - 1].record.frequency_hz);
+            };
+            area += 0.5 * (at(start) + at(end)) * (end - start);
+        }
+        return area / (to_s - from_s);
     }
 
     double largest_phase_error(std::size_t from) const {
@@ -334,18 +356,23 @@ void verilator_reset(const Tables& tables) {
 }
 
 // Compare the fb edge count with the ring's own frequency while the pump is off
-// The first search window holds band 16 at mid code for 40 cycles, so both
-// measures see the same ring and must agree to within the fb jitter.
+// The first search window holds band 16 at mid code for 40 cycles. The bias is still settling then, so the ring
+// is averaged over exactly the span between the first and last counted fb edges, less the divider delay, and the
+// two measures must agree to within the fb jitter.
 void frequency_count(const Tables& tables) {
     progress("case frequency count against the ring with the pump off");
     Run run(tables, room_c, 40);
     run.start(16);
     bool searching = run.run_to_state(search_state, 200);
     run.loop.run_cycles(36);
+    const Sample& first = run.samples[run.samples.size() - 33];
     const Sample& last = run.last();
     double counted = run.mean_frequency(32);
-    double ring = run.mean_ring_frequency(32);
-    double error = counted / ring - 1;
+    double delay = tables.divider_delay_s;
+    double ring = run.ring_frequency_between(first.fb_rise_s - delay, last.fb_rise_s - delay);
+    double error = ring > 0 ? counted / ring - 1 : 1;
+    progress(format("the ring moves %.0f ppm across the count while the bias settles",
+                    (last.record.frequency_hz / first.record.frequency_hz - 1) * 1e6));
     results.check(searching && last.state == search_state && !last.pump_enable && last.record.band == 16 &&
                       std::abs(error) < 20e-6,
                   format("frequency count: N times the fb rate over 32 cycles agrees with the ring (%.4f against "
@@ -779,34 +806,79 @@ void presets(const Tables& tables) {
     }
 }
 
-// Drive the accumulator into a rail from a preset on a band that cannot reach the target
-void rail(const Tables& tables, bool top_rail) {
-    progress(format("case %s rail", top_rail ? "top" : "bottom"));
-    Run probe(tables, room_c, 500);
-    double target = target_hz(tables, 16);
-    unsigned kv = 8;
+// Tables, temperature, N and band of a rail case
+struct RailSetting {
+    Tables tables;
+    std::string span;
+    double temperature_c = room_c;
+    unsigned n = 16, band = 0;
+    bool found = false;
+};
 
-    // Find the band whose rail sits just short of the target, with the next band's rail past it
-    unsigned band = 0;
-    for (unsigned candidate = 1; candidate + 1 < band_count; ++candidate) {
-        unsigned next = top_rail ? candidate + 1 : candidate - 1;
-        double at_rail = ring_hz(probe, candidate, top_rail ? dac_top : 0, tables.vmid_v, kv);
-        double next_at_rail = ring_hz(probe, next, top_rail ? dac_top : 0, tables.vmid_v, kv);
-        if (top_rail ? at_rail < target && next_at_rail > target : at_rail > target && next_at_rail < target)
-            band = candidate;
+// Find the band whose rail sits just short of the target, with the next band's rail past it
+// N = 16 at 27 C comes first, then the other N and the other temperatures of the tables, and the plan's smallest
+// DAC span last. A DAC as wide as the measured one can put every band's bottom rail below every target.
+RailSetting rail_setting(const Tables& tables, bool top_rail, unsigned kv) {
+    std::vector<double> temperatures{room_c};
+    for (const RingTable& ring : tables.ring)
+        if (ring.temperature_c != room_c) temperatures.push_back(ring.temperature_c);
+    double code = top_rail ? dac_top : 0;
+    for (double span : {0.0, 0.4}) {
+        RailSetting setting;
+        setting.tables = span > 0 ? with_dac_span(tables, span) : tables;
+        setting.span = span > 0 ? format("a %.0f %% DAC span", span * 100) : "the measured DAC span";
+        for (double temperature : temperatures)
+            for (unsigned n : {16u, 14u, 15u, 17u, 18u}) {
+                double target = target_hz(setting.tables, n);
+                for (unsigned band = 0; band < band_count; ++band) {
+                    if (top_rail ? band + 1 >= band_count : band == 0) continue;
+                    unsigned next = top_rail ? band + 1 : band - 1;
+                    double vmid = setting.tables.vmid_v;
+                    double at_rail = ring_frequency(setting.tables, band, code, vmid, kv, temperature);
+                    double next_at_rail = ring_frequency(setting.tables, next, code, vmid, kv, temperature);
+                    bool short_of = top_rail ? at_rail < target : at_rail > target;
+                    bool past = top_rail ? next_at_rail > target : next_at_rail < target;
+                    if (!short_of || !past) continue;
+                    setting.temperature_c = temperature;
+                    setting.n = n;
+                    setting.band = band;
+                    setting.found = true;
+                    return setting;
+                }
+            }
     }
-    unsigned code = top_rail ? dac_top - 200 : 200;
-    std::string label = top_rail ? "top rail:" : "bottom rail:";
-    progress(format("preset acquire on band %u, whose rail falls short of the target", band));
+    return RailSetting{};
+}
 
-    Run run(tables, room_c, top_rail ? 501 : 502);
+// Drive the accumulator into a rail from a preset on a band that cannot reach the target
+void rail(const Tables& measured, bool top_rail) {
+    progress(format("case %s rail", top_rail ? "top" : "bottom"));
+    unsigned kv = 8;
+    std::string label = top_rail ? "top rail:" : "bottom rail:";
+    const RailSetting setting = rail_setting(measured, top_rail, kv);
+    if (!setting.found) {
+        results.check(false, format("%s some band's rail misses the target at N = 14 to 18, a temperature of the "
+                                    "tables or a 40 %% DAC span (none does)",
+                                    label.c_str()));
+        return;
+    }
+    const Tables& tables = setting.tables;
+    unsigned band = setting.band, n = setting.n;
+    unsigned code = top_rail ? dac_top - 200 : 200;
+    progress(format("preset acquire on band %u at N = %u, %.0f C with %s, where its rail misses the target by "
+                    "%.2f %%",
+                    band, n, setting.temperature_c, setting.span.c_str(),
+                    100 * std::abs(ring_frequency(tables, band, top_rail ? dac_top : 0, tables.vmid_v, kv,
+                                                  setting.temperature_c) / target_hz(tables, n) - 1)));
+
+    Run run(tables, setting.temperature_c, top_rail ? 501 : 502);
     unsigned long accumulator = static_cast<unsigned long>(code) << 8;
     run.loop.write_register(address::band, band);
     run.loop.write_register(address::kv, kv);
     run.loop.write_register(address::preset_low, accumulator & 0xffff);
     run.loop.write_register(address::preset_high, accumulator >> 16);
     run.loop.write_register(address::gear, 2);
-    run.start(16, start_acquire << 4);
+    run.start(n, start_acquire << 4);
     run.run_to_state(acquire_state, 100);
     std::size_t acquire_from = run.samples.size() - 1;
     unsigned rail_code = top_rail ? dac_top : 0;

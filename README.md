@@ -6,14 +6,17 @@ a 2 Gb/s link. A 62.5 MHz reference and an integer divide of N = 14 + S
 1 GHz serializer clock. It runs from 1.8 V ±5 % over -40 to 125 °C.
 
 The loop is hybrid. A tristate PFD drives a proportional charge pump, whose
-current flows through a 1.5 kΩ resistor into the fast control node of a
+current flows through a 1.25 kΩ resistor into the fast control node of a
 three-stage ring oscillator. The resistor's other end is the mid-rail `vmid`,
 0.9 V from a PNP bandgap, and the ring's fast pair compares `vfast` with `vmid`
 itself. The pump integrates nothing, so its Up/Down mismatch shows up as
 reference spur and never as phase offset. The pump current is 150 mV from the
-same bandgap across a resistor of the filter resistor's own kind, and its
+same bandgap across a 1.5 kΩ unit of the filter resistor's own kind, and the
+filter resistor is five such units (two in parallel in series with three in
+parallel), so Icp·R is 125 mV at every corner. That keeps the fast node within
+0.75 to 1.05 V with about 20 mV to spare when the pump is fully on. The
 output devices are regulated cascodes with compensated amplifiers, so the
-match holds over the 0.75 to 1.05 V that the fast node may take.
+match holds over that whole range.
 
 A sense-amplifier flop decides early or late at every reference edge, and a
 geared digital integrator in the controller steers a 12-bit current-steering
@@ -40,7 +43,7 @@ down, holds the loop bandwidth near 2 MHz over process, supply and temperature.
 | midrail | `circuits/midrail.sp` | vdd vss i_mid vref vmid | buffers `vref`, sinks and sources the pump current |
 | pfd | `circuits/pfd.sp` | vdd vss ref fb force_up force_dn up upb dn dnb | tristate PFD with forced outputs for the Kv count |
 | pump | `circuits/pump.sp` | vdd vss i_pump enable up upb dn dnb vfast | current-steering pump with regulated cascodes |
-| filter | `circuits/filter.sp` | vfast vmid vss | 1.5 kΩ and 1 pF from kit resistors and MIM |
+| filter | `circuits/filter.sp` | vfast vmid vss | 1.25 kΩ from five units of the pump reference's 1.5 kΩ resistor, and 1.2 pF MIM |
 | sampler | `circuits/sampler.sp` | vdd vss ref fb early | early/late sense-amplifier flop |
 | window | `circuits/window.sp` | vdd vss i_window ref fb flag | flags a phase error over about 75 ps (poly RC delay, `i_window` unused) |
 | ring | `circuits/ring.sp` | vdd vss i_ring islow vfast vmid band0..band4 kv0..kv3 enable clk | three-stage ring, band bank, Kv slices, slow RC, level restorer |
