@@ -145,8 +145,10 @@ Figures
 The figures of every row by corner, with the run that made each, are in the
 results table of the README. The block figures below are the ones that no row
 holds. They come from the schematic (transistors with junction areas and
-estimated wire loads) through ``signoff sim`` at each corner, except where a
-line says model.
+estimated wire loads) in the clean-clone sign-off run (``signoff run
+signoff/recoda.toml``) of this revision at each corner, except where a line
+says model or DC operating point. The DC lines come from ``signoff sim`` runs
+of the bias and mid-rail alone.
 
 .. list-table::
    :header-rows: 1
@@ -159,32 +161,32 @@ line says model.
      - ff_hot
      - Run
    * - Kv at the code nearest 1.61 GHz/V (GHz/V)
-     - 1.373
-     - 1.387
-     - 1.333
-     - 1.396
-     - 1.272
+     - 1.564
+     - 1.552
+     - 1.676
+     - 1.599
+     - 1.583
      - band bench
    * - Kv at codes 0 and 15 (GHz/V)
-     - 0.715, 3.695
-     - 0.463, 2.345
-     - 0.968, 5.009
-     - 0.762, 3.453
-     - 0.410, 2.157
-     - band bench, before its enable kick
+     - 0.727, 3.676
+     - 0.473, 2.349
+     - 0.963, 5.002
+     - 0.758, 3.500
+     - 0.415, 2.192
+     - band bench
    * - DAC step at the rest band (ppm of frequency)
-     - 151.9
-     - 124.1
-     - 177.8
-     - 132.2
-     - 112.0
+     - 150.4
+     - 123.0
+     - 174.3
+     - 132.1
+     - 109.7
      - band bench
    * - Ring drift at a fixed band and code over -40 to 125 °C (%)
-     - 12.8
+     - 13.1
      - 8.8
-     - 20.0
+     - 20.7
      - 8.8
-     - 16.2
+     - 16.8
      - drift bench
    * - Bandgap ``vref`` (V)
      - 0.9006
@@ -193,7 +195,7 @@ line says model.
      - 0.8981
      - 0.8999
      - DC operating point of bias and mid-rail
-   * - Pump reference Icp·R (mV)
+   * - Pump reference across one 1.5 kΩ unit (mV)
      - 150.2
      - 149.7
      - 149.6
@@ -222,24 +224,25 @@ line says model.
      - 8.03 to 9.17
      - divider bench
    * - Lock time, worst over N (µs)
-     - 16.08
-     - 17.74
-     - 15.42
+     - 15.95
+     - 18.10
+     - 15.63
      - 131
-     - 17.97
+     - 18.43
      - model bench (model)
    * - Loop bandwidth over N (MHz)
-     - 1.90 to 2.11
-     - 1.95 to 2.17
-     - 2.03
-     - 1.89 to 2.11
+     - 1.97
+     - 2.07 to 2.31
      - 1.90 to 2.12
+     - 1.79 to 2.21
+     - 1.77 to 1.97
      - model bench (model)
 
 The mid-rail holds ``vmid`` within 7.3 mV of ``vref`` at every corner 38 ns
 after it starts to sink or source 110 µA, and within -5.0 to +1.6 mV over 10
 mismatch samples at tt. The bias block draws 210 µW and the mid-rail 156 µW
-at tt. The ring draws 3.3 mW at mid code at tt against its 3.0 mW budget.
+at tt. The ring draws 4.16 mW at tt, averaged over the band bench's Kv
+sweep, against its 3.0 mW budget.
 
 Jitter estimate
 ---------------
@@ -261,106 +264,107 @@ from the model bench at each corner.
      - ff_hot
      - Budget
    * - Ring stages
-     - 3.7
-     - 3.4
-     - 4.9
-     - 6.0
-     - 3.0
+     - 4.2
+     - 3.2
+     - 4.4
+     - 5.0
+     - 2.2
      - 3.5 (ring devices)
    * - Ring's own mirrors
-     - 20.1
-     - 17.8
-     - 26.7
-     - 29.7
-     - 12.2
+     - 9.7
+     - 7.6
+     - 12.7
+     - 13.4
+     - 5.5
      -
    * - Fast node
+     - 1.2
+     - 1.6
+     - 0.9
      - 1.1
      - 1.3
-     - 0.8
-     - 1.0
-     -
      - 2.0
    * - Bias and DAC current
-     - 4.6
-     - 4.5
-     - 5.9
-     - 5.7
-     - 3.1 (DAC)
+     - 4.7
+     - 3.7
+     - 6.3
+     - 5.2
+     - 3.0
      - 1.5
    * - Integral path
-     - 0.9
+     - 0.7
+     - 0.7
      - 1.0
-     - 1.3
-     - 1.2
-     -
+     - 0.9
+     - 0.6
      - 1.5
    * - Reference, PFD and divider
      - 0.06
+     - 0.07
+     - 0.05
+     - 0.05
      - 0.06
-     - 0.05
-     - 0.05
-     -
      - 1.5
    * - Total
-     - 21.0
-     - 18.7
-     - 27.9
-     - 30.8
-     - 13.1
+     - 11.6
+     - 9.2
+     - 15.0
+     - 15.3
+     - 6.8
      - 4.8
 
-The tt and ff_hot columns come from the model bench after its ring decks took
-their operating point by gmin stepping, the others from the run before that
-change, whose tt total was 20.9 ps. The ff_hot run printed only the three
-largest shares. The plot below is the tt estimate by source.
+Every column comes from the model bench of the clean-clone sign-off run of
+this revision. The plot below is the tt estimate by source from the same run,
+drawn by ``tools/plot_noise.py``.
 
 .. image:: phase_noise.png
 
 Lock bench
 ----------
 
-The lock bench's two runs are described in the README. As it stands it needs
-about 80 CPU minutes a corner (characterization 4.5, fit 7, settling 25 to 28,
-probes of the starting code 8 and the check 33 to 38), so it stops at its
-45-minute limit in CI and prints no row there. In the clean-clone sign-off
-run, before that limit, the settling runs at tt and ff printed the figures
-below (fitted oscillator, every other block on transistors). The ss run was
-still settling.
+The lock bench's two runs are described in the README. It needs about 65 CPU
+minutes a corner (characterization 4, fit 4, settling 22, probes of the
+starting code 3 and the check 32) and has a 90-minute limit. The settling run
+has the fitted oscillator and divider in place of the ring, prescaler and
+counter, and every other block on transistors. The table gives its figures
+at the three corners from the clean-clone sign-off run of this revision.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss
      - ff
    * - Lock asserted at cycle
-     - 311
-     - 314
+     - 233
+     - 289
+     - 214
    * - Lock error over the 100 cycles after lock (ps)
-     - 8.84
-     - 5.71
+     - 8.35
+     - 12.06
+     - 7.09
    * - Static phase error (ps)
-     - 4.72
-     - 1.15
+     - 4.88
+     - 8.90
+     - 1.53
    * - Fast node (V)
-     - 0.889 to 0.907
+     - 0.899 to 0.901
+     - 0.895 to 0.897
      - 0.896 to 0.900
-   * - Settling run (CPU s)
-     - 1454
-     - 1584
+   * - Model minus transistor phase error over the step (%)
+     - 60.0
+     - 212.5
+     - 36.5
 
-At tt the check run's three probes then brought the transistor ring to within
-86 ppm of its target before the limit. A development run at tt outside CI
-counted 16 ring cycles in all 27 feedback periods of its check run, had one
-wrong-sign cycle (the pump turned on at the first early edge, a bench fault now
-fixed and not yet run), drifted 89.8 ps a cycle from a start 0.6 % slow, and
-drew 5.94 mW.
+The model's error comes from its ring table, which reads 0.41 % (tt) and
+1.05 % (ss) below the transistor ring at the same code, so the model starts
+off its own lock code. Started at the code where its table gives the target,
+the model agrees within 3.8 % at tt and 11.9 % at ss (runs outside CI).
 
-The plots below are from the first revision of the loop (10-bit DAC, no Kv
-code): its settling run at tt, which settled after 293 cycles, and the band
-bench at tt. They are kept until the second revision's settling run
-completes. Both were drawn by ``tools/plots.py`` (``make plots``).
+The plots below are the settling run at tt from the same sign-off run and the
+band bench at tt from the same run (schematic). Both were drawn by
+``tools/plots.py`` (``make plots``).
 
 .. image:: lock_transient.png
 
@@ -369,22 +373,27 @@ completes. Both were drawn by ``tools/plots.py`` (``make plots``).
 Known limits
 ------------
 
-* The ring's own mirrors set the jitter estimate at 13 to 31 ps against
-  10 ps, because their gate lines are not filtered.
-* The bands at mid code do not reach 1125 MHz at ss and ss_cold or come down
-  to 875 MHz at ff_hot, so the DAC must carry the rest, N = 18 does not lock
-  at ss_cold, and the output duty cannot be measured there.
-* The drift margin is negative at ff and ff_hot (-1.3 and -0.6 %), because the
-  bias currents rise 33 to 54 % from -40 to 125 °C.
-* With the pump fully on, the fast node sits on 0.75 or 1.05 V by the plan's
-  own arithmetic, so small offsets fail the own rows at ss, ff and ss_cold.
-* The DAC's dither error is 2.26 LSB at ss_cold, and each cell's error follows
+* The jitter estimate is 11.6 ps at tt, 15.0 at ff and 15.3 at ss_cold
+  against 10 ps. The ring's own mirrors still give 5.5 to 13.4 ps of it, and
+  the DAC current most of the rest.
+* The bands at mid code reach only about 1040 MHz at ss_cold and come down
+  only to about 920 MHz at ff_hot. A target more than about 10 % from the
+  chosen band's mid code lies beyond the proportional path's hold during
+  acquire, so N = 18 does not lock at ss_cold in the model, and the ramp from
+  -40 to 125 °C loses lock once at ss, ff and ss_cold.
+* The drift margin is negative at ff and ff_hot (about -3.3 %), because the
+  ring's gain on the slow current halves from -40 to 125 °C.
+* The DAC's dither error is 2.2 LSB at ss_cold, and each cell's error follows
   the skew of its code line.
+* The Kv code spans 4.62 times at ss_cold and 4.96 at ss, and its largest
+  step is ×1.154 at ss.
+* The ring changes by 0.34 % after the bias filters open at ss_cold, where
+  the bandgap's output filter is still settling.
 * The PFD's reset pulse is 269 to 278 ps at ss and ss_cold and 156 ps at ff.
 * After a rail exit the loop can lock 0 to 5.5 % from the rail, so a later
   drift sends track back to search. This is a limit of preset starts.
 * A cold start whose target lies beyond the DAC's reach from the search's
   mid-code start ends in calibration failure.
-* The band bench starts the ring with a pulse on its enable, which disturbs
-  the bias for about 10 ns and reads band 0 at DAC zero high at ss and
-  ss_cold.
+* In the lock bench's check run the pump's turn-on pushes the fast node by
+  about 50 mV, and the transistor ring creeps by 340 to 730 ppm with the pump
+  held, so the check's drift and sign rows are not met.

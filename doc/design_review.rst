@@ -46,9 +46,9 @@ First review
        in 16 cycles sent track back to search.
      - Loss of lock needs flags in 24 of 32 cycles. Registers hold an
        accumulator preset and a start state.
-     - Controller testbench (500 ps phase step, 1.0 MHz step and 24 of 32
-       rule pass; the 1.26 MHz step still loses lock and is a listed miss, so
-       the case is open); lock bench starts from the preset registers.
+     - Controller testbench (500 ps phase step, 1.0 MHz step and the 24 of
+       32 rule); logic bench steps of ±1.26 and ±1.5 MHz in track, which hold
+       lock; lock bench starts from the preset registers.
    * - DR-4
      - high
      - The bias current noise of the ring's mirror alone gives 10 to 14 ps rms.
@@ -286,8 +286,10 @@ First transistor loop
      - In track 24 window flags came before 32 same-sign decisions, so a
        frequency step above about 1.0 MHz lost lock.
      - The boost needs 8 same-sign decisions in a run with flags.
-     - Logic bench frequency steps of 1.26 and 1.5 MHz. The +1.5 MHz step is a
-       listed miss, so ``logic_failures`` is pending.
+     - Logic bench frequency steps of ±1.26 and ±1.5 MHz, also at the plan's
+       smallest 40 % DAC span. All hold lock on tables from the present tt
+       characterization. On the older tables, whose DAC step was about 60 ppm,
+       the +1.5 MHz step lost lock.
    * - RV-12
      - medium
      - A window that kept flagging held acquire forever with neither lock nor
