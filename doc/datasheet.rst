@@ -210,7 +210,7 @@ of the bias and mid-rail alone.
      - 205, 203
      - pump bench, nominal
    * - Pump's own net charge a cycle (fC)
-     - 0.04
+     - 0.03
      - 1.08
      - 0.13
      - 0.17
@@ -356,6 +356,13 @@ at the three corners from the clean-clone sign-off run of this revision.
      - 60.0
      - 212.5
      - 36.5
+
+The check run starts from a ring settled for 150 ns with the pump held, once
+early and once late, all on transistors. At tt it counted 16 ring cycles in
+every feedback period, drew 6.89 mW, judged one cycle with the wrong sign and
+drifted 20.0 ps a cycle. At ss it had 5 wrong-sign cycles and 31.3 ps a cycle,
+and drew 6.12 mW. The pump's turn-on pushes the fast node by about 50 mV, and
+the transistor ring creeps with the pump held, which set both misses.
 
 The model's error comes from its ring table, which reads 0.41 % (tt) and
 1.05 % (ss) below the transistor ring at the same code, so the model starts

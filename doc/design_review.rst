@@ -30,7 +30,8 @@ First review
      - Geared integrator from 4 DAC steps, halved at each early/late reversal
        down to 1/64 step. Acquire ends only at 1/64 after 64 clean cycles.
      - Controller testbench (lock from a 4.3 % residual); lock bench, which
-       runs the gear down to 1/64. Model ``lock_time`` pending.
+       runs the gear down to 1/64; model ``lock_time``, met at four corners and
+       pending at ss_cold.
    * - DR-2
      - high
      - At ss and N = 18 the five-step search can return a band 5.2 % fast. The
@@ -38,8 +39,8 @@ First review
      - A sixth comparison on the neighbouring band keeps the nearer count.
        Acquire has a rail exit: one band toward the rail, one retry, then
        calibration failure.
-     - Controller testbench (target 5.3 % above a band's mid code, rail exit).
-       Model run at ss pending.
+     - Controller testbench (target 5.3 % above a band's mid code, rail exit);
+       model bench at ss (lock time 18.1 µs).
    * - DR-3
      - high
      - A 500 ps step flags the window for 8 to 17 cycles, so a rule of 4 flags
@@ -54,7 +55,7 @@ First review
      - The bias current noise of the ring's mirror alone gives 10 to 14 ps rms.
      - The ring's and DAC's mirror gates are filtered at 10 kHz or below, and
        the filter resistors are shorted while ``settle`` is high.
-     - Bias block and start-up deck. Model ``jitter`` pending.
+     - Bias block and start-up deck; model ``jitter``, pending.
    * - DR-5
      - high
      - Presets taken at a fast node of 0.9 V are off by 13 DAC steps a
@@ -69,7 +70,8 @@ First review
        over corners.
      - Icp is a V/R current, 150 mV across resistors of the filter's kind and
        width.
-     - Pump bench ``icp_ua`` at every corner. Model ``bandwidth_mhz`` pending.
+     - Pump bench at every corner; model rows ``bandwidth_low`` and
+       ``bandwidth_high`` (1.77 to 2.31 MHz).
    * - DR-7
      - medium
      - The sampler's systematic skew was counted twice.
@@ -206,7 +208,8 @@ First transistor loop
      - Current-steering DAC cells with a dump node at ``islow``'s level,
        cascoded sources, unary top bits and a large gate-line capacitor.
      - Own row ``dac_dither`` (DAC bench ``dither_error_lsb``) at every
-       corner, pending at ss_cold (2.26 LSB); lock bench, pending.
+       corner, pending at ss_cold (2.2 LSB); lock bench settling runs at tt,
+       ss and ff (lock error 7.1 to 12.1 ps).
    * - RV-2
      - high
      - The lock run ended 20 cycles after the fourth reversal at the finest
@@ -214,8 +217,7 @@ First transistor loop
      - The settling run ends after lock has been asserted and held for 100
        cycles, and every loop figure is taken over those cycles.
      - Lock bench rows ``lock_typical``, ``lock_corners``,
-       ``static_phase_error`` and the fast-node rows, pending: the bench
-       stops at its time limit in CI.
+       ``static_phase_error`` and the fast-node rows at tt, ss and ff.
    * - RV-3
      - high
      - The ten-cycle transistor check did not start in lock, a missing
@@ -240,8 +242,9 @@ First transistor loop
      - ``vmid`` and the pump's 150 mV come from a PNP bandgap, the ring's pair
        compares ``vfast`` with ``vmid``, and the benches take ``vmid`` from the
        mid-rail block.
-     - Own rows ``pump_full_up`` and ``pump_full_down`` at every corner,
-       pending at ss, ff and ss_cold.
+     - Own rows ``pump_full_up`` and ``pump_full_down`` at every corner and
+       over ten mismatch samples, met since the filter resistor fell to
+       1.25 kΩ (P1-14).
    * - RV-6
      - high
      - Kv at 1 GHz spanned 474 to 2120 MHz/V over the corners, so the bandwidth
@@ -256,8 +259,8 @@ First transistor loop
        resistor gave about 6.6, 9 and 4 ps rms by the plan's own arithmetic.
      - The pair's reference is ``vmid``, a quiet bandgap output, and a lower
        slow-path resistor with a larger capacitor.
-     - Model row ``jitter`` with every source from ``.noise``, pending (13 to
-       31 ps, most of it from the ring's own mirrors).
+     - Model row ``jitter`` with every source from ``.noise``, pending (6.8 to
+       15.3 ps, most of it from the ring's own mirrors and the DAC current).
    * - RV-8
      - high
      - The ring moves 10.5 % over temperature at a fixed band and code, more
@@ -267,8 +270,9 @@ First transistor loop
        base current. The locked row ``drift_margin`` replaces ``ring_drift``,
        because it holds the DAC span left after the worst search against the
        drift, which is what decides whether the loop stays locked.
-     - Row ``drift_margin`` at every corner, pending at ff and ff_hot; model
-       row ``temperature_ramp``, pending at ss, ff and ss_cold.
+     - Row ``drift_margin`` at every corner, pending at ff and ff_hot (about
+       -3.3 %); model row ``temperature_ramp``, pending at ss, ff and
+       ss_cold.
    * - RV-9
      - medium
      - The kit scales mismatch by ``mult``, so every ``m=`` drew one finger's
@@ -348,7 +352,7 @@ Second revision of the plan
        chord-to-slope ratio, and a code spanning 5 times with no step above
        ×1.15.
      - Model rows ``bandwidth_low`` and ``bandwidth_high`` at five corners
-       (1.89 to 2.24 MHz); own rows ``kv_span`` and ``kv_step``, pending at
+       (1.77 to 2.31 MHz); own rows ``kv_span`` and ``kv_step``, pending at
        ss_cold and ss.
    * - PR-2
      - high
@@ -363,8 +367,9 @@ Second revision of the plan
        the fine gear, so lock took about 30 µs.
      - The filters open without a step, and the own row on that drift holds
        0.25 %.
-     - Own row ``startup_hold`` at five corners; model row ``lock_time``,
-       pending at ss_cold, where N = 18 never locks.
+     - Own row ``startup_hold`` at five corners, pending at ss_cold
+       (0.34 %); model row ``lock_time``, pending at ss_cold, where N = 18
+       never locks.
    * - PR-4
      - high
      - At N = 18 with the bandwidth 20 % high, 3 fC of the pump's own charge
