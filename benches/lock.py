@@ -38,10 +38,21 @@ FINEST_GEAR = 8
 HOLD_CYCLES = 100
 CYCLE_CAP = 800
 CHECK_CYCLES = 10
+# Reference cycles of the check run at the settled offset: aligned while the pump is still held, so that the
+# phase detector is idle when the pump comes on, and then live before the counted cycles, which covers the
+# proportional path's time constant of about five cycles
+ALIGN_CYCLES, LIVE_CYCLES = 3, 4
+# The held ring's error at the end of the check run's settling, beyond which the run starts again with the
+# preset moved by it: 60 ppm drifts the offset by about 1 ps a cycle. The ring still speeds up by several
+# hundred ppm between the probes' 40 ns and the check's 158 ns, which only a run as long as the check's
+# settling sees.
+CHECK_RETRY_PPM = 60.0
+CHECK_RETRIES = 2
 CHECK_STEP_PS = 50.0
 SETTLE_NS = 150.0
 PROBE_NS, PROBE_WINDOW_NS = 40.0, 20.0
-PROBE_ROUNDS = 3
+# Two probes bring the preset close at 40 ns; the check run itself takes out what the ring moves after that
+PROBE_ROUNDS = 2
 PROBE_CLOSE_CODES = 1.0
 RELEASE_NS = 6.0
 ACQUIRE, TRACK = 1, 2
@@ -804,7 +815,7 @@ def probe_round(spice, env, fit, figures, trials, source_delay=2.0):
     code = int(round(preset / 256))
     name = f"probe{len(trials) + 1}"
     vvp = build_controller(env["dir"], name, band, code, kv, TRACK, FINEST_GEAR, live_ns=1e6,
-                           cap=2 * CHECK_CYCLES + 4, preset=preset, hold=True)
+                           cap=LIVE_CYCLES + 2 * CHECK_CYCLES + 4, preset=preset, hold=True)
     deck = check_deck(env, name, vvp, band, code, kv, source_delay)
     spice.load(deck, name)
 
@@ -842,7 +853,25 @@ def probe_round(spice, env, fit, figures, trials, source_delay=2.0):
     return {"preset": preset, "f": frequency, "shift": shift, "next": following}
 
 
-def check_run(spice, env, fit, figures):
+def next_reference_edge(spice, vdd, offset, name, live=True):
+    """Time for the next reference edge, offset (fb minus ref) from the next feedback edge that leaves room.
+    With live set, a feedback edge before that reference edge, which the live pump would meet, fails the run."""
+    now = spice.now()
+    data = spice.write("check.txt", ["v(fb)"])
+    fb_edges = measure.crossings(*data["v(fb)"], vdd / 2)
+    recent = fb_edges[-4:]
+    if recent.size < 2:
+        raise SystemExit(f"lock: {recent.size} feedback edges before the {name} check's reference edge")
+    period = float(np.mean(np.diff(recent)))
+    upcoming = recent[-1] + period * np.arange(1, 4)
+    target_fb = upcoming[upcoming > now + 0.1 * T_REF][0]
+    if live and upcoming[(upcoming > now) & (upcoming < target_fb)].size:
+        raise SystemExit(f"lock: a feedback edge falls before the {name} check's first reference edge")
+    return target_fb - offset
+
+
+def check_run(spice, env, fit, figures, probes):
+    """Check run; returns True when it stopped after settling to start again from a better preset."""
     band, kv = fit["band"], fit["kv"]
     rest_offset = figures["mean_offset_ps"] * 1e-12
     work = env["dir"]
@@ -855,35 +884,66 @@ def check_run(spice, env, fit, figures):
     log(f"check run: band {band}, kv {kv}, accumulator preset {preset / 256:.3f} codes, "
         f"{figures['locked_preset'] / 256:.3f} in the settling run")
     vvp = build_controller(work, "check", band, code, kv, TRACK, FINEST_GEAR, live_ns=settle_stop * 1e9 + 0.01,
-                           cap=2 * CHECK_CYCLES + 4, preset=preset, hold=True)
+                           cap=LIVE_CYCLES + 2 * CHECK_CYCLES + 4, preset=preset, hold=True)
     deck = check_deck(env, "check", vvp, band, code, kv, source_delay)
     spice.load(deck, "check")
 
-    # Settle the ring with the pump held and the DAC dithering about the preset, stopping in a low half of the reference
-    spice.run_until(settle_stop, "check")
-    data = spice.write("check.txt", CHECK_VECTORS)
+    # Settle the ring with the pump held and the DAC dithering about the preset, stopping in a low half of the
+    # reference, and measure the reference driver on the edges so far
+    align_at = settle_stop - ALIGN_CYCLES * T_REF
+    spice.run_until(align_at, "check")
+    data = spice.write("check.txt", ["v(ref)"])
     ref_edges = measure.crossings(*data["v(ref)"], vdd / 2)
-    fb_edges = measure.crossings(*data["v(fb)"], vdd / 2)
     driver_delay = float(np.median(ref_edges - (source_delay * 1e-9 + T_REF * np.round(
         (ref_edges - source_delay * 1e-9) / T_REF))))
+
+    # Align the reference with the feedback at the settled offset while the pump is held
+    # The phase detector then sees both edges together and is idle when the pump comes on. A reference left at
+    # its free phase can leave an Up pulse standing that the live pump would carry into the fast node.
+    align_ref = next_reference_edge(spice, vdd, rest_offset, "aligned", live=False)
+    spice.command(reference_pulse(vdd, align_ref - driver_delay))
+    spice.run_until(settle_stop, "check")
+    data = spice.write("check.txt", CHECK_VECTORS)
+    fb_edges = measure.crossings(*data["v(fb)"], vdd / 2)
     try:
         period = measure.edge_period(fb_edges, 5)
     except ValueError as error:
         raise SystemExit(f"lock: feedback period while the ring settled: {error}")
     free_drift = period - T_REF
-    log(f"check run: ring settled {settle_stop * 1e9:.1f} ns with the pump held, feedback period "
-        f"{period * 1e9:.5f} ns ({free_drift * 1e12:+.2f} ps a cycle), reference driver {driver_delay * 1e12:.0f} ps")
-    print(f"check_free_drift_ps = {free_drift * 1e12:.3f}")
 
     # Compare the held ring with the fitted oscillator at the settled code and the held fast node
     # The pump is held, so the fast node sits at its idle level rather than its
     # settled mean. The fitted gain takes that difference out, and what remains
-    # is the transistor ring's departure from the fit at the settled code.
+    # is the transistor ring's departure from the target at the preset.
     t_fast, v_fast = data["v(xpll.vfast)"]
     _, v_mid = data["v(xpll.vmid)"]
     held = window_mean(t_fast, v_fast - v_mid, settle_stop - 5 * T_REF, settle_stop)
     free_error = T_REF / period - 1
     expected = fit["kv_hz_per_v"] * (held - figures.get("fast_offset_v", held)) / TARGET_HZ
+    log(f"check run: ring settled {settle_stop * 1e9:.1f} ns with the pump held, feedback period "
+        f"{period * 1e9:.5f} ns ({free_drift * 1e12:+.2f} ps a cycle), reference driver {driver_delay * 1e12:.0f} ps, "
+        f"reference aligned from {align_ref * 1e9:.3f} ns")
+
+    # Start again from a preset moved by the held ring's error, with the gain per code of the last two probes
+    # The held fast node sits within about 0.1 mV of the settled mean, and at tt the check's drift with the
+    # pump on came within 25 ppm of the held ring's error, closer than the fitted gain's correction for that
+    # 0.1 mV, so the held ring's own error is what the preset takes out.
+    retries = figures.get("check_retries", 0)
+    if abs(free_error) * 1e6 > CHECK_RETRY_PPM and retries < CHECK_RETRIES:
+        per_code = fit["per_code"]
+        if len(probes) >= 2 and probes[-1]["preset"] != probes[-2]["preset"]:
+            measured = (probes[-1]["f"] - probes[-2]["f"]) / ((probes[-1]["preset"] - probes[-2]["preset"]) / 256)
+            if measured > 0:
+                per_code = measured
+        shift = -free_error * TARGET_HZ / per_code
+        following = int(min(max(round(preset + shift * 256), 0), (CODES - 1) * 256))
+        log(f"check run: the held ring's {free_error * 1e6:+.1f} ppm is over {CHECK_RETRY_PPM:.0f} ppm, so the run "
+            f"starts again {shift:+.2f} codes away ({per_code / 1e3:.1f} kHz a code)")
+        print(f"check_retry{retries + 1}_error_ppm = {free_error * 1e6:.1f}")
+        figures["check_retries"] = retries + 1
+        figures["check_preset"] = following
+        return True
+    print(f"check_free_drift_ps = {free_drift * 1e12:.3f}")
     print(f"check_held_fast_offset_mv = {held * 1e3:.3f}")
     t_node, v_node = data["v(xpll.islow)"]
     node = window_mean(t_node, v_node, settle_stop - 5 * T_REF, settle_stop)
@@ -891,20 +951,19 @@ def check_run(spice, env, fit, figures):
     print(f"check_free_error_ppm = {free_error * 1e6:.1f}")
     print(f"check_fit_error_ppm = {(free_error - expected) * 1e6:.1f}")
 
+    # Run with the pump on at the settled offset, stopping in a low half of the aligned reference
+    # These cycles carry whatever the pump's turn-on leaves, which the loop meets once at start-up and not in
+    # lock, so they are not judged.
+    live_stop = align_ref + (math.ceil((settle_stop - align_ref) / T_REF) + LIVE_CYCLES - 0.25) * T_REF
+    spice.run_until(live_stop, "check")
+    log(f"check run: pump on at {settle_stop * 1e9:.3f} ns, {LIVE_CYCLES} cycles at the settled offset until "
+        f"{live_stop * 1e9:.3f} ns")
+
     # Run ten cycles from each offset, early first
     phases = []
     for name, offset in (("early", -CHECK_STEP_PS * 1e-12), ("late", CHECK_STEP_PS * 1e-12)):
-        now = spice.now()
-        data = spice.write("check.txt", ["v(fb)"])
-        fb_edges = measure.crossings(*data["v(fb)"], vdd / 2)
-        recent = fb_edges[-4:]
-        period = float(np.mean(np.diff(recent)))
-        upcoming = recent[-1] + period * np.arange(1, 4)
-        target_fb = upcoming[upcoming > now + 0.1 * T_REF][0]
-        # Fail on a feedback edge that the live pump would meet before the first reference edge
-        if upcoming[(upcoming > now) & (upcoming < target_fb)].size:
-            raise SystemExit(f"lock: a feedback edge falls before the {name} check's first reference edge")
-        target_ref = target_fb - offset
+        target_ref = next_reference_edge(spice, vdd, offset, name)
+        target_fb = target_ref + offset
         spice.command(reference_pulse(vdd, target_ref - driver_delay))
         stop = target_ref + (CHECK_CYCLES - 0.25) * T_REF
         spice.run_until(stop, "check")
@@ -960,6 +1019,7 @@ def check_run(spice, env, fit, figures):
     _, i_vdd = data["i(vdd)"]
     power = measure.average_power(t_vdd, v_vdd, i_vdd, phases[0][1], phases[-1][2])
     print(f"power_mw = {power * 1e3:.3f}")
+    return False
 
 
 def stage(name, env, tables, step_ps=STEP_PS, code_offset=0):
@@ -980,9 +1040,7 @@ def stage(name, env, tables, step_ps=STEP_PS, code_offset=0):
         trials.append(probe_round(spice, env, state["fit"], state["figures"], trials))
         state["figures"]["check_preset"] = trials[-1]["next"]
     elif name == "check":
-        fit = state["fit"]
-        figures = state["figures"]
-        check_run(spice, env, fit, figures)
+        state["retry"] = check_run(spice, env, state["fit"], state["figures"], state.get("probes", []))
     state_path.write_text(json.dumps(state, indent=1))
 
 
@@ -1014,7 +1072,11 @@ def run_stages(env, tables, names, step_ps=STEP_PS, code_offset=0):
                    "--step-ps", str(step_ps), "--code-offset", str(code_offset)]
         result = subprocess.run(command, env=variables(env, work))
         cpu = child_cpu_seconds() - started
-        label = f"probe{len(state.get('probes', [])) + 1}" if name == "probe" else name
+        label = name
+        if name == "probe":
+            label = f"probe{len(state.get('probes', [])) + 1}"
+        elif name == "check" and state.get("figures", {}).get("check_retries"):
+            label = f"check{state['figures']['check_retries'] + 1}"
         print(f"{label}_run_cpu_s = {cpu:.1f}", flush=True)
         if result.returncode != 0:
             raise SystemExit(f"lock: the {name} run failed")
@@ -1040,7 +1102,9 @@ def run(env, tables, step_ps=STEP_PS, code_offset=0):
 
 def check(env, tables):
     """Probe and check runs on transistors, after run() has settled the loop."""
-    run_stages(env, tables, ["probe"] * PROBE_ROUNDS + ["check"])
+    state = run_stages(env, tables, ["probe"] * PROBE_ROUNDS + ["check"])
+    while state.get("retry"):
+        state = run_stages(env, tables, ["check"])
 
 
 def main():

@@ -577,20 +577,47 @@ Pump turned on at the first edge
 Model's ring table against the transistor ring
    The characterization's ring table reads 0.41 % (tt) and 1.05 % (ss) below
    the transistor ring at the same code. Started from the same code, that
-   alone gives a model error of 53 and 204 % of the step, against 3.8 and
-   11.9 % when the model starts at its own code for the target. Open.
+   alone gave a model error of 60 and 212 % of the step: the model's
+   proportional path held some 300 ps of static offset until its integral
+   path had walked the DAC to its own lock code. The comparison is of the two
+   loops' step responses, so the model now starts at the code where its own
+   table gives the target, as the transistor run starts at the code where its
+   fitted ring does, and it prints the table's error at the transistor's code
+   and the code shift beside the comparison. A characterization whose ring
+   settled 200 ns longer before counting moved the table by -0.15 % at band
+   22 and did not close the offset, so it was not kept; the offset is still
+   open as a table error.
 
-Pump-enable kick in the check run
-   Turning the pump on pushes the fast node by +50 mV within about 1 ns, which
-   put the first early check cycle at -307 ps, gave wrong-sign cycles and set
-   most of the 20.8 ps a cycle of offset drift at tt. Open: turn the pump on
-   mid-cycle and allow recovery cycles before the ten counted ones.
+Solver of the lock bench's decks
+   KLU ran the fit run 5 % and the settling run 11 % faster at tt, but in
+   the second probe run the transistor ring ran at 505 MHz from its
+   operating point, where the default solver gives 1000 MHz at the same
+   code. The lock bench keeps the default solver.
+
+Phase detector left standing at the check's pump turn-on
+   The +50 mV push of the fast node when the check run turned the pump on
+   came from the phase detector, not from the pump. The reference ran at its
+   free phase while the pump was held, so the pump could come on into an Up
+   pulse from a reference edge whose feedback edge was still to come, which
+   put the first early cycle at -307 ps, gave wrong-sign cycles and set most
+   of the 20.0 ps a cycle of offset drift at tt. The reference is now aligned
+   with the feedback at the settled offset three cycles before the pump comes
+   on, and four cycles run at that offset before the counted ones. In a run
+   of the check stage at tt outside CI the fast node then moved by at most
+   0.5 mV at the turn-on, no cycle had the wrong sign, and the drift fell to
+   6.5 ps a cycle, which the held ring's own error of 430 ppm accounts for.
 
 Ring creep with the pump held
-   With the pump held the transistor ring speeds up by 340 ppm (tt) and
-   730 ppm (ss) between 40 and 158 ns while its slow node stays within
-   0.01 mV of the DAC node. The floating plates of the unused band capacitors
-   charging from 0 V are the likely cause. Open.
+   With the pump held the transistor ring speeds up by 600 ppm (tt) and
+   710 ppm (ss) between the probes' window at 20 to 40 ns and the check's
+   settling at 158 ns, and by about 60 ppm at ff, while its slow node stays
+   within 0.01 mV of the DAC node. The check's drift during its counted
+   cycles follows the error at 158 ns, so the creep has mostly ended by then.
+   The floating plates of the unused band capacitors, pumped by the switches'
+   junctions as the stages swing, are the likely cause. The check run now
+   starts again, at most twice, from a preset moved by the held ring's error
+   whenever that error is over 60 ppm at the end of its settling. A bias on
+   the floating plates is a ring change and is still open.
 
 Lock bench limit
    ``minutes`` is a wall-clock limit, and the lock bench needs about 65 CPU

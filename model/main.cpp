@@ -224,6 +224,21 @@ int model_bench(const std::string& folder, const std::string& out) {
 int compare(const std::string& folder, const std::string& out, const std::string& start_path) {
     Tables tables = load_tables(folder);
     StepStart start = read_step_start(start_path);
+
+    // Start each loop in its own lock: the transistor run starts at the code where its fitted ring runs at
+    // the target with the fast node at the mid-rail, so the model starts where its own ring table does. The
+    // tables' departure from the fitted ring at the transistor's code is printed beside the comparison.
+    double target = start.n * tables.f_ref_hz;
+    auto table_hz = [&](unsigned code) {
+        return ring_frequency(tables, start.band, code, tables.vmid_v, start.kv, tables.temperature_c);
+    };
+    unsigned code = 0;
+    for (unsigned c = 1; c <= dac_top; ++c)
+        if (std::abs(table_hz(c) - target) < std::abs(table_hz(code) - target)) code = c;
+    figure("model_table_error_ppm", (table_hz(start.code) / target - 1) * 1e6);
+    figure("model_start_code", code);
+    figure("model_start_code_shift", double(code) - double(start.code));
+
     Loop loop(tables, tables.temperature_c, seed);
     Controls preset;
     preset.bias_enable = preset.ring_enable = true;
@@ -232,10 +247,10 @@ int compare(const std::string& folder, const std::string& out, const std::string
     preset.s = start.n - modulus_base;
     preset.band = start.band;
     preset.kv = start.kv;
-    preset.dac = start.code;
+    preset.dac = code;
     loop.plant().preset(preset, tables.vmid_v);
     loop.run_cycles(reset_release_cycles);
-    registers::preset_acquire(loop, start.n, start.band, start.kv, start.code, start.gear);
+    registers::preset_acquire(loop, start.n, start.band, start.kv, code, start.gear);
 
     // Wait for the pump to come on, then place the step on the next reference edge
     std::vector<double> offsets;
