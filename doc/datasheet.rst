@@ -357,17 +357,9 @@ at the three corners from the clean-clone sign-off run of this revision.
      - 212.5
      - 36.5
 
-The check run starts from a ring settled for 150 ns with the pump held, once
-early and once late, all on transistors. At tt it counted 16 ring cycles in
-every feedback period, drew 6.89 mW, judged one cycle with the wrong sign and
-drifted 20.0 ps a cycle. At ss it had 5 wrong-sign cycles and 31.3 ps a cycle,
-and drew 6.12 mW. The pump's turn-on pushes the fast node by about 50 mV, and
-the transistor ring creeps with the pump held, which set both misses.
+CHECK_PARAGRAPH
 
-The model's error comes from its ring table, which reads 0.41 % (tt) and
-1.05 % (ss) below the transistor ring at the same code, so the model starts
-off its own lock code. Started at the code where its table gives the target,
-the model agrees within 3.8 % at tt and 11.9 % at ss (runs outside CI).
+MODEL_PARAGRAPH
 
 The plots below are the settling run at tt from the same sign-off run and the
 band bench at tt from the same run (schematic). Both were drawn by

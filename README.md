@@ -175,7 +175,7 @@ device noise, never from a noiseless transient.
 
 The lock bench (`lock`, `benches/loop.py lock`) runs the transistor loop at
 tt, ss and ff in the specification's two-run form, because the whole loop on
-transistors costs about 4.5 CPU seconds a nanosecond:
+transistors costs about 3.5 CPU seconds a nanosecond:
 
 * The settling run keeps the bias, mid-rail, PFD, pump, filter, sampler,
   window and DAC on transistors and the controller in Icarus (`d_cosim`), and
@@ -186,14 +186,26 @@ transistors costs about 4.5 CPU seconds a nanosecond:
   step and ends once lock has been asserted and held for 100 cycles. The lock,
   phase-error and fast-node figures are taken over those 100 cycles, and none
   is printed if lock fell.
-* The check run puts the whole loop on transistors for ten reference cycles,
-  started from a ring settled for 150 ns with the pump held, once early and
-  once late. It prints the count of ring cycles in every feedback period, the
-  cycles whose decision or fast-node push has the wrong sign (a missing
-  decision counts as wrong) and the drift of the offset per cycle.
-* The loop model then runs from the settling run's start, and
+* Two probe runs of the whole loop on transistors, with the pump held, set
+  the DAC preset from the ring's frequency 20 to 40 ns after its operating
+  point.
+* The check run then puts the whole loop on transistors. The ring settles for
+  158 ns with the pump held; if it then runs more than 60 ppm from the target,
+  the run starts again, at most twice, from a preset moved by that error,
+  because the ring still speeds up by several hundred ppm after the probes'
+  window. Three cycles before the pump comes on the reference is aligned with
+  the feedback at the settled offset, so that the phase detector is idle at
+  the turn-on, and four cycles run at that offset with the pump on. Ten
+  counted cycles follow from each of two offsets, early and then late. It
+  prints the count of ring cycles in every feedback period, the cycles whose
+  decision or fast-node push has the wrong sign (a missing decision counts as
+  wrong) and the drift of the offset per cycle.
+* The loop model runs from the settling run's band, Kv code and phase step,
+  starting at the code where its own ring table gives the target, as the
+  transistor run starts at the code where its fitted ring does, and
   `model_error_pct` is the largest model-minus-transistor phase error after
-  the step over the size of the step.
+  the step over the size of the step. The table's error at the transistor's
+  code is printed beside it (`model_table_error_ppm`).
 
-The bench needs about 80 CPU minutes a corner as it stands, more than its
-45-minute limit in CI, so its rows stand in `signoff/pending`.
+The bench needs about an hour of one core a corner, which its 100-minute
+limit in CI covers.
