@@ -48,6 +48,8 @@ ALIGN_CYCLES, LIVE_CYCLES = 3, 4
 # settling sees.
 CHECK_RETRY_PPM = 60.0
 CHECK_RETRIES = 2
+# Time after the later edge of a check cycle at which its fast-node push is read
+PUSH_READ_NS = 1.0
 CHECK_STEP_PS = 50.0
 SETTLE_NS = 150.0
 PROBE_NS, PROBE_WINDOW_NS = 40.0, 20.0
@@ -995,8 +997,11 @@ def check_run(spice, env, fit, figures, probes):
         if edges.size != CHECK_CYCLES:
             raise SystemExit(f"lock: {edges.size} paired cycles in the {name} check run, expected {CHECK_CYCLES}")
         early = measure.decisions(t_early, v_early, edges + T_REF / 2, vdd)
+        # The push is read once the cycle's pump pulses have ended: the phase detector's delay and its reset
+        # pulse of up to 280 ps keep both pulses on for about 0.4 ns after the later edge, and a reading inside
+        # them showed +1 mV at zero offset at tt, where readings from 0.5 to 1.5 ns after the edge agree in sign.
         before = np.interp(np.minimum(edges, edges + run) - 0.2e-9, t_fast, v_fast)
-        after = np.interp(np.maximum(edges, edges + run) + 0.3e-9, t_fast, v_fast)
+        after = np.interp(np.maximum(edges, edges + run) + PUSH_READ_NS * 1e-9, t_fast, v_fast)
         wrong, judged = measure.wrong_sign_cycles(run, early, after - before)
         wrong_total += wrong
         judged_total += judged

@@ -224,9 +224,12 @@ First transistor loop
        decision counted as right, and at ff only late cycles were judged.
      - The check starts from a settled ring, runs once early and once late,
        prints the offset's drift per cycle, and counts a missing decision
-       wrong.
+       wrong. The reference is aligned with the feedback before the pump
+       comes on and four cycles run at the settled offset before the counted
+       ones, and the run starts again from a corrected preset when the held
+       ring is over 60 ppm from the target after settling.
      - Own rows ``lock_check_count``, ``lock_check_sign`` and
-       ``lock_check_drift``, pending as the lock bench; measurement tests.
+       ``lock_check_drift`` at tt, ss and ff, RV3_STATUS; measurement tests.
    * - RV-4
      - medium
      - The fitted oscillator took Kv from a parabola through the pump's full

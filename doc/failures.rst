@@ -619,6 +619,16 @@ Ring creep with the pump held
    whenever that error is over 60 ppm at the end of its settling. A bias on
    the floating plates is a ring change and is still open.
 
+Fast-node push read inside the pump pulse
+   The check judged each cycle's fast-node push 0.3 ns after the later of
+   the reference and feedback edges, which is inside the cycle's pump
+   pulses: the phase detector's delay and its reset pulse keep both on for
+   about 0.4 ns. Once the restarted check held the offset near its rest
+   point at tt, that reading gave +1.0 mV at zero offset and the wrong sign
+   at -11.5 and -10.1 ps, while readings from 0.5 to 1.5 ns after the edge
+   agreed in sign with each other and with the offset on every cycle over
+   10 ps. The push is now read 1 ns after the later edge.
+
 Lock bench limit
    ``minutes`` is a wall-clock limit, and the lock bench needs about 65 CPU
    minutes a corner, so it stopped in its check stage at 45 minutes. The limit
