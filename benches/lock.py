@@ -45,9 +45,9 @@ ALIGN_CYCLES, LIVE_CYCLES = 3, 4
 # The held ring's error at the end of the check run's settling, beyond which the run starts again with the
 # preset moved by it: 60 ppm drifts the offset by about 1 ps a cycle. The ring still speeds up by several
 # hundred ppm between the probes' 40 ns and the check's 158 ns, which only a run as long as the check's
-# settling sees.
+# settling sees. One restart keeps the bench within its limit: at ff a second one took 12 more minutes.
 CHECK_RETRY_PPM = 60.0
-CHECK_RETRIES = 2
+CHECK_RETRIES = 1
 # Time after the later edge of a check cycle at which its fast-node push is read
 PUSH_READ_NS = 1.0
 CHECK_STEP_PS = 50.0

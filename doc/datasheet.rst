@@ -322,12 +322,11 @@ drawn by ``tools/plot_noise.py``.
 Lock bench
 ----------
 
-The lock bench's two runs are described in the README. It needs about 65 CPU
-minutes a corner (characterization 4, fit 4, settling 22, probes of the
-starting code 3 and the check 32) and has a 90-minute limit. The settling run
-has the fitted oscillator and divider in place of the ring, prescaler and
-counter, and every other block on transistors. The table gives its figures
-at the three corners from the clean-clone sign-off run of this revision.
+The lock bench's runs are described in the README. In the clean-clone run of
+this revision it took about 70 to 80 CPU minutes a corner at tt and ss and more at ff (characterization 3 to 4, fit 5 to 7, settling 21 to 24, probes 5 to 6, and the check with its restarts 40 to 60), and its limit is 100 minutes. The
+settling run has the fitted oscillator and divider in place of the ring,
+prescaler and counter, and every other block on transistors. The table gives
+its figures at the three corners from that run.
 
 .. list-table::
    :header-rows: 1
@@ -353,13 +352,31 @@ at the three corners from the clean-clone sign-off run of this revision.
      - 0.895 to 0.897
      - 0.896 to 0.900
    * - Model minus transistor phase error over the step (%)
-     - 60.0
-     - 212.5
-     - 36.5
+     - 5.16
+     - 9.86
+     - 17.66
 
-CHECK_PARAGRAPH
+The check run settles the ring for 158 ns with the pump held, starts again
+from the held ring's error when that is over 60 ppm, aligns the reference
+three cycles before the pump comes on, runs four cycles at the settled offset
+and then ten cycles early and ten late, all on transistors. In the clean-clone
+run at tt and ss (one restart each) it counted 16 ring cycles in every
+feedback period, judged no cycle with the wrong sign (13 and 17 judged),
+drifted 0.42 and 2.06 ps a cycle and drew 6.90 and 6.14 mW. At ff that run's
+check stage, with a second restart, was still running when these figures were
+written; the same stages run outside CI from that run's fit, settling and
+probes gave no wrong sign of 15 judged, 1.97 ps a cycle and 8.01 mW. The bench
+now restarts at most once. The drift at ss is the transistor loop resting near
+-18.5 ps against the -8.9 ps of the settling run, from which the drift fit
+takes its rest point; the held ring there ran within 7 ppm of the target.
 
-MODEL_PARAGRAPH
+The model starts its comparison at the code where its own ring table gives the
+target, as the transistor run starts at the code where its fitted ring does.
+At the transistor's code the table reads -0.35 % (tt), -1.32 % (ss) and
++0.24 % (ff) from the target, so the model starts 27, 78 and -11 codes away.
+Started at the transistor's code instead, the model's proportional path held
+some 300 ps of offset at tt until its integral path had walked the DAC to its
+own code (60 % of the step in the previous revision's run).
 
 The plots below are the settling run at tt from the same sign-off run and the
 band bench at tt from the same run (schematic). Both were drawn by
@@ -393,6 +410,9 @@ Known limits
   drift sends track back to search. This is a limit of preset starts.
 * A cold start whose target lies beyond the DAC's reach from the search's
   mid-code start ends in calibration failure.
-* In the lock bench's check run the pump's turn-on pushes the fast node by
-  about 50 mV, and the transistor ring creeps by 340 to 730 ppm with the pump
-  held, so the check's drift and sign rows are not met.
+* With the pump held the transistor ring speeds up by several hundred ppm in
+  the first 150 ns after its operating point, likely from the floating plates
+  of the unused band capacitors, so the lock bench's check run restarts from
+  the held ring's error. At ss the transistor loop then rests about 9.6 ps
+  from the settling run's offset, which the check's drift row reads as a
+  drift of 2.06 ps a cycle against 2.

@@ -615,7 +615,7 @@ Ring creep with the pump held
    cycles follows the error at 158 ns, so the creep has mostly ended by then.
    The floating plates of the unused band capacitors, pumped by the switches'
    junctions as the stages swing, are the likely cause. The check run now
-   starts again, at most twice, from a preset moved by the held ring's error
+   starts again, at most once, from a preset moved by the held ring's error
    whenever that error is over 60 ppm at the end of its settling. A bias on
    the floating plates is a ring change and is still open.
 
@@ -628,6 +628,14 @@ Fast-node push read inside the pump pulse
    at -11.5 and -10.1 ps, while readings from 0.5 to 1.5 ns after the edge
    agreed in sign with each other and with the offset on every cycle over
    10 ps. The push is now read 1 ns after the later edge.
+
+Lock bench at ff against its limit
+   In the clean-clone run the ff check needed two restarts (263 and then
+   75.5 ppm), and its last check stage was still running 90 minutes after the
+   bench had started, against a 100-minute limit, with the whole CI past 110
+   minutes. The check now restarts at most once, which saves one 158 ns
+   settling of the whole loop (about 12 minutes at ff); this was not yet run
+   through a whole CI.
 
 Lock bench limit
    ``minutes`` is a wall-clock limit, and the lock bench needs about 65 CPU

@@ -71,8 +71,8 @@ bold miss their row and stand in `signoff/pending`, with the rows that gave no
 figure. Block rows come from the schematic (transistors with junction areas
 and estimated wire loads), the model bench's rows from the loop model fed by
 those schematics at the corner, and the logic rows from the RTL around the
-model. The lock bench stops at its time limit in CI, so its rows print no
-figure; the datasheet gives what its settling run printed before the limit.
+model. The lock bench stopped at its time limit in that run, so its rows print no
+figure there; the datasheet gives the lock bench's figures from a later run.
 
 | Row | Limit | Unit | tt | ss | ff | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -191,7 +191,7 @@ transistors costs about 3.5 CPU seconds a nanosecond:
   point.
 * The check run then puts the whole loop on transistors. The ring settles for
   158 ns with the pump held; if it then runs more than 60 ppm from the target,
-  the run starts again, at most twice, from a preset moved by that error,
+  the run starts again, at most once, from a preset moved by that error,
   because the ring still speeds up by several hundred ppm after the probes'
   window. Three cycles before the pump comes on the reference is aligned with
   the feedback at the settled offset, so that the phase detector is idle at
