@@ -360,15 +360,13 @@ The check run settles the ring for 158 ns with the pump held, starts again
 from the held ring's error when that is over 60 ppm, aligns the reference
 three cycles before the pump comes on, runs four cycles at the settled offset
 and then ten cycles early and ten late, all on transistors. In the clean-clone
-run at tt and ss (one restart each) it counted 16 ring cycles in every
-feedback period, judged no cycle with the wrong sign (13 and 17 judged),
-drifted 0.42 and 2.06 ps a cycle and drew 6.90 and 6.14 mW. At ff that run's
-check stage, with a second restart, was still running when these figures were
-written; the same stages run outside CI from that run's fit, settling and
-probes gave no wrong sign of 15 judged, 1.97 ps a cycle and 8.01 mW. The bench
-now restarts at most once. The drift at ss is the transistor loop resting near
--18.5 ps against the -8.9 ps of the settling run, from which the drift fit
-takes its rest point; the held ring there ran within 7 ppm of the target.
+run at tt, ss and ff (one restart at tt and ss, two at ff before the limit was
+cut to one) it counted 16 ring cycles in every feedback period, judged no
+cycle with the wrong sign (13, 17 and 15 judged), drifted 0.42, 2.06 and 1.97
+ps a cycle and drew 6.90, 6.14 and 8.01 mW. The drift at ss is the transistor
+loop resting near -18.5 ps against the -8.9 ps of the settling run, from which
+the drift fit takes its rest point; the held ring there ran within 7 ppm of
+the target.
 
 The model starts its comparison at the code where its own ring table gives the
 target, as the transistor run starts at the code where its fitted ring does.

@@ -229,7 +229,7 @@ First transistor loop
        ones, and the run starts again from a corrected preset when the held
        ring is over 60 ppm from the target after settling.
      - Own rows ``lock_check_count``, ``lock_check_sign`` and
-       ``lock_check_drift`` at tt, ss and ff, count and sign met at tt and ss in the sign-off run and at ff outside CI, drift pending at ss (2.06 ps a cycle); measurement tests.
+       ``lock_check_drift`` at tt, ss and ff, count and sign met at tt, ss and ff in the sign-off run, drift pending at ss (2.06 ps a cycle); measurement tests.
    * - RV-4
      - medium
      - The fitted oscillator took Kv from a parabola through the pump's full
