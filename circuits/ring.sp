@@ -53,7 +53,7 @@ Cw_thermometer h1 vss 4f $ wire estimate, widest fan-out
 * A unit is a pair with a 5 uA tail and 11 kOhm in each source. A slice that is off has its
 * gate on vmid, so it still gives the same current to the ring and the dump, and the rest
 * point does not move. Each source resistor is one kit resistor of the slice's width, because
-* ngspice ignores m and mult on the kit resistor. Half-unit slices use half-width fingers.
+* ngspice ignores m and mult on the kit resistor. Half-unit slices use half-width fingers, and quarter units a quarter-width finger.
 
 * Base slice, 8 units
 XMfast0 pbias vfast fast0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, lvt for headroom at 0.75 V
@@ -86,28 +86,34 @@ XRdump2 dump2 tail2 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
 XMtail2 tail2 i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_gate2 gate2 vss 1f $ wire estimate
 
-* Slice 3, 1 unit
+* Slice 3, 1 unit and a quarter
 XMon3n vfast t3 gate3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMon3p vfast t3_b gate3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff3n vmid t3_b gate3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff3p vmid t3 gate3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfast3 pbias gate3 fast3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdump3 dump_sum vmid dump3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRfast3 fast3 tail3 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XRdump3 dump3 tail3 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-XMtail3 tail3 i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfast3 pbias gate3 fast3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfast3q pbias gate3 fast3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter finger: with it the steps between codes stay within x1.125 by design
+XMdump3 dump_sum vmid dump3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdump3q dump_sum vmid dump3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRfast3 fast3 tail3 vss sky130_fd_pr__res_xhigh_po_0p69 l=2.767 $ 8.8 kOhm: 11 kOhm over the slice's units
+XRdump3 dump3 tail3 vss sky130_fd_pr__res_xhigh_po_0p69 l=2.767
+XMtail3 tail3 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtail3q tail3 i_ring foot vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Cw_gate3 gate3 vss 1f $ wire estimate
 
-* Slice 4, 1 unit and a half
+* Slice 4, 1 unit and a quarter
 XMon4n vfast h1 gate4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMon4p vfast h1_b gate4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff4n vmid h1_b gate4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff4p vmid h1 gate4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfast4 pbias gate4 fast4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdump4 dump_sum vmid dump4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRfast4 fast4 tail4 vss sky130_fd_pr__res_xhigh_po_0p69 l=2.295 $ 11 kOhm over the slice's units
-XRdump4 dump4 tail4 vss sky130_fd_pr__res_xhigh_po_0p69 l=2.295
-XMtail4 tail4 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfast4 pbias gate4 fast4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfast4q pbias gate4 fast4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdump4 dump_sum vmid dump4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdump4q dump_sum vmid dump4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRfast4 fast4 tail4 vss sky130_fd_pr__res_xhigh_po_0p69 l=2.767 $ 8.8 kOhm
+XRdump4 dump4 tail4 vss sky130_fd_pr__res_xhigh_po_0p69 l=2.767
+XMtail4 tail4 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtail4q tail4 i_ring foot vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Cw_gate4 gate4 vss 1f $ wire estimate
 
 * Slice 5, 1 unit and a half
@@ -134,16 +140,19 @@ XRdump6 dump6 tail6 vss sky130_fd_pr__res_xhigh_po_0p69 l=2.295
 XMtail6 tail6 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw_gate6 gate6 vss 1f $ wire estimate
 
-* Slice 7, 2 units
+* Slice 7, 1 unit and three quarters
 XMon7n vfast t7 gate7 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMon7p vfast t7_b gate7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff7n vmid t7_b gate7 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff7p vmid t7 gate7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfast7 pbias gate7 fast7 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdump7 dump_sum vmid dump7 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRfast7 fast7 tail7 vss sky130_fd_pr__res_xhigh_po_0p69 l=1.72
-XRdump7 dump7 tail7 vss sky130_fd_pr__res_xhigh_po_0p69 l=1.72
-XMtail7 tail7 i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfast7 pbias gate7 fast7 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfast7q pbias gate7 fast7 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdump7 dump_sum vmid dump7 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdump7q dump_sum vmid dump7 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRfast7 fast7 tail7 vss sky130_fd_pr__res_xhigh_po_0p69 l=1.977 $ 6.3 kOhm
+XRdump7 dump7 tail7 vss sky130_fd_pr__res_xhigh_po_0p69 l=1.977
+XMtail7 tail7 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtail7q tail7 i_ring foot vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Cw_gate7 gate7 vss 1f $ wire estimate
 
 * Slice 8, 2 units
@@ -158,16 +167,19 @@ XRdump8 dump8 tail8 vss sky130_fd_pr__res_xhigh_po_0p69 l=1.72
 XMtail8 tail8 i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_gate8 gate8 vss 1f $ wire estimate
 
-* Slice 9, 2 units and a half
+* Slice 9, 2 units and a quarter
 XMon9n vfast t9 gate9 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMon9p vfast t9_b gate9 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff9n vmid t9_b gate9 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff9p vmid t9 gate9 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfast9 pbias gate9 fast9 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdump9 dump_sum vmid dump9 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRfast9 fast9 tail9 vss sky130_fd_pr__res_xhigh_po_1p41 l=2.905
-XRdump9 dump9 tail9 vss sky130_fd_pr__res_xhigh_po_1p41 l=2.905
-XMtail9 tail9 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfast9 pbias gate9 fast9 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfast9q pbias gate9 fast9 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdump9 dump_sum vmid dump9 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdump9q dump_sum vmid dump9 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRfast9 fast9 tail9 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.232 $ 4.9 kOhm
+XRdump9 dump9 tail9 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.232
+XMtail9 tail9 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtail9q tail9 i_ring foot vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Cw_gate9 gate9 vss 1f $ wire estimate
 
 * Slice 10, 2 units and a half
@@ -194,28 +206,34 @@ XRdump11 dump11 tail11 vss sky130_fd_pr__res_xhigh_po_1p41 l=2.415
 XMtail11 tail11 i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_gate11 gate11 vss 1f $ wire estimate
 
-* Slice 12, 3 units
+* Slice 12, 3 units and a quarter
 XMon12n vfast h3 gate12 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMon12p vfast h3_b gate12 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff12n vmid h3_b gate12 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff12p vmid h3 gate12 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfast12 pbias gate12 fast12 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMfast12q pbias gate12 fast12 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdump12 dump_sum vmid dump12 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRfast12 fast12 tail12 vss sky130_fd_pr__res_xhigh_po_1p41 l=2.415
-XRdump12 dump12 tail12 vss sky130_fd_pr__res_xhigh_po_1p41 l=2.415
+XMdump12q dump_sum vmid dump12 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRfast12 fast12 tail12 vss sky130_fd_pr__res_xhigh_po_1p41 l=2.227 $ 3.4 kOhm
+XRdump12 dump12 tail12 vss sky130_fd_pr__res_xhigh_po_1p41 l=2.227
 XMtail12 tail12 i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtail12q tail12 i_ring foot vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Cw_gate12 gate12 vss 1f $ wire estimate
 
-* Slice 13, 3 units and a half
+* Slice 13, 3 units and three quarters
 XMon13n vfast t13 gate13 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMon13p vfast t13_b gate13 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff13n vmid t13_b gate13 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff13p vmid t13 gate13 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfast13 pbias gate13 fast13 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfast13q pbias gate13 fast13 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdump13 dump_sum vmid dump13 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRfast13 fast13 tail13 vss sky130_fd_pr__res_xhigh_po_1p41 l=2.065
-XRdump13 dump13 tail13 vss sky130_fd_pr__res_xhigh_po_1p41 l=2.065
+XMdump13q dump_sum vmid dump13 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRfast13 fast13 tail13 vss sky130_fd_pr__res_xhigh_po_1p41 l=1.925 $ 2.9 kOhm
+XRdump13 dump13 tail13 vss sky130_fd_pr__res_xhigh_po_1p41 l=1.925
 XMtail13 tail13 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=7 mult=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtail13q tail13 i_ring foot vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Cw_gate13 gate13 vss 1f $ wire estimate
 
 * Slice 14, 4 units
@@ -301,16 +319,24 @@ Xband3_inv band3 vss vss vdd vdd band3_b sky130_fd_sc_hd__inv_1
 Xband4_inv band4 vss vss vdd vdd band4_b sky130_fd_sc_hd__inv_1
 
 * Band bank on stage 1
+* An open plate left floating sits on its switch's junction: it found its level only slowly, and the held
+* ring crept +400 ppm over 200 ns at tt. A minimum tie to the stage sets the plate's level within a few
+* cycles, and the held ring then stays within 10 ppm. The tie costs about 1.7 % of the frequency at band 22.
 XCband10 stage1 plate10 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 $ 4 fF unit
 XCband11 stage1 plate11 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 $ 8 fF
 XCband12 stage1 plate12 sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68 $ 16 fF
 XCband13 stage1 plate13 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85 $ 32 fF
 XCband14 stage1 plate14 sky130_fd_pr__cap_mim_m3_1 w=5.51 l=5.51 $ 64 fF
 XMband10 plate10 band0_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ Ron*C about 10 ps
+XMtie10 stage1 band0 plate10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ties an open plate to its stage, so its level is set and not left to the switch's leakage
 XMband11 plate11 band1_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ scaled with its capacitor
+XMtie11 stage1 band1 plate11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMband12 plate12 band2_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ scaled with its capacitor
+XMtie12 stage1 band2 plate12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMband13 plate13 band3_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ scaled with its capacitor
+XMtie13 stage1 band3 plate13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMband14 plate14 band4_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ scaled with its capacitor
+XMtie14 stage1 band4 plate14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Band bank on stage 2
 XCband20 stage2 plate20 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 $ as stage 1
@@ -319,10 +345,15 @@ XCband22 stage2 plate22 sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68 $ as stage 1
 XCband23 stage2 plate23 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85 $ as stage 1
 XCband24 stage2 plate24 sky130_fd_pr__cap_mim_m3_1 w=5.51 l=5.51 $ as stage 1
 XMband20 plate20 band0_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as stage 1
+XMtie20 stage2 band0 plate20 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
 XMband21 plate21 band1_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as stage 1
+XMtie21 stage2 band1 plate21 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
 XMband22 plate22 band2_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as stage 1
+XMtie22 stage2 band2 plate22 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
 XMband23 plate23 band3_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as stage 1
+XMtie23 stage2 band3 plate23 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
 XMband24 plate24 band4_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as stage 1
+XMtie24 stage2 band4 plate24 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
 
 * Band bank on stage 3
 XCband30 stage3 plate30 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 $ as stage 1
@@ -331,10 +362,15 @@ XCband32 stage3 plate32 sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68 $ as stage 1
 XCband33 stage3 plate33 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85 $ as stage 1
 XCband34 stage3 plate34 sky130_fd_pr__cap_mim_m3_1 w=5.51 l=5.51 $ as stage 1
 XMband30 plate30 band0_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as stage 1
+XMtie30 stage3 band0 plate30 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
 XMband31 plate31 band1_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as stage 1
+XMtie31 stage3 band1 plate31 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
 XMband32 plate32 band2_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as stage 1
+XMtie32 stage3 band2 plate32 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
 XMband33 plate33 band3_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as stage 1
+XMtie33 stage3 band3 plate33 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
 XMband34 plate34 band4_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as stage 1
+XMtie34 stage3 band4 plate34 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
 
 * Restore full swing
 XMrestore_up restore stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light load on stage3
