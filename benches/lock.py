@@ -810,6 +810,16 @@ Cw_out out 0 200f
     return deck
 
 
+def gain_per_code(fit, earlier, later):
+    """Ring frequency a DAC code: the secant of two probes at different presets where it rises, else the fitted
+    gain, which comes from a step that had not fully settled."""
+    if earlier and later and earlier["preset"] != later["preset"]:
+        measured = (later["f"] - earlier["f"]) / ((later["preset"] - earlier["preset"]) / 256)
+        if measured > 0:
+            return measured
+    return fit["per_code"]
+
+
 def probe_round(spice, env, fit, figures, trials, source_delay=2.0):
     """One probe of the transistor ring, pump held; returns the preset for the next round and its shift."""
     band, kv = fit["band"], fit["kv"]
@@ -841,11 +851,7 @@ def probe_round(spice, env, fit, figures, trials, source_delay=2.0):
     # A second round takes the gain per code from the two probes, since the
     # fitted one comes from a step that had not fully settled.
     wanted = TARGET_HZ + fit["kv_hz_per_v"] * (held - figures.get("fast_offset_v", held))
-    per_code = fit["per_code"]
-    if trials and trials[-1]["preset"] != preset:
-        measured = (frequency - trials[-1]["f"]) / ((preset - trials[-1]["preset"]) / 256)
-        if measured > 0:
-            per_code = measured
+    per_code = gain_per_code(fit, trials[-1] if trials else None, {"preset": preset, "f": frequency})
     shift = (wanted - frequency) / per_code
     log(f"check probe {len(trials) + 1}: code {preset / 256:.2f}, ring at {frequency / 1e6:.3f} MHz with the "
         f"fast node held at {held * 1e3:+.2f} mV, {wanted / 1e6:.3f} MHz wanted, "
@@ -932,11 +938,7 @@ def check_run(spice, env, fit, figures, probes):
     # 0.1 mV, so the held ring's own error is what the preset takes out.
     retries = figures.get("check_retries", 0)
     if abs(free_error) * 1e6 > CHECK_RETRY_PPM and retries < CHECK_RETRIES:
-        per_code = fit["per_code"]
-        if len(probes) >= 2 and probes[-1]["preset"] != probes[-2]["preset"]:
-            measured = (probes[-1]["f"] - probes[-2]["f"]) / ((probes[-1]["preset"] - probes[-2]["preset"]) / 256)
-            if measured > 0:
-                per_code = measured
+        per_code = gain_per_code(fit, probes[-2] if len(probes) >= 2 else None, probes[-1] if probes else None)
         shift = -free_error * TARGET_HZ / per_code
         following = int(min(max(round(preset + shift * 256), 0), (CODES - 1) * 256))
         log(f"check run: the held ring's {free_error * 1e6:+.1f} ppm is over {CHECK_RETRY_PPM:.0f} ppm, so the run "
