@@ -319,24 +319,16 @@ Xband3_inv band3 vss vss vdd vdd band3_b sky130_fd_sc_hd__inv_1
 Xband4_inv band4 vss vss vdd vdd band4_b sky130_fd_sc_hd__inv_1
 
 * Band bank on stage 1
-* An open plate left floating sits on its switch's junction: it found its level only slowly, and the held
-* ring crept +400 ppm over 200 ns at tt. A minimum tie to the stage sets the plate's level within a few
-* cycles, and the held ring then stays within 10 ppm. The tie costs about 1.7 % of the frequency at band 22.
 XCband10 stage1 plate10 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 $ 4 fF unit
 XCband11 stage1 plate11 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 $ 8 fF
 XCband12 stage1 plate12 sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68 $ 16 fF
 XCband13 stage1 plate13 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85 $ 32 fF
 XCband14 stage1 plate14 sky130_fd_pr__cap_mim_m3_1 w=5.51 l=5.51 $ 64 fF
 XMband10 plate10 band0_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ Ron*C about 10 ps
-XMtie10 stage1 band0 plate10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ties an open plate to its stage, so its level is set and not left to the switch's leakage
 XMband11 plate11 band1_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ scaled with its capacitor
-XMtie11 stage1 band1 plate11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMband12 plate12 band2_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ scaled with its capacitor
-XMtie12 stage1 band2 plate12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMband13 plate13 band3_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ scaled with its capacitor
-XMtie13 stage1 band3 plate13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMband14 plate14 band4_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ scaled with its capacitor
-XMtie14 stage1 band4 plate14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Band bank on stage 2
 XCband20 stage2 plate20 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 $ as stage 1
@@ -345,15 +337,10 @@ XCband22 stage2 plate22 sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68 $ as stage 1
 XCband23 stage2 plate23 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85 $ as stage 1
 XCband24 stage2 plate24 sky130_fd_pr__cap_mim_m3_1 w=5.51 l=5.51 $ as stage 1
 XMband20 plate20 band0_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as stage 1
-XMtie20 stage2 band0 plate20 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
 XMband21 plate21 band1_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as stage 1
-XMtie21 stage2 band1 plate21 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
 XMband22 plate22 band2_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as stage 1
-XMtie22 stage2 band2 plate22 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
 XMband23 plate23 band3_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as stage 1
-XMtie23 stage2 band3 plate23 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
 XMband24 plate24 band4_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as stage 1
-XMtie24 stage2 band4 plate24 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
 
 * Band bank on stage 3
 XCband30 stage3 plate30 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 $ as stage 1
@@ -362,15 +349,10 @@ XCband32 stage3 plate32 sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68 $ as stage 1
 XCband33 stage3 plate33 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85 $ as stage 1
 XCband34 stage3 plate34 sky130_fd_pr__cap_mim_m3_1 w=5.51 l=5.51 $ as stage 1
 XMband30 plate30 band0_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as stage 1
-XMtie30 stage3 band0 plate30 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
 XMband31 plate31 band1_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as stage 1
-XMtie31 stage3 band1 plate31 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
 XMband32 plate32 band2_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as stage 1
-XMtie32 stage3 band2 plate32 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
 XMband33 plate33 band3_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as stage 1
-XMtie33 stage3 band3 plate33 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
 XMband34 plate34 band4_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as stage 1
-XMtie34 stage3 band4 plate34 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
 
 * Restore full swing
 XMrestore_up restore stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light load on stage3

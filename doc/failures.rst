@@ -482,7 +482,20 @@ Enable pulse as the band bench's start
 First Kv code read low
    The ring drifts by 0.45 to 0.6 % over about 100 ns after start-up, so the
    first code of the Kv sweep read 1 to 3 % low and gave a step of ×1.156 at
-   ss. The sweep now counts down from code 15.
+   ss. The sweep now counts down from code 15. The drift comes from the open
+   band plates (see "Ring creep with the pump held").
+
+Largest Kv step at ss
+   The half-unit slices stepped the fast pair's units by ×1.136 from code 3
+   to 4 and ×1.129 from code 6 to 7, and those two steps read highest at four
+   of the five corners, up to ×1.1535 at ss. A sweep counting down (second
+   attempt) read ×1.137 at ss only with a DAC that was not kept. The slices
+   now step in quarter units (1, 1, 1¼, 1¼, 1½, 1½, 1¾, 2, 2¼, 2½, 3, 3¼, 3¾,
+   4 and 4½ units over the base 8), so that no step is over ×1.125 by design,
+   with the same 42.5 units in all. With that alone the band bench read
+   ×1.135 at ss and ×1.127 at tt outside CI; with the unkept plate ties as
+   well, a sign-off run outside CI read ×1.127 to ×1.144 over the five
+   corners.
 
 Band coverage against jitter
    A ring with 1.43 times the stage current and 2.2 times the band capacitor
@@ -613,11 +626,36 @@ Ring creep with the pump held
    settling at 158 ns, and by about 60 ppm at ff, while its slow node stays
    within 0.01 mV of the DAC node. The check's drift during its counted
    cycles follows the error at 158 ns, so the creep has mostly ended by then.
-   The floating plates of the unused band capacitors, pumped by the switches'
-   junctions as the stages swing, are the likely cause. The check run now
-   starts again, at most once, from a preset moved by the held ring's error
-   whenever that error is over 60 ppm at the end of its settling. A bias on
-   the floating plates is a ring change and is still open.
+   The check run was made to start again, at most once, from a preset moved
+   by the held ring's error whenever that error is over 60 ppm at the end of
+   its settling, which cost one more settling of the whole loop a corner.
+
+   Cause, from 200 ns runs of the lock bench's fit deck (ring with its bias,
+   mid-rail, idle pump and DAC, band 22, kv 8, tt) outside CI, frequency in
+   20 ns windows: with the open band plates floating the ring rose by
+   +395 ppm from the first window to the last; with the bias filters held
+   shut by settle it still rose by +320 ppm, so the bias lines are not the
+   cause. An open plate floats on its switch's junction, which clips it
+   below ground as the stage swings and lets it find its level only through
+   leakage. A weak PMOS pulling the open plates to the supply held the ring
+   within 16 ppm but lifted them to 2.34 V peak, over the supply on a
+   1.8 V switch. A minimum NMOS, gated by the band bit, that ties each open
+   plate to its own stage held the ring within 10 ppm with the plates inside
+   the rails (0.06 to 1.62 V); its own junctions lower the ring by 1.7 % at
+   band 22.
+
+   The ties were not kept. In a sign-off run of the ring with them (outside
+   CI) the model bench's ring deck at ff_hot and 125 °C took a false operating
+   point: the pair tails of nine slices sat at 18 to 157 V, where the kit's
+   xhigh_po strips turn their resistance negative, and the ring then ran at
+   2.1 GHz with almost no Kv, and the lock bench's first check probe at tt
+   read the ring 159 % fast. Without the ties the model's deck takes the
+   right point. An off PMOS drain on each tail as a clamp, as the bias block uses,
+   still left one tail at 33 V; plain Newton and gmin stepping both landed
+   on the false point; source stepping with the transient operating point
+   held it at ff_hot but landed on false points at tt and ss at 27 °C. So
+   the check still starts again from the held ring's error, and the ties
+   wait for tails that cannot run away in a DC solve.
 
 Fast-node push read inside the pump pulse
    The check judged each cycle's fast-node push 0.3 ns after the later of
