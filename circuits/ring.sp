@@ -53,7 +53,7 @@ Cw_thermometer h1 vss 4f $ wire estimate, widest fan-out
 * A unit is a pair with a 5 uA tail and 11 kOhm in each source. A slice that is off has its
 * gate on vmid, so it still gives the same current to the ring and the dump, and the rest
 * point does not move. Each source resistor is one kit resistor of the slice's width, because
-* ngspice ignores m and mult on the kit resistor. Half-unit slices use half-width fingers, and quarter units a quarter-width finger.
+* ngspice ignores m and mult on the kit resistor. Half-unit slices use half-width fingers.
 
 * Base slice, 8 units
 XMfast0 pbias vfast fast0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, lvt for headroom at 0.75 V
@@ -86,34 +86,28 @@ XRdump2 dump2 tail2 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
 XMtail2 tail2 i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_gate2 gate2 vss 1f $ wire estimate
 
-* Slice 3, 1 unit and a quarter
+* Slice 3, 1 unit
 XMon3n vfast t3 gate3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMon3p vfast t3_b gate3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff3n vmid t3_b gate3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff3p vmid t3 gate3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfast3 pbias gate3 fast3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfast3q pbias gate3 fast3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter finger: with it the steps between codes stay within x1.125 by design
-XMdump3 dump_sum vmid dump3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdump3q dump_sum vmid dump3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRfast3 fast3 tail3 vss sky130_fd_pr__res_xhigh_po_0p69 l=2.767 $ 8.8 kOhm: 11 kOhm over the slice's units
-XRdump3 dump3 tail3 vss sky130_fd_pr__res_xhigh_po_0p69 l=2.767
-XMtail3 tail3 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtail3q tail3 i_ring foot vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMfast3 pbias gate3 fast3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdump3 dump_sum vmid dump3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRfast3 fast3 tail3 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
+XRdump3 dump3 tail3 vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
+XMtail3 tail3 i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_gate3 gate3 vss 1f $ wire estimate
 
-* Slice 4, 1 unit and a quarter
+* Slice 4, 1 unit and a half
 XMon4n vfast h1 gate4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMon4p vfast h1_b gate4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff4n vmid h1_b gate4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff4p vmid h1 gate4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfast4 pbias gate4 fast4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfast4q pbias gate4 fast4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdump4 dump_sum vmid dump4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdump4q dump_sum vmid dump4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRfast4 fast4 tail4 vss sky130_fd_pr__res_xhigh_po_0p69 l=2.767 $ 8.8 kOhm
-XRdump4 dump4 tail4 vss sky130_fd_pr__res_xhigh_po_0p69 l=2.767
-XMtail4 tail4 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtail4q tail4 i_ring foot vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMfast4 pbias gate4 fast4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdump4 dump_sum vmid dump4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRfast4 fast4 tail4 vss sky130_fd_pr__res_xhigh_po_0p69 l=2.295 $ 11 kOhm over the slice's units
+XRdump4 dump4 tail4 vss sky130_fd_pr__res_xhigh_po_0p69 l=2.295
+XMtail4 tail4 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw_gate4 gate4 vss 1f $ wire estimate
 
 * Slice 5, 1 unit and a half
@@ -140,19 +134,16 @@ XRdump6 dump6 tail6 vss sky130_fd_pr__res_xhigh_po_0p69 l=2.295
 XMtail6 tail6 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw_gate6 gate6 vss 1f $ wire estimate
 
-* Slice 7, 1 unit and three quarters
+* Slice 7, 2 units
 XMon7n vfast t7 gate7 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMon7p vfast t7_b gate7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff7n vmid t7_b gate7 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff7p vmid t7 gate7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfast7 pbias gate7 fast7 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfast7q pbias gate7 fast7 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdump7 dump_sum vmid dump7 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdump7q dump_sum vmid dump7 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRfast7 fast7 tail7 vss sky130_fd_pr__res_xhigh_po_0p69 l=1.977 $ 6.3 kOhm
-XRdump7 dump7 tail7 vss sky130_fd_pr__res_xhigh_po_0p69 l=1.977
-XMtail7 tail7 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtail7q tail7 i_ring foot vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMfast7 pbias gate7 fast7 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdump7 dump_sum vmid dump7 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRfast7 fast7 tail7 vss sky130_fd_pr__res_xhigh_po_0p69 l=1.72
+XRdump7 dump7 tail7 vss sky130_fd_pr__res_xhigh_po_0p69 l=1.72
+XMtail7 tail7 i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_gate7 gate7 vss 1f $ wire estimate
 
 * Slice 8, 2 units
@@ -167,19 +158,16 @@ XRdump8 dump8 tail8 vss sky130_fd_pr__res_xhigh_po_0p69 l=1.72
 XMtail8 tail8 i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_gate8 gate8 vss 1f $ wire estimate
 
-* Slice 9, 2 units and a quarter
+* Slice 9, 2 units and a half
 XMon9n vfast t9 gate9 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMon9p vfast t9_b gate9 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff9n vmid t9_b gate9 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff9p vmid t9 gate9 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfast9 pbias gate9 fast9 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfast9q pbias gate9 fast9 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdump9 dump_sum vmid dump9 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdump9q dump_sum vmid dump9 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRfast9 fast9 tail9 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.232 $ 4.9 kOhm
-XRdump9 dump9 tail9 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.232
-XMtail9 tail9 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtail9q tail9 i_ring foot vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMfast9 pbias gate9 fast9 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdump9 dump_sum vmid dump9 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRfast9 fast9 tail9 vss sky130_fd_pr__res_xhigh_po_1p41 l=2.905
+XRdump9 dump9 tail9 vss sky130_fd_pr__res_xhigh_po_1p41 l=2.905
+XMtail9 tail9 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw_gate9 gate9 vss 1f $ wire estimate
 
 * Slice 10, 2 units and a half
@@ -206,34 +194,28 @@ XRdump11 dump11 tail11 vss sky130_fd_pr__res_xhigh_po_1p41 l=2.415
 XMtail11 tail11 i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_gate11 gate11 vss 1f $ wire estimate
 
-* Slice 12, 3 units and a quarter
+* Slice 12, 3 units
 XMon12n vfast h3 gate12 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMon12p vfast h3_b gate12 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff12n vmid h3_b gate12 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff12p vmid h3 gate12 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfast12 pbias gate12 fast12 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMfast12q pbias gate12 fast12 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdump12 dump_sum vmid dump12 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdump12q dump_sum vmid dump12 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRfast12 fast12 tail12 vss sky130_fd_pr__res_xhigh_po_1p41 l=2.227 $ 3.4 kOhm
-XRdump12 dump12 tail12 vss sky130_fd_pr__res_xhigh_po_1p41 l=2.227
+XRfast12 fast12 tail12 vss sky130_fd_pr__res_xhigh_po_1p41 l=2.415
+XRdump12 dump12 tail12 vss sky130_fd_pr__res_xhigh_po_1p41 l=2.415
 XMtail12 tail12 i_ring foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMtail12q tail12 i_ring foot vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Cw_gate12 gate12 vss 1f $ wire estimate
 
-* Slice 13, 3 units and three quarters
+* Slice 13, 3 units and a half
 XMon13n vfast t13 gate13 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMon13p vfast t13_b gate13 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff13n vmid t13_b gate13 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff13p vmid t13 gate13 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfast13 pbias gate13 fast13 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfast13q pbias gate13 fast13 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdump13 dump_sum vmid dump13 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdump13q dump_sum vmid dump13 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRfast13 fast13 tail13 vss sky130_fd_pr__res_xhigh_po_1p41 l=1.925 $ 2.9 kOhm
-XRdump13 dump13 tail13 vss sky130_fd_pr__res_xhigh_po_1p41 l=1.925
+XRfast13 fast13 tail13 vss sky130_fd_pr__res_xhigh_po_1p41 l=2.065
+XRdump13 dump13 tail13 vss sky130_fd_pr__res_xhigh_po_1p41 l=2.065
 XMtail13 tail13 i_ring foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=7 mult=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtail13q tail13 i_ring foot vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Cw_gate13 gate13 vss 1f $ wire estimate
 
 * Slice 14, 4 units

@@ -399,7 +399,8 @@ Known limits
   ring's gain on the slow current halves from -40 to 125 °C.
 * The DAC's dither error is 2.2 LSB at ss_cold, and each cell's error follows
   the skew of its code line.
-* The Kv code spans 4.57 times at ss_cold and 4.97 at ss.
+* The Kv code spans 4.62 times at ss_cold and 4.96 at ss, and its largest
+  step is ×1.154 at ss.
 * The ring changes by 0.34 % after the bias filters open at ss_cold, where
   the bandgap's output filter is still settling.
 * The PFD's reset pulse is 269 to 278 ps at ss and ss_cold and 156 ps at ff.

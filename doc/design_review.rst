@@ -355,9 +355,8 @@ Second revision of the plan
        chord-to-slope ratio, and a code spanning 5 times with no step above
        ×1.15.
      - Model rows ``bandwidth_low`` and ``bandwidth_high`` at five corners
-       (1.77 to 2.31 MHz); own row ``kv_step`` met at five corners (×1.120
-       to ×1.136, band bench, schematic, after the quarter-unit slices);
-       ``kv_span`` pending at ss_cold and ss.
+       (1.77 to 2.31 MHz); own rows ``kv_span`` and ``kv_step``, pending at
+       ss_cold and ss.
    * - PR-2
      - high
      - If ``kv`` switches tail units in and out, the rest frequency moves by

@@ -486,16 +486,22 @@ First Kv code read low
    band plates (see "Ring creep with the pump held").
 
 Largest Kv step at ss
-   The half-unit slices stepped the fast pair's units by ×1.136 from code 3
-   to 4 and ×1.129 from code 6 to 7, and those two steps read highest at four
+   The half-unit slices step the fast pair's units by ×1.136 from code 3 to
+   4 and ×1.129 from code 6 to 7, and those two steps read highest at four
    of the five corners, up to ×1.1535 at ss. A sweep counting down (second
-   attempt) read ×1.137 at ss only with a DAC that was not kept. The slices
-   now step in quarter units (1, 1, 1¼, 1¼, 1½, 1½, 1¾, 2, 2¼, 2½, 3, 3¼, 3¾,
-   4 and 4½ units over the base 8), so that no step is over ×1.125 by design,
-   with the same 42.5 units in all. With that alone the band bench read
-   ×1.135 at ss and ×1.127 at tt outside CI; with the unkept plate ties as
-   well, a sign-off run outside CI read ×1.127 to ×1.144 over the five
-   corners.
+   attempt) read ×1.137 at ss only with a DAC that was not kept. Third
+   attempt: slices stepping in quarter units (1, 1, 1¼, 1¼, 1½, 1½, 1¾, 2,
+   2¼, 2½, 3, 3¼, 3¾, 4 and 4½ units over the base 8), with no step over
+   ×1.125 by design and the same 42.5 units in all, each quarter a w = 1 µm
+   pair finger on a w = 0.5 µm tail. The band bench met the row at all five
+   corners outside CI (×1.127 tt, ×1.135 ss, ×1.127 ff, ×1.120 ss_cold,
+   ×1.136 ff_hot). In the clean-clone CI run of that ring, the model bench's
+   ring deck at ff_hot and 125 °C ran the ring at 2.1 GHz with no Kv and no
+   DAC gain, and the lock bench's check deck at tt held the ring 29 % slow:
+   both are the false operating point described under "Ring creep with the
+   pump held", with pair tails at tens of volts on the xhigh strips. The
+   quarter slices were taken out again and the row stays open until the
+   tails cannot run away in a DC solve.
 
 Band coverage against jitter
    A ring with 1.43 times the stage current and 2.2 times the band capacitor
@@ -647,11 +653,14 @@ Ring creep with the pump held
    The ties were not kept. In a sign-off run of the ring with them (outside
    CI) the model bench's ring deck at ff_hot and 125 °C took a false operating
    point: the pair tails of nine slices sat at 18 to 157 V, where the kit's
-   xhigh_po strips turn their resistance negative, and the ring then ran at
+   xhigh_po model has cut the strips' resistance by up to half through its
+   voltage coefficient (it reaches zero near 140 V on the shortest strips),
+   and the ring then ran at
    2.1 GHz with almost no Kv, and the lock bench's first check probe at tt
-   read the ring 159 % fast. Without the ties the model's deck takes the
-   right point. An off PMOS drain on each tail as a clamp, as the bias block uses,
-   still left one tail at 33 V; plain Newton and gmin stepping both landed
+   read the ring 159 % fast. The ring without the ties takes the right point
+   in the same deck. An off PMOS drain on each tail as a clamp, as the bias
+   block uses, still left one tail at 33 V, the excess across the PMOS's own
+   drain resistance; plain Newton and gmin stepping both landed
    on the false point; source stepping with the transient operating point
    held it at ff_hot but landed on false points at tt and ss at 27 °C. So
    the check still starts again from the held ring's error, and the ties
