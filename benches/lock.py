@@ -848,8 +848,6 @@ def probe_round(spice, env, fit, figures, trials, source_delay=2.0):
         f"at {PROBE_NS:.0f} ns")
 
     # Move the preset so that the ring, with the fast node back at its settled offset, runs at the target
-    # A second round takes the gain per code from the two probes, since the
-    # fitted one comes from a step that had not fully settled.
     wanted = TARGET_HZ + fit["kv_hz_per_v"] * (held - figures.get("fast_offset_v", held))
     per_code = gain_per_code(fit, trials[-1] if trials else None, {"preset": preset, "f": frequency})
     shift = (wanted - frequency) / per_code

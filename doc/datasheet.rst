@@ -360,11 +360,11 @@ The check run settles the ring for 158 ns with the pump held, starts again
 from the held ring's error when that is over 60 ppm, aligns the reference
 three cycles before the pump comes on, runs four cycles at the settled offset
 and then ten cycles early and ten late, all on transistors. In the clean-clone
-run at tt, ss and ff (one restart at each) it counted 16 ring cycles in every
-feedback period, judged no cycle with the wrong sign (13, 17 and 14 judged),
-drifted 0.42, 2.06 and 1.15 ps a cycle and drew 6.90, 6.14 and 8.02 mW. The drift at ss is the transistor
-loop resting near -18.5 ps against the -8.9 ps of the settling run, from which
-the drift fit takes its rest point; the held ring there ran within 7 ppm of
+CI run of f4e1fcf at tt, ss and ff (schematic, one restart at each) it counted
+16 ring cycles in every feedback period, judged no cycle with the wrong sign
+(13, 17 and 14 judged), drifted 0.42, 2.06 and 1.15 ps a cycle and drew 6.90,
+6.14 and 8.02 mW. The drift at ss is the transistor loop resting near
+-18.5 ps against the -8.9 ps of the settling run, from which the drift fit takes its rest point; the held ring there ran within 7 ppm of
 the target.
 
 The model starts its comparison at the code where its own ring table gives the

@@ -639,8 +639,8 @@ Ring creep with the pump held
    Cause, from 200 ns runs of the lock bench's fit deck (ring with its bias,
    mid-rail, idle pump and DAC, band 22, kv 8, tt) outside CI, frequency in
    20 ns windows: with the open band plates floating the ring rose by
-   +395 ppm from the first window to the last; with the bias filters held
-   shut by settle it still rose by +320 ppm, so the bias lines are not the
+   +395 ppm from the first window to the last; with the bias filters
+   bypassed by settle it still rose by +320 ppm, so the bias lines are not the
    cause. An open plate floats on its switch's junction, which clips it
    below ground as the stage swings and lets it find its level only through
    leakage. A weak PMOS pulling the open plates to the supply held the ring
@@ -652,19 +652,18 @@ Ring creep with the pump held
 
    The ties were not kept. In a sign-off run of the ring with them (outside
    CI) the model bench's ring deck at ff_hot and 125 °C took a false operating
-   point: the pair tails of nine slices sat at 18 to 157 V, where the kit's
+   point: the pair tails of eight slices sat at 18 to 157 V, where the kit's
    xhigh_po model has cut the strips' resistance by up to half through its
    voltage coefficient (it reaches zero near 140 V on the shortest strips),
-   and the ring then ran at
-   2.1 GHz with almost no Kv, and the lock bench's first check probe at tt
-   read the ring 159 % fast. The ring without the ties takes the right point
-   in the same deck. An off PMOS drain on each tail as a clamp, as the bias
-   block uses, still left one tail at 33 V, the excess across the PMOS's own
-   drain resistance; plain Newton and gmin stepping both landed
-   on the false point; source stepping with the transient operating point
-   held it at ff_hot but landed on false points at tt and ss at 27 °C. So
-   the check still starts again from the held ring's error, and the ties
-   wait for tails that cannot run away in a DC solve.
+   and the ring then ran at 2.1 GHz with almost no Kv, and the lock bench's
+   first check probe at tt read the ring 159 % fast. The ring without the
+   ties takes the right point in the same deck. An off PMOS drain on each
+   tail as a clamp, as the bias block uses, still left one tail at 33 V, the
+   excess across the PMOS's own drain resistance; plain Newton and gmin
+   stepping both landed on the false point; source stepping with the
+   transient operating point held it at ff_hot but landed on false points at
+   tt and ss at 27 °C. So the check still starts again from the held ring's
+   error, and the ties wait for tails that cannot run away in a DC solve.
 
 Fast-node push read inside the pump pulse
    The check judged each cycle's fast-node push 0.3 ns after the later of
