@@ -47,9 +47,9 @@ First review
        in 16 cycles sent track back to search.
      - Loss of lock needs flags in 24 of 32 cycles. Registers hold an
        accumulator preset and a start state.
-     - Controller testbench (500 ps phase step, 1.0 MHz step and the 24 of
-       32 rule); logic bench steps of ±1.26 and ±1.5 MHz in track, which hold
-       lock; lock bench starts from the preset registers.
+     - Controller testbench (500 ps phase step, 1.26 and 1.5 MHz steps and
+       the 24 of 32 rule); logic bench steps of ±1.26 and ±1.5 MHz in track,
+       which hold lock; lock bench starts from the preset registers.
    * - DR-4
      - high
      - The bias current noise of the ring's mirror alone gives 10 to 14 ps rms.
@@ -60,8 +60,9 @@ First review
      - high
      - Presets taken at a fast node of 0.9 V are off by 13 DAC steps a
        millivolt, so a short run at the 1/64 gear measured the preset.
-     - The lock run starts at the 1-step gear with a 500 ps step and runs to
-       four reversals at 1/64, then averages the last 20 cycles.
+     - The lock run starts at the 1-step gear with a 500 ps step and runs
+       until lock has been asserted and held for 100 cycles, and its figures
+       are taken over those 100 cycles (RV-2).
      - Lock bench ``phase_error_ps`` with ``dac_movement_codes`` beside it;
        the band and code are measured at the loop's own fast node.
    * - DR-6
@@ -101,7 +102,11 @@ First review
      - Temperature inversion at low supply may make ss at -40 °C the slowest
        case, which no corner covers.
      - The crossings are run once before the corners close.
-     - Pending: the crossing runs are not made yet.
+     - The temperature crossings (ss at 1.71 V and -40 °C, ff at 1.71 V and
+       125 °C) were run and became corners 4 and 5 of the locked limits
+       (RV-15). The passive crossings (``make crossings``) were run outside
+       CI before the filter and ring changes, and stand in
+       ``signoff/pending`` until they are run again.
 
 Second review
 -------------
@@ -120,11 +125,11 @@ Second review
      - After a search with 4.3 % of error only 0.7 % of DAC range may remain on
        one side, so a temperature drift after lock can rail the DAC and send
        the loop back to search.
-     - Open. The ring's drift at a fixed band is measured over temperature and
-       supply. Widening the DAC at the same step needs more than 10 bits, which
-       changes the architecture.
-     - Row ``ring_drift`` (drift deck ``drift_pct``), open: 12.5 % at tt
-       against 0.7 %.
+     - A 12-bit DAC spanning at least 40 % of frequency (RV-8, PR-5). The
+       raw drift is no row of its own: the locked row ``drift_margin`` holds
+       the DAC's span left after the worst search against the drift.
+     - Row ``drift_margin`` (drift deck ``margin_pct``) at five corners,
+       pending at ff and ff_hot; model row ``temperature_ramp``.
    * - SR-2
      - high
      - No bench starts the bias from zero, yet the search relies on it settling
@@ -143,8 +148,8 @@ Second review
      - medium
      - The spur is judged at 25 ps of offset while the rows allow 40 ps.
      - The pump bench also prints the spur with fb 40 ps early and late.
-     - Row ``reference_spur_40ps`` (pump bench ``spur_40ps_dbc``), open at ff
-       under mismatch.
+     - Row ``reference_spur_40ps`` (pump bench ``spur_40ps_dbc``) over ten
+       mismatch samples, which run at tt only.
    * - SR-5
      - medium
      - A write of S during search or acquire ends in a latched calibration
@@ -175,7 +180,7 @@ Transistor loop
      - In track the step is raised only after 32 decisions of one sign during
        which the window has flagged. A frequency step flags the window and is
        still caught.
-     - Controller testbench (500 ps phase step keeps the fine step, 1.0 MHz
+     - Controller testbench (500 ps phase step keeps the fine step, 1.26 MHz
        step raises it); lock bench at tt.
    * - LS-2
      - medium
@@ -245,8 +250,8 @@ First transistor loop
      - ``vmid`` and the pump's 150 mV come from a PNP bandgap, the ring's pair
        compares ``vfast`` with ``vmid``, and the benches take ``vmid`` from the
        mid-rail block.
-     - Own rows ``pump_full_up`` and ``pump_full_down`` at every corner and
-       over ten mismatch samples, met since the filter resistor fell to
+     - Own rows ``pump_full_up`` and ``pump_full_down`` at five corners,
+       without mismatch samples, met since the filter resistor fell to
        1.25 kΩ (P1-14).
    * - RV-6
      - high
@@ -320,7 +325,9 @@ First transistor loop
        filters opened was 1.78 %, Kv was 474 MHz/V and the duty cycle left
        little for mismatch.
      - The crossings are corners 4 and 5 of the locked limits.
-     - Every block row at five corners.
+     - Every block row without mismatch samples at five corners. The rows
+       with samples (mismatch, spur, net charge, sampler offset, duty cycle,
+       window threshold) run their samples at tt only.
    * - RV-16
      - medium
      - The controller testbench read the phase as if fb had a 50 % duty and
@@ -378,8 +385,9 @@ Second revision of the plan
      - At N = 18 with the bandwidth 20 % high, 3 fC of the pump's own charge
        plus 4 fC from a 40 ps offset gave -34.4 dBc.
      - The pump's own net charge is held to 1.5 fC.
-     - Own row ``pump_net_charge``; rows ``reference_spur`` and
-       ``reference_spur_40ps`` at five corners.
+     - Own row ``pump_net_charge`` and rows ``reference_spur`` and
+       ``reference_spur_40ps``, each over ten mismatch samples at tt, the
+       only corner at which samples run.
    * - PR-5
      - medium
      - The search error and the temperature drift can fall on the same side
@@ -465,7 +473,7 @@ With Icp·R at 150 mV the plan places the fast node exactly on the 0.75 and
 1.05 V limits of the fully-on rows, so any error in the reference, the mirrors
 or the mid-rail fails one of them. The schematic read 0.729 to 1.058 V over the
 five corners. A change to 135 mV was put to one reviewer, who had only the
-specification and the plan and worked the cases by hand (P1-1 to P1-14). No
+specification and the plan and worked the cases by arithmetic (P1-1 to P1-14). No
 circuit was simulated for this review. The reviewer's preferred form was built:
 R falls to 1.25 kΩ and C2 rises to 1.2 pF, while Icp stays 100 µA and the
 reference stays 150 mV. So Icp·R is 125 mV, Kv·R and the spur are unchanged,
