@@ -12,7 +12,7 @@ CONTROLLER := $(BUILD)/controller
 SV := $(sort $(wildcard $(LOGIC)/*.sv))
 INCLUDES := -I. -isystem $(CONTROLLER) -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
 
-LIBRARY_SOURCES := tables.cpp plant.cpp loop.cpp nominal_tables.cpp measure.cpp
+LIBRARY_SOURCES := tables.cpp plant.cpp loop.cpp nominal_tables.cpp measure.cpp compare.cpp
 LIBRARY_OBJECTS := $(LIBRARY_SOURCES:%.cpp=$(BUILD)/obj/%.o)
 CONTROLLER_LIBRARIES := $(CONTROLLER)/libVrecoda_controller.a $(CONTROLLER)/libverilated.a
 HEADERS := $(wildcard *.hpp)

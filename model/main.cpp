@@ -105,14 +105,24 @@ Calibration cold_start(Loop& loop, const Tables& tables, unsigned n) {
 }
 
 // Ramp the locked loop from one end of the range to the other and back
-UnlockCount temperature_ramp(const Tables& tables, unsigned n, double start_c) {
+struct Ramp {
+    bool locked = false;
+    double lock_time_s = 0;
+    UnlockCount count;
+};
+
+Ramp temperature_ramp(const Tables& tables, unsigned n, double start_c) {
     Loop loop(tables, start_c, seed + n);
     Calibration calibration = cold_start(loop, tables, n);
+    Ramp ramp;
+    ramp.locked = calibration.locked;
+    ramp.lock_time_s = calibration.lock_time_s;
+    char text[240];
     if (!calibration.locked) {
-        progress("N = " + std::to_string(n) + " did not lock at " + std::to_string(start_c) + " C before the ramp");
-        UnlockCount failed;
-        failed.failures = 1;
-        return failed;
+        std::snprintf(text, sizeof text, "ramp N = %u: the cold start at %.0f C never locked, so no ramp runs", n,
+                      start_c);
+        progress(text);
+        return ramp;
     }
     double other_c = start_c == cold_c ? hot_c : cold_c;
     double step_c = ramp_c_per_s / tables.f_ref_hz;
@@ -128,7 +138,6 @@ UnlockCount temperature_ramp(const Tables& tables, unsigned n, double start_c) {
         // Report each event with the loop's state when it happened
         if (counter.count().total() > reported && reported < 8) {
             reported = counter.count().total();
-            char text[240];
             std::snprintf(text, sizeof text,
                           "ramp N = %u event at %.1f C, cycle %u: lock %d, band %u, kv %u, DAC %u, vfast %.3f V, "
                           "phase error %.0f ps",
@@ -142,13 +151,14 @@ UnlockCount temperature_ramp(const Tables& tables, unsigned n, double start_c) {
         loop.plant().set_temperature(start_c + share * (other_c - start_c));
         loop.run_cycles(1);
     }
-    const UnlockCount& count = counter.count();
-    char text[200];
+    ramp.count = counter.count();
     std::snprintf(text, sizeof text,
-                  "ramp N = %u from %.0f C: %u lock losses, %u searches, %u failures, DAC %u to %u", n, start_c,
-                  count.lock_losses, count.searches, count.failures, low, high);
+                  "ramp N = %u from %.0f C, locked after %.2f us: %u lock losses, %u searches, %u failures, "
+                  "DAC %u to %u",
+                  n, start_c, ramp.lock_time_s * 1e6, ramp.count.lock_losses, ramp.count.searches,
+                  ramp.count.failures, low, high);
     progress(text);
-    return count;
+    return ramp;
 }
 
 void write_loop_file(const std::string& path, const Tables& tables, const Calibration& calibration, unsigned n,
@@ -181,103 +191,98 @@ int model_bench(const std::string& folder, const std::string& out) {
     progress("tables of corner " + tables.corner + " from " + folder);
 
     // Cold start at every N
-    double worst_lock = 0, least = 1e30, greatest = 0;
+    double worst_lock = -1, least = 1e30, greatest = 0;
+    unsigned failed = 0;
     for (unsigned n = 14; n <= 18; ++n) {
         Loop loop(tables, tables.temperature_c, seed + n);
         Calibration calibration = cold_start(loop, tables, n);
         char text[240];
         std::snprintf(text, sizeof text,
-                      "N = %u: %s after %.2f us, band %u, kv %u, DAC %u, chord %ld (controller %u), Kv %.0f MHz/V, "
+                      "N = %u: %s %.2f us, band %u, kv %u, DAC %u, chord %ld (controller %u), Kv %.0f MHz/V, "
                       "bandwidth %.3f MHz",
-                      n, calibration.locked ? "lock" : "no lock", calibration.lock_time_s * 1e6, calibration.band,
-                      calibration.kv, calibration.dac, calibration.chord, calibration.controller_chord,
-                      calibration.kv_hz_per_v * 1e-6,
-                      calibration.bandwidth_hz * 1e-6);
+                      n, calibration.locked ? "lock after" : "no lock in", calibration.lock_time_s * 1e6,
+                      calibration.band, calibration.kv, calibration.dac, calibration.chord,
+                      calibration.controller_chord, calibration.kv_hz_per_v * 1e-6, calibration.bandwidth_hz * 1e-6);
         progress(text);
         std::string suffix = "_n" + std::to_string(n);
         figure("kv_mhz_per_v" + suffix, calibration.kv_hz_per_v * 1e-6);
         figure("chord" + suffix, double(calibration.chord));
         figure("kv_code" + suffix, calibration.kv);
-        figure("lock_time_us" + suffix, calibration.lock_time_s * 1e6);
-        worst_lock = std::max(worst_lock, calibration.lock_time_s);
+        figure("locked" + suffix, calibration.locked);
         least = std::min(least, calibration.bandwidth_hz);
         greatest = std::max(greatest, calibration.bandwidth_hz);
+        if (calibration.locked) {
+            figure("lock_time_us" + suffix, calibration.lock_time_s * 1e6);
+            worst_lock = std::max(worst_lock, calibration.lock_time_s);
+        } else {
+            ++failed;
+        }
         if (n == 16) {
+            if (!calibration.locked) throw std::runtime_error("N = 16 never locked, so no loop constants exist");
             double delay = decision_delay_cycles(calibration.records);
             write_loop_file(out + "/loop.txt", tables, calibration, n, delay);
             progress("loop constants for N = 16 written to " + out + "/loop.txt");
         }
     }
-    figure("lock_time_us", worst_lock * 1e6);
+    if (worst_lock >= 0)
+        figure("lock_time_us", worst_lock * 1e6);
+    else
+        progress("no cold start locked, so no lock time is given");
     figure("bandwidth_min_mhz", least * 1e-6);
     figure("bandwidth_max_mhz", greatest * 1e-6);
 
     // Ramp the temperature from each end at N = 14 and 18
-    unsigned events = 0;
+    unsigned events = 0, ramps = 0;
     for (unsigned n : {14u, 18u})
-        for (double start : {cold_c, hot_c}) events += temperature_ramp(tables, n, start).total();
+        for (double start : {cold_c, hot_c}) {
+            Ramp ramp = temperature_ramp(tables, n, start);
+            if (!ramp.locked) {
+                ++failed;
+                continue;
+            }
+            ++ramps;
+            events += ramp.count.total();
+        }
+    figure("ramps_run", ramps);
     figure("ramp_unlocks", events);
+    figure("failed_starts", failed);
     return 0;
 }
 
-// Run the model from the transistor loop's start and compare the phase trajectories
+// Run the model from the transistor run's start and compare the trajectories
 int compare(const std::string& folder, const std::string& out, const std::string& start_path) {
     Tables tables = load_tables(folder);
     StepStart start = read_step_start(start_path);
+    std::string label = start.label.empty() ? "compare" : start.label;
+    progress("comparison " + label + " from " + start_path + ", " +
+             (start.start == StartState::track ? "track" : "acquire") + " start, " +
+             std::to_string(start.offsets_ps.size()) + " cycles");
 
     // Start each loop in its own lock: the transistor run starts at the code where its fitted ring runs at
     // the target with the fast node at the mid-rail, so the model starts where its own ring table does. The
     // tables' departure from the fitted ring at the transistor's code is printed beside the comparison.
     double target = start.n * tables.f_ref_hz;
-    auto table_hz = [&](unsigned code) {
-        return ring_frequency(tables, start.band, code, tables.vmid_v, start.kv, tables.temperature_c);
-    };
-    unsigned code = 0;
-    for (unsigned c = 1; c <= dac_top; ++c)
-        if (std::abs(table_hz(c) - target) < std::abs(table_hz(code) - target)) code = c;
-    figure("model_table_error_ppm", (table_hz(start.code) / target - 1) * 1e6);
+    double at_code = ring_frequency(tables, start.band, start.code, tables.vmid_v, start.kv, tables.temperature_c);
+    unsigned code = model_lock_code(tables, start.band, start.kv, start.n);
+    figure("model_table_error_ppm", (at_code / target - 1) * 1e6);
     figure("model_start_code", code);
     figure("model_start_code_shift", double(code) - double(start.code));
 
-    Loop loop(tables, tables.temperature_c, seed);
-    Controls preset;
-    preset.bias_enable = preset.ring_enable = true;
-    preset.settle = false;
-    preset.counter_reset = false;
-    preset.s = start.n - modulus_base;
-    preset.band = start.band;
-    preset.kv = start.kv;
-    preset.dac = code;
-    loop.plant().preset(preset, tables.vmid_v);
-    loop.run_cycles(reset_release_cycles);
-    registers::preset_acquire(loop, start.n, start.band, start.kv, code, start.gear);
-
-    // Wait for the pump to come on, then place the step on the next reference edge
-    std::vector<double> offsets;
-    bool stepped = false;
-    unsigned waited = 0;
-    loop.on_cycle = [&](const CycleRecord& record) {
-        if (stepped) offsets.push_back(record.phase_error_s * 1e12);
-        if (std::getenv("RECODA_TRACE"))
-            std::printf("trace: cycle %u band %u kv %u dac %u f %.6g vfast %.4f error %.1f ps pump %d\n",
-                        record.cycle, record.band, record.kv, record.dac, record.frequency_hz, record.vfast_v,
-                        record.phase_error_s * 1e12, int(loop.controls().pump_enable));
-    };
-    loop.enable(true);
-    while (!loop.controls().pump_enable && waited++ < 1024) loop.run_cycles(1);
-    if (!loop.controls().pump_enable) throw std::runtime_error("compare: the preset start never enabled the pump");
-    loop.plant().preset(loop.controls(), tables.vmid_v);
-    loop.plant().set_phase(start.step_ps * 1e-12);
-    stepped = true;
-    loop.run_cycles(unsigned(start.offsets_ps.size()) + 1);
-    offsets.resize(start.offsets_ps.size());
-
-    std::ofstream trajectory(out + "/model_step.txt");
+    Trajectory model = compare_trajectory(tables, start, code, seed, std::getenv("RECODA_TRACE") != nullptr);
+    std::string path = out + "/model_" + label + ".txt";
+    std::ofstream trajectory(path);
     trajectory << "# cycle model_ps transistor_ps\n";
-    for (std::size_t k = 0; k < offsets.size(); ++k)
-        trajectory << k << " " << offsets[k] << " " << start.offsets_ps[k] << "\n";
-    progress("trajectories written to " + out + "/model_step.txt");
-    figure("model_error_pct", model_error_pct(offsets, start.offsets_ps, start.step_ps));
+    for (std::size_t k = 0; k < model.offsets_ps.size(); ++k)
+        trajectory << k << " " << model.offsets_ps[k] << " " << start.offsets_ps[k] << "\n";
+    if (!trajectory) throw std::runtime_error(path + ": cannot write");
+    progress("trajectories written to " + path);
+
+    double phase = phase_error_pct(model.offsets_ps, start.offsets_ps, start.larger_step_ps());
+    double correction =
+        correction_error_pct(model.offsets_ps, start.offsets_ps, start.ref_step_cycle, start.ref_step_ps);
+    figure("compare_phase_error_pct", phase);
+    figure("compare_correction_error_pct", correction);
+    figure("compare_error_pct", std::max(phase, correction));
     return 0;
 }
 

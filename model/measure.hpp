@@ -1,6 +1,7 @@
 // Recoda model measurements
 #pragma once
 
+#include <cstdint>
 #include <string>
 #include <vector>
 
@@ -32,16 +33,40 @@ private:
 // Cycles from a reversal of the early decision to the reversal of the DAC's movement
 double decision_delay_cycles(const std::vector<CycleRecord>& records);
 
-// Largest model-minus-transistor phase error over the size of the step, in %
-double model_error_pct(const std::vector<double>& model_ps, const std::vector<double>& transistor_ps,
-                       double step_ps);
+// Largest model-minus-transistor offset over the larger step, in %
+double phase_error_pct(const std::vector<double>& model_ps, const std::vector<double>& transistor_ps,
+                       double scale_ps);
 
-// Transistor trajectory for the comparison: key = value lines and one offsets line
+// Largest error of the loop's own correction per cycle over the largest transistor correction, in %
+// The reference step, where there is one, is taken out of the change at its cycle in both trajectories.
+double correction_error_pct(const std::vector<double>& model_ps, const std::vector<double>& transistor_ps,
+                            int ref_step_cycle = -1, double ref_step_ps = 0);
+
+// Transistor run for the comparison: key = value lines and one offsets line
+enum class StartState { acquire, track };
 struct StepStart {
+    std::string label;
     unsigned band = 0, code = 0, kv = 0, n = 16, gear = 0;
+    StartState start = StartState::acquire;
     double step_ps = 0;
+    int ref_step_cycle = -1;
+    double ref_step_ps = 0;
+    unsigned pump_held_cycles = 0;
     std::vector<double> offsets_ps;
+
+    double larger_step_ps() const;
 };
 StepStart read_step_start(const std::string& path);
+
+// DAC code at which the tables' ring runs nearest N f_ref, fast node at the mid-rail
+unsigned model_lock_code(const Tables& tables, unsigned band, unsigned kv, unsigned n);
+
+// Model trajectory from the transistor run's start, one offset a cycle from the first reference edge
+struct Trajectory {
+    std::vector<double> offsets_ps;
+    std::vector<CycleRecord> records;
+};
+Trajectory compare_trajectory(const Tables& tables, const StepStart& start, unsigned code, std::uint64_t seed,
+                              bool trace = false);
 
 }  // namespace recoda

@@ -85,6 +85,7 @@ struct Plant::State {
     bool up = false, dn = false, reset_pending = false;
     double pump_change = 0;
     bool early = false, fb_in_time = true, ref_in_time = true, hold = false;
+    bool pump_held = false, held_early = false;
 
     // Phase error of the last reference edge
     double phase_error = 0;
@@ -127,7 +128,7 @@ struct Plant::State {
 
     // Pump current into the fast node
     double pump_current(double vfast) const {
-        if (!controls.pump_enable) return 0;
+        if (!controls.pump_enable || pump_held) return 0;
         bool pushing = controls.force_up || (up && !controls.force_dn);
         bool pulling = controls.force_dn || (dn && !controls.force_up);
         if (pushing && pulling) return tables.pump.net_charge(vfast) / tables.pfd_reset_s;
@@ -278,6 +279,7 @@ struct Plant::State {
     }
 
     void decide(bool fb_high) {
+        if (pump_held) fb_high = held_early = !held_early;
         double at = std::max(last_ref_rise + tables.sampler_delay_s, state.now);
         schedule(at, Happening::early_out, fb_high);
     }
@@ -359,7 +361,7 @@ double Plant::advance(Inputs& inputs) {
     inputs.ref = s.ref_level;
     inputs.fb = s.fb_level;
     inputs.early = s.early;
-    inputs.flag = s.hold || !(s.fb_in_time && s.ref_in_time);
+    inputs.flag = s.hold || (!s.pump_held && !(s.fb_in_time && s.ref_in_time));
     return s.state.now;
 }
 
@@ -454,6 +456,12 @@ void Plant::scale_bands(double factor) {
 }
 
 void Plant::set_jitter(double rms_s) { state->jitter_rms = std::max(rms_s, 0.0); }
+
+void Plant::hold_pump(bool held) {
+    State& s = *state;
+    if (s.pump_held != held) s.pump_change = s.state.now;
+    s.pump_held = held;
+}
 
 void Plant::preset(const Controls& controls, double vfast_v) {
     State& s = *state;

@@ -102,6 +102,7 @@ public:
     void hold_flag(bool high);                   // window output held high
     void scale_bands(double factor);             // multiplies every band frequency
     void set_jitter(double rms_s);               // fixed-seed random jitter on fb edges
+    void hold_pump(bool held);                   // no pump current, alternating decisions, no window flag
 
     // Extra state for the benches
     void preset(const Controls& controls, double vfast_v);   // settled slow node, idle PFD, no start-up or drift

@@ -1,5 +1,6 @@
 // Recoda model measurement tests
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -144,16 +145,28 @@ void test_decision_delay() {
 void test_model_error() {
     std::printf("test: model error\n");
     std::vector<double> transistor = {500, 300, 150, 60, 10};
-    near(model_error_pct({510, 240, 170, 60, 10}, transistor, 500), 12.0, 1e-9, "largest error known answer");
-    near(model_error_pct({500, 300, 150, 60, -50}, transistor, 500), 12.0, 1e-9, "largest error in the last cycle");
-    near(model_error_pct({440, 300, 150, 60, 10}, transistor, 500), 12.0, 1e-9, "largest error in the first cycle");
-    near(model_error_pct({-500, -300, -150, -60, -10}, transistor, 500), 200.0, 1e-9, "swapped sign caught");
-    near(model_error_pct({250, 150, 75, 30, 5}, transistor, 500), 50.0, 1e-9, "factor of 2 caught");
-    near(model_error_pct({510, 240, 170, 60, 10}, transistor, -500), 12.0, 1e-9, "negative step");
-    refused([&] { model_error_pct({500, 300}, transistor, 500); }, "short model trajectory refused");
-    refused([&] { model_error_pct({}, {}, 500); }, "empty trajectory refused");
-    refused([&] { model_error_pct(transistor, transistor, 0); }, "zero step refused");
-    refused([&] { model_error_pct({500, NAN, 150, 60, 10}, transistor, 500); }, "offset not finite refused");
+    near(phase_error_pct({510, 240, 170, 60, 10}, transistor, 500), 12.0, 1e-9, "largest error known answer");
+    near(phase_error_pct({500, 300, 150, 60, -50}, transistor, 500), 12.0, 1e-9, "largest error in the last cycle");
+    near(phase_error_pct({440, 300, 150, 60, 10}, transistor, 500), 12.0, 1e-9, "largest error in the first cycle");
+    near(phase_error_pct({-500, -300, -150, -60, -10}, transistor, 500), 200.0, 1e-9, "swapped sign caught");
+    near(phase_error_pct({510, 240, 170, 60, 10}, transistor, -500), 12.0, 1e-9, "negative step");
+    refused([&] { phase_error_pct({500, 300}, transistor, 500); }, "short model trajectory refused");
+    refused([&] { phase_error_pct({}, {}, 500); }, "empty trajectory refused");
+    refused([&] { phase_error_pct(transistor, transistor, 0); }, "zero step refused");
+    refused([&] { phase_error_pct({500, NAN, 150, 60, 10}, transistor, 500); }, "offset not finite refused");
+
+    // Correction per cycle: changes of -200, -150, -90 and -50 ps
+    near(correction_error_pct(transistor, transistor), 0.0, 1e-12, "same trajectory reads zero");
+    near(correction_error_pct({500, 320, 150, 60, 10}, transistor), 10.0, 1e-9, "correction known answer");
+    near(correction_error_pct({500, 100, -200, -380, -480}, transistor), 100.0, 1e-9, "doubled correction caught");
+
+    // A reference moved 50 ps later at cycle 3 takes 50 ps off both trajectories there
+    std::vector<double> stepped = {20, 16, 12.8, -39.76, -31.808};
+    near(correction_error_pct(stepped, stepped, 3, 50), 0.0, 1e-12, "reference step alone reads zero");
+    near(correction_error_pct({20, 16, 12.8, -37.76, -30.208}, stepped, 3, 50), 2 / 7.952 * 100, 1e-9,
+         "reference step taken out of the normaliser");
+    refused([&] { correction_error_pct({1, 1, 1}, {1, 1, 1}); }, "flat transistor trajectory refused");
+    refused([&] { correction_error_pct({1}, {1}); }, "one offset refused");
 }
 
 void test_step_start(const std::string& folder) {
@@ -165,18 +178,103 @@ void test_step_start(const std::string& folder) {
     check(start.band == 12 && start.code == 2100 && start.kv == 7 && start.n == 16 && start.gear == 2,
           "start codes read");
     check(start.offsets_ps.size() == 4 && start.offsets_ps[2] == -12, "start offsets read");
+    check(start.start == StartState::acquire && start.ref_step_cycle < 0 && start.pump_held_cycles == 0 &&
+              start.label.empty(),
+          "old form reads as an acquire start without a reference step");
+    near(start.larger_step_ps(), 500, 0, "larger step of the old form");
+
+    std::ofstream(path) << "label = check\nband = 12\ncode = 2100\nkv = 7\nn = 16\ngear = 8\nstart = track\n"
+                           "step_ps = -18.5\nref_step_cycle = 7\nref_step_ps = -50\npump_held_cycles = 3\n"
+                           "offsets_ps = -18 -18.5 -18.2 -18 -18.1 -18 -18.3 31.7 24 19\n";
+    start = read_step_start(path);
+    check(start.start == StartState::track && start.ref_step_cycle == 7 && start.ref_step_ps == -50 &&
+              start.pump_held_cycles == 3 && start.label == "check",
+          "track start with a reference step read");
+    near(start.larger_step_ps(), 50, 0, "larger step is the reference step");
+
     auto garbled = [&](const std::string& text, const std::string& what) {
         std::ofstream(path) << text;
         refused([&] { read_step_start(path); }, what);
     };
-    garbled("band = 12\ncode = 2100\nkv = 7\nn = 16\ngear = 2\nstep_ps = 500\n", "missing offsets refused");
-    garbled("band = 12\ncode = 2100\nkv = 7\nn = 16\ngear = 2\nstep_ps = 500\noffsets_ps = 500 3x0\n",
-            "garbled offset refused");
-    garbled("band = 40\ncode = 2100\nkv = 7\nn = 16\ngear = 2\nstep_ps = 500\noffsets_ps = 500 300\n",
-            "band out of range refused");
-    garbled("band = 12\ncode = 2100\nkv = 7\nn = 16\ngear = 2\nstep_ps = 500 ps\noffsets_ps = 500 300\n",
-            "extra text refused");
+    std::string base = "band = 12\ncode = 2100\nkv = 7\nn = 16\ngear = 2\nstep_ps = 500\n";
+    garbled(base, "missing offsets refused");
+    garbled(base + "offsets_ps = 500 3x0\n", "garbled offset refused");
+    garbled(replace(base, "band = 12", "band = 40") + "offsets_ps = 500 300\n", "band out of range refused");
+    garbled(replace(base, "step_ps = 500", "step_ps = 500 ps") + "offsets_ps = 500 300\n", "extra text refused");
+    garbled(base + "start = hold\noffsets_ps = 500 300\n", "unknown start state refused");
+    garbled(base + "ref_step_cycle = 1\noffsets_ps = 500 300\n", "reference step without its size refused");
+    garbled(base + "ref_step_cycle = 2\nref_step_ps = 50\noffsets_ps = 500 300\n",
+            "reference step after the offsets refused");
+    garbled(base + "pump_held_cycles = 2\noffsets_ps = 500 300\n", "pump held over every offset refused");
+    garbled(base + "step_ps = 400\noffsets_ps = 500 300\n", "key given twice refused");
     refused([&] { read_step_start(folder + "/none.txt"); }, "missing file refused");
+}
+
+// Band nearest N f_ref at mid code, fast node at the mid-rail
+unsigned nearest_band(const Tables& tables, unsigned kv, unsigned n) {
+    unsigned best = 0;
+    auto miss = [&](unsigned band) {
+        return std::abs(ring_frequency(tables, band, dac_mid, tables.vmid_v, kv, tables.temperature_c) -
+                        n * tables.f_ref_hz);
+    };
+    for (unsigned band = 1; band < band_count; ++band)
+        if (miss(band) < miss(best)) best = band;
+    return best;
+}
+
+Tables scaled_pump(Tables tables, double factor) {
+    for (auto* column : {&tables.pump.up_a, &tables.pump.down_a, &tables.pump.net_charge_c})
+        for (double& value : *column) value *= factor;
+    return tables;
+}
+
+double compare_error(const Tables& tables, const StepStart& reference, unsigned code) {
+    Trajectory model = compare_trajectory(tables, reference, code, 7);
+    double phase = phase_error_pct(model.offsets_ps, reference.offsets_ps, reference.larger_step_ps());
+    double correction =
+        correction_error_pct(model.offsets_ps, reference.offsets_ps, reference.ref_step_cycle, reference.ref_step_ps);
+    return std::max(phase, correction);
+}
+
+// The comparison reads a loop gain off by a factor of 2 against a trajectory of the model itself
+void test_comparison() {
+    std::printf("test: comparison against a model trajectory\n");
+    Tables tables = nominal_tables();
+    StepStart settling;
+    settling.label = "settling";
+    settling.kv = 7;
+    settling.band = nearest_band(tables, settling.kv, 16);
+    settling.gear = 2;
+    settling.step_ps = 500;
+    settling.offsets_ps.assign(120, 0.0);
+    unsigned code = model_lock_code(tables, settling.band, settling.kv, settling.n);
+    settling.code = code;
+    settling.offsets_ps = compare_trajectory(tables, settling, code, 7).offsets_ps;
+    near(settling.offsets_ps[0], 500, 2, "settling reference starts at the step");
+    check(std::abs(settling.offsets_ps.back()) < 100, "settling reference comes back from the step");
+
+    StepStart check_start = settling;
+    check_start.label = "check";
+    check_start.start = StartState::track;
+    check_start.gear = 8;
+    check_start.step_ps = 0;
+    check_start.pump_held_cycles = 3;
+    check_start.ref_step_cycle = 7;
+    check_start.ref_step_ps = 50;
+    check_start.offsets_ps.assign(17, 0.0);
+    check_start.offsets_ps = compare_trajectory(tables, check_start, code, 7).offsets_ps;
+    near(check_start.offsets_ps[7] - check_start.offsets_ps[6], -50, 5, "check reference steps 50 ps later");
+
+    for (const StepStart* reference : {&settling, &check_start}) {
+        double same = compare_error(tables, *reference, code);
+        double doubled = compare_error(scaled_pump(tables, 2.0), *reference, code);
+        double halved = compare_error(scaled_pump(tables, 0.5), *reference, code);
+        std::printf("  %s: %.3g %% with the same tables, %.1f %% with the pump doubled, %.1f %% halved\n",
+                    reference->label.c_str(), same, doubled, halved);
+        check(same < 1, reference->label + ": the model against its own trajectory reads near zero");
+        check(doubled > 20, reference->label + ": a doubled pump table reads over 20 %");
+        check(halved > 20, reference->label + ": a halved pump table reads over 20 %");
+    }
 }
 
 void test_tables(const std::string& base) {
@@ -277,6 +375,7 @@ int main() {
         test_step_start(base);
         test_tables(base);
         test_plant(base);
+        test_comparison();
     } catch (const std::exception& error) {
         std::printf("FAIL: unexpected error: %s\n", error.what());
         ++failed;
