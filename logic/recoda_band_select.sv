@@ -11,7 +11,8 @@ module recoda_band_select (
     input  logic [8:0] measured,
     input  logic       load,
     input  logic [4:0] load_band,
-    output logic [4:0] band
+    output logic [4:0] band,
+    output logic [8:0] band_count
 );
 
     logic [4:0] trial_band;
@@ -36,6 +37,7 @@ module recoda_band_select (
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
             band        <= 5'd16;
+            band_count  <= '0;
             trial_band  <= '0;
             trial_count <= '0;
         end else if (load) begin
@@ -57,7 +59,14 @@ module recoda_band_select (
                 end
 
                 // Keep the count nearer the target, or the fifth band on a tie
-                3'd5: if (!neighbour_nearer) band <= trial_band;
+                3'd5: begin
+                    if (neighbour_nearer) begin
+                        band_count <= measured;
+                    end else begin
+                        band       <= trial_band;
+                        band_count <= trial_count;
+                    end
+                end
 
                 default: ;
             endcase

@@ -12,9 +12,9 @@ module recoda_integrator (
     input  logic        load,
     input  logic [19:0] load_value,
     input  logic [3:0]  load_gear,
-    input  logic        restart,
     output logic [11:0] code,
     output logic [3:0]  gear,
+    output logic        at_rail,
     output logic        rail_timeout,
     output logic        rail_high
 );
@@ -22,7 +22,7 @@ module recoda_integrator (
     localparam logic [19:0] TOP = 20'd1048320;  // 4095 x 256
     localparam logic [19:0] MID = 20'd524288;   // 2048 x 256
     localparam logic [3:0] FINEST_GEAR = 4'd8;   // 1/64 DAC step
-    localparam logic [3:0] ONE_STEP_GEAR = 4'd2;
+    localparam logic [3:0] QUARTER_GEAR = 4'd4;
     localparam logic [3:0] BOOST_RUN = 4'd8;
 
     logic [19:0] accumulator;
@@ -42,11 +42,14 @@ module recoda_integrator (
     logic [11:0] code_up;
     logic [11:0] code_down;
     logic        reversal;
-    logic        at_rail;
+    logic        halving;
 
     // Halve the step on a reversal
-    assign gear_up   = (have_last && last_early && gear < FINEST_GEAR) ? gear + 4'd1 : gear;
-    assign gear_down = (have_last && !last_early && gear < FINEST_GEAR) ? gear + 4'd1 : gear;
+    // In acquire a reversal under a window flag is not taken as one, because a
+    // phase lag past fb's high or low time reads the wrong side of fb.
+    assign halving   = have_last && gear < FINEST_GEAR && (tracking || !flag);
+    assign gear_up   = (halving && last_early) ? gear + 4'd1 : gear;
+    assign gear_down = (halving && !last_early) ? gear + 4'd1 : gear;
 
     recoda_integrator_step #(.DOWN(1'b0)) step_up (
         .accumulator     (accumulator),
@@ -76,7 +79,7 @@ module recoda_integrator (
             accumulator <= (load_value > TOP) ? TOP : load_value;
             residue     <= '0;
             code        <= (load_value > TOP) ? 12'd4095 : load_value[19:8];
-        end else if (run && !restart) begin
+        end else if (run) begin
             accumulator <= early ? accumulator_down : accumulator_up;
             residue     <= early ? residue_down : residue_up;
             code        <= early ? code_down : code_up;
@@ -98,12 +101,6 @@ module recoda_integrator (
             have_last   <= 1'b0;
             run_length  <= '0;
             run_flagged <= 1'b0;
-        end else if (restart) begin
-            // Start again at 4 DAC steps
-            gear        <= '0;
-            have_last   <= 1'b0;
-            run_length  <= '0;
-            run_flagged <= 1'b0;
         end else if (run) begin
             last_early <= early;
             have_last  <= 1'b1;
@@ -115,9 +112,9 @@ module recoda_integrator (
                 if (run_length != BOOST_RUN) run_length <= run_length + 4'd1;
                 run_flagged <= run_flagged | flag;
 
-                // Raise a flagged run in track to one DAC step until it reverses
-                if (tracking && run_length >= BOOST_RUN - 4'd1 && gear > ONE_STEP_GEAR && (run_flagged || flag))
-                    gear <= ONE_STEP_GEAR;
+                // Raise a flagged run in track to a quarter step
+                if (tracking && run_length >= BOOST_RUN - 4'd1 && gear > QUARTER_GEAR && (run_flagged || flag))
+                    gear <= QUARTER_GEAR;
             end
         end
     end
@@ -127,7 +124,7 @@ module recoda_integrator (
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) rail_count <= '0;
-        else if (load || restart || !run || !at_rail) rail_count <= '0;
+        else if (load || !run || !at_rail) rail_count <= '0;
         else if (!rail_count[8]) rail_count <= rail_count + 9'd1;
     end
 

@@ -27,11 +27,15 @@ module recoda_controller_tb;
     localparam int ACQUIRE = 4;
     localparam int TRACK = 5;
     localparam int FAILURE = 6;
+    localparam int FINE = 7;
+    localparam int DAC_GAIN_DEFAULT = 150;       // ppm a code, reset value of the DAC gain register
 
     localparam int TOP = 4095 * 256;
     localparam int MID_CODE = 2048;
     localparam int SEARCH_LENGTH = 3 * 40 + 3 * 72;
     localparam int GAIN_LENGTH = 2 * 136 + 4;
+    localparam int FINE_LENGTH = 1 + 72 + 15;         // preset from the search, second count, correction
+    localparam int FINE_RECOUNT_LENGTH = 2 * (72 + 15); // first count at the present code as well
 
     logic        ref_clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -244,7 +248,7 @@ module recoda_controller_tb;
         if ((force_up || force_dn) && state != GAIN) invariant_errors++;
 
         if (dut.integrator.accumulator == TOP && dac != 12'd4095) wrap_errors++;
-        if (dac == 12'd0 || dac == 12'd4095) rail_run++;
+        if ((dac == 12'd0 || dac == 12'd4095) && dut.integrator_run) rail_run++;
         else rail_run = 0;
         if (rail_run > longest_rail_run) longest_rail_run = rail_run;
 
@@ -389,6 +393,7 @@ module recoda_controller_tb;
         write_register(4'd3, 16'((code * 256) % 65536));
         write_register(4'd4, 16'((code * 256) / 65536));
         write_register(4'd5, 16'(gear));
+        write_register(4'd7, 16'($rtoi(DAC_STEP * 1.0e6 + 0.5)));
         clear_model(0.0);
         preset_code = (start_state != 0) ? code : -1;
         clear_counters();
@@ -480,6 +485,10 @@ module recoda_controller_tb;
         read_register(4'd11, value);
         check(value == 16'd0, "chord reads 0");
         read_register(4'd7, value);
+        check(value == 16'(DAC_GAIN_DEFAULT), $sformatf("DAC gain resets to %0d ppm a code (%0d)", DAC_GAIN_DEFAULT, value));
+        read_register(4'd12, value);
+        check(value == 16'd0, "fine counts read 0");
+        read_register(4'd13, value);
         check(value == 16'd0, "unused address reads 0");
 
         // Write and read back
@@ -504,6 +513,9 @@ module recoda_controller_tb;
         write_register(4'd6, 16'h1234);
         read_register(4'd6, value);
         check(value == 16'h0034, "Kv target count keeps 8 bits");
+        write_register(4'd7, 16'hffff);
+        read_register(4'd7, value);
+        check(value == 16'h03ff, "DAC gain keeps 10 bits");
         write_register(4'd9, 16'h0000);
         read_register(4'd9, value);
         check(value == 16'd2048, "DAC code ignores writes");
@@ -515,6 +527,7 @@ module recoda_controller_tb;
         write_register(4'd2, 16'd7);
         write_register(4'd5, 16'd0);
         write_register(4'd6, 16'd52);
+        write_register(4'd7, 16'(DAC_GAIN_DEFAULT));
         geometric_bands(1.0, 1.0286);
         clear_model(0.3);
         @(negedge ref_clk);
@@ -536,6 +549,8 @@ module recoda_controller_tb;
         check(unknown == 0 && settle && band == 5'd16 && kv == 4'd7, "asynchronous reset takes effect before the next edge");
         read_register(4'd0, value);
         check(value == 16'h0002, "reset restores the control word");
+        read_register(4'd7, value);
+        check(value == 16'(DAC_GAIN_DEFAULT), "reset restores the DAC gain");
         monitor_on = 1'b1;
     endtask
 
@@ -586,6 +601,8 @@ module recoda_controller_tb;
         integer         up_cycles;
         integer         down_cycles;
         integer         measure_cycles;
+        integer         fine_length;
+        integer         fine_loads;
         logic   [15:0]  value;
 
         $display("case normal start, target 5.3 %% above the mid code of band 20");
@@ -625,18 +642,37 @@ module recoda_controller_tb;
         check(value >= 16'd39 && value <= 16'd41, $sformatf("the chord counts 40 (%0d)", value));
         check(kv == 4'(expected_kv(real'(value), 52)) && kv == 4'd9,
               $sformatf("kv is 7 + round(ln(52 / chord) / ln 1.113) = 9 (%0d)", kv));
-        check(dut.state == ACQUIRE && pump_enable && dut.gear == 4'd0, "acquire starts with the pump on at gear 0");
 
-        // Count the cycles that the integrator holds mid code at the start of acquire
+        // Time fine and check that it runs with the pump off
+        check(dut.state == FINE && !pump_enable && !force_up && !force_dn, "gain leads to fine with the pump off");
+        fine_length = 0;
+        fine_loads = 0;
+        value = {4'd0, dac};
+        while (dut.state == FINE && fine_length < 300) begin
+            if (pump_enable || force_up || force_dn) fine_loads += 100;
+            if ({4'd0, dac} != value) fine_loads++;
+            value = {4'd0, dac};
+            cycles(1);
+            fine_length++;
+        end
+        check(fine_length == FINE_LENGTH,
+              $sformatf("fine takes %0d cycles after a search (%0d)", FINE_LENGTH, fine_length));
+        check(fine_loads <= 2, $sformatf("fine moves the code at most twice with the pump off (%0d)", fine_loads));
+        check(dut.state == ACQUIRE && pump_enable && dut.gear == 4'd0, "acquire starts with the pump on at gear 0");
+        check(dac > 12'(locked_code(band) - 40) && dac < 12'(locked_code(band) + 40),
+              $sformatf("fine leaves the code near %0d (%0d)", locked_code(band), dac));
+
+        // Count the cycles that the integrator holds the fine code at the start of acquire
         length = 0;
-        while (!dut.integrator_run && dac == 12'd2048 && length < 100) begin
+        value = {4'd0, dac};
+        while (!dut.integrator_run && {4'd0, dac} == value && length < 100) begin
             cycles(1);
             length++;
         end
         check(length == 32 && dut.state == ACQUIRE,
-              $sformatf("the integrator holds mid code for 32 cycles at the start of acquire (%0d)", length));
+              $sformatf("the integrator holds the fine code for 32 cycles at the start of acquire (%0d)", length));
 
-        expect_lock("start above band 20", LOCK_LIMIT - 64 - SEARCH_LENGTH - GAIN_LENGTH - length);
+        expect_lock("start above band 20", LOCK_LIMIT - 64 - SEARCH_LENGTH - GAIN_LENGTH - FINE_LENGTH - length);
         check(!dut.retry_used && !cal_fail, "no rail exit was needed");
         hold_lock("start above band 20", 400);
         check(dac > 12'(locked_code(band) - 20) && dac < 12'(locked_code(band) + 20),
@@ -673,7 +709,7 @@ module recoda_controller_tb;
         write_register(4'd2, 16'd12);
         wait_state(GAIN, 1000, waited);
         cycles(1);
-        check(dut.state == ACQUIRE && kv == 4'd12, $sformatf("the override skips the gain step with kv 12 (%0d)", kv));
+        check(dut.state == FINE && kv == 4'd12, $sformatf("the override skips the gain step into fine with kv 12 (%0d)", kv));
         expect_lock("kv override", 1000);
     endtask
 
@@ -751,7 +787,7 @@ module recoda_controller_tb;
             cycles(1);
             if (first_flag < 0 && model_flag) first_flag = i;
             if (!lock) lost_at = i;
-            if (lock && dut.gear == 4'd2) step_boosted = 1;
+            if (lock && dut.gear == 4'd4) step_boosted = 1;
         end
         $display("    the window flagged %0d cycles from cycle %0d after the step, lock fell at cycle %0d (-1 for never)",
                  flagged_cycles - flags, first_flag, lost_at);
@@ -764,7 +800,7 @@ module recoda_controller_tb;
         $display("case 1.26 MHz frequency step in track");
         frequency_step(0.00126, lost_at);
         check(lost_at < 0 && dut.state == TRACK, "a 1.26 MHz step keeps lock");
-        check(step_boosted == 1, "the flagged run after the 1.26 MHz step raises the step to one DAC step");
+        check(step_boosted == 1, "the flagged run after the 1.26 MHz step raises the step to a quarter DAC step");
         cycles(200);
         check(dac > 12'(locked_code(band) - 6) && dac < 12'(locked_code(band) + 6),
               $sformatf("the integral path takes up the 1.26 MHz step (code %0d, expected %0d)", dac, locked_code(band)));
@@ -779,11 +815,11 @@ module recoda_controller_tb;
     endtask
 
     // Drive the accumulator into a rail from a preset on band 16, whose rail falls short of the target
-    task automatic rail_exit(input string label, input bit top_rail, input integer preset);
+    task automatic rail_exit(input string label, input bit top_rail, input integer preset, input bit reachable);
         integer         waited;
-        integer         held;
         integer         rail_code;
         integer         next_band;
+        integer         fine_length;
         logic   [15:0]  value;
 
         rail_code = top_rail ? 4095 : 0;
@@ -807,30 +843,15 @@ module recoda_controller_tb;
         check(longest_rail_run >= 256 && longest_rail_run <= 258,
               $sformatf("%s: the rail exit comes after 256 cycles at the rail (%0d)", label, longest_rail_run));
         check(wrap_errors == 0, $sformatf("%s: the clamped code never wraps", label));
-        check(band == 5'(next_band) && dac == 12'(rail_code) && dut.gear == 4'd0 && dut.retry_used
-              && dut.state == ACQUIRE && dut.timer <= 13'd1 && dut.integrator.rail_count == 9'd0,
-              $sformatf("%s: the exit moves one band toward the rail, keeps the code at the rail, and clears the gear, the rail count and the timer",
-                        label));
+        check(band == 5'(next_band) && dac == 12'(rail_code) && dut.retry_used && dut.state == FINE && !pump_enable,
+              $sformatf("%s: the exit moves one band toward the rail and goes to fine with the code at the rail", label));
 
-        // Count the cycles that the integrator holds the code after the exit
-        held = 0;
-        while (!dut.integrator_run && dac == 12'(rail_code) && held < 100) begin
-            cycles(1);
-            held++;
-        end
-        check(held == 32 && dac == 12'(rail_code),
-              $sformatf("%s: the integrator holds the code at the rail for 32 cycles after the exit (%0d)", label, held));
-        expect_lock($sformatf("%s: after the exit", label), 1500);
-        check(!cal_fail, $sformatf("%s: no calibration failure after one retry", label));
-    endtask
-
-    // Check that a loop which cannot lock after the exit ends in calibration failure
-    task automatic failure_after_gap(input string label);
-        integer waited;
-        if (dut.state == ACQUIRE) wait_state(FAILURE, 4200, waited);
-        check(dut.state == FAILURE && cal_fail && !lock && dut.retry_used,
-              $sformatf("%s: without lock the second rail or the time-out ends in calibration failure (%0d)", label,
-                        dut.state));
+        // Count at the rail, then preset and count again
+        // A target that no band reaches leaves the corrected code clamped at the rail.
+        stay(FINE, 400, fine_length);
+        check(fine_length == FINE_RECOUNT_LENGTH && dut.state == ACQUIRE && (dac != 12'(rail_code)) == reachable,
+              $sformatf("%s: fine counts at the rail first and %s (%0d cycles, code %0d)", label,
+                        reachable ? "moves the code off it" : "keeps the clamped code", fine_length, dac));
     endtask
 
     task automatic case_rails();
@@ -839,14 +860,27 @@ module recoda_controller_tb;
         // Bands 5.5 % apart, the widest step of the band plan
         $display("case accumulator driven into the top rail");
         geometric_bands(1.0 / 1.215, 1.055);
-        rail_exit("top rail", 1'b1, 3900);
+        rail_exit("top rail", 1'b1, 3900, 1'b1);
+        expect_lock("top rail: after the exit", 1500);
         hold_lock("top rail", 200);
         check(dac > 12'(locked_code(17) - 10) && dac < 12'(locked_code(17) + 10),
               $sformatf("top rail: the code comes down to %0d on band 17 (%0d)", locked_code(17), dac));
 
+        // Lose lock on flags and check that the new search clears the used retry
+        check(dut.retry_used, "top rail: the retry is recorded in track");
+        force_flag = 1'b1;
+        forced_flag = 1'b1;
+        flag_pattern = -1;
+        wait_state(SEARCH, 100, waited);
+        cycles(1);
+        check(dut.state == SEARCH && !dut.retry_used, "top rail: the search after a loss of lock clears the used retry");
+        force_flag = 1'b0;
+        forced_flag = 1'b0;
+
         $display("case accumulator driven into the bottom rail");
         geometric_bands(1.26, 1.055);
-        rail_exit("bottom rail", 1'b0, 200);
+        rail_exit("bottom rail", 1'b0, 200, 1'b1);
+        expect_lock("bottom rail: after the exit", 1500);
         hold_lock("bottom rail", 200);
         check(dac > 12'(locked_code(15) - 10) && dac < 12'(locked_code(15) + 10),
               $sformatf("bottom rail: the code comes up to %0d on band 15 (%0d)", locked_code(15), dac));
@@ -855,15 +889,27 @@ module recoda_controller_tb;
         $display("case top rail with an 18 %% gap to the next band");
         geometric_bands(1.0 / 1.03 / 1.055, 1.055);
         band_frequency[16] = 1.0 / 1.215;
-        rail_exit("top rail, 18 % gap", 1'b1, 3900);
-
-        failure_after_gap("top rail, 18 % gap");
+        rail_exit("top rail, 18 % gap", 1'b1, 3900, 1'b1);
+        expect_lock("top rail, 18 % gap: after the exit", 1500);
+        check(!cal_fail && dac > 12'(locked_code(17) - 10) && dac < 12'(locked_code(17) + 10),
+              $sformatf("top rail, 18 %% gap: lock on band 17 near code %0d (%0d)", locked_code(17), dac));
 
         $display("case bottom rail with a 21 %% gap to the next band");
         geometric_bands(1.02 * 1.055, 1.055);
         band_frequency[16] = 1.26;
-        rail_exit("bottom rail, 21 % gap", 1'b0, 200);
-        failure_after_gap("bottom rail, 21 % gap");
+        rail_exit("bottom rail, 21 % gap", 1'b0, 200, 1'b1);
+        expect_lock("bottom rail, 21 % gap: after the exit", 1500);
+        check(!cal_fail && dac > 12'(locked_code(15) - 10) && dac < 12'(locked_code(15) + 10),
+              $sformatf("bottom rail, 21 %% gap: lock on band 15 near code %0d (%0d)", locked_code(15), dac));
+
+        // Two bands short of the target in a row
+        $display("case second rail after the exit");
+        geometric_bands(1.0 / 1.215, 1.0);
+        rail_exit("second rail", 1'b1, 3900, 1'b0);
+        wait_state(FAILURE, 1500, waited);
+        check(dut.state == FAILURE && cal_fail && !lock && band == 5'd17,
+              $sformatf("second rail: the second rail ends in calibration failure on band 17 (%0d after %0d cycles)",
+                        band, waited));
 
         // Reach a rail in track, with the window held quiet so that only the rail can act
         $display("case rail in track");
@@ -895,9 +941,10 @@ module recoda_controller_tb;
         start(0, 16, 2048, 0, 2, 1'b0);
         wait_state(ACQUIRE, 1000, waited);
         check(band == 5'd31, "search ends on band 31");
-        stay(ACQUIRE, 5000, acquire_length);
+        check(dac == 12'd4095, $sformatf("fine leaves the code at the top rail (%0d)", dac));
+        wait_state(FAILURE, 6000, acquire_length);
         check(dut.state == FAILURE && cal_fail && !lock,
-              $sformatf("calibration failure with cal_fail high and lock low after %0d cycles in acquire", acquire_length));
+              $sformatf("calibration failure with cal_fail high and lock low %0d cycles after acquire began", acquire_length));
         check(acquire_length <= 4096, "failure comes within 4096 cycles of acquire");
         check(pump_enable && band >= 5'd30, "the loop keeps running on the nearest band");
         read_register(4'd8, value);
@@ -1033,6 +1080,101 @@ module recoda_controller_tb;
         expect_lock("relock after the flags", 1500);
     endtask
 
+    // Hold the window flag in acquire: back to fine once, then failure
+    task automatic case_flag_runs();
+        integer waited;
+        integer flagged;
+        integer acquire_cycles;
+        integer fine_entries;
+        integer last_state;
+
+        $display("case flag held high in acquire");
+        geometric_bands(0.99, 1.0286);
+        start(1, 16, 2149, 2, 2, 1'b0);
+        wait_state(ACQUIRE, 100, waited);
+        force_flag = 1'b1;
+        forced_flag = 1'b1;
+        flag_pattern = -1;
+        flagged = 0;
+        while (dut.state == ACQUIRE && flagged < 300) begin
+            cycles(1);
+            flagged++;
+        end
+        check(dut.state == FINE && !pump_enable && dut.refine_used && !dut.retry_used,
+              $sformatf("a run of flags sends acquire back to fine (%0d cycles)", flagged));
+        check(flagged >= 128 && flagged <= 130, $sformatf("the run is 128 flagged cycles (%0d)", flagged));
+        wait_state(ACQUIRE, 400, waited);
+        flagged = 0;
+        while (dut.state == ACQUIRE && flagged < 300) begin
+            cycles(1);
+            flagged++;
+        end
+        check(dut.state == FAILURE && cal_fail && !lock && flagged >= 128 && flagged <= 130,
+              $sformatf("the second run of 128 flags ends in calibration failure (%0d cycles)", flagged));
+
+        $display("case window flagging half the time in acquire");
+        start(1, 16, 2149, 2, 2, 1'b0);
+        wait_state(ACQUIRE, 100, waited);
+        force_flag = 1'b1;
+        flag_pattern = 16;
+        pattern_cycle = 0;
+        acquire_cycles = 0;
+        fine_entries = 0;
+        last_state = ACQUIRE;
+        while (dut.state != FAILURE && acquire_cycles < 5000) begin
+            cycles(1);
+            if (dut.state == ACQUIRE) acquire_cycles++;
+            if (dut.state == FINE && last_state != FINE) fine_entries++;
+            last_state = dut.state;
+        end
+        check(dut.state == FAILURE && fine_entries == 0 && acquire_cycles >= 4094 && acquire_cycles <= 4097,
+              $sformatf("acquire times out after 4096 cycles without a run of flags (%0d cycles, %0d returns to fine)",
+                        acquire_cycles, fine_entries));
+        force_flag = 1'b0;
+        flag_pattern = -1;
+    endtask
+
+    // Stop the ring in track with fb stuck at a level and the window quiet
+    task automatic dead_ring(input bit level);
+        integer waited;
+        integer length;
+        string  label;
+
+        label = level ? "fb stuck high" : "fb stuck low";
+        $display("case dead ring in track, %s", label);
+        start_locked(0);
+        hold_lock({label, ": before the stop"}, 200);
+        if (level) force fb = 1'b1;
+        else force fb = 1'b0;
+        force_early = 1'b1;
+        forced_early = level;
+        force_flag = 1'b1;
+        forced_flag = 1'b0;
+        flag_pattern = -1;
+        length = 0;
+        while (lock && length < 300) begin
+            cycles(1);
+            length++;
+        end
+        check(!lock && length <= 128, $sformatf("%s: lock falls within 128 cycles (%0d)", label, length));
+        check(dut.state == SEARCH, $sformatf("%s: the count check restarts the search", label));
+
+        // Keep the ring dead: the second count check in acquire ends in failure
+        wait_state(FAILURE, 3000, waited);
+        check(dut.state == FAILURE && dut.recheck_used && !lock,
+              $sformatf("%s: the second failed count check in acquire ends in calibration failure (%0d cycles)", label,
+                        waited));
+        release fb;
+        fb = 1'b0;
+        force_early = 1'b0;
+        force_flag = 1'b0;
+    endtask
+
+    task automatic case_dead_ring();
+        dead_ring(1'b1);
+        dead_ring(1'b0);
+    endtask
+
     // Stop the reference in track
     task automatic case_watchdog();
         integer edges;
@@ -1156,6 +1298,8 @@ module recoda_controller_tb;
             case_swallow_writes();
             case_loss_of_lock();
             case_watchdog();
+            case_flag_runs();
+            case_dead_ring();
             case_preset_start();
         end
 

@@ -59,7 +59,7 @@ fi
 # the run. Any other miss fails, and so does a listed miss that no longer fails,
 # to keep the list exact.
 grep -q '^[0-9]* passed, [0-9]* failed$' "$build/testbench.log" || { echo "testbench: no closing line"; exit 1; }
-grep '^miss: ' "$build/testbench.log" | sed 's/^miss: //' | sort > "$build/misses.txt"
+grep '^miss: ' "$build/testbench.log" | sed 's/^miss: //; s/ (.*$//' | sort -u > "$build/misses.txt"
 sed -n 's/^testbench: //p' tests/logic/misses.txt | sort > "$build/listed.txt"
 unlisted=$(comm -23 "$build/misses.txt" "$build/listed.txt")
 fixed=$(comm -13 "$build/misses.txt" "$build/listed.txt")
