@@ -114,6 +114,7 @@ module recoda_controller (
     logic [7:0]  flag_run;
     logic [7:0]  flag_run_next;
     logic        dropout;
+    logic        dropout_synced;
     logic        lock_held;
     logic        stalled;
     logic [8:0]  close_at;
@@ -493,7 +494,7 @@ module recoda_controller (
             end
 
             TRACK: begin
-                if (window_lost || rail_timeout || dropout || check_failed) begin
+                if (window_lost || rail_timeout || dropout_synced || check_failed) begin
                     state_next   = SEARCH;
                     search_start = 1'b1;
                 end
@@ -613,10 +614,19 @@ module recoda_controller (
     end
 
     // Clear lock at once when the watchdog sees the reference stop
+    // The sequencer reads the dropout through a synchroniser, because it is
+    // set from the fb domain at any time.
     always_ff @(posedge ref_clk or posedge stalled) begin
         if (stalled) dropout <= 1'b1;
         else dropout <= 1'b0;
     end
+
+    recoda_synchronizer dropout_synchronizer (
+        .clock   (ref_clk),
+        .reset_n (reset_n),
+        .data_in (dropout),
+        .data_out(dropout_synced)
+    );
 
     assign lock = lock_held && !dropout;
 

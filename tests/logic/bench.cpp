@@ -22,27 +22,33 @@ namespace {
 // Controller registers
 namespace address {
 constexpr unsigned control = 0, band = 1, kv = 2, preset_low = 3, preset_high = 4, gear = 5, kv_target = 6;
-constexpr unsigned status = 8, dac = 9, codes = 10, chord = 11;
+constexpr unsigned dac_gain = 7, status = 8, dac = 9, codes = 10, chord = 11, fine_counts = 12;
 }  // namespace address
 
 enum State : unsigned {
-    reset_state, settle_state, search_state, gain_state, acquire_state, track_state, failure_state
+    reset_state, settle_state, search_state, gain_state, acquire_state, track_state, failure_state, fine_state
 };
-const char* const state_names[] = {"reset", "settle", "search", "gain", "acquire", "track", "failure", "unknown"};
+const char* const state_names[] = {"reset", "settle", "search", "gain", "acquire", "track", "failure", "fine"};
 
 constexpr unsigned start_acquire = 1, start_track = 2;
 constexpr unsigned band_override_bit = 1u << 8;
 constexpr unsigned kv_override_bit = 1u << 9;
 constexpr unsigned finest_gear = 8;
+constexpr unsigned quarter_gear = 4;
 
 // Controller constants that the checks use
 constexpr unsigned settle_cycles = 64;
 constexpr unsigned search_cycles = 3 * 40 + 3 * 72;
 constexpr unsigned gain_cycles = 2 * 136 + 4;
+constexpr unsigned fine_cycles = 1 + 72 + 15;
+constexpr unsigned correction_cycles = 15;
 constexpr unsigned acquire_timeout_cycles = 4096;
+constexpr unsigned quiet_cycles = 64;
+constexpr unsigned flag_run_cycles = 128;
 constexpr double kv_ratio = 1.113;
 constexpr unsigned k_measure = 7;
 constexpr unsigned kv_target = 52;
+constexpr unsigned dac_gain_default = 150;   // ppm a code
 
 // Bench settings
 constexpr std::uint64_t seed = 20261222;
@@ -251,11 +257,40 @@ double expected_chord(const Run& run, unsigned band, unsigned n) {
     return 128 * (up - down) / (n * run.tables.f_ref_hz);
 }
 
-// Kv code that the controller's law picks for a chord
-unsigned expected_kv(double chord) {
-    if (chord <= 0) return 15;
-    long code = long(k_measure) + std::lround(std::floor(std::log(kv_target / chord) / std::log(kv_ratio) + 0.5));
-    return unsigned(std::clamp(code, 0L, 15L));
+// Kv code of the law kv = 7 + round(ln(target / chord) / ln 1.113), from thresholds in 1/1024
+unsigned expected_kv(unsigned chord) {
+    unsigned code = 0;
+    for (unsigned level = 1; level < 16; ++level) {
+        long threshold = std::lround(std::pow(kv_ratio, double(level) - k_measure - 0.5) * 1024);
+        if (long(kv_target) * 1024 >= long(chord) * threshold) code = level;
+    }
+    return code;
+}
+
+// Cycles at the 1/64 gear without a flag just before acquire hands over to track, or -1
+long quiet_before_track(const Run& run, std::size_t from) {
+    for (std::size_t i = std::max<std::size_t>(from, 1); i < run.samples.size(); ++i) {
+        if (run.samples[i].state != track_state || run.samples[i - 1].state != acquire_state) continue;
+        long quiet = 0;
+        for (std::size_t j = i; j-- > from;) {
+            const Sample& sample = run.samples[j];
+            if (sample.state != acquire_state || sample.record.flag || sample.gear != finest_gear) break;
+            ++quiet;
+        }
+        return quiet;
+    }
+    return -1;
+}
+
+// Cycles spent in each visit of a state
+std::vector<unsigned> visits(const Run& run, unsigned state, std::size_t from = 0) {
+    std::vector<unsigned> lengths;
+    for (std::size_t i = from; i < run.samples.size(); ++i) {
+        if (run.samples[i].state != state) continue;
+        if (i == from || run.samples[i - 1].state != state) lengths.push_back(0);
+        ++lengths.back();
+    }
+    return lengths;
 }
 
 // Ring frequency change for one DAC code at the lock point
@@ -286,13 +321,19 @@ void normal_start(const Tables& tables, unsigned n, double temperature_c) {
     results.check(locked && cycles <= long(lock_limit_cycles),
                   format("%s lock within 20 us of enable (%.2f us, %ld cycles)", label.c_str(), lock_us, cycles));
 
-    // Check the sequence lengths
+    // Check the sequence lengths and the quiet count that ends acquire
     unsigned settle = run.cycles_in(settle_state);
     unsigned search = run.cycles_in(search_state);
     unsigned gain = run.cycles_in(gain_state);
-    results.check(settle == settle_cycles && search == search_cycles && gain == gain_cycles,
-                  format("%s settle, search and gain take %u, %u and %u cycles (%u, %u, %u)", label.c_str(),
-                         settle_cycles, search_cycles, gain_cycles, settle, search, gain));
+    unsigned fine = run.cycles_in(fine_state);
+    results.check(settle == settle_cycles && search == search_cycles && gain == gain_cycles && fine == fine_cycles,
+                  format("%s settle, search, gain and fine take %u, %u, %u and %u cycles (%u, %u, %u, %u)",
+                         label.c_str(), settle_cycles, search_cycles, gain_cycles, fine_cycles, settle, search, gain,
+                         fine));
+    long quiet = quiet_before_track(run, run.enable_index);
+    results.check(quiet == long(quiet_cycles),
+                  format("%s track follows exactly %u quiet cycles at the 1/64 gear (%ld)", label.c_str(),
+                         quiet_cycles, quiet));
 
     // Check the band and the Kv code against the tables
     const CycleRecord& at_lock = run.last().record;
@@ -304,11 +345,17 @@ void normal_start(const Tables& tables, unsigned n, double temperature_c) {
                          nearest));
     double chord = expected_chord(run, at_lock.band, n);
     unsigned counted = run.loop.read_register(address::chord);
-    unsigned wanted = expected_kv(chord);
-    results.check(std::abs(double(counted) - chord) <= 3 && (at_lock.kv + 1 >= wanted && at_lock.kv <= wanted + 1),
-                  format("%s chord and kv agree with the tables (chord %u against %.1f, kv %u against %u)",
-                         label.c_str(),
-                         counted, chord, at_lock.kv, wanted));
+    unsigned wanted = expected_kv(counted);
+    results.check(std::abs(double(counted) - chord) <= 3,
+                  format("%s the chord agrees with the tables (%u against %.1f)", label.c_str(), counted, chord));
+    results.check(at_lock.kv == wanted,
+                  format("%s kv is exactly the law's code for the counted chord (kv %u against %u for chord %u)",
+                         label.c_str(), at_lock.kv, wanted, counted));
+    unsigned fine_counts = run.loop.read_register(address::fine_counts);
+    unsigned second = fine_counts >> 8;
+    results.check(second >= 62 && second <= 66,
+                  format("%s fine's second count is within 64 +- 2 (first %u, second %u)", label.c_str(),
+                         fine_counts & 0xff, second));
 
     // Hold lock and check the frequency and phase
     std::size_t from = run.samples.size();
@@ -333,7 +380,8 @@ void verilator_reset(const Tables& tables) {
     Run run(tables, room_c, 50);
     run.loop.write_register(address::control, 0x0330);
     run.loop.write_register(address::preset_high, 0);
-    bool written = run.loop.read_register(address::control) == 0x0330;
+    run.loop.write_register(address::dac_gain, 99);
+    bool written = run.loop.read_register(address::control) == 0x0330 && run.loop.read_register(address::dac_gain) == 99;
     run.loop.reset(true);
     run.loop.run_cycles(4);
     run.loop.reset(false);
@@ -341,7 +389,8 @@ void verilator_reset(const Tables& tables) {
     const unsigned defaults[][2] = {{address::control, 0x0002}, {address::band, 16},       {address::kv, 7},
                                     {address::preset_low, 0},    {address::preset_high, 8}, {address::gear, 0},
                                     {address::kv_target, 52},    {address::status, 0},      {address::dac, 2048},
-                                    {address::codes, 0x0710},    {address::chord, 0}};
+                                    {address::codes, 0x0710},    {address::chord, 0},
+                                    {address::dac_gain, dac_gain_default}, {address::fine_counts, 0}};
     unsigned wrong = 0;
     for (const auto& entry : defaults) wrong += run.loop.read_register(entry[0]) != entry[1];
     results.check(written && wrong == 0,
@@ -461,8 +510,8 @@ void unreachable_target(const Tables& tables, bool above) {
     unsigned n = 16;
     double target = target_hz(tables, n);
     unsigned edge = above ? band_count - 1 : 0;
-    double edge_hz = ring_hz(probe, edge, dac_mid, tables.vmid_v, k_measure);
-    double factor = above ? 0.6 * target / edge_hz : 1.6 * target / edge_hz;
+    double edge_hz = ring_hz(probe, edge, above ? dac_top : 0, tables.vmid_v, k_measure);
+    double factor = above ? target / (1.1 * edge_hz) : 1.1 * target / edge_hz;
 
     Run run(tables, room_c, above ? 101 : 102);
     run.loop.plant().scale_bands(factor);
@@ -508,10 +557,15 @@ void flag_held(const Tables& tables) {
     run.loop.plant().hold_flag(true);
     run.start(16);
     bool failed = run.run_to_state(failure_state, 3 * acquire_timeout_cycles);
-    unsigned acquire = run.cycles_in(acquire_state);
+    std::vector<unsigned> acquire = visits(run, acquire_state);
+    std::vector<unsigned> fine = visits(run, fine_state);
     results.check(failed && run.last().record.cal_fail, "flag held: calibration failure");
-    results.check(acquire >= acquire_timeout_cycles - 1 && acquire <= acquire_timeout_cycles + 1,
-                  format("flag held: failure after 4096 cycles in acquire (%u)", acquire));
+    results.check(acquire.size() == 2 && fine.size() == 2 && acquire[0] == flag_run_cycles &&
+                      acquire[1] == flag_run_cycles,
+                  format("flag held: acquire goes back to fine once after %u flagged cycles and fails after the second "
+                         "run (%zu visits of acquire, first %u and last %u cycles)",
+                         flag_run_cycles, acquire.size(), acquire.empty() ? 0 : acquire.front(),
+                         acquire.empty() ? 0 : acquire.back()));
     results.check(run.lock_cycles() < 0, "flag held: lock is never asserted");
 
     // Write S in failure: the search restarts with the new S
@@ -527,6 +581,25 @@ void flag_held(const Tables& tables) {
     double error = locked ? run.mean_frequency(1) / target_hz(tables, 18) - 1 : 1;
     results.check(locked && std::abs(error) < 0.01,
                   format("failure: relock at N = 18 (after %zu cycles)", run.samples.size() - from));
+}
+
+// Flag every other cycle, so that acquire sees neither a quiet count nor a run of flags
+void flag_alternating(const Tables& tables) {
+    progress("case window flag every other cycle");
+    Run run(tables, room_c, 105);
+    run.start(16);
+    run.run_to_state(acquire_state, 2000);
+    bool failed = run.run_until(
+        [&run](const Sample& sample) {
+            run.loop.plant().hold_flag(run.samples.size() % 2 == 0);
+            return sample.state == failure_state;
+        },
+        3 * acquire_timeout_cycles);
+    run.loop.plant().hold_flag(false);
+    std::vector<unsigned> acquire = visits(run, acquire_state);
+    results.check(failed && acquire.size() == 1 && acquire[0] == acquire_timeout_cycles,
+                  format("flag every other cycle: failure after %u cycles in acquire (%zu visits, %u cycles)",
+                         acquire_timeout_cycles, acquire.size(), acquire.empty() ? 0 : acquire[0]));
 }
 
 // Lock at N = 16 for the track cases
@@ -569,9 +642,9 @@ void frequency_step(const Tables& tables, double step_hz, const std::string& set
     unsigned flagged = 0, boosted = 0;
     for (std::size_t i = from; i < run->samples.size(); ++i) {
         flagged += run->samples[i].record.flag;
-        boosted += run->samples[i].gear == 2;
+        boosted += run->samples[i].gear == quarter_gear;
     }
-    progress(format("%u flagged cycles, %u cycles at the one-step gear", flagged, boosted));
+    progress(format("%u flagged cycles, %u cycles at the quarter-step gear", flagged, boosted));
     results.check(!run->lock_dropped(from), format("%s lock holds for 1500 cycles", label.c_str()));
     double moved = run->mean_code(256) - code_before;
     double expected = -step_hz / code_step_hz(*run, before.band, code_before, before.kv);
@@ -647,8 +720,9 @@ void reference_stopped(const Tables& tables) {
     results.check(!top.lock, "reference stopped: lock stays low");
 
     // Start the reference again
+    // The sequencer sees the dropout through a two-flop synchroniser, so it leaves track on the third edge.
     plant.stop_reference(false);
-    run->loop.run_cycles(2);
+    run->loop.run_cycles(3);
     results.check(run->last().state == search_state && !run->last().record.lock,
                   format("reference back: the controller searches again (%s)", state_names[run->last().state]));
     std::size_t from = run->samples.size();
@@ -698,11 +772,11 @@ void swallow_writes(const Tables& tables) {
     }
 
     // Search, gain and acquire: the search starts again from its first comparison
-    for (unsigned state : {search_state, gain_state, acquire_state}) {
+    for (unsigned state : {search_state, gain_state, fine_state, acquire_state}) {
         Run run(tables, room_c, 302 + state);
         run.start(16);
         run.run_to_state(state, 2000);
-        run.loop.run_cycles(state == acquire_state ? 20 : 100);
+        run.loop.run_cycles(state == acquire_state || state == fine_state ? 20 : 100);
         bool still = run.last().state == state;
         run.loop.write_register(address::control, 15 - modulus_base);
         run.loop.run_cycles(1);
@@ -888,8 +962,11 @@ void rail(const Tables& measured, bool top_rail) {
     std::size_t exit_at = run.samples.size() - 1;
 
     // Check that the code never wraps on its way from the preset and stays at the rail for 256 cycles before the exit
+    // A return to fine on a run of flags may come first, so only steps between two cycles of acquire count, and
+    // the rail cycles are counted from the end of the 32-cycle hold that opens each visit of acquire.
     unsigned largest_jump = 0;
     for (std::size_t i = std::max(acquire_from + 1, rail_from > 300 ? rail_from - 300 : 1); i < exit_at; ++i) {
+        if (run.samples[i].state != acquire_state || run.samples[i - 1].state != acquire_state) continue;
         int step = int(run.samples[i].record.dac) - int(run.samples[i - 1].record.dac);
         largest_jump = std::max(largest_jump, unsigned(std::abs(step)));
     }
@@ -897,29 +974,219 @@ void rail(const Tables& measured, bool top_rail) {
                   format("%s the rail code is reached without a wrap (code %u, largest step %u codes)",
                          label.c_str(), rail_code,
                          largest_jump));
+    std::size_t visit_from = exit_at;
+    while (visit_from > 0 && run.samples[visit_from - 1].state == acquire_state) --visit_from;
     unsigned at_rail = 0;
-    for (std::size_t i = exit_at; i-- > 0 && run.samples[i].record.dac == rail_code;) ++at_rail;
+    for (std::size_t i = exit_at; i-- > visit_from + 32 && run.samples[i].record.dac == rail_code;) ++at_rail;
     results.check(moved && at_rail >= 256 && at_rail <= 258,
                   format("%s the exit comes after 256 cycles at the rail (%u)", label.c_str(), at_rail));
     const Sample& exit = run.samples[exit_at];
     unsigned expected_band = top_rail ? band + 1 : band - 1;
-    results.check(exit.record.band == expected_band && exit.record.dac == rail_code && exit.state == acquire_state &&
-                      exit.gear == 0,
-                  format("%s one band toward the rail (%u), the DAC kept at the rail (%u) and the gear back to 4 "
-                         "steps (%u)",
-                         label.c_str(), exit.record.band, exit.record.dac, exit.gear));
+    results.check(exit.record.band == expected_band && exit.record.dac == rail_code && exit.state == fine_state &&
+                      !exit.pump_enable,
+                  format("%s one band toward the rail (%u) and fine with the pump off and the DAC kept at the rail "
+                         "(%u, %s)",
+                         label.c_str(), exit.record.band, exit.record.dac, state_names[exit.state]));
 
-    // Check that the code holds for 32 cycles after the exit
-    run.loop.run_cycles(40);
+    // Check that fine counts at the rail before it moves the code
+    run.loop.run_cycles(120);
     unsigned held = 0;
     for (std::size_t i = exit_at; i < run.samples.size() && run.samples[i].record.dac == rail_code; ++i) ++held;
-    results.check(held >= 32 && held <= 34, format("%s the code holds at the rail for 32 cycles after the exit (%u)",
-                                                   label.c_str(), held));
+    results.check(held == 72 + correction_cycles,
+                  format("%s fine holds the rail code for its first count and the correction (%u cycles, %u expected)",
+                         label.c_str(), held, 72 + correction_cycles));
     bool locked = run.run_until([](const Sample& sample) { return sample.record.lock || sample.record.cal_fail; },
                                 acquire_timeout_cycles + 100);
     results.check(locked && run.last().record.lock,
                   format("%s lock on the next band after the retry (band %u, %s after %zu cycles)", label.c_str(),
                          run.last().record.band, state_names[run.last().state], run.samples.size() - exit_at));
+}
+
+
+// DAC gain in ppm a code at mid code, from 256 codes either way
+double dac_gain_ppm(const RingTable& ring) {
+    return 1e6 * (ring.dac_ratio(dac_mid + 256.0) - ring.dac_ratio(dac_mid - 256.0)) / 512;
+}
+
+// Scale each half of every DAC curve so that its slope next to mid code is the given ppm a code
+Tables with_dac_gain(const Tables& tables, double ppm) {
+    Tables scaled = tables;
+    for (RingTable& ring : scaled.ring) {
+        double below = 1e6 * (1 - ring.dac_ratio(dac_mid - 256.0)) / 256;
+        double above = 1e6 * (ring.dac_ratio(dac_mid + 256.0) - 1) / 256;
+        for (std::size_t i = 0; i < ring.dac_codes.size(); ++i) {
+            double& value = ring.dac_ratios[i];
+            value = 1 + (value - 1) * ppm / (ring.dac_codes[i] < dac_mid ? below : above);
+        }
+    }
+    return scaled;
+}
+
+// Scale the pump so that the loop bandwidth is a share of 2 MHz on the band nearest the target
+Tables with_bandwidth(const Tables& tables, double share) {
+    Run probe(tables, room_c, 690);
+    unsigned n = 16;
+    unsigned band = nearest_band(probe, target_hz(tables, n));
+    double bandwidth = ring_gain(tables, band, dac_mid, k_measure, room_c) * pump_current(tables) * tables.r_ohm /
+                       (two_pi * n);
+    Tables scaled = tables;
+    for (auto* column : {&scaled.pump.up_a, &scaled.pump.down_a, &scaled.pump.net_charge_c})
+        for (double& value : *column) value *= share * 2e6 / bandwidth;
+    return scaled;
+}
+
+// Leave a residual after the search by putting the target beyond the last band, and lock through fine
+void search_residual(const Tables& measured, double residual, double ppm) {
+    std::string label = format("%+.0f %% residual at %.0f ppm a code:", residual * 100, ppm);
+    progress(format("case %+.0f %% residual after the search, DAC at %.0f ppm a code, register at %u", residual * 100,
+                    ppm, dac_gain_default));
+    Tables tables = with_dac_gain(measured, ppm);
+    Run probe(tables, room_c, 700);
+    unsigned n = 16;
+    double target = target_hz(tables, n);
+    unsigned edge = residual > 0 ? 0 : band_count - 1;
+    double factor = target * (1 + residual) / ring_hz(probe, edge, dac_mid, tables.vmid_v, k_measure);
+
+    Run run(tables, room_c, 700 + std::uint64_t(std::lround(std::abs(residual) * 100)) * 2 + (residual > 0) +
+                                std::uint64_t(ppm));
+    run.loop.plant().scale_bands(factor);
+    run.start(n);
+    bool ended = run.run_until([](const Sample& sample) { return sample.record.lock || sample.record.cal_fail; },
+                               3 * lock_limit_cycles);
+
+    // Find the code that fine hands to acquire
+    std::size_t handed = 0;
+    for (std::size_t i = run.enable_index + 1; i < run.samples.size() && handed == 0; ++i)
+        if (run.samples[i].state == acquire_state && run.samples[i - 1].state == fine_state) handed = i;
+    // Take the residual at the band that the search kept, because a tie of counts can keep the neighbour
+    const CycleRecord& start = run.samples[handed].record;
+    double before = factor * ring_hz(run, start.band, dac_mid, tables.vmid_v, start.kv) / target - 1;
+    double after = handed ? factor * ring_hz(run, start.band, start.dac, tables.vmid_v, start.kv) / target - 1 : 1;
+    double bound = 0.0156 + 0.23 * std::abs(before);
+    unsigned counts = run.loop.read_register(address::fine_counts);
+    results.check(handed > 0 && start.band + 1 >= edge && start.band <= edge + 1 && std::abs(after) <= bound,
+                  format("%s fine leaves at most 1.56 %% plus 23 %% of the residual after the search (band %u, "
+                         "%+.2f %% before, %+.2f %% after at code %u, bound %.2f %%, counts %u and %u)",
+                         label.c_str(), start.band, before * 100, after * 100, start.dac, bound * 100, counts & 0xff,
+                         counts >> 8));
+    long cycles = run.lock_cycles();
+    results.check(ended && run.last().record.lock && cycles <= long(lock_limit_cycles) &&
+                      visits(run, fine_state).size() == 1,
+                  format("%s lock within 20 us through one visit of fine (%ld cycles, %zu visits of fine, %s)",
+                         label.c_str(), cycles, visits(run, fine_state).size(), state_names[run.last().state]));
+    std::size_t from = run.samples.size();
+    run.loop.run_cycles(hold_cycles);
+    double error = run.mean_frequency(256) / target - 1;
+    results.check(!run.lock_dropped(from) && std::abs(error) < frequency_tolerance,
+                  format("%s lock holds on the target (%.1f ppm, code %u)", label.c_str(), error * 1e6,
+                         run.last().record.dac));
+}
+
+// Step the ring in track with the largest DAC step and the bandwidth 20 % low, and count the boosts
+void boost_step(const Tables& measured, double step_hz) {
+    std::string label = format("%+.2f MHz step at 174 ppm a code, bandwidth 20 %% low:", step_hz * 1e-6);
+    progress(format("case %+.2f MHz step in track, DAC at 174 ppm a code, bandwidth 20 %% low", step_hz * 1e-6));
+    Tables tables = with_bandwidth(with_dac_gain(measured, 174), 0.8);
+    auto run = locked_run(tables, 250 + (step_hz > 0));
+    std::size_t from = run->samples.size();
+    run->loop.plant().step_frequency(step_hz);
+    run->loop.run_cycles(3000);
+
+    unsigned boosts = 0, flagged = 0;
+    for (std::size_t i = from + 1; i < run->samples.size(); ++i) {
+        flagged += run->samples[i].record.flag;
+        boosts += run->samples[i].gear == quarter_gear && run->samples[i - 1].gear > quarter_gear &&
+                  run->samples[i].state == track_state;
+    }
+    progress(format("%u boosts to a quarter step and %u flagged cycles in 3000 cycles", boosts, flagged));
+    results.check(!run->lock_dropped(from), format("%s lock holds for 3000 cycles", label.c_str()));
+    results.check(boosts >= 1 && boosts <= 4,
+                  format("%s the boost fires at least once and at most 4 times (%u boosts)", label.c_str(), boosts));
+    double error = run->mean_frequency(256) / target_hz(tables, 16) - 1;
+    results.check(std::abs(error) < frequency_tolerance,
+                  format("%s frequency within 50 ppm after the step (%.1f ppm)", label.c_str(), error * 1e6));
+}
+
+// Stop the ring in track with fb at one level, the sampler reading that level and the window quiet
+// A window whose flop never sees fb again keeps its last state, so the flag is held low and only the
+// reference-domain count can see the stop.
+void stuck_ring(const Tables& tables, bool high) {
+    std::string label = high ? "fb stuck high:" : "fb stuck low:";
+    progress(format("case dead ring in track, %s", high ? "fb stuck high" : "fb stuck low"));
+    auto run = locked_run(tables, high ? 230 : 231);
+    Plant& plant = run->loop.plant();
+    Vrecoda_controller& top = run->loop.controller();
+    bool locked = top.lock;
+
+    // Step the plant by hand with fb held
+    plant.kill_ring(true);
+    unsigned cycles = 0, lock_fell_at = 0;
+    bool last_ref = top.ref_clk;
+    while (cycles < 300 && lock_fell_at == 0) {
+        Inputs inputs;
+        plant.advance(inputs);
+        top.ref_clk = inputs.ref;
+        top.fb = high;
+        top.early = high;
+        top.flag = false;
+        top.contextp()->time(std::uint64_t(std::llround(plant.time_s() * 1e12)));
+        top.eval();
+        Controls controls = run->loop.controls();
+        controls.pump_enable = top.pump_enable;
+        controls.force_up = top.force_up;
+        controls.force_dn = top.force_dn;
+        controls.dac = top.dac;
+        controls.band = top.band;
+        controls.kv = top.kv;
+        plant.apply(controls);
+        if (inputs.ref && !last_ref) {
+            ++cycles;
+            if (!top.lock) lock_fell_at = cycles;
+        }
+        last_ref = inputs.ref;
+    }
+    results.check(locked && lock_fell_at > 0 && lock_fell_at <= 128,
+                  format("%s lock falls within 128 cycles (at cycle %u)", label.c_str(), lock_fell_at));
+
+    // Start the ring again
+    plant.kill_ring(false);
+    std::size_t from = run->samples.size();
+    bool relocked = run->run_until([](const Sample& sample) { return sample.record.lock; }, 2 * lock_limit_cycles);
+    results.check(relocked, format("%s relock once the ring runs again (after %zu cycles)", label.c_str(),
+                                   run->samples.size() - from));
+}
+
+// Flag the window in track, first below the loss threshold and then in every cycle
+void flag_loss(const Tables& tables) {
+    progress("case window flags in track");
+    auto run = locked_run(tables, 240);
+    Plant& plant = run->loop.plant();
+    std::size_t from = run->samples.size();
+    for (unsigned cycle = 0; cycle < 320; ++cycle) {
+        plant.hold_flag(cycle % 32 < 23);
+        run->loop.run_cycles(1);
+    }
+    plant.hold_flag(false);
+    run->loop.run_cycles(40);
+    results.check(!run->lock_dropped(from), "flag loss: flags in 23 of every 32 cycles keep lock");
+
+    std::size_t held_from = run->samples.size();
+    plant.hold_flag(true);
+    run->run_until([](const Sample& sample) { return !sample.record.lock; }, 100);
+    plant.hold_flag(false);
+    long first_flag = -1, fell = -1;
+    for (std::size_t i = held_from; i < run->samples.size(); ++i) {
+        if (first_flag < 0 && run->samples[i].record.flag) first_flag = long(i);
+        if (fell < 0 && !run->samples[i].record.lock) fell = long(i);
+    }
+    long after = first_flag >= 0 && fell >= 0 ? fell - first_flag : -1;
+    results.check(after == 25 && run->last().state == search_state,
+                  format("flag loss: lock falls two cycles after the 24th flag in 32 and the search restarts (%ld "
+                         "cycles after the first flag, %s)",
+                         after, state_names[run->last().state]));
+    std::size_t relock_from = run->samples.size();
+    bool relocked = run->run_until([](const Sample& sample) { return sample.record.lock; }, 2 * lock_limit_cycles);
+    results.check(relocked, format("flag loss: relock (after %zu cycles)", run->samples.size() - relock_from));
 }
 
 }  // namespace
@@ -942,13 +1209,20 @@ int main() {
         unreachable_target(tables, false);
         dead_ring(tables);
         flag_held(tables);
+        flag_alternating(tables);
+        for (double ppm : {110.0, 174.0})
+            for (double residual : {0.08, -0.08, 0.12, -0.12, 0.18, -0.18}) search_residual(tables, residual, ppm);
         for (double step : {1.26e6, -1.26e6, 1.5e6, -1.5e6}) frequency_step(tables, step);
 
         // Repeat the largest steps with the DAC at the smallest span that the plan allows
         Tables planned_dac = with_dac_span(tables, 0.4);
         for (double step : {1.5e6, -1.5e6}) frequency_step(planned_dac, step, " with a 40 % DAC span");
+        for (double step : {1.5e6, -1.5e6}) boost_step(tables, step);
         phase_step(tables);
         reference_stopped(tables);
+        stuck_ring(tables, true);
+        stuck_ring(tables, false);
+        flag_loss(tables);
         swallow_writes(tables);
         presets(tables);
         rail(tables, true);
@@ -959,7 +1233,6 @@ int main() {
     }
 
     for (const auto& miss : results.misses) std::printf("miss: %s\n", miss.c_str());
-    std::printf("checks = %u\n", results.checks);
-    std::printf("failures = %u\n", results.failures);
+    std::printf("loop bench checks = %u, failures = %u\n", results.checks, results.failures);
     return 0;
 }

@@ -240,7 +240,7 @@ module recoda_controller_tb;
 
         expect_pump   = state == GAIN || state == ACQUIRE || state == TRACK || state == FAILURE;
         expect_settle = state == RESET || state == SETTLE;
-        if (lock !== (state == TRACK) || cal_fail !== (state == FAILURE) || pump_enable !== expect_pump
+        if (lock !== (state == TRACK && !dut.dropout) || cal_fail !== (state == FAILURE) || pump_enable !== expect_pump
                 || settle !== expect_settle || counter_reset !== expect_settle)
             invariant_errors++;
         if (((state == SETTLE && !dut.preset_start) || state == SEARCH || state == GAIN) && dac !== 12'd2048)
