@@ -55,7 +55,7 @@ module recoda_controller (
     localparam logic [6:0] QUIET_LENGTH = 7'd64;
     localparam logic [7:0] FLAG_RUN_LENGTH = 8'd128;
     localparam logic [12:0] HOLD_LAST = 13'd31;
-    localparam logic [9:0] DEFAULT_DAC_GAIN = 10'd150;
+    localparam logic [9:0] DEFAULT_DAC_GAIN = 10'd150;  // ppm a code, the band bench's DAC step at tt
     localparam logic [8:0] CHECK_LOW = 9'd62;
     localparam logic [8:0] CHECK_HIGH = 9'd66;
 

@@ -964,6 +964,14 @@ module recoda_controller_tb;
         start(0, 16, 2048, 0, 2, 1'b0);
         wait_state(FAILURE, 6000, waited);
         check(dut.state == FAILURE, "failure again with the target out of reach");
+
+        // Write the same S in failure
+        write_register(4'd0, 16'h0002);
+        cycles(1);
+        check(dut.state == SEARCH && !cal_fail && s == 3'd2 && !dut.retry_used && !dut.refine_used,
+              "a write of the same S in failure restarts the search with the retries cleared");
+        wait_state(FAILURE, 6000, waited);
+        check(dut.state == FAILURE, "the restarted search fails again with the target out of reach");
         @(negedge ref_clk);
         enable = 1'b0;
         wait_state(RESET, 10, waited);
