@@ -20,7 +20,7 @@ The ring law is separable. A band's rest frequency is multiplied by the DAC rati
 
 ## Building and testing
 
-`make -C model` verilates `logic/*.sv` into `build/model/controller` and builds `build/model/recoda_model`, the loop library `build/model/librecoda_model.a` for the logic bench, and `build/model/recoda_jitter` from `model/jitter.cpp`. `make -C model test` runs the tests of the model's own measurements, and prints `N passed, N failed`.
+`make -C model` verilates `logic/*.sv` into `build/model/controller` and builds `build/model/recoda_model`, the loop library `build/model/librecoda_model.a` for the logic bench, and `build/model/recoda_jitter` from `model/jitter.cpp`. `make -C model test` runs the tests of the model's own measurements and its comparison, and prints `N passed, N failed`.
 
 ## Model bench
 
@@ -28,12 +28,53 @@ The `model` bench runs `benches/loop.py model`, which characterizes the blocks a
 
     build/model/recoda_model TABLES OUT
 
-The program starts the loop cold at N = 14 to 18 and prints the lock time, the bandwidth Kv·Icp·R/N/2π from the chosen band and `kv` code, and the chord count and Kv for each N. It then ramps the locked loop from -40 to 125 °C and back at 10 °C/ms, calibrated at each end, at N = 14 and 18, and counts losses of lock, new searches and calibration failures. For N = 16 it writes `OUT/loop.txt` for the jitter estimate.
+The program starts the loop cold at N = 14 to 18, then ramps the locked loop from -40 to 125 °C and back at 10 °C/ms, calibrated at each end, at N = 14 and 18. For N = 16 it writes `OUT/loop.txt` for the jitter estimate. A cold start that reaches no lock within 8192 reference cycles is a failed start, and so is the cold start of a ramp, which then does not run. A failed start never gives a lock time.
+
+| Figure | Meaning |
+|---|---|
+| `lock_time_us` | worst time from enable to lock over the cold starts at N = 14 to 18 that locked, band search included. It is not printed when none locked |
+| `lock_time_us_nN`, `locked_nN` | the lock time at each N (printed only if it locked) and whether it locked |
+| `failed_starts` | cold starts and ramp starts that never locked |
+| `ramp_unlocks` | losses of lock, new searches and calibration failures in the ramps that began in lock |
+| `ramps_run` | ramps that began in lock, out of four |
+| `bandwidth_min_mhz`, `bandwidth_max_mhz` | Kv·Icp·R/N/2π from the chosen band and `kv` code, least and greatest over N |
+| `kv_mhz_per_v_nN`, `chord_nN`, `kv_code_nN` | Kv at the chosen code, the gain state's chord count and the chosen `kv` code at each N |
 
 The jitter estimate in `benches/noise.py` then runs the ring open-loop at the band, `kv` code and DAC code that the model locked on at N = 16, which `loop.txt` carries. Twenty charge kicks into the first stage give the impulse sensitivity, two small currents into the gate lines give the ring's gain to each against a run without them at the same time step, and `.noise` at ten points of the cycle and at the bias point gives the sources. The decks whose figures the DAC's devices do not enter take `islow` from the DAC's operating point in `dac_output.txt`. `build/model/recoda_jitter` closes the loop around the sources and prints each one's share in ps rms. It is an estimate from simulated sensitivities and device noise, not a simulation of random noise.
 
-The `lock` bench gives the program the transistor loop's start and trajectory with `--compare START_FILE`. The model then starts in acquire at the same gear, band, `kv` and DAC code, with the fast node at the mid-rail, the PFD idle and `fb` late by the step at the first reference edge, and prints `model_error_pct`.
+## Comparison with a transistor run
+
+The `lock` bench writes one start file for each transistor run that it compares, and runs
+
+    build/model/recoda_model TABLES OUT --compare FILE
+
+once for each file. A file holds `key = value` lines, in any order:
+
+| Key | Value |
+|---|---|
+| `label` | name of the run (`settling`, `check`), optional. The model's trajectory goes to `OUT/model_LABEL.txt` |
+| `band`, `kv` | band and `kv` code of the run |
+| `code` | DAC code at the start |
+| `n` | divide ratio, 14 to 18 |
+| `gear` | gear of an acquire start |
+| `start` | `acquire` or `track`, optional, `acquire` when absent. A track start takes the finest gear |
+| `step_ps` | offset of `fb` at the first reference edge, positive when `fb` is late |
+| `ref_step_cycle`, `ref_step_ps` | optional pair: the reference cycle, counted from the first reference edge as 0, at which the reference's own phase is stepped, and by how much, positive when the reference moves later |
+| `pump_held_cycles` | optional: reference cycles at the start with the pump held, 0 when absent |
+| `offsets_ps` | the transistor run's `fb` minus `ref` offset at each reference cycle from the first, space separated |
+
+The model starts at the same band, `kv`, gear and start state, at the DAC code where its own ring table gives N·f_ref, with the fast node at the mid-rail, the slow node settled and the PFD idle. The offset at the first reference edge is `step_ps`. While the pump is held, the sampler's decisions alternate and the window does not flag, as in the lock bench's harness, so the accumulator stays at its preset. It prints:
+
+| Figure | Meaning |
+|---|---|
+| `compare_phase_error_pct` | largest model-minus-transistor offset over the larger of `step_ps` and `ref_step_ps` |
+| `compare_correction_error_pct` | largest model-minus-transistor difference of the offset's change from one cycle to the next, with the reference step taken out at its cycle, over the largest such change of the transistor run |
+| `compare_error_pct` | the worse of the two |
+| `model_table_error_ppm` | the model's ring table at the transistor run's DAC code against N·f_ref |
+| `model_start_code`, `model_start_code_shift` | the model's start code and its distance from the transistor's |
+
+A loop gain off by a factor of 2 changes every correction by that factor, so the correction alone reads it as about 100 %. `make -C model test` runs the model against trajectories of its own: the same tables read 0 %, and the pump table doubled or halved reads over 20 % from an acquire start with a 500 ps step and from a track start with a held pump and a 50 ps reference step.
 
 ## Caveats
 
-The pump, PFD, sampler, window and divider are characterized at the corner's temperature only, so a temperature ramp moves the ring alone. The DAC ratio does not depend on `kv`, and the fast-node law does not depend on the band or DAC code. The preset start of the comparison leaves out the start-up settling and the drift after the filters open.
+The pump, PFD, sampler, window and divider are characterized at the corner's temperature only, so a temperature ramp moves the ring alone. The DAC ratio does not depend on `kv`, and the fast-node law does not depend on the band or DAC code. The preset start of the comparison leaves out the start-up settling and the drift after the filters open. The bandwidth rows are evaluated from the tables, not measured from the loop's phase transfer.
