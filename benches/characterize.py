@@ -35,18 +35,21 @@ BENCH_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc
 # Windows of the ring runs: settle, then count edges
 MID_BAND = 16
 BAND_WINDOWS = (0, 1, 2, 4, 8, 16, 31, 21)
+END_BANDS = (0, 31, 21)
 CHECK_BAND = 21
 RING_STEP_PS = 20
 PARK_NS = (0.2, 1.2)
 # Count windows hold two periods of the slowest band and of the slowest end code (448 and 382 MHz at ss and
 # -40 C), because a shorter window can catch a single edge
-RING_SETTLE_NS, SETTLE_COUNT_NS = 14.0, 6.0
+RING_SETTLE_NS, SETTLE_COUNT_NS = 12.0, 6.0
 BAND_SETTLE_NS, BAND_COUNT_NS = 2.5, 5.0
 FAST_SETTLE_NS, KV_SETTLE_NS = 7.0, 3.0
 LOW_COUNT_NS, HIGH_COUNT_NS = 10.0, 5.0
 POLE_WATCH_NS = 24.0
 SETTLED = 0.003
 SUPERPOSED = 0.005
+WINDOW_SPAN_PS, WINDOW_STEPS = 192.0, 6
+DIVIDER_STEP_PS = 50
 SAMPLER_VECTORS = ["v(early)", "v(ref)", "v(fb)"]
 WINDOW_VECTORS = ["v(flag)", "v(ref)", "v(fb)"]
 
@@ -287,6 +290,17 @@ def superposed_bands(periods, check=None):
     return bands, pairwise
 
 
+def scaled_bands(own, periods):
+    """Bands at another temperature from its bands 0, 16 and 31. Each band takes its share of the bank's period
+    span at the corner's own temperature, bent by a quadratic in that share through band 16."""
+    own_periods = [1.0 / frequency for frequency in own]
+    share = [(period - own_periods[0]) / (own_periods[31] - own_periods[0]) for period in own_periods]
+    span = periods[31] - periods[0]
+    middle = share[MID_BAND]
+    bend = ((periods[MID_BAND] - periods[0]) / span - middle) / (middle * (1 - middle))
+    return [1.0 / (periods[0] + span * (part + bend * part * (1 - part))) for part in share]
+
+
 def fit_decay(t, f, t0, final):
     """Time constant of f = final + amplitude exp(-(t - t0) / tau) with the final value known."""
     t = np.asarray(t, dtype=float)
@@ -325,8 +339,8 @@ def counted(edges, window, temperature):
 # One ring deck a temperature: bands, fast node and kv, then the DAC's end codes and at the corner's own
 # temperature the slow pole
 def ring_tables(decks, temperature, vmid, own, shape=None):
-    """shape: the DAC transfer of the corner's own temperature, from which the other temperatures take their
-    inner codes."""
+    """shape: the DAC transfer and the bands of the corner's own temperature, from which the other temperatures
+    take their inner codes and their bands between band 0 and band 31."""
     tag = f"{temperature:+.0f}".replace("+", "p").replace("-", "m")
     name = f"ring_{tag}"
     currents, resistance = dac_transfer(decks, temperature, vmid, shape)
@@ -339,7 +353,7 @@ def ring_tables(decks, temperature, vmid, own, shape=None):
     # Lay out the windows of the main run: the settle window also counts band 16, as the end-code runs do
     schedule = Schedule()
     schedule.add("settle", RING_SETTLE_NS, MID_BAND, BAND_KV, 0.0, RING_SETTLE_NS - SETTLE_COUNT_NS)
-    windows = [band for band in BAND_WINDOWS if band != MID_BAND and (own or band != CHECK_BAND)]
+    windows = [band for band in (BAND_WINDOWS if own else END_BANDS) if band != MID_BAND]
     for band in windows + [MID_BAND]:
         schedule.add(f"band {band}", BAND_SETTLE_NS + BAND_COUNT_NS, band, BAND_KV, 0.0, BAND_SETTLE_NS)
     # Alternate the order of the fast-node points, so that a new kv code starts where the last one ended
@@ -388,20 +402,24 @@ def ring_tables(decks, temperature, vmid, own, shape=None):
         fast_levels[window["label"]] = float(np.mean(v_fast[inside]))
 
     # Fill the bands from band 0 and the single bits, and check them on a band of three bits
-    # The check runs at the corner's own temperature only
     periods = {band: 1.0 / frequencies[f"band {band}"] for band in windows + [MID_BAND]}
-    summed = periods[0] + sum(periods[1 << bit] - periods[0] for bit in range(5))
-    bands, _ = superposed_bands(periods, CHECK_BAND)
-    error = 0.0
-    if own:
-        error = bands[CHECK_BAND] / frequencies[f"band {CHECK_BAND}"] - 1
-        bands[CHECK_BAND] = frequencies[f"band {CHECK_BAND}"]
     rest = frequencies[f"band {MID_BAND}"]
-    log(f"{temperature:g} C: bands {bands[0] / 1e6:.1f} to {bands[-1] / 1e6:.1f} MHz at code {MID_CODE}, "
-        f"band {MID_BAND} {rest / 1e6:.2f} MHz, band 31 {(summed / periods[31] - 1) * 100:+.3f} % from the plain "
-        f"sum of its bits" + (f", band {CHECK_BAND} built {error * 100:+.3f} % from its own run" if own else ""))
+    if own:
+        summed = periods[0] + sum(periods[1 << bit] - periods[0] for bit in range(5))
+        bands, _ = superposed_bands(periods, CHECK_BAND)
+        check, error = CHECK_BAND, bands[CHECK_BAND] / frequencies[f"band {CHECK_BAND}"] - 1
+        bands[CHECK_BAND] = frequencies[f"band {CHECK_BAND}"]
+        log(f"{temperature:g} C: bands {bands[0] / 1e6:.1f} to {bands[-1] / 1e6:.1f} MHz at code {MID_CODE}, "
+            f"band {MID_BAND} {rest / 1e6:.2f} MHz, band 31 {(summed / periods[31] - 1) * 100:+.3f} % from the "
+            f"plain sum of its bits, band {CHECK_BAND} built {error * 100:+.3f} % from its own run")
+    else:
+        bands = scaled_bands(shape[2], periods)
+        check, error = CHECK_BAND, bands[CHECK_BAND] / frequencies[f"band {CHECK_BAND}"] - 1
+        bands[CHECK_BAND] = frequencies[f"band {CHECK_BAND}"]
+        log(f"{temperature:g} C: bands {bands[0] / 1e6:.1f} to {bands[-1] / 1e6:.1f} MHz at code {MID_CODE}, "
+            f"band {CHECK_BAND} built {error * 100:+.3f} % from its own run")
     if abs(error) > SUPERPOSED:
-        raise SystemExit(f"characterize: band {CHECK_BAND} built from its bits misses its own run by "
+        raise SystemExit(f"characterize: band {check} built from its bits misses its own run by "
                          f"{error * 100:+.2f} % at {temperature:g} C, so the bands cannot be built from the bits")
 
     # Fast-node law at each kv code, as ratios to the swept band's rest frequency
@@ -460,7 +478,7 @@ def ring_tables(decks, temperature, vmid, own, shape=None):
 # DAC current and islow level at each code, and the DAC's output resistance, at operating points with the ring
 # running on islow
 def dac_transfer(decks, temperature, vmid, shape=None):
-    """shape: (currents, resistance) of the own temperature. When given, only the end and mid codes run, and each
+    """shape: (currents, resistance, bands) of the own temperature. When given, only the end and mid codes run, and each
     inner code keeps its share of the span between the measured codes on either side."""
     tag = f"{temperature:+.0f}".replace("+", "p").replace("-", "m")
     name = f"dac_{tag}"
@@ -490,7 +508,7 @@ def dac_transfer(decks, temperature, vmid, shape=None):
     if sorted(currents) != sorted(codes) or not (nudged or shape):
         raise SystemExit(f"characterize: DAC transfer incomplete at {temperature:g} C, see {name}.log")
     if shape is not None:
-        own, resistance = shape
+        own, resistance = shape[:2]
         for code in DAC_TRANSFER_CODES:
             if code not in currents:
                 low, high = (0, MID_CODE) if code < MID_CODE else (MID_CODE, TOP_CODE)
@@ -708,7 +726,7 @@ echo "sampler $&level $&pins $&tref $&tearly"
     # Early when fb leads: bisect from fb late (clear) to fb early (set)
     bisecting = control_text.replace("MEASURE_DELAY", "")
     decide = {"control": bisecting, "read": early, "save": SAMPLER_VECTORS}
-    point = bisect(decks, "sampler", body, decide, 150.0, -150.0, 10)
+    point = bisect(decks, "sampler", body, decide, 150.0, -150.0, 8)
     decks.run("sampler_far", body(-200.0),
               control_text.replace("MEASURE_DELAY", f"meas tran tearly when v(early)={vdd / 2} cross=last"),
               save=SAMPLER_VECTORS)
@@ -771,8 +789,10 @@ echo "window $&level $&pins $&tref $&tflag"
         raise SystemExit("characterize: window flags with coincident edges")
     _, pin_offset, t_ref, t_clear = flagged.last
     decide = {"control": control_text, "read": flagged, "save": WINDOW_VECTORS}
-    late = bisect(decks, "window_late", body, decide, 0.0, 256.0, 7)
-    early = bisect(decks, "window_early", body, decide, 0.0, -256.0, 7)
+    late = bisect(decks, "window_late", body, decide, 0.0, WINDOW_SPAN_PS, WINDOW_STEPS)
+    early = bisect(decks, "window_early", body, decide, 0.0, -WINDOW_SPAN_PS, WINDOW_STEPS)
+    if max(abs(late), abs(early)) > WINDOW_SPAN_PS * (1 - 2.0 ** -WINDOW_STEPS):
+        raise SystemExit(f"characterize: window threshold at the end of its {WINDOW_SPAN_PS:g} ps search")
     late_threshold = (late + pin_offset) * 1e-12
     early_threshold = -(early + pin_offset) * 1e-12
     threshold = 0.5 * (late_threshold + early_threshold)
@@ -814,7 +834,8 @@ Cw_fb fb 0 20f
         stop = 1.2e-9 + (2 * (14 + swallow) + 12) * period
         for bit in range(3):
             lines.append(f"alter Vc_s{bit} dc={vdd * (1 - ((swallow >> bit) & 1))}")
-        lines += [f"tran 25p {stop * 1e9:.3f}n 0 25p", f"wrdata divider_{swallow}.txt v(clk) v(fb)", "destroy all"]
+        lines += [f"tran 25p {stop * 1e9:.3f}n 0 {DIVIDER_STEP_PS}p", f"wrdata divider_{swallow}.txt v(clk) v(fb)",
+                  "destroy all"]
     decks.run("divider", body, "\n".join(lines), save=["v(clk)", "v(fb)"])
     highs, delays = [], []
     for swallow in range(5):
@@ -924,7 +945,7 @@ def characterize(env, folder):
     # Ring at the three temperatures, with the slow pole at the corner's own
     own = min(TEMPERATURES, key=lambda temperature: abs(temperature - env["temperature"]))
     first = ring_tables(decks, own, vmid, True)
-    shape = (first["currents"], first["resistance"])
+    shape = (first["currents"], first["resistance"], first["bands"])
     rings = [first if temperature == own else ring_tables(decks, temperature, vmid, False, shape)
              for temperature in TEMPERATURES]
     pole = first["pole"]

@@ -249,6 +249,92 @@ int model_bench(const std::string& folder, const std::string& out) {
     return 0;
 }
 
+// Cold start with the ring moved off its table once the search has chosen the band, and the DAC's gain scaled
+struct Trial {
+    bool locked = false, failed = false;
+    double lock_time_s = 0;
+    unsigned band = 0, dac = 0, status = 0;
+};
+
+Trial trial_start(const Tables& tables, unsigned n, double residual, double dac_factor) {
+    Loop loop(tables, tables.temperature_c, seed + n);
+    loop.plant().scale_dac(dac_factor);
+    std::vector<CycleRecord> records;
+    bool moved = false;
+    loop.on_cycle = [&](const CycleRecord& record) {
+        records.push_back(record);
+        if (!moved && ((loop.read_register(registers::status) >> 4) & 7) == registers::state_gain) {
+            loop.plant().scale_bands(1 + residual);
+            moved = true;
+        }
+    };
+    loop.run_cycles(reset_release_cycles);
+    registers::set_modulus(loop, n);
+    double start = loop.time_s();
+    loop.enable(true);
+    for (unsigned cycle = 0; cycle < lock_cap_cycles; ++cycle) {
+        loop.run_cycles(1);
+        if (records.back().lock || records.back().cal_fail) break;
+    }
+    loop.on_cycle = nullptr;
+    Trial trial;
+    double time = lock_time_s(records, start);
+    trial.locked = time >= 0;
+    trial.failed = records.back().cal_fail;
+    trial.lock_time_s = trial.locked ? time : loop.time_s() - start;
+    trial.band = records.back().band;
+    trial.dac = records.back().dac;
+    trial.status = loop.read_register(registers::status);
+    return trial;
+}
+
+// Try residuals after the search and DAC gains away from the register's default at every N
+int trials(const std::string& folder) {
+    Tables tables = load_tables(folder);
+    progress("trial starts at corner " + tables.corner + " from " + folder);
+    double temperature = tables.temperature_c;
+    // Take the gain over the middle half of the codes, because the table holds the major carry as its own step
+    auto at = [&](double code) { return ring_frequency(tables, 16, code, tables.vmid_v, 8, temperature); };
+    double own_ppm = (at(3072) - at(1024)) / 2048 / at(dac_mid) * 1e6;
+    unsigned register_ppm = 0;
+    {
+        Loop probe(tables, temperature, seed);
+        probe.run_cycles(reset_release_cycles);
+        register_ppm = probe.read_register(registers::dac_gain);
+    }
+    char text[240];
+    std::snprintf(text, sizeof text, "DAC gain of the tables at mid code: %.1f ppm a code, register default %u",
+                  own_ppm, register_ppm);
+    progress(text);
+    unsigned missed = 0;
+    for (double ppm : {0.0, 110.0, 174.0})
+        for (double residual : {-0.18, -0.12, -0.08, 0.0, 0.08, 0.12, 0.18}) {
+            double factor = ppm > 0 ? ppm / own_ppm : 1.0;
+            double worst = 0;
+            unsigned locked = 0;
+            for (unsigned n = 14; n <= 18; ++n) {
+                Trial trial = trial_start(tables, n, residual, factor);
+                std::snprintf(text, sizeof text,
+                              "trial residual %+.0f %%, DAC %.0f ppm, N = %u: %s %.2f us, band %u, DAC %u, "
+                              "status 0x%04x",
+                              residual * 100, own_ppm * factor, n,
+                              trial.locked ? "lock after" : (trial.failed ? "calibration failure after" : "no lock in"),
+                              trial.lock_time_s * 1e6, trial.band, trial.dac, trial.status);
+                progress(text);
+                if (trial.locked) {
+                    ++locked;
+                    worst = std::max(worst, trial.lock_time_s);
+                }
+            }
+            missed += 5 - locked;
+            std::snprintf(text, sizeof text, "trial residual %+.0f %%, DAC %.0f ppm: %u of 5 locked, worst %.2f us",
+                          residual * 100, own_ppm * factor, locked, worst * 1e6);
+            progress(text);
+        }
+    figure("trial_failed_starts", missed);
+    return 0;
+}
+
 // Run the model from the transistor run's start and compare the trajectories
 int compare(const std::string& folder, const std::string& out, const std::string& start_path) {
     Tables tables = load_tables(folder);
@@ -290,9 +376,10 @@ int compare(const std::string& folder, const std::string& out, const std::string
 
 int main(int argc, char** argv) {
     try {
+        if (argc == 3 && std::string(argv[2]) == "--trials") return trials(argv[1]);
         if (argc == 3) return model_bench(argv[1], argv[2]);
         if (argc == 5 && std::string(argv[3]) == "--compare") return compare(argv[1], argv[2], argv[4]);
-        std::fprintf(stderr, "usage: recoda_model TABLES OUT [--compare START_FILE]\n");
+        std::fprintf(stderr, "usage: recoda_model TABLES OUT [--compare START_FILE] | recoda_model TABLES --trials\n");
         return 2;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "recoda_model: %s\n", error.what());

@@ -69,7 +69,7 @@ struct Plant::State {
     // Ring and bias
     bool dead = false, warm = false, biased = false, filters_open = false;
     double bias_time = 0, open_time = 0;
-    double step_hz = 0, band_scale = 1;
+    double step_hz = 0, band_scale = 1, dac_scale = 1;
 
     // Divider: the counter's own state leads fb by the divider delay
     bool counting = false, divider_high = false, fb_level = false;
@@ -114,7 +114,8 @@ struct Plant::State {
         double sum = 0;
         for (const auto& term : terms) {
             double offset = vfast - term.centre;
-            sum += term.scale * term.table->dac_ratio(slow) * (1 + term.slope * offset + term.curve * offset * offset);
+            double ratio = 1 + dac_scale * (term.table->dac_ratio(slow) - 1);
+            sum += term.scale * ratio * (1 + term.slope * offset + term.curve * offset * offset);
         }
         if (!warm) {
             // Skip the start-up factor once it rounds to one, because exp() takes a slow path on underflow
@@ -452,6 +453,11 @@ void Plant::hold_flag(bool high) { state->hold = high; }
 void Plant::scale_bands(double factor) {
     state->band_scale = factor;
     state->refresh_ring();
+    state->state.frequency = state->frequency(state->state.now, state->state.vfast, state->state.slow);
+}
+
+void Plant::scale_dac(double factor) {
+    state->dac_scale = factor;
     state->state.frequency = state->frequency(state->state.now, state->state.vfast, state->state.slow);
 }
 

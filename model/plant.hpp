@@ -101,6 +101,7 @@ public:
     void step_frequency(double hz);              // adds hz to the ring frequency from now on
     void hold_flag(bool high);                   // window output held high
     void scale_bands(double factor);             // multiplies every band frequency
+    void scale_dac(double factor);               // multiplies the DAC's move from mid code
     void set_jitter(double rms_s);               // fixed-seed random jitter on fb edges
     void hold_pump(bool held);                   // no pump current, alternating decisions, no window flag
 

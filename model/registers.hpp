@@ -13,10 +13,14 @@ constexpr unsigned preset_low = 3;
 constexpr unsigned preset_high = 4;
 constexpr unsigned start_gear = 5;
 constexpr unsigned kv_target = 6;
+constexpr unsigned dac_gain = 7;
 constexpr unsigned status = 8;
 constexpr unsigned dac_code = 9;
 constexpr unsigned codes = 10;
 constexpr unsigned chord = 11;
+
+// Status word: lock in bit 0, calibration failure in bit 1, state in bits 6:4
+constexpr unsigned state_gain = 3;
 
 constexpr unsigned start_acquire = 1;
 constexpr unsigned start_track = 2;

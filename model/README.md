@@ -12,7 +12,7 @@ Every number comes from block runs at the corner. `benches/characterize.py` writ
 | `ring.txt` | at -40, 27 and 125 °C: every band at mid code, the DAC transfer as ratios to mid code, and three fast-node points for `kv` codes 0, 7 and 15 (0 and 15 away from the corner's own temperature) |
 | `drift.txt` | the ring's relative frequency change against time after the bias filters open |
 
-The ring runs are the costly part of the bench, so each one measures only what the tables hold. The DAC's current and output level come from operating points of the DAC with the ring on `islow`, and the ring's transient runs then take `islow` from a current source at that level with the DAC's measured output resistance beside it. This removes the DAC's 535 devices from every ring time step and halves the run time. The operating point is taken with the ring enabled and the ring is parked for 1 ns before it starts, because a ring parked through the operating point leaves the bias unloaded, and the bias then took over 100 ns to settle. The bands come from band 0 and each band bit alone, whose periods nearly add. Band 31 sets a pairwise term for what the sum misses, and band 21 is measured as a check that fails the bench above 0.5 %. Away from the corner's own temperature the DAC runs only at codes 0, 2048 and 4095 and keeps the own temperature's shape in between, and the fast-node law is measured at `kv` codes 0 and 15.
+The ring runs are the costly part of the bench, so each one measures only what the tables hold. The DAC's current and output level come from operating points of the DAC with the ring on `islow`, and the ring's transient runs then take `islow` from a current source at that level with the DAC's measured output resistance beside it. This removes the DAC's 535 devices from every ring time step and halves the run time. The operating point is taken with the ring enabled and the ring is parked for 1 ns before it starts, because a ring parked through the operating point leaves the bias unloaded, and the bias then took over 100 ns to settle. The bands come from band 0 and each band bit alone, whose periods nearly add. Band 31 sets a pairwise term for what the sum misses, and band 21 is measured as a check that fails the bench above 0.5 %. Away from the corner's own temperature only bands 0, 16 and 31 run. Every other band keeps the share of the bank's period span from band 0 to band 31 that it has at the own temperature, and band 16 is the check there, with the same 0.5 % bound. The DAC runs only at codes 0, 2048 and 4095 and keeps the own temperature's shape in between, and the fast-node law is measured at `kv` codes 0 and 15.
 
 Every transient and operating-point deck runs with KLU and saves only the vectors that it reads. The filter's AC run and the `.noise` decks keep the default solver, because KLU gives wrong noise spectra. The ring runs take 20 ps steps, 50 a cycle at 1 GHz, and the charge-kick run takes 200 steps a cycle, because at 100 the mean of the impulse sensitivity, which sets how much flicker noise reaches the phase, came out 44 % lower.
 
@@ -41,6 +41,12 @@ The program starts the loop cold at N = 14 to 18, then ramps the locked loop fro
 | `kv_mhz_per_v_nN`, `chord_nN`, `kv_code_nN` | Kv at the chosen code, the gain state's chord count and the chosen `kv` code at each N |
 
 The jitter estimate in `benches/noise.py` then runs the ring open-loop at the band, `kv` code and DAC code that the model locked on at N = 16, which `loop.txt` carries. Twenty charge kicks into the first stage give the impulse sensitivity, two small currents into the gate lines give the ring's gain to each against a run without them at the same time step, and `.noise` at ten points of the cycle and at the bias point gives the sources. The decks whose figures the DAC's devices do not enter take `islow` from the DAC's operating point in `dac_output.txt`. `build/model/recoda_jitter` closes the loop around the sources and prints each one's share in ps rms. It is an estimate from simulated sensitivities and device noise, not a simulation of random noise.
+
+## Trial starts
+
+    build/model/recoda_model TABLES --trials
+
+runs cold starts at N = 14 to 18 with the ring moved off its table by -18, -12, -8, 0, 8, 12 and 18 % as the controller enters the gain state, so that the fine state meets that residual. Each set runs with the DAC as characterized and with its move from mid code scaled to 110 and to 174 ppm a code over the middle half of the codes, against the DAC-gain register's reset value. It prints each start and `trial_failed_starts`. The `model` bench does not run it.
 
 ## Comparison with a transistor run
 
