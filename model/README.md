@@ -40,7 +40,9 @@ The program starts the loop cold at N = 14 to 18, then ramps the locked loop fro
 | `bandwidth_min_mhz`, `bandwidth_max_mhz` | Kv·Icp·R/N/2π from the chosen band and `kv` code, least and greatest over N |
 | `kv_mhz_per_v_nN`, `chord_nN`, `kv_code_nN` | Kv at the chosen code, the gain state's chord count and the chosen `kv` code at each N |
 
-The jitter estimate in `benches/noise.py` then runs the ring open-loop at the band, `kv` code and DAC code that the model locked on at N = 16, which `loop.txt` carries. Twenty charge kicks into the first stage give the impulse sensitivity, two small currents into the gate lines give the ring's gain to each against a run without them at the same time step, and `.noise` at ten points of the cycle and at the bias point gives the sources. The decks whose figures the DAC's devices do not enter take `islow` from the DAC's operating point in `dac_output.txt`. `build/model/recoda_jitter` closes the loop around the sources and prints each one's share in ps rms. It is an estimate from simulated sensitivities and device noise, not a simulation of random noise.
+The jitter estimate in `benches/noise.py` then runs the ring open-loop at the band, `kv` code and DAC code that the model locked on at N = 16, which `loop.txt` carries. Twelve charge kicks into the first stage give the impulse sensitivity as a Fourier series of four harmonics, two small currents into the gate lines give the ring's gain to each against a run without them at the same time step, and `.noise` at five points of the cycle and at the bias point, three points a decade, gives the sources. The decks whose figures the DAC's devices do not enter take `islow` from the DAC's operating point in `dac_output.txt`. `build/model/recoda_jitter` closes the loop around the sources and prints each one's share in ps rms. It is an estimate from simulated sensitivities and device noise, not a simulation of random noise.
+
+The kick and noise settings were cut from twenty kicks, seven harmonics, ten cycle points and six points a decade. Recomputed from the schematic runs of the earlier settings in one `model` bench run at tt, the jitter moves from 11.62 to 11.47 ps and the ring stages' share from 4.20 to 3.74 ps. The share depends on which kicks sample the cycle by about as much (3.39 to 4.42 ps over 12 to 20 kicks at five harmonics), so it is good to about 15 %.
 
 ## Trial starts
 
