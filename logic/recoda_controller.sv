@@ -55,7 +55,7 @@ module recoda_controller (
     localparam logic [6:0] QUIET_LENGTH = 7'd64;
     localparam logic [7:0] FLAG_RUN_LENGTH = 8'd128;
     localparam logic [12:0] HOLD_LAST = 13'd31;
-    localparam logic [9:0] DEFAULT_DAC_GAIN = 10'd150;
+    localparam logic [9:0] DEFAULT_DAC_GAIN = 10'd150;  // ppm a code, the band bench's DAC step at tt
     localparam logic [8:0] CHECK_LOW = 9'd62;
     localparam logic [8:0] CHECK_HIGH = 9'd66;
 
@@ -114,6 +114,7 @@ module recoda_controller (
     logic [7:0]  flag_run;
     logic [7:0]  flag_run_next;
     logic        dropout;
+    logic        dropout_synced;
     logic        lock_held;
     logic        stalled;
     logic [8:0]  close_at;
@@ -493,7 +494,7 @@ module recoda_controller (
             end
 
             TRACK: begin
-                if (window_lost || rail_timeout || dropout || check_failed) begin
+                if (window_lost || rail_timeout || dropout_synced || check_failed) begin
                     state_next   = SEARCH;
                     search_start = 1'b1;
                 end
@@ -613,10 +614,19 @@ module recoda_controller (
     end
 
     // Clear lock at once when the watchdog sees the reference stop
+    // The sequencer reads the dropout through a synchroniser, because it is
+    // set from the fb domain at any time.
     always_ff @(posedge ref_clk or posedge stalled) begin
         if (stalled) dropout <= 1'b1;
         else dropout <= 1'b0;
     end
+
+    recoda_synchronizer dropout_synchronizer (
+        .clock   (ref_clk),
+        .reset_n (reset_n),
+        .data_in (dropout),
+        .data_out(dropout_synced)
+    );
 
     assign lock = lock_held && !dropout;
 
