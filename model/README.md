@@ -12,7 +12,7 @@ Every number comes from block runs at the corner. `benches/characterize.py` writ
 | `ring.txt` | at -40, 27 and 125 °C: every band at mid code, the DAC transfer as ratios to mid code, and three fast-node points for `kv` codes 0, 7 and 15 (0 and 15 away from the corner's own temperature) |
 | `drift.txt` | the ring's relative frequency change against time after the bias filters open |
 
-The ring runs are the costly part of the bench, so each one measures only what the tables hold. The DAC's current and output level come from operating points of the DAC with the ring on `islow`, and the ring's transient runs then take `islow` from a current source at that level with the DAC's measured output resistance beside it. This removes the DAC's 535 devices from every ring time step and halves the run time. The operating point is taken with the ring enabled and the ring is parked for 1 ns before it starts, because a ring parked through the operating point leaves the bias unloaded, and the bias then took over 100 ns to settle. The bands come from band 0 and each band bit alone, whose periods nearly add. Band 31 sets a pairwise term for what the sum misses, and band 21 is measured as a check that fails the bench above 0.5 %. Away from the corner's own temperature the DAC runs only at codes 0, 2048 and 4095 and keeps the own temperature's shape in between, and the fast-node law is measured at `kv` codes 0 and 15.
+The ring runs are the costly part of the bench, so each one measures only what the tables hold. The DAC's current and output level come from operating points of the DAC with the ring on `islow`, and the ring's transient runs then take `islow` from a current source at that level with the DAC's measured output resistance beside it. This removes the DAC's 535 devices from every ring time step and halves the run time. The operating point is taken with the ring enabled and the ring is parked for 1 ns before it starts, because a ring parked through the operating point leaves the bias unloaded, and the bias then took over 100 ns to settle. The bands come from band 0 and each band bit alone, whose periods nearly add. Band 31 sets a pairwise term for what the sum misses, and band 21 is measured as a check that fails the bench above 0.5 %. Away from the corner's own temperature only bands 0, 16 and 31 run. Every other band keeps the share of the bank's period span from band 0 to band 31 that it has at the own temperature, and band 16 is the check there, with the same 0.5 % bound. The DAC runs only at codes 0, 2048 and 4095 and keeps the own temperature's shape in between, and the fast-node law is measured at `kv` codes 0 and 15.
 
 Every transient and operating-point deck runs with KLU and saves only the vectors that it reads. The filter's AC run and the `.noise` decks keep the default solver, because KLU gives wrong noise spectra. The ring runs take 20 ps steps, 50 a cycle at 1 GHz, and the charge-kick run takes 200 steps a cycle, because at 100 the mean of the impulse sensitivity, which sets how much flicker noise reaches the phase, came out 44 % lower.
 
@@ -20,7 +20,7 @@ The ring law is separable. A band's rest frequency is multiplied by the DAC rati
 
 ## Building and testing
 
-`make -C model` verilates `logic/*.sv` into `build/model/controller` and builds `build/model/recoda_model`, the loop library `build/model/librecoda_model.a` for the logic bench, and `build/model/recoda_jitter` from `model/jitter.cpp`. `make -C model test` runs the tests of the model's own measurements, and prints `N passed, N failed`.
+`make -C model` verilates `logic/*.sv` into `build/model/controller` and builds `build/model/recoda_model`, the loop library `build/model/librecoda_model.a` for the logic bench, and `build/model/recoda_jitter` from `model/jitter.cpp`. `make -C model test` runs the tests of the model's own measurements and its comparison, and prints `N passed, N failed`.
 
 ## Model bench
 
@@ -28,12 +28,61 @@ The `model` bench runs `benches/loop.py model`, which characterizes the blocks a
 
     build/model/recoda_model TABLES OUT
 
-The program starts the loop cold at N = 14 to 18 and prints the lock time, the bandwidth Kv·Icp·R/N/2π from the chosen band and `kv` code, and the chord count and Kv for each N. It then ramps the locked loop from -40 to 125 °C and back at 10 °C/ms, calibrated at each end, at N = 14 and 18, and counts losses of lock, new searches and calibration failures. For N = 16 it writes `OUT/loop.txt` for the jitter estimate.
+The program starts the loop cold at N = 14 to 18, then ramps the locked loop from -40 to 125 °C and back at 10 °C/ms, calibrated at each end, at N = 14 and 18. For N = 16 it writes `OUT/loop.txt` for the jitter estimate. A cold start that reaches no lock within 8192 reference cycles is a failed start, and so is the cold start of a ramp, which then does not run. A failed start never gives a lock time.
 
-The jitter estimate in `benches/noise.py` then runs the ring open-loop at the band, `kv` code and DAC code that the model locked on at N = 16, which `loop.txt` carries. Twenty charge kicks into the first stage give the impulse sensitivity, two small currents into the gate lines give the ring's gain to each against a run without them at the same time step, and `.noise` at ten points of the cycle and at the bias point gives the sources. The decks whose figures the DAC's devices do not enter take `islow` from the DAC's operating point in `dac_output.txt`. `build/model/recoda_jitter` closes the loop around the sources and prints each one's share in ps rms. It is an estimate from simulated sensitivities and device noise, not a simulation of random noise.
+| Figure | Meaning |
+|---|---|
+| `lock_time_us` | worst time from enable to lock over the cold starts at N = 14 to 18 that locked, band search included. It is not printed when none locked |
+| `lock_time_us_nN`, `locked_nN` | the lock time at each N (printed only if it locked) and whether it locked |
+| `failed_starts` | cold starts and ramp starts that never locked |
+| `ramp_unlocks` | losses of lock, new searches and calibration failures in the ramps that began in lock |
+| `ramps_run` | ramps that began in lock, out of four |
+| `bandwidth_min_mhz`, `bandwidth_max_mhz` | Kv·Icp·R/N/2π from the chosen band and `kv` code, least and greatest over N |
+| `kv_mhz_per_v_nN`, `chord_nN`, `kv_code_nN` | Kv at the chosen code, the gain state's chord count and the chosen `kv` code at each N |
 
-The `lock` bench gives the program the transistor loop's start and trajectory with `--compare START_FILE`. The model then starts in acquire at the same gear, band, `kv` and DAC code, with the fast node at the mid-rail, the PFD idle and `fb` late by the step at the first reference edge, and prints `model_error_pct`.
+The jitter estimate in `benches/noise.py` then runs the ring open-loop at the band, `kv` code and DAC code that the model locked on at N = 16, which `loop.txt` carries. Twelve charge kicks into the first stage give the impulse sensitivity as a Fourier series of four harmonics, two small currents into the gate lines give the ring's gain to each against a run without them at the same time step, and `.noise` at five points of the cycle and at the bias point, three points a decade, gives the sources. The decks whose figures the DAC's devices do not enter take `islow` from the DAC's operating point in `dac_output.txt`. `build/model/recoda_jitter` closes the loop around the sources and prints each one's share in ps rms. It is an estimate from simulated sensitivities and device noise, not a simulation of random noise.
+
+The kick and noise settings were cut from twenty kicks, seven harmonics, ten cycle points and six points a decade. Recomputed from the schematic runs of the earlier settings in one `model` bench run at tt, the jitter moves from 11.62 to 11.47 ps and the ring stages' share from 4.20 to 3.74 ps. The share depends on which kicks sample the cycle by about as much (3.39 to 4.42 ps over 12 to 20 kicks at five harmonics), so it is good to about 15 %.
+
+## Trial starts
+
+    build/model/recoda_model TABLES --trials
+
+runs cold starts at N = 14 to 18 with the ring moved off its table by -18, -12, -8, 0, 8, 12 and 18 % as the controller enters the gain state, so that the fine state meets that residual. Each set runs with the DAC as characterized and with its move from mid code scaled to 110 and to 174 ppm a code over the middle half of the codes, against the DAC-gain register's reset value. It prints each start and `trial_failed_starts`. The `model` bench does not run it.
+
+## Comparison with a transistor run
+
+The `lock` bench writes one start file for each transistor run that it compares, and runs
+
+    build/model/recoda_model TABLES OUT --compare FILE
+
+once for each file. A file holds `key = value` lines, in any order:
+
+| Key | Value |
+|---|---|
+| `label` | name of the run (`settling`, `check`), optional. The model's trajectory goes to `OUT/model_LABEL.txt` |
+| `band`, `kv` | band and `kv` code of the run |
+| `code` | DAC code at the start |
+| `n` | divide ratio, 14 to 18 |
+| `gear` | gear of an acquire start |
+| `start` | `acquire` or `track`, optional, `acquire` when absent. A track start takes the finest gear |
+| `step_ps` | offset of `fb` at the first reference edge, positive when `fb` is late |
+| `ref_step_cycle`, `ref_step_ps` | optional pair: the reference cycle, counted from the first reference edge as 0, at which the reference's own phase is stepped, and by how much, positive when the reference moves later |
+| `pump_held_cycles` | optional: reference cycles at the start with the pump held, 0 when absent |
+| `offsets_ps` | the transistor run's `fb` minus `ref` offset at each reference cycle from the first, space separated |
+
+The model starts at the same band, `kv`, gear and start state, at the DAC code where its own ring table gives N·f_ref, with the fast node at the mid-rail, the slow node settled and the PFD idle. The offset at the first reference edge is `step_ps`. While the pump is held, the sampler's decisions alternate and the window does not flag, as in the lock bench's harness, so the accumulator stays at its preset. It prints:
+
+| Figure | Meaning |
+|---|---|
+| `compare_phase_error_pct` | largest model-minus-transistor offset over the larger of `step_ps` and `ref_step_ps` |
+| `compare_correction_error_pct` | largest model-minus-transistor difference of the offset's change from one cycle to the next, with the reference step taken out at its cycle, over the largest such change of the transistor run |
+| `compare_error_pct` | the worse of the two |
+| `model_table_error_ppm` | the model's ring table at the transistor run's DAC code against N·f_ref |
+| `model_start_code`, `model_start_code_shift` | the model's start code and its distance from the transistor's |
+
+A loop gain off by a factor of 2 changes every correction by that factor, so the correction alone reads it as about 100 %. `make -C model test` runs the model against trajectories of its own: the same tables read 0 %, and the pump table doubled or halved reads over 20 % from an acquire start with a 500 ps step and from a track start with a held pump and a 50 ps reference step.
 
 ## Caveats
 
-The pump, PFD, sampler, window and divider are characterized at the corner's temperature only, so a temperature ramp moves the ring alone. The DAC ratio does not depend on `kv`, and the fast-node law does not depend on the band or DAC code. The preset start of the comparison leaves out the start-up settling and the drift after the filters open.
+The pump, PFD, sampler, window and divider are characterized at the corner's temperature only, so a temperature ramp moves the ring alone. The DAC ratio does not depend on `kv`, and the fast-node law does not depend on the band or DAC code. The preset start of the comparison leaves out the start-up settling and the drift after the filters open. The bandwidth rows are evaluated from the tables, not measured from the loop's phase transfer.
