@@ -35,12 +35,12 @@ Cw_clk clk 0 10f
 Xbuffer_in clk 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_2
 Cw_clk_b clk_b 0 10f
 
-* Band and kv registers through kit buffers, counted by pulse sources retimed below
-Vband0_reg band0_reg 0 PULSE(0 0 1 0.1n 0.1n 1 2)
-Vband1_reg band1_reg 0 PULSE(0 0 1 0.1n 0.1n 1 2)
-Vband2_reg band2_reg 0 PULSE(0 0 1 0.1n 0.1n 1 2)
-Vband3_reg band3_reg 0 PULSE(0 0 1 0.1n 0.1n 1 2)
-Vband4_reg band4_reg 0 PULSE(0 0 1 0.1n 0.1n 1 2)
+* Band registers through kit buffers, stepped by PWL sources written below, and kv registers counted by pulse sources
+Vband_reg0 band0_reg 0 PWL(0 0)
+Vband_reg1 band1_reg 0 PWL(0 0)
+Vband_reg2 band2_reg 0 PWL(0 0)
+Vband_reg3 band3_reg 0 PWL(0 0)
+Vband_reg4 band4_reg 0 PWL(0 0)
 Xband0_buf band0_reg 0 0 vdd vdd band0 sky130_fd_sc_hd__buf_1
 Xband1_buf band1_reg 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_1
 Xband2_buf band2_reg 0 0 vdd vdd band2 sky130_fd_sc_hd__buf_1
@@ -110,11 +110,16 @@ setplot const
 let low = vector(32)
 let high = vector(32)
 let mid = vector(3)
+let low_mid = 0
+let high_mid = 0
 let dac_step = vector(2)
 let kv = vector(16)
 let rest = vector(16)
 let chord = 0
 let starts = vector(64)
+let sequence = vector(16)
+let switches = vector(16)
+let steps = 1
 let stops = vector(64)
 let frequency = vector(64)
 let offset = vector(64)
@@ -160,9 +165,10 @@ save xring.stage3 vfast vmid islow vring_supply#branch
 let supply = $supply_value
 let half = supply/2
 
-* Runs 1 to 4 sweep the lower and upper bands at DAC zero and full scale, 5 times the likely
-* bands at mid code, 6 and 7 step the DAC either side of mid code, 8 steps the fast node by
-* 20 mV at every kv code, and 9 steps it by 125 mV at the code nearest the loop's Kv.
+* Runs 1 to 4 sweep the lower and upper bands at DAC zero and full scale, 5 times band 0, the
+* likely bands and band 31 at mid code, 6 and 7 step the DAC either side of mid code, 8 steps
+* the fast node by 20 mV at every kv code, and 9 steps it by 125 mV at the code nearest the
+* loop's Kv.
 foreach run 1 2 3 4 5 6 7 8 9
 
   * Set the DAC code of the run
@@ -191,26 +197,11 @@ foreach run 1 2 3 4 5 6 7 8 9
     let band_window = sweep_window[sweep]
     let tran_step = sweep_step[sweep]
     echo band sweep at DAC code $&code, upper half $&upper, run $run of 9
-    let delay = band_start + band_window*1
-    let width = band_window*1 - edge
-    let period = band_window*2
-    alter @vband0_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
-    let delay = band_start + band_window*2
-    let width = band_window*2 - edge
-    let period = band_window*4
-    alter @vband1_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
-    let delay = band_start + band_window*4
-    let width = band_window*4 - edge
-    let period = band_window*8
-    alter @vband2_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
-    let delay = band_start + band_window*8
-    let width = band_window*8 - edge
-    let period = band_window*16
-    alter @vband3_reg[pulse] = [ 0 $supply_value $&delay $&edge $&edge $&width $&period ]
-    let level = $supply_value*upper
-    alter @vband4_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
+    let steps = 16
     let index = 0
     while index < 16
+      let sequence[index] = 16*upper + index
+      let switches[index] = band_start + index*band_window
       let starts[index] = band_start + index*band_window + band_settle
       let stops[index] = band_start + (index + 1)*band_window
       let index = index + 1
@@ -219,134 +210,37 @@ foreach run 1 2 3 4 5 6 7 8 9
     let tran_stop = band_start + 16*band_window
   end
 
-  * Step through the three likely bands at mid code in run 5
-  * Each register bit takes its three levels from one pulse, which toggles at the second or
-  * third window, or at the second and back at the third.
+  * Step through band 0, the three likely bands and band 31 at mid code in run 5
+  * Band 0 gets the longest window of the sweeps, which holds a period and a half of it at DAC zero.
   if $run = 5
     let last_band = first_band + 2
-    echo bands $&first_band to $&last_band at DAC code $&code, run 5 of 9
-    let second = band_start + candidate_window
-    let third = band_start + 2*candidate_window
-    let width = candidate_window - edge
-    let level0 = $supply_value*(floor(first_band/1) % 2)
-    let level1 = $supply_value*(floor((first_band + 1)/1) % 2)
-    let level2 = $supply_value*(floor((first_band + 2)/1) % 2)
-    let level_end = level0
-    let switch_time = 0
-    let level_width = 1
-    if level1 = level0
-      if level2 <> level0
-        let level_end = level2
-        let switch_time = third
-      end
-    else
-      let level_end = level1
-      let switch_time = second
-      if level2 = level0
-        let level_width = width
-      end
-    end
-    alter @vband0_reg[pulse] = [ $&level0 $&level_end $&switch_time $&edge $&edge $&level_width 2 ]
-    let level0 = $supply_value*(floor(first_band/2) % 2)
-    let level1 = $supply_value*(floor((first_band + 1)/2) % 2)
-    let level2 = $supply_value*(floor((first_band + 2)/2) % 2)
-    let level_end = level0
-    let switch_time = 0
-    let level_width = 1
-    if level1 = level0
-      if level2 <> level0
-        let level_end = level2
-        let switch_time = third
-      end
-    else
-      let level_end = level1
-      let switch_time = second
-      if level2 = level0
-        let level_width = width
-      end
-    end
-    alter @vband1_reg[pulse] = [ $&level0 $&level_end $&switch_time $&edge $&edge $&level_width 2 ]
-    let level0 = $supply_value*(floor(first_band/4) % 2)
-    let level1 = $supply_value*(floor((first_band + 1)/4) % 2)
-    let level2 = $supply_value*(floor((first_band + 2)/4) % 2)
-    let level_end = level0
-    let switch_time = 0
-    let level_width = 1
-    if level1 = level0
-      if level2 <> level0
-        let level_end = level2
-        let switch_time = third
-      end
-    else
-      let level_end = level1
-      let switch_time = second
-      if level2 = level0
-        let level_width = width
-      end
-    end
-    alter @vband2_reg[pulse] = [ $&level0 $&level_end $&switch_time $&edge $&edge $&level_width 2 ]
-    let level0 = $supply_value*(floor(first_band/8) % 2)
-    let level1 = $supply_value*(floor((first_band + 1)/8) % 2)
-    let level2 = $supply_value*(floor((first_band + 2)/8) % 2)
-    let level_end = level0
-    let switch_time = 0
-    let level_width = 1
-    if level1 = level0
-      if level2 <> level0
-        let level_end = level2
-        let switch_time = third
-      end
-    else
-      let level_end = level1
-      let switch_time = second
-      if level2 = level0
-        let level_width = width
-      end
-    end
-    alter @vband3_reg[pulse] = [ $&level0 $&level_end $&switch_time $&edge $&edge $&level_width 2 ]
-    let level0 = $supply_value*(floor(first_band/16) % 2)
-    let level1 = $supply_value*(floor((first_band + 1)/16) % 2)
-    let level2 = $supply_value*(floor((first_band + 2)/16) % 2)
-    let level_end = level0
-    let switch_time = 0
-    let level_width = 1
-    if level1 = level0
-      if level2 <> level0
-        let level_end = level2
-        let switch_time = third
-      end
-    else
-      let level_end = level1
-      let switch_time = second
-      if level2 = level0
-        let level_width = width
-      end
-    end
-    alter @vband4_reg[pulse] = [ $&level0 $&level_end $&switch_time $&edge $&edge $&level_width 2 ]
-    let index = 0
-    while index < 3
-      let starts[index] = band_start + index*candidate_window + band_settle
-      let stops[index] = band_start + (index + 1)*candidate_window
+    echo bands 0, $&first_band to $&last_band and 31 at DAC code $&code, run 5 of 9
+    let steps = 5
+    let sequence[0] = 0
+    let sequence[1] = first_band
+    let sequence[2] = first_band + 1
+    let sequence[3] = first_band + 2
+    let sequence[4] = 31
+    let starts[0] = band_start + band_settle
+    let stops[0] = band_start + sweep_window[0]
+    let switches[0] = band_start
+    let index = 1
+    while index < 5
+      let switches[index] = stops[index - 1]
+      let starts[index] = switches[index] + band_settle
+      let stops[index] = switches[index] + candidate_window
       let index = index + 1
     end
-    let windows = 3
-    let tran_stop = band_start + 3*candidate_window
+    let windows = 5
+    let tran_stop = stops[4]
     let tran_step = 18p
   end
 
   * Hold the nearest band for the DAC steps and the kv runs
   if $run > 5
     let band = nearest
-    let level = $supply_value*(floor(band/1) % 2)
-    alter @vband0_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
-    let level = $supply_value*(floor(band/2) % 2)
-    alter @vband1_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
-    let level = $supply_value*(floor(band/4) % 2)
-    alter @vband2_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
-    let level = $supply_value*(floor(band/8) % 2)
-    alter @vband3_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
-    let level = $supply_value*(floor(band/16) % 2)
-    alter @vband4_reg[pulse] = [ $&level $&level 0 $&edge $&edge 1 2 ]
+    let steps = 1
+    let sequence[0] = band
     let starts[0] = 3n
     let stops[0] = 7n
     let windows = 1
@@ -417,6 +311,26 @@ foreach run 1 2 3 4 5 6 7 8 9
       let stops[index] = settle_time + (index + 1)*kv_window
       let index = index + 1
     end
+  end
+
+  * Write each band bit as a PWL source through the run's sequence of bands
+  let bit = 0
+  while bit < 5
+    let level = supply*(floor(sequence[0]/2^bit) % 2)
+    set points = "0 $&level"
+    let index = 1
+    while index < steps
+      let next_level = supply*(floor(sequence[index]/2^bit) % 2)
+      if next_level <> level
+        let from_time = switches[index]
+        let to_time = from_time + edge
+        set points = "$points $&from_time $&level $&to_time $&next_level"
+        let level = next_level
+      end
+      let index = index + 1
+    end
+    alter vband_reg$&bit pwl = [ $points ]
+    let bit = bit + 1
   end
 
   tran $&tran_step $&tran_stop 0 $&tran_step
@@ -513,7 +427,9 @@ foreach run 1 2 3 4 5 6 7 8 9
     end
   end
   if $run = 5
-    let mid = frequency[0,2]
+    let low_mid = frequency[0]
+    let mid = frequency[1,3]
+    let high_mid = frequency[4]
     let nearest = first_band
     let candidate = 1
     while candidate < 3
@@ -636,6 +552,8 @@ echo ring power at mid code $&ring_power mW, islow at DAC zero, mid and full sca
 echo "f_low_mhz = $&f_low"
 echo "f_high_mhz = $&f_high"
 echo "overlap_pct = $&overlap"
+echo "f_low_mid_mhz = $&low_mid"
+echo "f_high_mid_mhz = $&high_mid"
 echo "kv_band = $&nearest"
 echo "f_rest_mhz = $&f_mid"
 let kv_lowest = kv[0]
