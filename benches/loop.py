@@ -99,12 +99,17 @@ def stage_lock(env):
     if missing:
         raise SystemExit(f"loop: the lock run returned no {', '.join(missing)}")
     start = env["dir"] / "step_start.txt"
-    lines = [f"{key} = {result[key]}" for key in keys[:-1]]
+    lines = ["label = settling"] + [f"{key} = {result[key]}" for key in keys[:-1]]
     lines.append("offsets_ps = " + " ".join(f"{float(offset):.6g}" for offset in result["offsets_ps"]))
     start.write_text("\n".join(lines) + "\n")
     started = cpu_seconds()
-    run_model([tables, env["dir"], "--compare", start])
+    figures = run_model([tables, env["dir"], "--compare", start])
     print(f"compare_cpu_s = {cpu_seconds() - started:.1f}", flush=True)
+
+    # Report the worse of the phase and correction comparisons
+    if "compare_error_pct" not in figures:
+        raise SystemExit("loop: the model comparison printed no compare_error_pct")
+    print(f"model_error_pct = {figures['compare_error_pct']:.6g}", flush=True)
 
     # Check the whole loop on transistors
     started = cpu_seconds()

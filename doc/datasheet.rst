@@ -25,23 +25,44 @@ the tuning curve over 0.25 V, and the controller picks the ``kv`` code whose
 chord lies nearest the target count (register 6). Each code step changes Kv by
 about ×1.11.
 
+In the fine state the pump stays off and the fast node on the mid-rail. The
+controller presets the DAC from the search's 64-cycle count at the chosen band
+and the DAC-gain register (register 7, ppm of frequency a code), counts ``fb``
+for 64 cycles after 8 at the new code, and corrects the code once more with the
+same gain. Each count is good to one count in 64 (1.56 %), so the controller
+never takes a slope through the two counts, and leaves the fine state within
+about 2.6 % of the target. The fine state takes 88 cycles after the search.
+
 It then turns the pump on and acquires with a geared integrator. The
 integrator holds its code for 32 cycles while the proportional path pulls the
 phase in, then starts at 4 DAC steps and halves its step at every early/late
-reversal down to 1/64 step. Lock is asserted after 64 cycles at the finest gear
-with no window flag. In lock the proportional path holds the phase and the
+reversal outside a run of window flags down to 1/64 step. Lock is asserted
+after 64 cycles at the finest gear with no window flag. If the window flags
+for 128 cycles in a row, the controller goes back to the fine state once. In lock the proportional path holds the phase and the
 integral path carries the frequency error, so the fast node stays near 0.9 V.
 
 If the DAC stays at a rail for 256 cycles in acquire, the controller moves one
-band toward the rail, keeps the code at the rail, restarts at 4 DAC steps with
-the 32-cycle hold, and tries once more. A second rail, or 4096 cycles in
-acquire without lock, ends in calibration failure, where the loop keeps
-running on the nearest band with ``lock`` low. A target that no band reaches
-from the search's mid-code start ends there too. In track, window flags in 24
-of the last 32 cycles or 256 cycles at a rail send the controller back to the
-search. A run of 8 same-sign decisions during which the window has flagged
-raises the step to one DAC step until the next reversal. A watchdog on ``fb``
-clears ``lock`` when 4 ``fb`` edges pass without a reference edge.
+band toward the rail and goes back to the fine state, once. Window flags are
+not counted while the DAC is at a rail. A second return for flags, a second
+rail, or 4096 cycles in one visit of acquire without lock ends in calibration
+failure, where the loop keeps running on the nearest band with ``lock`` low. A
+target that no band reaches from the search's mid-code start ends there too.
+Every new search clears the record of used returns.
+
+In track, window flags in 24 of the last 32 cycles or 256 cycles at a rail
+send the controller back to the search. A run of 8 same-sign decisions during
+which the window has flagged raises the step to a quarter DAC step, and each
+reversal then halves it back, gear by gear. Note that a reference step of
+1.5 MHz is not taken up before the window counts 24 flags in 32, so lock falls
+and the loop searches again. A 1.26 MHz step holds lock.
+
+In acquire and track the reference domain also counts the synchronised ``fb``
+edges in every 64 reference cycles, from 8 cycles into the state. A count
+outside 62 to 66 drops ``lock`` and restarts the search, and a second such
+restart in acquire before track ends in calibration failure. This catches a
+ring that stops with ``fb`` high or low, which the window cannot see. A
+watchdog on ``fb`` also clears ``lock`` when 4 ``fb`` edges pass without a
+reference edge.
 
 Ports
 -----
@@ -115,9 +136,13 @@ and reset asynchronously.
      - read/write
      - [7:0] target chord count of the gain state
      - 52
+   * - 7
+     - read/write
+     - [9:0] DAC gain of the fine state, ppm of frequency a code (150 is the band bench's 150.4 at tt)
+     - 150
    * - 8
      - read
-     - [0] lock, [1] calibration failure, [2] rail retry used, [6:4] state, [11:8] gear
+     - [0] lock, [1] calibration failure, [2] rail retry used, [3] count-check restart used, [6:4] state, [11:8] gear, [12] return for flags used
      -
    * - 9
      - read
@@ -131,13 +156,18 @@ and reset asynchronously.
      - read
      - [8:0] last chord count
      -
+   * - 12
+     - read
+     - [7:0] search count at the chosen band, [15:8] the fine state's second count, each held at 255
+     -
 
 The states read in register 8 are reset (0), settle (1), search (2), gain (3),
-acquire (4), track (5) and failure (6).
+acquire (4), track (5), failure (6) and fine (7).
 
 A change of S outside reset restarts the band search from its first
-comparison, and the counter receives the new S only then. A write of S in the
-failure state is stored, and only a reset leaves that state.
+comparison, and the counter receives the new S only then. Writing the control
+register in the failure state restarts the band search with the S written,
+even when S is unchanged, so you can recover a part without a reset.
 
 Figures
 -------
@@ -389,17 +419,19 @@ Known limits
 * The jitter estimate is 11.6 ps at tt, 15.0 at ff and 15.3 at ss_cold
   against 10 ps. The ring's own mirrors still give 5.5 to 13.4 ps of it, and
   the DAC current most of the rest.
-* The bands at mid code reach only about 1040 MHz at ss_cold and come down
-  only to about 920 MHz at ff_hot. A target more than about 10 % from the
-  chosen band's mid code lies beyond the proportional path's hold during
-  acquire, so N = 18 does not lock at ss_cold in the model, and the ramp from
-  -40 to 125 °C loses lock once at ss, ff and ss_cold.
+* The bands at mid code reach only 1064.7 MHz at ss and 1005.2 MHz at
+  ss_cold, and come down only to 962.1 MHz at ff_hot (band bench,
+  schematic). The fine state moves the DAC from mid code, so the model still
+  locks every N at every corner, but the DAC is then near a rail and has less
+  room left for the temperature drift.
+* A reference step of 1.5 MHz in track drops ``lock`` and the loop searches
+  again, because the quarter-step boost does not take it up before the window
+  counts 24 flags in 32 (logic bench, listed misses).
 * The drift margin is negative at ff and ff_hot (about -3.3 %), because the
   ring's gain on the slow current halves from -40 to 125 °C.
 * The DAC's dither error is 2.2 LSB at ss_cold, and each cell's error follows
   the skew of its code line.
-* The Kv code spans 4.62 times at ss_cold and 4.96 at ss, and its largest
-  step is ×1.154 at ss.
+* The Kv code spans 4.62 times at ss_cold and 4.99 at ss.
 * The ring changes by 0.34 % after the bias filters open at ss_cold, where
   the bandgap's output filter is still settling.
 * The PFD's reset pulse is 269 to 278 ps at ss and ss_cold and 156 ps at ff.

@@ -574,3 +574,251 @@ state's target count stays at 52, because Kv·Icp·R does not change.
        the mid-rail's load unchanged.
      - Built.
      - Pump, band, model and lock benches.
+
+Second transistor loop
+----------------------
+
+The second transistor loop was reviewed after it landed: its circuits, the
+controller and its benches, the model and its jitter estimate, and the
+documents were read, the lock bench was run from three starts that the project
+had not run, the controller was run under mutations, and the model was run
+from other starts and with scaled tables. The third revision of the plan
+carries each fix, and its own review added P3-1 to P3-5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - TR-1
+     - high
+     - Past about 8 % of residual after the band search, acquire drove the DAC
+       the wrong way: the pump held the offset as a phase lag longer than fb's
+       high or low time, the sampler read the wrong side of fb, and every
+       reversal halved the gear.
+     - A ``fine`` state presets the DAC from the search's count and the
+       DAC-gain register, and corrects once from a second count. The gear
+       halves only at reversals outside runs of window flags, and 128 flagged
+       cycles send acquire back to ``fine`` once.
+     - Logic bench: residuals of ±8, ±12 and ±18 % after the search at 110
+       and 174 ppm a code lock through one visit of ``fine``. Model
+       ``lock_time`` and ``lock_failures`` at five corners. The lock bench's
+       starts away from the fitted code did not run (see TR-7).
+   * - TR-2
+     - high
+     - The bands covered the range only with the DAC at a rail: at mid code
+       band 31 reached 1006 MHz at ss_cold and band 0 was 997 MHz at ff_hot.
+     - The bands cover 875 to 1125 MHz at mid code with the fast node at
+       ``vmid``, at every corner.
+     - Pending: ``range_mid_high`` reads 1064.7 MHz at ss and 1005.2 at
+       ss_cold, and ``range_mid_low`` 962.1 MHz at ff_hot. The ring's rework
+       to the third revision is the next part.
+   * - TR-3
+     - high
+     - The model printed its 8192-cycle cap (131 µs) as the lock time of a
+       start that never locked, and counted cold starts that never locked as
+       ramp events.
+     - The model prints ``failed_starts``, held to zero by the row
+       ``lock_failures``, gives the lock time only over the starts that
+       locked, and counts only losses in ramps that began in lock.
+     - Model bench: ``failed_starts`` (row ``lock_failures``) and
+       ``lock_time`` over the starts that locked, at five corners.
+   * - TR-4
+     - high
+     - Jitter 11.6 ps at tt, 15.0 at ff and 15.3 at ss_cold, mostly from the
+       ring's own mirrors and the DAC cells, downstream of the 10 kHz filters.
+     - A 3 ps share for the ring's current after the last filter, with
+       flicker sizing, PMOS where headroom allows and the filters at the last
+       gates.
+     - Pending: model ``jitter`` at five corners. The ring's current is
+       reworked in the next part.
+   * - TR-5
+     - high
+     - The ring drifted 17 to 21 % over temperature at ff because the
+       constant-gm current rises 61 %, and ``drift_margin`` read -3.3 %.
+     - The ring's base current and the DAC's full scale come from a
+       near-zero-TC bandgap current.
+     - Pending: ``drift_margin`` at five corners. The bias is reworked in the
+       next part.
+   * - TR-6
+     - medium
+     - The DAC stepped 11.9 LSB at 2047/2048 at ss_cold without mismatch,
+       with its NMOS switches at threshold, and the dither gave 9.2 ps rms of
+       phase wander in the model.
+     - Switches with overdrive, each pair from one retimed latch, and a step
+       within 1 LSB at every major carry.
+     - Pending: DAC bench ``dac_dither``. The DAC is reworked in the next
+       part.
+   * - TR-7
+     - high
+     - The lock bench's fitted divider divided by 16 whatever N was, and a
+       step with fb early was always rejected, so no other N or early step
+       had run.
+     - The fitted divider takes the N under test and is checked against the
+       fb period. Either sign of step and a DAC preset offset are accepted and
+       passed to the model.
+     - Pending: a lock bench that divides by the N under test and checks fb's
+       period was built, but its phase-integrating oscillator placed fb 30 to
+       60 ps off and its own check stopped every run, so it did not land. The
+       lock bench still runs N = 16 with fb late.
+   * - TR-8
+     - high
+     - ``model_agreement`` compared the model only with the settling run, on
+       a fitted ring and divider, and passed a pump table ×1.5 (16.4 %).
+     - The model is compared with the settling run and with the transistor
+       check run, each on the phase error and on the correction per cycle.
+     - Partly: ``model_agreement`` is the worse of the phase and the
+       correction-per-cycle comparisons with the settling run. The comparison
+       with the check run waits for TR-7. Model test: a doubled pump table
+       reads 98.2 % from an acquire start and 87.9 % from a track start. The
+       correction reads 27.2 % at ff, so ``model_agreement`` is pending.
+   * - TR-9
+     - medium
+     - The bandwidth rows evaluated Kv·Icp·R/N from the tables instead of
+       measuring the loop.
+     - The model measures the -3 dB point of its phase transfer.
+     - Pending: not started.
+   * - TR-10
+     - high
+     - A ring that stopped with fb high kept ``lock`` asserted for about 2 ms,
+       because the watchdog is clocked by fb.
+     - The reference domain checks the synchronised fb count every 64 cycles
+       in acquire and track.
+     - Logic bench: with fb stuck high or stuck low in track, ``lock`` falls
+       20 cycles later.
+   * - TR-11
+     - high
+     - The logic bench passed under several mutations and ignored the
+       simulator's exit status and the reset test's failure lines.
+     - The bench counts every failure, checks the Kv code and the quiet count
+       exactly, adds a flag-loss case and a structural check of the fb
+       crossings.
+     - Logic bench: ``logic_failures`` counts both simulators' failed checks,
+       exit status and unparsed lines. Kv code and quiet count checked
+       exactly, flag-loss case, ``crossing_violations`` from a Yosys script,
+       and the mutation table below.
+   * - TR-12
+     - high
+     - CI took 346 CPU minutes, and on a loaded machine 605 CPU minutes and
+       121 minutes of wall time, past CI's limit.
+     - Bench budgets that sum to 200 CPU minutes with fault reruns.
+     - Not met: CPU minutes printed by CI (see P3-2).
+   * - TR-13
+     - medium
+     - Model inputs stood in for measurements: a DAC line through three
+       codes, the rest point set to one at every Kv code, the drift from the
+       bias current's ratio, and nominal tables that no make target rebuilt.
+     - Measure the DAC at inner codes, the rest point at every Kv code and
+       the drift from ring runs, and generate the nominal tables.
+     - Pending: the next part.
+   * - TR-14
+     - low
+     - The PFD's reset pulse was 269 to 278 ps at ss and 156 ps at ff.
+     - The reset is timed from a replica stage on a bias that tracks the
+       transistors.
+     - Pending: ``pfd-reset-pulse``.
+
+Third revision of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P3-1
+     - high
+     - A secant through two 64-cycle counts, each good to 1.56 %, can take
+       the wrong sign (+3.11 % preset to +4.34 %), and equal counts give no
+       slope.
+     - ``fine`` corrects once with the gain register, never a secant, and
+       128 flagged cycles send acquire back to ``fine``.
+     - Logic bench residual cases at 110 and 174 ppm a code hand acquire 0.10
+       to 2.56 % of residual. Model ``lock_time`` 17.1 to 17.9 µs at five
+       corners.
+   * - P3-2
+     - high
+     - The CI allocations summed to about 375 CPU minutes.
+     - Allocations that sum to 200 with fault reruns.
+     - Not met: see the row ``ci-cpu-budget`` of the pending list and the CPU minutes that CI prints.
+   * - P3-3
+     - medium
+     - At 174 ppm a code with the bandwidth 20 % low, a one-step boost
+       overshoots by about 700 ppm, flags the window again and fires over 100
+       times in 3000 cycles.
+     - The LSB is at most 150 ppm, and the boost rises to a quarter step and
+       halves back at each reversal.
+     - Logic bench: at 174 ppm with the bandwidth 20 % low the boost fired
+       once in 3000 cycles. The quarter step does not take up a 1.5 MHz step
+       before 24 flags in 32, so lock falls and the search relocks there
+       (listed misses). The LSB reads 110 to 174 ppm in the band bench, so
+       the 150 ppm bound waits for the DAC's rework.
+   * - P3-4
+     - low
+     - 10 nV/√Hz on the fast node gives 2.22 ps against its 2 ps share.
+     - 9 nV/√Hz, share 2.2 ps.
+     - Pending: model ``jitter`` by source, next part.
+   * - P3-5
+     - low
+     - The ring current's noise target was worked at tt, and at ss_cold its
+       share was about 14 ps.
+     - 4.7 times lower at the worst corner.
+     - Pending: model ``jitter`` at five corners, next part.
+
+Mutations of the controller
+---------------------------
+
+Each mutation is a patch in ``tests/logic/mutations/`` that
+``tests/logic/mutations/run.sh`` applies to a copy of the logic, the model and
+the logic bench, and then runs the logic bench on the copy. CI does not run
+them. A mutation is caught when ``failures`` or ``crossing_violations`` is
+above zero. All six were run once on the controller of this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 12 12 42
+
+   * - Mutation
+     - Result
+     - failures
+     - crossing_violations
+     - Caught by
+   * - Quiet count 65
+     - caught
+     - 7
+     - 0
+     - The exact quiet count before track, at the seven normal starts.
+   * - Quiet count 16
+     - caught
+     - 12
+     - 0
+     - The same check, and the Icarus testbench ran out of cycles.
+   * - Window-lost threshold 25
+     - caught
+     - 3
+     - 0
+     - The flag-loss cases of both benches (27 and 26 cycles).
+   * - Kv law one code off
+     - caught
+     - 11
+     - 0
+     - The Icarus Kv-law sweep (294 of 1203 chords wrong) and the exact Kv
+       code at the seven normal starts.
+   * - fb count synchroniser removed
+     - caught
+     - 1
+     - 40
+     - The crossing check alone, because RTL simulation cannot see it.
+   * - Early and late inverted
+     - caught
+     - 135
+     - 0
+     - Almost every case.

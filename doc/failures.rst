@@ -698,3 +698,88 @@ Bottom rail with a wide DAC
    the logic bench's rail case silently ran band 0. The case now searches N,
    the table temperatures and then the plan's smallest 40 % span, prints the
    setting, and fails when nothing qualifies.
+
+Acquisition by frequency count
+------------------------------
+
+Count check after a preset start
+   The reference-domain fb count failed its first window after a preset
+   start, because the divider is released as the state begins and the window
+   counted short. The first window now opens 8 cycles into the state.
+
+One retry for two causes
+   A preset acquire that walked to a rail flagged the window for 128 cycles
+   before it got there, so the return to ``fine`` used the only retry and the
+   rail then ended in calibration failure. The flag-run return and the rail
+   exit now keep records of their own, and flags are not counted while the
+   DAC sits at a rail.
+
+Watchdog read without a synchroniser
+   The sequencer read ``dropout``, which the fb domain sets at any time,
+   straight into its next-state logic. A two-flop synchroniser now sits
+   between them, and ``lock`` is still cleared at once.
+
+Quarter-step boost and a 1.5 MHz step
+   The quarter-step boost moves about 37 ppm a cycle in the loop bench (25 in
+   the Icarus testbench's plant at 100 ppm a code), so a 1.5 MHz step of the
+   reference needs about 40 cycles to be taken up, and the window counts 24
+   flags in 32 first. Lock falls and the search relocks. A 1.26 MHz step
+   holds with 19 to 21 flagged cycles. Not fixed, because a larger boost
+   brings back the repeated boosts at 174 ppm a code. The cases stay in as
+   listed misses.
+
+Logic bench cases on the new sequence
+   The case with the target below band 0 was reachable at DAC code 5 and
+   locked. Its target is now set from the rail code. The rail case counted
+   the cycles spent in ``fine`` as rail cycles, and the residual case assumed
+   the edge band where a tie of counts keeps the neighbour. Both now measure
+   on the new sequence.
+
+Phase-integrating oscillator in the settling run
+   An oscillator that integrates phase and emits fb edges from the counter's
+   output stage was built to make the settling run cheaper and to divide by
+   the N under test. The solver could not see an edge coming, so from 400 ps
+   steps it crossed the 50 ps clock edge and placed fb 30 to 60 ps off
+   (15.91 to 16.09 ring cycles in a feedback period at tt). The new check of
+   the fitted divider against fb's period stopped every run, a 300 ps edge
+   was worse, and the fit and settling run cost 984 CPU seconds at tt against
+   about 1000 before. It did not land, and the settling run keeps the
+   oscillator and ripple divider fitted at N = 16.
+
+Ring snapshot longer than a command
+   The fit's snapshot of 135 ring nodes went to one ``wrdata`` command of about
+   2.7 kB. ngspice cut it, wrote no file, and the stage crashed. The nodes are
+   written in groups of 20 in that work.
+
+Band timed while the ring settled
+   The band bench timed three bands in the first windows after the kick, and
+   the first of them read about 0.7 % low, so band 29 looked nearer to 1 GHz
+   than band 28 at ss and the Kv rows read band 29 there. Band 0 now takes the
+   first window, and ss reads band 28 (991.4 MHz).
+
+Bands away from the corner's temperature
+   Building every band at -40 and 125 °C from bands 0 and 31 alone put band 16
+   0.34 % off at -40 °C, because each band's share of the bank moves with
+   temperature. The characterization now bends the shares through band 16 and
+   checks band 21, which lands within 0.25 % at every corner.
+
+Characterization windows cut too short
+   A 20 ns time step in the start-up deck did not resolve the filters'
+   opening, and the drift 60 µs later read +0.264 % against +0.097 %. A 7 ns
+   count window could hold a single period at the kv 15 low point at -40 °C.
+   Both were set back, to 5 ns and 10 ns.
+
+DAC gain across the carry
+   The model's trial starts first took the DAC gain across the 2047/2048 carry
+   and read 198 ppm a code. It is now taken over codes 1024 to 3072.
+
+Start-up bench with the ring stopped
+   Holding the ring stopped and following its control current cut the start-up
+   bench from 1567 to 78 CPU seconds at tt, but a stopped ring loads the bias
+   and supply differently: settle read 1.70 µs against 1.45 and hold 0.267 %
+   against 0.033 %. It was reverted, and the start-up bench still runs the
+   ring throughout.
+
+Coarser steps without a saving
+   A band sweep at 35 points a period instead of 50 took 28 % fewer time points
+   and no less CPU, because each point took more iterations. It was reverted.

@@ -677,6 +677,21 @@ void phase_step(const Tables& tables) {
                   format("phase step: lock holds (%u flagged cycles, inside 75 ps after %ld cycles)", flagged, back));
 }
 
+// Evaluate the controller at the plant's time and apply its outputs to the plant
+void evaluate_and_apply(Run& run, Vrecoda_controller& top) {
+    Plant& plant = run.loop.plant();
+    top.contextp()->time(std::uint64_t(std::llround(plant.time_s() * 1e12)));
+    top.eval();
+    Controls controls = run.loop.controls();
+    controls.pump_enable = top.pump_enable;
+    controls.force_up = top.force_up;
+    controls.force_dn = top.force_dn;
+    controls.dac = top.dac;
+    controls.band = top.band;
+    controls.kv = top.kv;
+    plant.apply(controls);
+}
+
 // Stop the reference in track and watch lock fall on fb edges alone
 void reference_stopped(const Tables& tables) {
     progress("case reference stopped in track");
@@ -685,7 +700,7 @@ void reference_stopped(const Tables& tables) {
     Vrecoda_controller& top = run->loop.controller();
     results.check(top.lock, "reference stopped: locked before the stop");
 
-    // Step the plant by hand, because the loop counts reference cycles
+    // Step the plant directly, because the loop counts reference cycles
     plant.stop_reference(true);
     unsigned rising = 0, lock_fell_at = 0;
     bool ref_edge = false, last_fb = top.fb;
@@ -697,16 +712,7 @@ void reference_stopped(const Tables& tables) {
         top.fb = inputs.fb;
         top.early = inputs.early;
         top.flag = inputs.flag;
-        top.contextp()->time(std::uint64_t(std::llround(plant.time_s() * 1e12)));
-        top.eval();
-        Controls controls = run->loop.controls();
-        controls.pump_enable = top.pump_enable;
-        controls.force_up = top.force_up;
-        controls.force_dn = top.force_dn;
-        controls.dac = top.dac;
-        controls.band = top.band;
-        controls.kv = top.kv;
-        plant.apply(controls);
+        evaluate_and_apply(*run, top);
         if (inputs.fb && !last_fb) {
             ++rising;
             if (!top.lock && lock_fell_at == 0) lock_fell_at = rising;
@@ -1118,7 +1124,7 @@ void stuck_ring(const Tables& tables, bool high) {
     Vrecoda_controller& top = run->loop.controller();
     bool locked = top.lock;
 
-    // Step the plant by hand with fb held
+    // Step the plant directly with fb held
     plant.kill_ring(true);
     unsigned cycles = 0, lock_fell_at = 0;
     bool last_ref = top.ref_clk;
@@ -1129,16 +1135,7 @@ void stuck_ring(const Tables& tables, bool high) {
         top.fb = high;
         top.early = high;
         top.flag = false;
-        top.contextp()->time(std::uint64_t(std::llround(plant.time_s() * 1e12)));
-        top.eval();
-        Controls controls = run->loop.controls();
-        controls.pump_enable = top.pump_enable;
-        controls.force_up = top.force_up;
-        controls.force_dn = top.force_dn;
-        controls.dac = top.dac;
-        controls.band = top.band;
-        controls.kv = top.kv;
-        plant.apply(controls);
+        evaluate_and_apply(*run, top);
         if (inputs.ref && !last_ref) {
             ++cycles;
             if (!top.lock) lock_fell_at = cycles;

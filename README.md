@@ -199,10 +199,22 @@ transistors costs about 3.5 CPU seconds a nanosecond:
   wrong) and the drift of the offset per cycle.
 * The loop model runs from the settling run's band, Kv code and phase step,
   starting at the code where its own ring table gives the target, as the
-  transistor run starts at the code where its fitted ring does, and
-  `model_error_pct` is the largest model-minus-transistor phase error after
-  the step over the size of the step. The table's error at the transistor's
-  code is printed beside it (`model_table_error_ppm`).
+  transistor run starts at the code where its fitted ring does.
+  `model_error_pct` is the worse of two comparisons: the largest
+  model-minus-transistor phase error after the step over the size of the
+  step, and the largest difference of the correction per cycle (the change of
+  the offset from one cycle to the next) over the transistor run's largest
+  correction. A loop gain off by a factor of 2 reads about 100 % on the
+  correction, which the phase alone can hide. The table's error at the
+  transistor's code is printed beside it (`model_table_error_ppm`).
 
 The bench needs about an hour of one core a corner, which its 100-minute
-limit in CI covers.
+limit in CI covers. The settling run's fitted divider divides by 16 alone and
+the run starts with `fb` late, so the bench runs N = 16 only.
+
+The model bench counts a cold start or the cold start of a ramp that reaches
+no lock within 8192 reference cycles as a failed start (`failed_starts`, row
+`lock_failures`). `lock_time_us` is the worst over the starts that locked and
+is not printed when none did, and `ramp_unlocks` counts losses of lock, new
+searches and calibration failures only in ramps that began in lock. The bench
+takes 9 to 12 CPU minutes a corner.
