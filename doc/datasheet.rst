@@ -254,18 +254,18 @@ of the bias and mid-rail alone.
      - 8.03 to 9.17
      - divider bench
    * - Lock time, worst over N (µs)
-     - 15.95
-     - 18.10
-     - 15.63
-     - 131
-     - 18.43
+     - 17.41
+     - 17.92
+     - 17.09
+     - 17.55
+     - 17.49
      - model bench (model)
    * - Loop bandwidth over N (MHz)
-     - 1.97
-     - 2.07 to 2.31
+     - 1.98
+     - 2.05 to 2.28
      - 1.90 to 2.12
-     - 1.79 to 2.21
-     - 1.77 to 1.97
+     - 1.96 to 2.19
+     - 1.78 to 1.98
      - model bench (model)
 
 The mid-rail holds ``vmid`` within 7.3 mV of ``vref`` at every corner 38 ns
@@ -294,32 +294,32 @@ from the model bench at each corner.
      - ff_hot
      - Budget
    * - Ring stages
+     - 4.3
      - 4.2
-     - 3.2
-     - 4.4
-     - 5.0
+     - 4.5
+     - 6.6
      - 2.2
      - 3.5 (ring devices)
    * - Ring's own mirrors
-     - 9.7
+     - 9.8
      - 7.6
-     - 12.7
-     - 13.4
-     - 5.5
+     - 12.8
+     - 13.9
+     - 5.4
      -
    * - Fast node
      - 1.2
-     - 1.6
+     - 1.5
      - 0.9
      - 1.1
      - 1.3
      - 2.0
    * - Bias and DAC current
      - 4.7
-     - 3.7
-     - 6.3
-     - 5.2
-     - 3.0
+     - 3.8
+     - 6.2
+     - 5.5
+     - 3.1
      - 1.5
    * - Integral path
      - 0.7
@@ -336,27 +336,34 @@ from the model bench at each corner.
      - 0.06
      - 1.5
    * - Total
-     - 11.6
-     - 9.2
+     - 11.7
+     - 9.6
      - 15.0
-     - 15.3
+     - 16.4
      - 6.8
      - 4.8
 
-Every column comes from the model bench of the clean-clone sign-off run of
-this revision. The plot below is the tt estimate by source from the same run,
-drawn by ``tools/plot_noise.py``.
+Every column comes from the model bench at that corner with the controller
+of this revision (runs outside CI; the clean-clone CI run of this revision gave
+the same totals). The estimate now takes 12 charge kicks at 5 points of the
+cycle instead of 20 at 10. At tt the previous revision's decks read 11.47 ps
+with the new settings against 11.62 with the old. At ss_cold the ring stages'
+share is 6.6 ps against 5.0 in the previous revision's run, with both the new
+settings and a new lock code, and the two causes were not separated. The plot below is the tt estimate by source from
+the model bench of the clean-clone run of f4e1fcf, before these settings, drawn
+by ``tools/plot_noise.py``.
 
 .. image:: phase_noise.png
 
 Lock bench
 ----------
 
-The lock bench's runs are described in the README. In the clean-clone run of
-this revision it took about 70 to 80 CPU minutes a corner at tt and ss and more at ff (characterization 3 to 4, fit 5 to 7, settling 21 to 24, probes 5 to 6, and the check with its restarts 40 to 60), and its limit is 100 minutes. The
-settling run has the fitted oscillator and divider in place of the ring,
-prescaler and counter, and every other block on transistors. The table gives
-its figures at the three corners from that run.
+The lock bench's runs are described in the README. The settling run has the
+fitted oscillator and divider in place of the ring, prescaler and counter, and
+every other block on transistors. The table gives its figures at the three
+corners from the clean-clone CI run of this revision, in which the bench took
+characterization 3.3 to 4.7 CPU minutes, fit 5.0 to 6.1 and settling 21.6 to 26.1 a
+corner before the check, against its 100-minute limit.
 
 .. list-table::
    :header-rows: 1
@@ -366,25 +373,29 @@ its figures at the three corners from that run.
      - ss
      - ff
    * - Lock asserted at cycle
-     - 233
-     - 289
+     - 242
+     - 284
      - 214
    * - Lock error over the 100 cycles after lock (ps)
-     - 8.35
-     - 12.06
+     - 7.47
+     - 12.42
      - 7.09
    * - Static phase error (ps)
-     - 4.88
-     - 8.90
+     - 4.62
+     - 8.70
      - 1.53
    * - Fast node (V)
      - 0.899 to 0.901
      - 0.895 to 0.897
      - 0.896 to 0.900
-   * - Model minus transistor phase error over the step (%)
-     - 5.16
-     - 9.86
-     - 17.66
+   * - Model minus transistor, phase over the step (%)
+     - 4.03
+     - 5.18
+     - 17.88
+   * - Model minus transistor, correction per cycle (%)
+     - 13.93
+     - 5.56
+     - 27.17
 
 The check run settles the ring for 158 ns with the pump held, starts again
 from the held ring's error when that is over 60 ppm, aligns the reference
@@ -416,8 +427,8 @@ band bench at tt from the same run (schematic). Both were drawn by
 Known limits
 ------------
 
-* The jitter estimate is 11.6 ps at tt, 15.0 at ff and 15.3 at ss_cold
-  against 10 ps. The ring's own mirrors still give 5.5 to 13.4 ps of it, and
+* The jitter estimate is 11.7 ps at tt, 15.0 at ff and 16.4 at ss_cold
+  against 10 ps. The ring's own mirrors still give 5.4 to 13.9 ps of it, and
   the DAC current most of the rest.
 * The bands at mid code reach only 1064.7 MHz at ss and 1005.2 MHz at
   ss_cold, and come down only to 962.1 MHz at ff_hot (band bench,
