@@ -44,8 +44,8 @@ integral path carries the frequency error, so the fast node stays near 0.9 V.
 If the DAC stays at a rail for 256 cycles in acquire, the controller moves one
 band toward the rail and goes back to the fine state, once. Window flags are
 not counted while the DAC is at a rail. A second return for flags, a second
-rail, or 4096 cycles in one visit of acquire without lock ends in calibration
-failure, where the loop keeps running on the nearest band with ``lock`` low. A
+rail, or 4096 cycles in fine and acquire since the search without reaching
+track ends in calibration failure, where the loop keeps running on the nearest band with ``lock`` low. A
 target that no band reaches from the search's mid-code start ends there too.
 Every new search clears the record of used returns.
 

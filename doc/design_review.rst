@@ -306,8 +306,10 @@ First transistor loop
      - medium
      - A window that kept flagging held acquire forever with neither lock nor
        failure.
-     - Calibration failure after 4096 cycles in acquire.
-     - Logic bench case with the flag held high.
+     - Calibration failure after 4096 cycles in fine and acquire without
+       track, counted from the search across the returns to fine.
+     - Logic bench cases with the flag held high, flagging every other cycle,
+       and flagging half the time after a return to fine.
    * - RV-13
      - medium
      - With the reference stopped ``lock`` stayed high.

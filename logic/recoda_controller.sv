@@ -113,6 +113,8 @@ module recoda_controller (
     logic        recheck_next;
     logic [7:0]  flag_run;
     logic [7:0]  flag_run_next;
+    logic [12:0] untracked;
+    logic [12:0] untracked_next;
     logic        dropout;
     logic        dropout_synced;
     logic        lock_held;
@@ -321,6 +323,7 @@ module recoda_controller (
         comparison_next       = comparison;
         quiet_next            = '0;
         flag_run_next         = '0;
+        untracked_next        = (state == FINE || state == ACQUIRE) ? untracked + 13'd1 : untracked;
         retry_next            = retry_used;
         refine_next           = refine_used;
         recheck_next          = recheck_used;
@@ -488,7 +491,7 @@ module recoda_controller (
                     end
                 end else if (quiet_next == QUIET_LENGTH) begin
                     state_next = TRACK;
-                end else if (timer == ACQUIRE_LAST) begin
+                end else if (untracked >= ACQUIRE_LAST) begin
                     state_next = FAILURE;
                 end
             end
@@ -536,6 +539,9 @@ module recoda_controller (
             preset_started_next = 1'b0;
         end
         if (state_next == TRACK) recheck_next = 1'b0;
+
+        // Count fine and acquire together from the search, so that the returns to fine share one limit
+        if (search_start || state_next == RESET || state_next == TRACK) untracked_next = '0;
         if (state_next == RESET || state_next == SEARCH || state_next == GAIN
                 || (state_next == SETTLE && !preset_start)) begin
             integrator_load       = 1'b1;
@@ -561,6 +567,7 @@ module recoda_controller (
             comparison    <= '0;
             quiet         <= '0;
             flag_run      <= '0;
+            untracked     <= '0;
             retry_used    <= 1'b0;
             refine_used   <= 1'b0;
             recheck_used  <= 1'b0;
@@ -588,6 +595,7 @@ module recoda_controller (
             comparison    <= comparison_next;
             quiet         <= quiet_next;
             flag_run      <= flag_run_next;
+            untracked     <= untracked_next;
             retry_used    <= retry_next;
             refine_used   <= refine_next;
             recheck_used  <= recheck_next;

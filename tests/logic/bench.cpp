@@ -597,9 +597,14 @@ void flag_alternating(const Tables& tables) {
         3 * acquire_timeout_cycles);
     run.loop.plant().hold_flag(false);
     std::vector<unsigned> acquire = visits(run, acquire_state);
-    results.check(failed && acquire.size() == 1 && acquire[0] == acquire_timeout_cycles,
-                  format("flag every other cycle: failure after %u cycles in acquire (%zu visits, %u cycles)",
-                         acquire_timeout_cycles, acquire.size(), acquire.empty() ? 0 : acquire[0]));
+    std::vector<unsigned> fine = visits(run, fine_state);
+    unsigned untracked = 0;
+    for (unsigned cycles : acquire) untracked += cycles;
+    for (unsigned cycles : fine) untracked += cycles;
+    results.check(failed && acquire.size() == 1 && untracked == acquire_timeout_cycles,
+                  format("flag every other cycle: failure after %u cycles of fine and acquire (%zu visits of acquire, "
+                         "%u cycles with fine)",
+                         acquire_timeout_cycles, acquire.size(), untracked));
 }
 
 // Lock at N = 16 for the track cases

@@ -1140,6 +1140,31 @@ module recoda_controller_tb;
                         acquire_cycles, fine_entries));
         force_flag = 1'b0;
         flag_pattern = -1;
+
+        $display("case window flagging half the time after a return to fine");
+        start(1, 16, 2149, 2, 2, 1'b0);
+        wait_state(ACQUIRE, 100, waited);
+        force_flag = 1'b1;
+        forced_flag = 1'b1;
+        flag_pattern = -1;
+        acquire_cycles = 0;
+        fine_entries = 0;
+        last_state = ACQUIRE;
+        while (dut.state != FAILURE && acquire_cycles < 5000) begin
+            cycles(1);
+            if (dut.state == ACQUIRE || dut.state == FINE) acquire_cycles++;
+            if (dut.state == FINE && last_state != FINE) begin
+                fine_entries++;
+                flag_pattern = 16;
+                pattern_cycle = 0;
+            end
+            last_state = dut.state;
+        end
+        check(dut.state == FAILURE && fine_entries == 1 && acquire_cycles >= 4094 && acquire_cycles <= 4097,
+              $sformatf("fine and acquire share one limit of 4096 cycles without track (%0d cycles, %0d returns to fine)",
+                        acquire_cycles, fine_entries));
+        force_flag = 1'b0;
+        flag_pattern = -1;
     endtask
 
     // Stop the ring in track with fb stuck at a level and the window quiet
