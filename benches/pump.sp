@@ -7,6 +7,14 @@ Pump match, own charge, full swing and reference spur
 
 .param rhold=10 rforce=1 upforce=0 dnforce=0 vhold=0.9 stair=0 forceup=0 forcedown=0 spur=1
 .param b0=0 b1=0 b2=0 b3=0 b4=1 k0=1 k1=1 k2=1 k3=0
+.param every_stage=0
+
+* Choose the stages of this run
+* A mismatch sample runs the ring, the spur, the sweep and the zero-offset runs for its rows, and a corner runs
+* the forced pump alone for its own. The kit's mismatch switch tells them apart. Set every_stage = 1 to run
+* every stage at a corner, for the figures that no row takes there (reset pulse, own charge, Icp).
+.csparam sample_run = {MC_MM_SWITCH}
+.csparam every_stage_run = {every_stage}
 
 * Power each block group
 Vdd vdd 0 {vdd}
@@ -122,6 +130,22 @@ set num_threads=1
 option noinit
 set wr_singlescale
 let supply = @vdd[dc]
+
+* Pick the stage groups
+set mismatch_stages = 0
+set corner_stages = 1
+if const.sample_run > 0.5
+  set mismatch_stages = 1
+  set corner_stages = 0
+end
+if const.every_stage_run > 0.5
+  set mismatch_stages = 1
+  set corner_stages = 1
+end
+echo "mismatch_stages = $mismatch_stages"
+echo "corner_stages = $corner_stages"
+
+if $mismatch_stages = 1
 
 * Run the ring with the fast node held
 * Band search and kv calibration follow each other in one transient, so the deck solves the operating
@@ -257,6 +281,8 @@ tran 17.8p 153n 0 17.8p
 wrdata spur v(vfast) i(Vsense) v(vdd) i(Vdd)
 destroy all
 
+end
+
 * Take the pump path without the ring and the DAC
 * The remaining runs hold vfast or read it settled, and the ring at its gate only adds some 500 devices to
 * solve. The copy is cut from run.sp, the deck as sign-off writes it, so it keeps the corner's models and
@@ -265,6 +291,8 @@ destroy all
 * The copy is written by sed's own w command, because ngspice takes a > on the line as its own redirection.
 shell sed -E -n -e "/^[.]control/,/^[.]endc/d" -e "/^[.]ic /d" -e "/^(xring|xdac|xclkload|vring_enable|cw_clk|cw_clkb|cw_islow|vband[0-9]|vkv[0-9]|vd[0-9]+) /Id" -e "w path.sp" run.sp
 source path.sp
+
+if $mismatch_stages = 1
 
 * Sweep the fast node with Up, then with Down
 * One transient holds each level for 10 ns and needs a single operating point. A DC sweep needed a gmin-stepped operating point at every level and cost four times as much, and a ramp reads the pump's output capacitance as mismatch.
@@ -297,9 +325,17 @@ foreach level 75 90 105
   destroy all
 end
 
+end
+
 * Force the pump fully on each way through the PFD
 * The force holds from the operating point, so the filter and the mid-rail start settled. One reference
 * period with ref and fb running shows that the fast node stays there.
+if $corner_stages = 1
+alterparam spur = 0
+alterparam upforce = 0
+alterparam dnforce = 0
+alterparam stair = 0
+alterparam rforce = 1e12
 alterparam rhold = 1e12
 alterparam vhold = 0.9
 foreach side up down
@@ -313,6 +349,8 @@ foreach side up down
   wrdata force_$side v(vfast) v(vmid) v(up) v(dn)
   destroy all
 end
+end
+
 echo "pump: runs done"
 .endc
 

@@ -158,18 +158,30 @@ def sweep_figures(path):
     }
 
 
+def stages(log):
+    """Whether the deck ran its mismatch stages and its corner stages, from its own log."""
+    groups = []
+    for name in ("mismatch_stages", "corner_stages"):
+        flag = logged(log, name)
+        if flag not in (0, 1):
+            raise ValueError(f"{log}: {name} = {flag} is neither 0 nor 1")
+        groups.append(flag == 1)
+    if not any(groups):
+        raise ValueError(f"{log}: the deck ran no stage")
+    return tuple(groups)
+
+
 def worst_charge(charges):
     """The level whose own charge has the largest magnitude, and that magnitude."""
     level = max(charges, key=lambda key: abs(charges[key]))
     return level, abs(charges[level])
 
 
-def figures(folder):
-    """Every figure of the pump bench, in print order."""
-    folder = Path(folder)
+def mismatch_figures(folder):
+    """Mismatch, own charge, spur and the figures beside them, from the ring, spur, sweep and zero runs."""
     measured_gain = ring_gain(folder / "run.log")
     gain = spur_gain(measured_gain)
-    result = sweep_figures(folder / "sweep.txt")
+    sweep = sweep_figures(folder / "sweep.txt")
 
     # take the own charge at zero offset across the span
     own = {}
@@ -196,21 +208,11 @@ def figures(folder):
         powers.append(measure.average_power(t, cut(*wave["vdd"], end)[1], cut(*wave["idd"], end)[1],
                                             end - periods / F_REF, end))
 
-    # read the fast node with the pump forced each way
-    full, rail, drift = [], [], []
-    for side in FORCE_SIDES:
-        print(f"pump_post: {side} forced")
-        wave = measure.read_wrdata(folder / f"force_{side}", ["vfast", "vmid", "up", "dn"], single_scale=True)
-        t, vfast = wave["vfast"]
-        full.append(settled_level(t, vfast, t[-1], FORCE_AVERAGE))
-        rail.append(settled_level(*wave["vmid"], t[-1], FORCE_AVERAGE))
-        drift.append(full[-1] - vfast[0])
-
     # collect the figures
     _, net = worst_charge(own)
-    result = {
-        "mismatch_pct": result["mismatch_pct"],
-        "icp_ua": result["icp_ua"],
+    return {
+        "mismatch_pct": sweep["mismatch_pct"],
+        "icp_ua": sweep["icp_ua"],
         "spur_dbc": max(spurs[-25], spurs[25]),
         "spur_40ps_dbc": max(spurs[-40], spurs[40]),
         "kv_measured_mhz_per_v": measured_gain / 1e6,
@@ -221,15 +223,40 @@ def figures(folder):
         "charge_late_fc": charges[25] * 1e15,
         "reset_up_ps": up_width * 1e12,
         "reset_dn_ps": down_width * 1e12,
+        "power_mw": max(powers) * 1e3,
+        **{key: sweep[key] for key in ("up_source_vsd_v", "up_cascode_vsd_v", "down_sink_vds_v", "down_cascode_vds_v")},
+    }
+
+
+def corner_figures(folder):
+    """Fast node, mid-rail and drift with the pump forced each way."""
+    full, rail, drift = [], [], []
+    for side in FORCE_SIDES:
+        print(f"pump_post: {side} forced")
+        wave = measure.read_wrdata(folder / f"force_{side}", ["vfast", "vmid", "up", "dn"], single_scale=True)
+        t, vfast = wave["vfast"]
+        full.append(settled_level(t, vfast, t[-1], FORCE_AVERAGE))
+        rail.append(settled_level(*wave["vmid"], t[-1], FORCE_AVERAGE))
+        drift.append(full[-1] - vfast[0])
+    return {
         "vfast_up_v": full[0],
         "vfast_dn_v": full[1],
         "vmid_up_v": rail[0],
         "vmid_dn_v": rail[1],
         "vfast_up_drift_mv": drift[0] * 1e3,
         "vfast_dn_drift_mv": drift[1] * 1e3,
-        "power_mw": max(powers) * 1e3,
-        **{key: result[key] for key in ("up_source_vsd_v", "up_cascode_vsd_v", "down_sink_vds_v", "down_cascode_vds_v")},
     }
+
+
+def figures(folder):
+    """Every figure of the stages that the deck ran, in print order."""
+    folder = Path(folder)
+    mismatch, corner = stages(folder / "run.log")
+    result = {}
+    if mismatch:
+        result.update(mismatch_figures(folder))
+    if corner:
+        result.update(corner_figures(folder))
     if not all(math.isfinite(value) for value in result.values()):
         raise ValueError("a figure is not finite")
     return result

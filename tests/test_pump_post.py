@@ -15,6 +15,7 @@ F_REF = pump_post.F_REF
 PERIOD = 1 / F_REF
 VDD = 1.8
 SPUR_START = 25e-9
+STAGE_LINES = "mismatch_stages = 1\ncorner_stages = 1\n"
 
 
 def write_single(path, t, columns):
@@ -92,17 +93,30 @@ def write_force(path, level, drift=0.0):
     write_single(path, t, [vfast, vmid, up, VDD - up])
 
 
+def write_log(folder, mismatch=1, corner=1, kv=2500.0):
+    lines = [f"mismatch_stages = {mismatch}", f"corner_stages = {corner}"]
+    if mismatch:
+        lines += ["kv_code = 5", f"kv_mhz_per_v = {kv}", "spur_start_ns = 25"]
+    (folder / "run.log").write_text("\n".join(lines + ["pump: runs done"]) + "\n")
+
+
 def make_folder(folder, kv=2500.0, own=(0.8, -0.3, 0.4), ripples=(4e-3, 1e-3, 2e-3, 3e-3), full=(1.04, 0.76),
-                **sweep):
+                mismatch=1, corner=1, **sweep):
     """A run folder with known figures: zero-offset charges in fC and ripples in V for -40, -25, 25, 40 ps."""
     folder.mkdir(exist_ok=True)
-    (folder / "run.log").write_text(f"pump: runs done\nkv_code = 5\nkv_mhz_per_v = {kv}\nspur_start_ns = 25\n")
-    write_sweep(folder / "sweep.txt", **sweep)
-    for level, charge in zip(pump_post.HOLD_LEVELS, own):
-        write_zero(folder / f"zero_{level}", charge * 1e-15)
-    write_spur(folder / "spur", ripples, [offset * 1e-12 * 100e-6 for offset in pump_post.OFFSETS])
-    for side, level in zip(pump_post.FORCE_SIDES, full):
-        write_force(folder / f"force_{side}", level)
+    write_log(folder, mismatch, corner, kv)
+
+    # write the mismatch stages
+    if mismatch:
+        write_sweep(folder / "sweep.txt", **sweep)
+        for level, charge in zip(pump_post.HOLD_LEVELS, own):
+            write_zero(folder / f"zero_{level}", charge * 1e-15)
+        write_spur(folder / "spur", ripples, [offset * 1e-12 * 100e-6 for offset in pump_post.OFFSETS])
+
+    # write the corner stages
+    if corner:
+        for side, level in zip(pump_post.FORCE_SIDES, full):
+            write_force(folder / f"force_{side}", level)
     return folder
 
 
@@ -228,6 +242,40 @@ def test_figures_known_answers(tmp_path):
     assert result["mismatch_pct"] == pytest.approx(3.0, abs=0.01)
 
 
+def test_sample_run_prints_the_mismatch_figures_alone(tmp_path):
+    result = pump_post.figures(make_folder(tmp_path, corner=0))
+    assert result["mismatch_pct"] == pytest.approx(3.0, abs=0.01)
+    assert result["net_charge_fc"] == pytest.approx(0.8, rel=0.01)
+    assert result["spur_dbc"] == pytest.approx(expected_spur(2e-3, 2500), abs=0.05)
+    assert not any(name.startswith(("vfast_", "vmid_")) for name in result)
+
+
+def test_corner_run_prints_the_forced_figures_alone(tmp_path):
+    result = pump_post.figures(make_folder(tmp_path, mismatch=0))
+    assert sorted(result) == sorted(["vfast_up_v", "vfast_dn_v", "vmid_up_v", "vmid_dn_v", "vfast_up_drift_mv",
+                                     "vfast_dn_drift_mv"])
+    assert result["vfast_up_v"] == pytest.approx(1.04)
+    assert result["vfast_dn_v"] == pytest.approx(0.76)
+
+
+@pytest.mark.parametrize("mismatch, corner", [(1, 0), (0, 1)])
+def test_a_stage_group_that_ran_needs_its_own_files(tmp_path, mismatch, corner):
+    folder = make_folder(tmp_path / "run", mismatch=mismatch, corner=corner)
+    (folder / ("spur" if mismatch else "force_up")).unlink()
+    with pytest.raises(ValueError):
+        pump_post.figures(folder)
+
+
+@pytest.mark.parametrize("log", ["corner_stages = 1\n", "mismatch_stages = 1\n",
+                                 "mismatch_stages = 0\ncorner_stages = 0\n",
+                                 "mismatch_stages = 2\ncorner_stages = 1\n"])
+def test_stage_lines_missing_or_wrong_fail(tmp_path, log):
+    folder = make_folder(tmp_path / "run")
+    (folder / "run.log").write_text(log + "kv_mhz_per_v = 2500\nspur_start_ns = 25\n")
+    with pytest.raises(ValueError):
+        pump_post.figures(folder)
+
+
 def test_forced_levels_and_drift_each_way(tmp_path):
     folder = make_folder(tmp_path / "run", full=(0.76, 1.04))
     write_force(folder / "force_up", 1.03, drift=2e-3)
@@ -259,11 +307,11 @@ def test_figures_use_the_budget_gain_when_the_ring_is_slower(tmp_path):
 def test_missing_or_garbled_input_fails(tmp_path, damage):
     folder = make_folder(tmp_path / "run")
     if damage == "no_gain_line":
-        (folder / "run.log").write_text("pump: runs done\nkv_code = 5\nspur_start_ns = 25\n")
+        (folder / "run.log").write_text(STAGE_LINES + "pump: runs done\nkv_code = 5\nspur_start_ns = 25\n")
     elif damage == "zero_gain":
-        (folder / "run.log").write_text("kv_mhz_per_v = 0\nspur_start_ns = 25\n")
+        (folder / "run.log").write_text(STAGE_LINES + "kv_mhz_per_v = 0\nspur_start_ns = 25\n")
     elif damage == "no_start_line":
-        (folder / "run.log").write_text("pump: runs done\nkv_code = 5\nkv_mhz_per_v = 2500\n")
+        (folder / "run.log").write_text(STAGE_LINES + "pump: runs done\nkv_code = 5\nkv_mhz_per_v = 2500\n")
     elif damage == "garbled_sweep":
         (folder / "sweep.txt").write_text(" 0.0 0.7 1e-4\n 1e-9 abc 1e-4\n")
     elif damage == "missing_zero":
