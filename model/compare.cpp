@@ -1,5 +1,6 @@
 // Recoda model against a transistor run
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <stdexcept>
@@ -18,6 +19,11 @@ unsigned model_lock_code(const Tables& tables, unsigned band, unsigned kv, unsig
     for (unsigned code = 1; code <= dac_top; ++code)
         if (miss(code) < miss(best)) best = code;
     return best;
+}
+
+unsigned model_start_code(const Tables& tables, const StepStart& start) {
+    int code = int(model_lock_code(tables, start.band, start.kv, start.n)) + start.code_offset;
+    return unsigned(std::clamp(code, 0, int(dac_top)));
 }
 
 Trajectory compare_trajectory(const Tables& tables, const StepStart& start, unsigned code, std::uint64_t seed,

@@ -345,11 +345,14 @@ int compare(const std::string& folder, const std::string& out, const std::string
              std::to_string(start.offsets_ps.size()) + " cycles");
 
     // Start each loop in its own lock: the transistor run starts at the code where its fitted ring runs at
-    // the target with the fast node at the mid-rail, so the model starts where its own ring table does. The
-    // tables' departure from the fitted ring at the transistor's code is printed beside the comparison.
+    // the target with the fast node at the mid-rail, moved by its preset offset, so the model starts where its
+    // own ring table does, moved by the same offset. The tables' departure from the fitted ring at the
+    // transistor's lock code is printed beside the comparison.
     double target = start.n * tables.f_ref_hz;
-    double at_code = ring_frequency(tables, start.band, start.code, tables.vmid_v, start.kv, tables.temperature_c);
-    unsigned code = model_lock_code(tables, start.band, start.kv, start.n);
+    double transistor_lock = double(start.code) - start.code_offset;
+    double at_code =
+        ring_frequency(tables, start.band, transistor_lock, tables.vmid_v, start.kv, tables.temperature_c);
+    unsigned code = model_start_code(tables, start);
     figure("model_table_error_ppm", (at_code / target - 1) * 1e6);
     figure("model_start_code", code);
     figure("model_start_code_shift", double(code) - double(start.code));

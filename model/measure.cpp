@@ -130,6 +130,12 @@ StepStart read_step_start(const std::string& path) {
         };
         if (key == "band") start.band = code(band_count - 1);
         else if (key == "code") start.code = code(dac_top);
+        else if (key == "code_offset") {
+            double number = value();
+            if (std::abs(number) > dac_top || number != std::floor(number))
+                throw std::runtime_error(path + ": code_offset is not a whole number of codes within the DAC");
+            start.code_offset = int(number);
+        }
         else if (key == "kv") start.kv = code(kv_count - 1);
         else if (key == "n") start.n = code(18);
         else if (key == "gear") start.gear = code(15);

@@ -47,6 +47,7 @@ enum class StartState { acquire, track };
 struct StepStart {
     std::string label;
     unsigned band = 0, code = 0, kv = 0, n = 16, gear = 0;
+    int code_offset = 0;
     StartState start = StartState::acquire;
     double step_ps = 0;
     int ref_step_cycle = -1;
@@ -60,6 +61,9 @@ StepStart read_step_start(const std::string& path);
 
 // DAC code at which the tables' ring runs nearest N f_ref, fast node at the mid-rail
 unsigned model_lock_code(const Tables& tables, unsigned band, unsigned kv, unsigned n);
+
+// Model's start code: its own lock code moved by the start's DAC preset offset, kept within the DAC
+unsigned model_start_code(const Tables& tables, const StepStart& start);
 
 // Model trajectory from the transistor run's start, one offset a cycle from the first reference edge
 struct Trajectory {

@@ -182,6 +182,11 @@ void test_step_start(const std::string& folder) {
               start.label.empty(),
           "old form reads as an acquire start without a reference step");
     near(start.larger_step_ps(), 500, 0, "larger step of the old form");
+    check(start.code_offset == 0, "no code_offset reads as none");
+
+    std::ofstream(path) << "band = 12\ncode = 2060\ncode_offset = -40\nkv = 7\nn = 16\ngear = 2\nstep_ps = 500\n"
+                           "offsets_ps = 500 320.5 -12 4\n";
+    check(read_step_start(path).code_offset == -40, "negative code_offset read");
 
     std::ofstream(path) << "label = check\nband = 12\ncode = 2100\nkv = 7\nn = 16\ngear = 8\nstart = track\n"
                            "step_ps = -18.5\nref_step_cycle = 7\nref_step_ps = -50\npump_held_cycles = 3\n"
@@ -207,6 +212,8 @@ void test_step_start(const std::string& folder) {
             "reference step after the offsets refused");
     garbled(base + "pump_held_cycles = 2\noffsets_ps = 500 300\n", "pump held over every offset refused");
     garbled(base + "step_ps = 400\noffsets_ps = 500 300\n", "key given twice refused");
+    garbled(base + "code_offset = 2.5\noffsets_ps = 500 300\n", "fractional code_offset refused");
+    garbled(base + "code_offset = 5000\noffsets_ps = 500 300\n", "code_offset beyond the DAC refused");
     refused([&] { read_step_start(folder + "/none.txt"); }, "missing file refused");
 }
 
@@ -275,6 +282,25 @@ void test_comparison() {
         check(doubled > 20, reference->label + ": a doubled pump table reads over 20 %");
         check(halved > 20, reference->label + ": a halved pump table reads over 20 %");
     }
+
+    // Preset the DAC away from the lock code and check that the offset reaches the model's start
+    StepStart preset = settling;
+    preset.code_offset = 40;
+    preset.code = code + 40;
+    unsigned moved = model_start_code(tables, preset);
+    check(moved == code + 40, "code_offset moves the model's start code");
+    preset.offsets_ps.assign(120, 0.0);
+    preset.offsets_ps = compare_trajectory(tables, preset, moved, 7).offsets_ps;
+    double own = compare_error(tables, preset, model_start_code(tables, preset));
+    double unmoved = compare_error(tables, preset, code);
+    std::printf("  preset 40 codes away: %.3g %% from the moved start, %.1f %% from the lock code\n", own, unmoved);
+    check(own < 1, "preset start against its own trajectory reads near zero");
+    check(unmoved > 20, "preset start run from the lock code reads over 20 %");
+    StepStart low = preset, high = preset;
+    low.code_offset = -int(dac_top);
+    high.code_offset = int(dac_top);
+    check(model_start_code(tables, low) == 0 && model_start_code(tables, high) == dac_top,
+          "code_offset kept within the DAC");
 }
 
 void test_tables(const std::string& base) {

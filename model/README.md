@@ -63,6 +63,7 @@ once for each file. A file holds `key = value` lines, in any order:
 | `label` | name of the run (`settling`, `check`), optional. The model's trajectory goes to `OUT/model_LABEL.txt` |
 | `band`, `kv` | band and `kv` code of the run |
 | `code` | DAC code at the start |
+| `code_offset` | optional: codes by which the run's DAC preset sits away from the code where its ring runs at N·f_ref, 0 when absent. The model adds it to its own start code |
 | `n` | divide ratio, 14 to 18 |
 | `gear` | gear of an acquire start |
 | `start` | `acquire` or `track`, optional, `acquire` when absent. A track start takes the finest gear |
@@ -71,17 +72,17 @@ once for each file. A file holds `key = value` lines, in any order:
 | `pump_held_cycles` | optional: reference cycles at the start with the pump held, 0 when absent |
 | `offsets_ps` | the transistor run's `fb` minus `ref` offset at each reference cycle from the first, space separated |
 
-The model starts at the same band, `kv`, gear and start state, at the DAC code where its own ring table gives N·f_ref, with the fast node at the mid-rail, the slow node settled and the PFD idle. The offset at the first reference edge is `step_ps`. While the pump is held, the sampler's decisions alternate and the window does not flag, as in the lock bench's harness, so the accumulator stays at its preset. It prints:
+The model starts at the same band, `kv`, gear and start state, at the DAC code where its own ring table gives N·f_ref moved by `code_offset`, with the fast node at the mid-rail, the slow node settled and the PFD idle. The offset at the first reference edge is `step_ps`. While the pump is held, the sampler's decisions alternate and the window does not flag, as in the lock bench's harness, so the accumulator stays at its preset. It prints:
 
 | Figure | Meaning |
 |---|---|
 | `compare_phase_error_pct` | largest model-minus-transistor offset over the larger of `step_ps` and `ref_step_ps` |
 | `compare_correction_error_pct` | largest model-minus-transistor difference of the offset's change from one cycle to the next, with the reference step taken out at its cycle, over the largest such change of the transistor run |
 | `compare_error_pct` | the worse of the two |
-| `model_table_error_ppm` | the model's ring table at the transistor run's DAC code against N·f_ref |
+| `model_table_error_ppm` | the model's ring table at the transistor run's DAC code less `code_offset` against N·f_ref |
 | `model_start_code`, `model_start_code_shift` | the model's start code and its distance from the transistor's |
 
-A loop gain off by a factor of 2 changes every correction by that factor, so the correction alone reads it as about 100 %. `make -C model test` runs the model against trajectories of its own: the same tables read 0 %, and the pump table doubled or halved reads over 20 % from an acquire start with a 500 ps step and from a track start with a held pump and a 50 ps reference step.
+A loop gain off by a factor of 2 changes every correction by that factor, so the correction alone reads it as about 100 %. `make -C model test` runs the model against trajectories of its own: the same tables read 0 %, and the pump table doubled or halved reads over 20 % from an acquire start with a 500 ps step and from a track start with a held pump and a 50 ps reference step. A start preset 40 codes above the lock code reads 0 % against its own trajectory and over 20 % when the model ignores the offset.
 
 ## Caveats
 
