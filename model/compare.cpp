@@ -22,8 +22,19 @@ unsigned model_lock_code(const Tables& tables, unsigned band, unsigned kv, unsig
 }
 
 unsigned model_start_code(const Tables& tables, const StepStart& start) {
+    if (start.anchored()) return start.code;
     int code = int(model_lock_code(tables, start.band, start.kv, start.n)) + start.code_offset;
     return unsigned(std::clamp(code, 0, int(dac_top)));
+}
+
+Tables anchored_tables(const Tables& tables, const StepStart& start) {
+    if (!start.anchored()) return tables;
+    double at_lock =
+        ring_frequency(tables, start.band, start.lock_code, tables.vmid_v, start.kv, tables.temperature_c);
+    Tables scaled = tables;
+    for (auto& ring : scaled.ring)
+        for (double& band : ring.band_hz) band *= start.n * tables.f_ref_hz / at_lock;
+    return scaled;
 }
 
 Trajectory compare_trajectory(const Tables& tables, const StepStart& start, unsigned code, std::uint64_t seed,

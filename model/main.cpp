@@ -352,12 +352,26 @@ int compare(const std::string& folder, const std::string& out, const std::string
     double transistor_lock = double(start.code) - start.code_offset;
     double at_code =
         ring_frequency(tables, start.band, transistor_lock, tables.vmid_v, start.kv, tables.temperature_c);
-    unsigned code = model_start_code(tables, start);
     figure("model_table_error_ppm", (at_code / target - 1) * 1e6);
+
+    // Anchor the ring on the transistor run's own lock code instead where the start gives it, and start at the
+    // run's preset. A preset extrapolated from a measured point in a straight line lands off the target by
+    // whatever step the DAC takes on the way, such as its major carry, and the model then starts off the
+    // target by the same step of its own table.
+    Tables own = anchored_tables(tables, start);
+    if (start.anchored()) {
+        double at_lock = ring_frequency(tables, start.band, start.lock_code, tables.vmid_v, start.kv,
+                                        tables.temperature_c);
+        double at_start =
+            ring_frequency(own, start.band, start.code, tables.vmid_v, start.kv, tables.temperature_c);
+        figure("model_anchor_ppm", (target / at_lock - 1) * 1e6);
+        figure("model_start_error_ppm", (at_start / target - 1) * 1e6);
+    }
+    unsigned code = model_start_code(tables, start);
     figure("model_start_code", code);
     figure("model_start_code_shift", double(code) - double(start.code));
 
-    Trajectory model = compare_trajectory(tables, start, code, seed, std::getenv("RECODA_TRACE") != nullptr);
+    Trajectory model = compare_trajectory(own, start, code, seed, std::getenv("RECODA_TRACE") != nullptr);
     std::string path = out + "/model_" + label + ".txt";
     std::ofstream trajectory(path);
     trajectory << "# cycle model_ps transistor_ps\n";

@@ -139,7 +139,11 @@ StepStart read_step_start(const std::string& path) {
         else if (key == "kv") start.kv = code(kv_count - 1);
         else if (key == "n") start.n = code(18);
         else if (key == "gear") start.gear = code(15);
-        else if (key == "step_ps") start.step_ps = value();
+        else if (key == "lock_code") {
+            start.lock_code = value();
+            if (start.lock_code < 0 || start.lock_code > dac_top)
+                throw std::runtime_error(path + ": lock_code outside the DAC");
+        } else if (key == "step_ps") start.step_ps = value();
         else if (key == "ref_step_cycle") start.ref_step_cycle = int(code(1e6));
         else if (key == "ref_step_ps") start.ref_step_ps = value();
         else if (key == "pump_held_cycles") start.pump_held_cycles = code(1e6);

@@ -48,6 +48,7 @@ struct StepStart {
     std::string label;
     unsigned band = 0, code = 0, kv = 0, n = 16, gear = 0;
     int code_offset = 0;
+    double lock_code = -1;
     StartState start = StartState::acquire;
     double step_ps = 0;
     int ref_step_cycle = -1;
@@ -56,14 +57,20 @@ struct StepStart {
     std::vector<double> offsets_ps;
 
     double larger_step_ps() const;
+    bool anchored() const { return lock_code >= 0; }
 };
 StepStart read_step_start(const std::string& path);
 
 // DAC code at which the tables' ring runs nearest N f_ref, fast node at the mid-rail
 unsigned model_lock_code(const Tables& tables, unsigned band, unsigned kv, unsigned n);
 
-// Model's start code: its own lock code moved by the start's DAC preset offset, kept within the DAC
+// Model's start code: the transistor's own code for an anchored start, otherwise the model's lock code moved
+// by the start's DAC preset offset, kept within the DAC
 unsigned model_start_code(const Tables& tables, const StepStart& start);
+
+// Ring tables scaled so that the ring runs at N f_ref at the transistor run's lock code with the fast node at
+// the mid-rail, or the tables themselves for a start without one
+Tables anchored_tables(const Tables& tables, const StepStart& start);
 
 // Model trajectory from the transistor run's start, one offset a cycle from the first reference edge
 struct Trajectory {

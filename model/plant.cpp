@@ -39,7 +39,8 @@ struct Dynamics {
 // Ring law at the present band, kv and temperature, one term a ring table
 struct RingTerm {
     const RingTable* table;
-    double scale, centre, slope, curve;
+    double scale;
+    const FastLaw* law;
 };
 
 }  // namespace
@@ -101,8 +102,8 @@ struct Plant::State {
         terms.clear();
         for (std::size_t i = 0; i < weights.size(); ++i) {
             const RingTable& table = tables.ring[i];
-            auto law = table.fast_law(controls.kv);
-            terms.push_back({&table, weights[i] * table.band_hz[controls.band] * band_scale, law[0], law[1], law[2]});
+            double scale = weights[i] * table.band_hz[controls.band] * band_scale;
+            if (scale != 0) terms.push_back({&table, scale, &table.fast_law(controls.kv)});
         }
     }
 
@@ -113,9 +114,8 @@ struct Plant::State {
         if (!running()) return 0;
         double sum = 0;
         for (const auto& term : terms) {
-            double offset = vfast - term.centre;
             double ratio = 1 + dac_scale * (term.table->dac_ratio(slow) - 1);
-            sum += term.scale * ratio * (1 + term.slope * offset + term.curve * offset * offset);
+            sum += term.scale * ratio * (1 + term.law->deviation(vfast));
         }
         if (!warm) {
             // Skip the start-up factor once it rounds to one, because exp() takes a slow path on underflow

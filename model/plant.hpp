@@ -15,17 +15,31 @@ constexpr unsigned dac_top = 4095;
 constexpr unsigned dac_mid = 2048;
 constexpr unsigned modulus_base = 14;
 
+// Fast-node law f / f(vmid) - 1 as a cubic Hermite through its points
+struct FastLaw {
+    std::vector<double> volts, deviations, slopes;
+
+    double deviation(double vfast) const;
+    double slope(double vfast) const;
+};
+
 // Ring frequency at one temperature, in ratios to the band's rest frequency
 struct RingTable {
     double temperature_c = 0;
     std::array<double, band_count> band_hz{};            // mid DAC code, fast node at the mid-rail
     std::vector<double> dac_codes, dac_ratios;           // f(code) / f(mid code)
     std::vector<unsigned> kv_codes;                      // measured kv codes, ascending
-    std::vector<std::array<double, 3>> fast_v;           // three fast-node points for each kv code
-    std::vector<std::array<double, 3>> fast_ratios;      // f(vfast) / f(vmid) at those points
+    std::vector<std::vector<double>> fast_v;             // three or more rising fast-node points a kv code
+    std::vector<std::vector<double>> fast_ratios;        // f(vfast) / f(vmid) at those points
 
     double dac_ratio(double code) const;
-    std::array<double, 3> fast_law(unsigned kv) const;   // centre, slope and curvature of f / f(vmid)
+    FastLaw measured_law(std::size_t index) const;       // law of the index-th measured kv code
+    FastLaw interpolated_law(unsigned kv) const;
+    const FastLaw& fast_law(unsigned kv) const;          // interpolated law, kept once built
+
+    // Build the laws on first use, because the plant asks for them at every temperature step. The fast-node
+    // points must not change afterwards.
+    mutable std::vector<FastLaw> laws;
     double frequency(unsigned band, double code, double vfast, unsigned kv) const;
     double gain(unsigned band, double code, double vfast, unsigned kv) const;
 };

@@ -163,16 +163,16 @@ void load_ring(const std::string& path, Tables& tables) {
             ring.dac_codes.push_back(whole(path, row[1], dac_top));
             ring.dac_ratios.push_back(number(path, row[2]));
         } else if (tag == "kv") {
-            if (row.size() != 8) refuse(path, "kv row needs a code and three fast-node points with ratios");
+            if (row.size() < 8 || row.size() % 2 != 0)
+                refuse(path, "kv row needs a code and three or more fast-node points with ratios");
             ring.kv_codes.push_back(whole(path, row[1], kv_count - 1));
-            std::array<double, 3> volts{}, ratios{};
-            for (int k = 0; k < 3; ++k) {
-                volts[k] = number(path, row[2 + 2 * k]);
-                ratios[k] = number(path, row[3 + 2 * k]);
+            std::vector<double> volts, ratios;
+            for (std::size_t k = 2; k + 1 < row.size(); k += 2) {
+                volts.push_back(number(path, row[k]));
+                ratios.push_back(number(path, row[k + 1]));
             }
-            if (!(volts[0] < volts[1] && volts[1] < volts[2])) refuse(path, "kv row fast-node points not rising");
-            if (!(ratios[0] < ratios[1] && ratios[1] < ratios[2]))
-                refuse(path, "kv row " + row[1] + ": frequency does not rise with the fast node");
+            check_rising(path, "kv row " + row[1] + " fast-node point", volts);
+            check_rising(path, "kv row " + row[1] + " frequency against the fast node", ratios);
             ring.fast_v.push_back(volts);
             ring.fast_ratios.push_back(ratios);
         } else {
@@ -201,11 +201,17 @@ void load_ring(const std::string& path, Tables& tables) {
     tables.ring = rings;
 }
 
+// First point above at, kept within 1 to size - 1, by a scan because the tables hold a few points
+std::size_t segment(const std::vector<double>& x, double at) {
+    std::size_t upper = 1;
+    while (upper + 1 < x.size() && x[upper] <= at) ++upper;
+    return upper;
+}
+
 // Interpolate a rising table linearly, extending the end segments
 double linear(const std::vector<double>& x, const std::vector<double>& y, double at) {
     if (x.size() == 1) return y[0];
-    std::size_t upper = std::upper_bound(x.begin(), x.end(), at) - x.begin();
-    upper = std::clamp<std::size_t>(upper, 1, x.size() - 1);
+    std::size_t upper = segment(x, at);
     double share = (at - x[upper - 1]) / (x[upper] - x[upper - 1]);
     return y[upper - 1] + share * (y[upper] - y[upper - 1]);
 }
@@ -238,40 +244,116 @@ double PumpTable::net_charge(double vfast) const { return linear(vfast_v, net_ch
 
 double RingTable::dac_ratio(double code) const { return linear(dac_codes, dac_ratios, code); }
 
-// Quadratic through the three fast-node points, in (vfast - vmid)
-std::array<double, 3> RingTable::fast_law(unsigned kv) const {
-    auto fit = [&](std::size_t i) {
-        const auto& v = fast_v[i];
-        const auto& r = fast_ratios[i];
-        double low = (r[1] - r[0]) / (v[1] - v[0]);
-        double high = (r[2] - r[1]) / (v[2] - v[1]);
-        double curve = (high - low) / (v[2] - v[0]);
-        double slope = low + curve * (v[1] - v[0]);
-        return std::array<double, 3>{v[1], slope, curve};
-    };
+// Hermite segment and its derivative, with the parabola through the end points beyond them
+double FastLaw::deviation(double vfast) const {
+    std::size_t last = volts.size() - 1;
+    if (vfast <= volts[0] || vfast >= volts[last]) {
+        std::size_t end = vfast <= volts[0] ? 0 : last;
+        double offset = vfast - volts[end];
+        std::size_t inner = end == 0 ? 1 : last - 1;
+        double width = volts[inner] - volts[end];
+        double curve = ((deviations[inner] - deviations[end]) / width - slopes[end]) / width;
+        return deviations[end] + slopes[end] * offset + curve * offset * offset;
+    }
+    std::size_t upper = segment(volts, vfast);
+    std::size_t lower = upper - 1;
+    double width = volts[upper] - volts[lower];
+    double t = (vfast - volts[lower]) / width;
+    double t2 = t * t, t3 = t2 * t;
+    return (2 * t3 - 3 * t2 + 1) * deviations[lower] + (t3 - 2 * t2 + t) * width * slopes[lower] +
+           (-2 * t3 + 3 * t2) * deviations[upper] + (t3 - t2) * width * slopes[upper];
+}
 
-    // Interpolate the slope geometrically between measured codes, as the kv units are scaled
+double FastLaw::slope(double vfast) const {
+    std::size_t last = volts.size() - 1;
+    if (vfast <= volts[0] || vfast >= volts[last]) {
+        std::size_t end = vfast <= volts[0] ? 0 : last;
+        std::size_t inner = end == 0 ? 1 : last - 1;
+        double width = volts[inner] - volts[end];
+        double curve = ((deviations[inner] - deviations[end]) / width - slopes[end]) / width;
+        return slopes[end] + 2 * curve * (vfast - volts[end]);
+    }
+    std::size_t upper = segment(volts, vfast);
+    std::size_t lower = upper - 1;
+    double width = volts[upper] - volts[lower];
+    double t = (vfast - volts[lower]) / width;
+    double t2 = t * t;
+    return ((6 * t2 - 6 * t) * deviations[lower] + (3 * t2 - 4 * t + 1) * width * slopes[lower] +
+            (-6 * t2 + 6 * t) * deviations[upper] + (3 * t2 - 2 * t) * width * slopes[upper]) /
+           width;
+}
+
+// Measured points with the slope of the parabola through each point and its neighbours
+// The slopes are limited so that the curve cannot turn over between points. Three points then give exactly
+// the parabola through them.
+FastLaw RingTable::measured_law(std::size_t index) const {
+    const auto& v = fast_v[index];
+    const auto& r = fast_ratios[index];
+    std::size_t count = v.size();
+    FastLaw law;
+    law.volts = v;
+    for (double ratio : r) law.deviations.push_back(ratio - 1);
+    std::vector<double> width(count - 1), chord(count - 1);
+    for (std::size_t i = 0; i + 1 < count; ++i) {
+        width[i] = v[i + 1] - v[i];
+        chord[i] = (r[i + 1] - r[i]) / width[i];
+    }
+    law.slopes.resize(count);
+    for (std::size_t i = 0; i < count; ++i) {
+        double slope;
+        if (i == 0)
+            slope = ((2 * width[0] + width[1]) * chord[0] - width[0] * chord[1]) / (width[0] + width[1]);
+        else if (i == count - 1)
+            slope = ((2 * width[i - 1] + width[i - 2]) * chord[i - 1] - width[i - 1] * chord[i - 2]) /
+                    (width[i - 1] + width[i - 2]);
+        else
+            slope = (width[i] * chord[i - 1] + width[i - 1] * chord[i]) / (width[i - 1] + width[i]);
+        double limit = 3 * std::min(i > 0 ? chord[i - 1] : chord[i], i + 1 < count ? chord[i] : chord[i - 1]);
+        law.slopes[i] = std::clamp(slope, 0.0, limit);
+    }
+    return law;
+}
+
+// Interpolate the deviation geometrically between measured codes at the lower code's points, as the kv units
+// are scaled
+FastLaw RingTable::interpolated_law(unsigned kv) const {
+    if (kv_codes.size() == 1) return measured_law(0);
     std::size_t upper = std::upper_bound(kv_codes.begin(), kv_codes.end(), kv) - kv_codes.begin();
-    if (kv_codes.size() == 1) return fit(0);
     upper = std::clamp<std::size_t>(upper, 1, kv_codes.size() - 1);
-    auto below = fit(upper - 1), above = fit(upper);
     double share = (double(kv) - kv_codes[upper - 1]) / (double(kv_codes[upper]) - kv_codes[upper - 1]);
-    double slope = below[1] * std::pow(above[1] / below[1], share);
-    double bend = below[2] / below[1] + share * (above[2] / above[1] - below[2] / below[1]);
-    double centre = below[0] + share * (above[0] - below[0]);
-    return {centre, slope, bend * slope};
+    FastLaw below = measured_law(upper - 1), above = measured_law(upper);
+    if (share == 0) return below;
+    if (share == 1) return above;
+    FastLaw law = below;
+    for (std::size_t i = 0; i < law.volts.size(); ++i) {
+        double v = law.volts[i];
+        double low = below.deviations[i], high = above.deviation(v);
+        double low_slope = below.slopes[i], high_slope = above.slope(v);
+        if (low * high > 0) {
+            double blend = std::copysign(std::pow(std::abs(low), 1 - share) * std::pow(std::abs(high), share), low);
+            law.deviations[i] = blend;
+            law.slopes[i] = blend * ((1 - share) * low_slope / low + share * high_slope / high);
+        } else {
+            // The deviation goes through zero here, so the blend takes the slopes' own geometric mean
+            law.deviations[i] = (1 - share) * low + share * high;
+            law.slopes[i] = std::pow(low_slope, 1 - share) * std::pow(high_slope, share);
+        }
+    }
+    return law;
+}
+
+const FastLaw& RingTable::fast_law(unsigned kv) const {
+    if (laws.empty())
+        for (unsigned code = 0; code < kv_count; ++code) laws.push_back(interpolated_law(code));
+    return laws.at(kv);
 }
 
 double RingTable::frequency(unsigned band, double code, double vfast, unsigned kv) const {
-    auto law = fast_law(kv);
-    double offset = vfast - law[0];
-    return band_hz[band] * dac_ratio(code) * (1 + law[1] * offset + law[2] * offset * offset);
+    return band_hz[band] * dac_ratio(code) * (1 + fast_law(kv).deviation(vfast));
 }
 
 double RingTable::gain(unsigned band, double code, double vfast, unsigned kv) const {
-    auto law = fast_law(kv);
-    double offset = vfast - law[0];
-    return band_hz[band] * dac_ratio(code) * (law[1] + 2 * law[2] * offset);
+    return band_hz[band] * dac_ratio(code) * fast_law(kv).slope(vfast);
 }
 
 // Lagrange weights of the ring tables at a temperature

@@ -187,6 +187,10 @@ void test_step_start(const std::string& folder) {
     std::ofstream(path) << "band = 12\ncode = 2060\ncode_offset = -40\nkv = 7\nn = 16\ngear = 2\nstep_ps = 500\n"
                            "offsets_ps = 500 320.5 -12 4\n";
     check(read_step_start(path).code_offset == -40, "negative code_offset read");
+    check(!read_step_start(path).anchored(), "no lock_code reads as unanchored");
+    std::ofstream(path) << "band = 12\ncode = 2060\nlock_code = 2058.44\nkv = 7\nn = 16\ngear = 2\nstep_ps = 500\n"
+                           "offsets_ps = 500 320.5 -12 4\n";
+    check(read_step_start(path).anchored() && read_step_start(path).lock_code == 2058.44, "lock_code read");
 
     std::ofstream(path) << "label = check\nband = 12\ncode = 2100\nkv = 7\nn = 16\ngear = 8\nstart = track\n"
                            "step_ps = -18.5\nref_step_cycle = 7\nref_step_ps = -50\npump_held_cycles = 3\n"
@@ -214,6 +218,7 @@ void test_step_start(const std::string& folder) {
     garbled(base + "step_ps = 400\noffsets_ps = 500 300\n", "key given twice refused");
     garbled(base + "code_offset = 2.5\noffsets_ps = 500 300\n", "fractional code_offset refused");
     garbled(base + "code_offset = 5000\noffsets_ps = 500 300\n", "code_offset beyond the DAC refused");
+    garbled(base + "lock_code = -1\noffsets_ps = 500 300\n", "lock_code outside the DAC refused");
     refused([&] { read_step_start(folder + "/none.txt"); }, "missing file refused");
 }
 
@@ -296,6 +301,30 @@ void test_comparison() {
     std::printf("  preset 40 codes away: %.3g %% from the moved start, %.1f %% from the lock code\n", own, unmoved);
     check(own < 1, "preset start against its own trajectory reads near zero");
     check(unmoved > 20, "preset start run from the lock code reads over 20 %");
+    // Anchor on a fractional lock code: a ring 0.3 % fast started one code above its own lock
+    Tables fast = tables;
+    for (auto& ring : fast.ring)
+        for (double& band : ring.band_hz) band *= 1.003;
+    double target = settling.n * fast.f_ref_hz;
+    double below = 0, above = dac_top;
+    for (int step = 0; step < 60; ++step) {
+        double middle = 0.5 * (below + above);
+        bool over = ring_frequency(fast, settling.band, middle, fast.vmid_v, settling.kv, fast.temperature_c) > target;
+        (over ? above : below) = middle;
+    }
+    StepStart anchored = settling;
+    anchored.code = model_lock_code(fast, settling.band, settling.kv, settling.n) + 1;
+    anchored.offsets_ps.assign(120, 0.0);
+    anchored.offsets_ps = compare_trajectory(fast, anchored, anchored.code, 7).offsets_ps;
+    anchored.lock_code = 0.5 * (below + above);
+    check(model_start_code(tables, anchored) == anchored.code, "anchored start at the run's own code");
+    Tables scaled = anchored_tables(tables, anchored);
+    near(ring_frequency(scaled, settling.band, anchored.lock_code, scaled.vmid_v, settling.kv, scaled.temperature_c),
+         target, 1e-3, "anchored ring at N f_ref at the lock code");
+    double matched = compare_error(scaled, anchored, anchored.code);
+    std::printf("  ring 0.3 %% fast, started one code above its lock: %.3g %% anchored on its lock code\n", matched);
+    check(matched < 1, "anchored start against a faster ring's trajectory reads near zero");
+
     StepStart low = preset, high = preset;
     low.code_offset = -int(dac_top);
     high.code_offset = int(dac_top);
@@ -307,6 +336,10 @@ void test_tables(const std::string& base) {
     std::printf("test: tables\n");
     Tables tables = load_tables(write_tables(base + "/good"));
     check(tables.ring.size() == 2 && tables.pump.vfast_v.size() == 2, "good tables load");
+    std::string five = write_tables(base + "/five", [](auto&, auto&, auto& r) {
+        r = replace(r, "kv 0 0.75 0.85 0.9 1 1.05 1.15", "kv 0 0.75 0.85 0.86 0.95 0.9 1 0.94 1.05 1.05 1.15");
+    });
+    check(load_tables(five).ring[0].fast_v[0].size() == 5, "five-point kv row loads");
 
     // Ring law: known answers at the table points and halfway between the temperatures
     near(tables.ring[0].frequency(3, dac_mid, 0.9, 0), 1.1 * 660e6, 1, "band at mid code and mid-rail");
@@ -334,6 +367,7 @@ void test_tables(const std::string& base) {
         {"DAC codes short of the top refused",
          [](auto&, auto&, auto& r) { r = replace(r, "dac 4095 1.2", "dac 4000 1.2"); }},
         {"kv law falling refused", [](auto&, auto&, auto& r) { r = replace(r, "1.05 1.15", "1.05 0.95"); }},
+        {"kv point without its ratio refused", [](auto&, auto&, auto& r) { r = replace(r, "1.05 1.15", "1.05"); }},
         {"word in a number refused", [](auto& b, auto&, auto&) { b = replace(b, "r_ohm = 1500", "r_ohm = 15OO"); }},
         {"missing key refused", [](auto& b, auto&, auto&) { b = replace(b, "c2_f = 1e-12\n", ""); }},
         {"value out of range refused", [](auto& b, auto&, auto&) { b = replace(b, "vmid_v = 0.9", "vmid_v = 9"); }},
@@ -345,6 +379,47 @@ void test_tables(const std::string& base) {
     for (const auto& edit : edits)
         refused([&] { load_tables(write_tables(base + "/bad" + std::to_string(index++), edit.edit)); }, edit.what);
     refused([&] { load_tables(base + "/absent"); }, "missing folder refused");
+}
+
+// Fast-node law through five points of a saturating curve, and between kv codes
+void test_fast_law() {
+    std::printf("test: fast-node law\n");
+    auto curve = [](double vfast, double scale) { return 1 + scale * 0.4 * std::tanh((vfast - 0.9) / 0.2); };
+    RingTable table;
+    table.kv_codes = {0, 15};
+    for (double scale : {1.0, 4.0}) {
+        std::vector<double> volts = {0.75, 0.86, 0.9, 0.94, 1.05}, ratios;
+        for (double v : volts) ratios.push_back(curve(v, scale));
+        table.fast_v.push_back(volts);
+        table.fast_ratios.push_back(ratios);
+    }
+    const FastLaw& low = table.fast_law(0);
+    bool through = true;
+    for (std::size_t i = 0; i < low.volts.size(); ++i)
+        through = through && std::abs(low.deviation(low.volts[i]) + 1 - table.fast_ratios[0][i]) < 1e-12;
+    check(through, "law goes through every measured point");
+    bool rising = true;
+    for (double v = 0.75; v < 1.05; v += 0.001) rising = rising && low.deviation(v + 0.001) > low.deviation(v);
+    check(rising, "law rises between the points");
+    near(low.slope(0.9), (curve(0.94, 1) - curve(0.86, 1)) / 0.08, 1e-9, "slope at rest from the inner points");
+    near(low.slope(0.9), 2.0, 0.04, "slope at rest within 2 % of the curve's own");
+
+    // Three points give the parabola through them
+    RingTable three;
+    three.kv_codes = {0};
+    three.fast_v = {{0.75, 0.9, 1.05}};
+    three.fast_ratios = {{curve(0.75, 1), 1.0, curve(1.05, 1)}};
+    const FastLaw& parabola = three.fast_law(0);
+    near(parabola.slope(0.9), (curve(1.05, 1) - curve(0.75, 1)) / 0.3, 1e-9, "three points: slope of the chord");
+    near(parabola.deviation(0.8), parabola.slope(0.9) * -0.1, 1e-9, "three points: parabola between them");
+    std::printf("  rest slope %.3f /V from five points, %.3f /V from three, 2.000 /V on the curve\n",
+                low.slope(0.9), parabola.slope(0.9));
+
+    // Deviations scaled by 4 from code 0 to 15 scale by 4^(7/15) at code 7
+    double factor = std::pow(4.0, 7.0 / 15.0);
+    const FastLaw& middle = table.fast_law(7);
+    near(middle.deviation(0.8), factor * low.deviation(0.8), 1e-6, "code between: deviation scaled geometrically");
+    near(middle.slope(0.9), factor * low.slope(0.9), 1e-6, "code between: slope at rest scaled geometrically");
 }
 
 // Plant known answers with the pump off: phase error per cycle and the sampler's sign
@@ -401,6 +476,7 @@ int main() {
         test_step_start(base);
         test_tables(base);
         test_plant(base);
+        test_fast_law();
         test_comparison();
     } catch (const std::exception& error) {
         std::printf("FAIL: unexpected error: %s\n", error.what());

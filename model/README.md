@@ -9,14 +9,16 @@ Every number comes from block runs at the corner. `benches/characterize.py` writ
 | `corner.txt` | the corner's name |
 | `blocks.txt` | mid-rail, filter R and C2, slow pole, PFD delay and reset pulse, sampler offset and delay, window threshold and delay, divider delay, `fb` high time at N = 14 to 18, start-up settling time |
 | `pump.txt` | Up and Down currents and the net charge a cycle at zero offset, against `vfast` from 0.75 to 1.05 V |
-| `ring.txt` | at -40, 27 and 125 °C: every band at mid code, the DAC transfer as ratios to mid code, and three fast-node points for `kv` codes 0, 7 and 15 (0 and 15 away from the corner's own temperature) |
+| `ring.txt` | at -40, 27 and 125 °C: every band at mid code, the DAC transfer as ratios to mid code, and the fast-node law for `kv` codes 0, 7 and 15 as ratios at `vfast` = `vmid` ± 0.15 V, ± 0.04 V and at rest (± 0.15 V and rest away from the corner's own temperature) |
 | `drift.txt` | the ring's relative frequency change against time after the bias filters open |
 
 The ring runs are the costly part of the bench, so each one measures only what the tables hold. The DAC's current and output level come from operating points of the DAC with the ring on `islow`, and the ring's transient runs then take `islow` from a current source at that level with the DAC's measured output resistance beside it. This removes the DAC's 535 devices from every ring time step and halves the run time. The operating point is taken with the ring enabled and the ring is parked for 1 ns before it starts, because a ring parked through the operating point leaves the bias unloaded, and the bias then took over 100 ns to settle. The bands come from band 0 and each band bit alone, whose periods nearly add. Band 31 sets a pairwise term for what the sum misses, and band 21 is measured as a check that fails the bench above 0.5 %. Away from the corner's own temperature only bands 0, 16 and 31 run. Every other band keeps the share of the bank's period span from band 0 to band 31 that it has at the own temperature, and band 16 is the check there, with the same 0.5 % bound. The DAC runs only at codes 0, 2048 and 4095 and keeps the own temperature's shape in between, and the fast-node law is measured at `kv` codes 0 and 15.
 
 Every transient and operating-point deck runs with KLU and saves only the vectors that it reads. The filter's AC run and the `.noise` decks keep the default solver, because KLU gives wrong noise spectra. The ring runs take 20 ps steps, 50 a cycle at 1 GHz, and the charge-kick run takes 200 steps a cycle, because at 100 the mean of the impulse sensitivity, which sets how much flicker noise reaches the phase, came out 44 % lower.
 
-The ring law is separable. A band's rest frequency is multiplied by the DAC ratio and by a quadratic in `vfast` about the mid-rail, whose slope is interpolated geometrically between the measured `kv` codes. Temperature is interpolated through the three tables.
+The ring law is separable. A band's rest frequency is multiplied by the DAC ratio and by the fast-node law, a cubic Hermite through the measured points whose slope at each point is that of the parabola through the point and its neighbours. Three points therefore give the parabola through them. Between the measured `kv` codes the law's departure from 1 is interpolated geometrically at each point. Temperature is interpolated through the three tables.
+
+The points at ± 0.04 V are there because the pair's gain falls towards the ends of the swing. At ff, a parabola through ± 0.15 V alone gave the ring 1537 MHz/V at `kv` code 6, against 1795 MHz/V from the lock bench's small steps about the rest point, and the model then corrected a 500 ps step 14 % more slowly than the transistor loop.
 
 ## Building and testing
 
@@ -70,9 +72,10 @@ once for each file. A file holds `key = value` lines, in any order:
 | `step_ps` | offset of `fb` at the first reference edge, positive when `fb` is late |
 | `ref_step_cycle`, `ref_step_ps` | optional pair: the reference cycle, counted from the first reference edge as 0, at which the reference's own phase is stepped, and by how much, positive when the reference moves later |
 | `pump_held_cycles` | optional: reference cycles at the start with the pump held, 0 when absent |
+| `lock_code` | optional: the run's mean DAC code over its held lock, fractional |
 | `offsets_ps` | the transistor run's `fb` minus `ref` offset at each reference cycle from the first, space separated |
 
-The model starts at the same band, `kv`, gear and start state, at the DAC code where its own ring table gives N·f_ref moved by `code_offset`, with the fast node at the mid-rail, the slow node settled and the PFD idle. The offset at the first reference edge is `step_ps`. While the pump is held, the sampler's decisions alternate and the window does not flag, as in the lock bench's harness, so the accumulator stays at its preset. It prints:
+The model starts at the same band, `kv`, gear and start state, at the DAC code where its own ring table gives N·f_ref moved by `code_offset`, with the fast node at the mid-rail, the slow node settled and the PFD idle. The offset at the first reference edge is `step_ps`. With `lock_code`, the model's ring is instead scaled so that it runs at N·f_ref at that code, and the model starts at `code` itself, so it starts off the target by the same share of its own DAC step as the transistor run. This matters where the preset was extrapolated in a straight line from a measured code, because the DAC's steps on the way, such as its major carry, then leave the transistor ring off the target. The settling run at ff in the clean-clone run of 60898ca is such a case: its preset 2048 lies across the major carry from the measured code 2037, the loop locked at a mean code of 2047.44, and the model's table then puts the ring 275 ppm above the target at the start. While the pump is held, the sampler's decisions alternate and the window does not flag, as in the lock bench's harness, so the accumulator stays at its preset. It prints:
 
 | Figure | Meaning |
 |---|---|
@@ -81,6 +84,7 @@ The model starts at the same band, `kv`, gear and start state, at the DAC code w
 | `compare_error_pct` | the worse of the two |
 | `model_table_error_ppm` | the model's ring table at the transistor run's DAC code less `code_offset` against N·f_ref |
 | `model_start_code`, `model_start_code_shift` | the model's start code and its distance from the transistor's |
+| `model_anchor_ppm`, `model_start_error_ppm` | with `lock_code` only: the scale put on the model's ring, and its frequency at the start code against N·f_ref |
 
 A loop gain off by a factor of 2 changes every correction by that factor, so the correction alone reads it as about 100 %. `make -C model test` runs the model against trajectories of its own: the same tables read 0 %, and the pump table doubled or halved reads over 20 % from an acquire start with a 500 ps step and from a track start with a held pump and a 50 ps reference step. A start preset 40 codes above the lock code reads 0 % against its own trajectory and over 20 % when the model ignores the offset.
 
