@@ -18,7 +18,10 @@ constexpr unsigned modulus_base = 14;
 // Fast-node law f / f(vmid) - 1 as a cubic Hermite through its points
 struct FastLaw {
     std::vector<double> volts, deviations, slopes;
+    std::vector<std::array<double, 4>> pieces;           // cubic coefficients, built from the points
 
+    void build();
+    std::size_t piece(double vfast, double& offset) const;
     double deviation(double vfast) const;
     double slope(double vfast) const;
 };

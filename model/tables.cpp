@@ -244,43 +244,44 @@ double PumpTable::net_charge(double vfast) const { return linear(vfast_v, net_ch
 
 double RingTable::dac_ratio(double code) const { return linear(dac_codes, dac_ratios, code); }
 
-// Hermite segment and its derivative, with the parabola through the end points beyond them
-double FastLaw::deviation(double vfast) const {
+// Cubic of each segment in the offset from its lower point, with the parabola through the end points beyond them
+void FastLaw::build() {
     std::size_t last = volts.size() - 1;
-    if (vfast <= volts[0] || vfast >= volts[last]) {
-        std::size_t end = vfast <= volts[0] ? 0 : last;
-        double offset = vfast - volts[end];
-        std::size_t inner = end == 0 ? 1 : last - 1;
+    pieces.clear();
+    auto outer = [&](std::size_t end, std::size_t inner) {
         double width = volts[inner] - volts[end];
         double curve = ((deviations[inner] - deviations[end]) / width - slopes[end]) / width;
-        return deviations[end] + slopes[end] * offset + curve * offset * offset;
+        return std::array<double, 4>{deviations[end], slopes[end], curve, 0.0};
+    };
+    pieces.push_back(outer(0, 1));
+    for (std::size_t i = 0; i < last; ++i) {
+        double width = volts[i + 1] - volts[i];
+        double chord = (deviations[i + 1] - deviations[i]) / width;
+        pieces.push_back({deviations[i], slopes[i], (3 * chord - 2 * slopes[i] - slopes[i + 1]) / width,
+                          (slopes[i] + slopes[i + 1] - 2 * chord) / (width * width)});
     }
-    std::size_t upper = segment(volts, vfast);
-    std::size_t lower = upper - 1;
-    double width = volts[upper] - volts[lower];
-    double t = (vfast - volts[lower]) / width;
-    double t2 = t * t, t3 = t2 * t;
-    return (2 * t3 - 3 * t2 + 1) * deviations[lower] + (t3 - 2 * t2 + t) * width * slopes[lower] +
-           (-2 * t3 + 3 * t2) * deviations[upper] + (t3 - t2) * width * slopes[upper];
+    pieces.push_back(outer(last, last - 1));
+}
+
+// Piece below the first point, then one a segment, then one above the last point
+std::size_t FastLaw::piece(double vfast, double& offset) const {
+    std::size_t index = 0;
+    while (index < volts.size() && vfast > volts[index]) ++index;
+    std::size_t anchor = index == 0 ? 0 : index - 1;
+    offset = vfast - volts[anchor];
+    return index;
+}
+
+double FastLaw::deviation(double vfast) const {
+    double u;
+    const auto& c = pieces[piece(vfast, u)];
+    return c[0] + u * (c[1] + u * (c[2] + u * c[3]));
 }
 
 double FastLaw::slope(double vfast) const {
-    std::size_t last = volts.size() - 1;
-    if (vfast <= volts[0] || vfast >= volts[last]) {
-        std::size_t end = vfast <= volts[0] ? 0 : last;
-        std::size_t inner = end == 0 ? 1 : last - 1;
-        double width = volts[inner] - volts[end];
-        double curve = ((deviations[inner] - deviations[end]) / width - slopes[end]) / width;
-        return slopes[end] + 2 * curve * (vfast - volts[end]);
-    }
-    std::size_t upper = segment(volts, vfast);
-    std::size_t lower = upper - 1;
-    double width = volts[upper] - volts[lower];
-    double t = (vfast - volts[lower]) / width;
-    double t2 = t * t;
-    return ((6 * t2 - 6 * t) * deviations[lower] + (3 * t2 - 4 * t + 1) * width * slopes[lower] +
-            (-6 * t2 + 6 * t) * deviations[upper] + (3 * t2 - 2 * t) * width * slopes[upper]) /
-           width;
+    double u;
+    const auto& c = pieces[piece(vfast, u)];
+    return c[1] + u * (2 * c[2] + 3 * u * c[3]);
 }
 
 // Measured points with the slope of the parabola through each point and its neighbours
@@ -311,6 +312,7 @@ FastLaw RingTable::measured_law(std::size_t index) const {
         double limit = 3 * std::min(i > 0 ? chord[i - 1] : chord[i], i + 1 < count ? chord[i] : chord[i - 1]);
         law.slopes[i] = std::clamp(slope, 0.0, limit);
     }
+    law.build();
     return law;
 }
 
@@ -339,6 +341,7 @@ FastLaw RingTable::interpolated_law(unsigned kv) const {
             law.slopes[i] = std::pow(low_slope, 1 - share) * std::pow(high_slope, share);
         }
     }
+    law.build();
     return law;
 }
 
