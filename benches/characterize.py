@@ -21,11 +21,13 @@ TEMPERATURES = (-40.0, 27.0, 125.0)
 MID_CODE = 2048
 TOP_CODE = 4095
 BAND_KV = 8
+KV_TARGET_HZ = 16 * F_REF
 KV_CODES = (0, 7, 15)
-END_KV_CODES = (0, 15)
+END_KV_CODE = 7
 FAST_SWING = 0.15
-DAC_TRANSFER_CODES = (0, 512, 1024, 2047, 2048, 3072, 3584, 4095)
-PUMP_POINTS = (0.75, 0.825, 0.9, 0.975, 1.05)
+FAST_NEAR = 0.04
+DAC_TRANSFER_CODES = (0, 1024, 2047, 2048, 3072, 3584, 4095)
+PUMP_POINTS = (0.75, 0.9, 1.05)
 DIVIDER_CLOCK_HZ = 1.0e9
 DRIFT_TIMES = (0.0, 0.1e-6, 0.2e-6, 0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6, 16e-6, 32e-6, 60e-6)
 BENCH_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4",
@@ -43,7 +45,7 @@ PARK_NS = (0.2, 1.2)
 # -40 C), because a shorter window can catch a single edge
 RING_SETTLE_NS, SETTLE_COUNT_NS = 12.0, 6.0
 BAND_SETTLE_NS, BAND_COUNT_NS = 2.5, 5.0
-FAST_SETTLE_NS, KV_SETTLE_NS = 7.0, 3.0
+FAST_SETTLE_NS, NEAR_SETTLE_NS, KV_SETTLE_NS = 7.0, 5.0, 3.0
 LOW_COUNT_NS, HIGH_COUNT_NS = 10.0, 5.0
 POLE_WATCH_NS = 24.0
 SETTLED = 0.003
@@ -133,6 +135,7 @@ class Decks:
         (self.folder / f"{name}.log").write_text(text)
         seconds = (after.children_user - before.children_user) + (after.children_system - before.children_system)
         self.cpu[name] = seconds + time.process_time() - started
+        log(f"{name}: {self.cpu[name]:.1f} s CPU")
         # A sweep of operating points may print errors from abandoned convergence steps, so its caller checks
         # that every point gave a value instead
         pattern = r"^Error|simulation interrupted|aborted|Timestep too small" if strict else \
@@ -336,6 +339,69 @@ def counted(edges, window, temperature):
     return (inside.size - 1) / (inside[-1] - inside[0])
 
 
+def schedule_run(decks, name, title, temperature, vmid, schedule, slow, after=()):
+    """One ring transient through the schedule's windows, then any further control lines. Returns the frequency
+    and the mean fast-node level of each window."""
+    levels = {}
+    levels.update(stepping_bits("band", 5, schedule.steps("band")))
+    levels.update(stepping_bits("kv", 4, schedule.steps("kv")))
+    body = ring_body(decks, title, temperature, levels, schedule.offset_source(vmid), slow)
+    step = f"{RING_STEP_PS}p"
+    lines = [f"tran {step} {schedule.time * 1e9:.3f}n 0 {step}", f"wrdata {name}.txt v(clk) v(vfast)"]
+    decks.run(name, body, "\n".join(lines + list(after)), save=["v(clk)", "v(vfast)"])
+
+    # Count each window
+    edges, data = ring_edges(decks, name, ("clk", "vfast"))
+    t_fast, v_fast = data["vfast"]
+    frequencies, fast_levels = {}, {}
+    for window in schedule.windows:
+        frequencies[window["label"]] = counted(edges, window, temperature)
+        inside = (t_fast >= window["count_from"]) & (t_fast <= window["end"])
+        fast_levels[window["label"]] = float(np.mean(v_fast[inside]))
+    return frequencies, fast_levels
+
+
+def own_bands(frequencies, temperature):
+    """Every band at the own temperature from band 0 and the single bits, checked on a band of three bits."""
+    periods = {band: 1.0 / frequencies[f"band {band}"] for band in BAND_WINDOWS}
+    summed = periods[0] + sum(periods[1 << bit] - periods[0] for bit in range(5))
+    bands, _ = superposed_bands(periods, CHECK_BAND)
+    error = bands[CHECK_BAND] / frequencies[f"band {CHECK_BAND}"] - 1
+    bands[CHECK_BAND] = frequencies[f"band {CHECK_BAND}"]
+    log(f"{temperature:g} C: bands {bands[0] / 1e6:.1f} to {bands[-1] / 1e6:.1f} MHz at code {MID_CODE}, "
+        f"band {MID_BAND} {frequencies[f'band {MID_BAND}'] / 1e6:.2f} MHz, band 31 "
+        f"{(summed / periods[31] - 1) * 100:+.3f} % from the plain sum of its bits, band {CHECK_BAND} built "
+        f"{error * 100:+.3f} % from its own run")
+    check_superposed(error, temperature)
+    return bands
+
+
+def check_superposed(error, temperature):
+    if abs(error) > SUPERPOSED:
+        raise SystemExit(f"characterize: band {CHECK_BAND} built from its bits misses its own run by "
+                         f"{error * 100:+.2f} % at {temperature:g} C, so the bands cannot be built from the bits")
+
+
+def scaled_fast_rows(own_rows, volts, ratios):
+    """Fast-node rows at another temperature from kv code 7 alone. Each code keeps the own temperature's ratio of
+    its departure from the rest frequency to that of code 7 at each end of the swing. At tt the ratio of the
+    chords of codes 15 and 0 moved by 1.5 % between 27 and 125 C."""
+    reference = {kv: (own_volts, own_ratios) for kv, own_volts, own_ratios in own_rows}[END_KV_CODE]
+    rows = []
+    for kv, _, own_ratios in own_rows:
+        ends = [1 + (own_ratios[k] - 1) * (ratios[j] - 1) / (reference[1][k] - 1) for j, k in ((0, 0), (-1, -1))]
+        rows.append((kv, list(volts), [ends[0], 1.0, ends[1]]))
+    return rows
+
+
+def fast_offsets(own):
+    """Fast-node offsets of the kv windows, rising. The points near the rest point give its slope, which a
+    parabola through the full swing alone put 14 % low at ff, and they are taken at the own temperature only."""
+    if own:
+        return (-FAST_SWING, -FAST_NEAR, FAST_NEAR, FAST_SWING)
+    return (-FAST_SWING, FAST_SWING)
+
+
 # One ring deck a temperature: bands, fast node and kv, then the DAC's end codes and at the corner's own
 # temperature the slow pole
 def ring_tables(decks, temperature, vmid, own, shape=None):
@@ -344,35 +410,47 @@ def ring_tables(decks, temperature, vmid, own, shape=None):
     tag = f"{temperature:+.0f}".replace("+", "p").replace("-", "m")
     name = f"ring_{tag}"
     currents, resistance = dac_transfer(decks, temperature, vmid, shape)
-    kv_codes = KV_CODES if own else END_KV_CODES
+    kv_codes = KV_CODES if own else (END_KV_CODE,)
 
     def norton(code):
         level, volts = currents[code]
         return level - volts / resistance
 
-    # Lay out the windows of the main run: the settle window also counts band 16, as the end-code runs do
-    schedule = Schedule()
-    schedule.add("settle", RING_SETTLE_NS, MID_BAND, BAND_KV, 0.0, RING_SETTLE_NS - SETTLE_COUNT_NS)
+    # Lay out the band windows after a settle window, which also counts band 16 at mid code as the end-code runs do
+    slow = (norton(MID_CODE), resistance)
+    band_schedule = Schedule()
+    band_schedule.add("settle", RING_SETTLE_NS, MID_BAND, BAND_KV, 0.0, RING_SETTLE_NS - SETTLE_COUNT_NS)
     windows = [band for band in (BAND_WINDOWS if own else END_BANDS) if band != MID_BAND]
     for band in windows + [MID_BAND]:
-        schedule.add(f"band {band}", BAND_SETTLE_NS + BAND_COUNT_NS, band, BAND_KV, 0.0, BAND_SETTLE_NS)
+        band_schedule.add(f"band {band}", BAND_SETTLE_NS + BAND_COUNT_NS, band, BAND_KV, 0.0, BAND_SETTLE_NS)
+
+    # Run the bands on their own at the corner's own temperature, so that the kv windows can run at the band
+    # nearest the target. The ring's relative Kv falls as the band rises, by 3 % from band 16 to band 22 at tt.
+    if own:
+        frequencies, fast_levels = schedule_run(decks, f"bands_{tag}", f"recoda ring bands at {temperature:g} C",
+                                                temperature, vmid, band_schedule, slow)
+        bands = own_bands(frequencies, temperature)
+        kv_band = min(range(len(bands)), key=lambda band: abs(bands[band] - KV_TARGET_HZ))
+        schedule = Schedule()
+        schedule.add("settle", RING_SETTLE_NS, MID_BAND, BAND_KV, 0.0, RING_SETTLE_NS - SETTLE_COUNT_NS)
+    else:
+        frequencies, fast_levels = {}, {}
+        kv_band = shape[4]
+        schedule = band_schedule
+
     # Alternate the order of the fast-node points, so that a new kv code starts where the last one ended
+    schedule.add("kv rest", BAND_SETTLE_NS + BAND_COUNT_NS, kv_band, BAND_KV, 0.0, BAND_SETTLE_NS)
     for index, kv in enumerate(kv_codes):
-        for offset in (-FAST_SWING, FAST_SWING)[::1 - 2 * (index % 2)]:
-            settle = KV_SETTLE_NS if offset == schedule.windows[-1]["offset"] else FAST_SETTLE_NS
+        for offset in fast_offsets(own)[::1 - 2 * (index % 2)]:
+            step = abs(offset - schedule.windows[-1]["offset"])
+            settle = KV_SETTLE_NS if step == 0 else NEAR_SETTLE_NS if step < FAST_SWING else FAST_SETTLE_NS
             # The low point counts longer, because the ring runs near 300 MHz there at high kv codes when slow
             # and cold
-            count = LOW_COUNT_NS if offset < 0 else HIGH_COUNT_NS
-            schedule.add(f"kv {kv} {offset:+.2f}", settle + count, MID_BAND, kv, offset, settle)
-    stop = schedule.time
-    levels = {}
-    levels.update(stepping_bits("band", 5, schedule.steps("band")))
-    levels.update(stepping_bits("kv", 4, schedule.steps("kv")))
-    body = ring_body(decks, f"recoda ring at {temperature:g} C", temperature, levels, schedule.offset_source(vmid),
-                     (norton(MID_CODE), resistance))
+            count = LOW_COUNT_NS if offset == -FAST_SWING else HIGH_COUNT_NS
+            schedule.add(f"kv {kv} {offset:+.2f}", settle + count, kv_band, kv, offset, settle)
 
     # Hold every stepping control at the settle window's level for the end-code runs
-    held = []
+    held = ["destroy all"]
     for bit in range(5):
         level = decks.vdd * (1 - ((MID_BAND >> bit) & 1))
         held.append(f"alter @Vc_band{bit}[pwl] = [ 0 {level:g} 1 {level:g} ]")
@@ -382,56 +460,48 @@ def ring_tables(decks, temperature, vmid, own, shape=None):
     held.append(f"alter @Vhold[pwl] = [ 0 {vmid:g} 1 {vmid:g} ]")
     step = f"{RING_STEP_PS}p"
     end_top = RING_SETTLE_NS + (POLE_WATCH_NS if own else 0.0)
-    lines = [f"tran {step} {stop * 1e9:.3f}n 0 {step}", f"wrdata {name}.txt v(clk) v(vfast)", "destroy all"]
-    lines += held
-    lines += [f"alter Idac dc={norton(0):.9g}", f"tran {step} {RING_SETTLE_NS:g}n 0 {step}",
-              f"wrdata {name}_code0.txt v(clk)", "destroy all", f"alter Idac dc={norton(TOP_CODE):.9g}"]
+    lines = held + [f"alter Idac dc={norton(0):.9g}", f"tran {step} {RING_SETTLE_NS:g}n 0 {step}",
+                    f"wrdata {name}_code0.txt v(clk)", "destroy all", f"alter Idac dc={norton(TOP_CODE):.9g}"]
     if own:
         lines.append(f"alter @Ipole[pulse] = [ 0 {norton(MID_CODE) - norton(TOP_CODE):.9g} "
                      f"{RING_SETTLE_NS + 0.5:g}n 100p 100p 1 2 ]")
     lines += [f"tran {step} {end_top:g}n 0 {step}", f"wrdata {name}_top.txt v(clk)"]
-    decks.run(name, body, "\n".join(lines), save=["v(clk)", "v(vfast)"])
+    counts, levels = schedule_run(decks, name, f"recoda ring at {temperature:g} C", temperature, vmid, schedule,
+                                  slow, lines)
+    frequencies.update(counts)
+    fast_levels.update(levels)
+    rest = frequencies["kv rest"]
 
-    # Count each window of the main run
-    edges, data = ring_edges(decks, name, ("clk", "vfast"))
-    t_fast, v_fast = data["vfast"]
-    frequencies, fast_levels = {}, {}
-    for window in schedule.windows:
-        frequencies[window["label"]] = counted(edges, window, temperature)
-        inside = (t_fast >= window["count_from"]) & (t_fast <= window["end"])
-        fast_levels[window["label"]] = float(np.mean(v_fast[inside]))
-
-    # Fill the bands from band 0 and the single bits, and check them on a band of three bits
-    periods = {band: 1.0 / frequencies[f"band {band}"] for band in windows + [MID_BAND]}
-    rest = frequencies[f"band {MID_BAND}"]
-    if own:
-        summed = periods[0] + sum(periods[1 << bit] - periods[0] for bit in range(5))
-        bands, _ = superposed_bands(periods, CHECK_BAND)
-        check, error = CHECK_BAND, bands[CHECK_BAND] / frequencies[f"band {CHECK_BAND}"] - 1
-        bands[CHECK_BAND] = frequencies[f"band {CHECK_BAND}"]
-        log(f"{temperature:g} C: bands {bands[0] / 1e6:.1f} to {bands[-1] / 1e6:.1f} MHz at code {MID_CODE}, "
-            f"band {MID_BAND} {rest / 1e6:.2f} MHz, band 31 {(summed / periods[31] - 1) * 100:+.3f} % from the "
-            f"plain sum of its bits, band {CHECK_BAND} built {error * 100:+.3f} % from its own run")
-    else:
+    # Scale the bands away from the own temperature from bands 0, 16 and 31, and check them on band 21
+    if not own:
+        periods = {band: 1.0 / frequencies[f"band {band}"] for band in windows + [MID_BAND]}
         bands = scaled_bands(shape[2], periods)
-        check, error = CHECK_BAND, bands[CHECK_BAND] / frequencies[f"band {CHECK_BAND}"] - 1
+        error = bands[CHECK_BAND] / frequencies[f"band {CHECK_BAND}"] - 1
         bands[CHECK_BAND] = frequencies[f"band {CHECK_BAND}"]
         log(f"{temperature:g} C: bands {bands[0] / 1e6:.1f} to {bands[-1] / 1e6:.1f} MHz at code {MID_CODE}, "
             f"band {CHECK_BAND} built {error * 100:+.3f} % from its own run")
-    if abs(error) > SUPERPOSED:
-        raise SystemExit(f"characterize: band {check} built from its bits misses its own run by "
-                         f"{error * 100:+.2f} % at {temperature:g} C, so the bands cannot be built from the bits")
+        check_superposed(error, temperature)
+    log(f"{temperature:g} C: fast-node law at band {kv_band}, {rest / 1e6:.2f} MHz at rest")
 
     # Fast-node law at each kv code, as ratios to the swept band's rest frequency
     fast_rows = []
+    measured = {}
     for kv in kv_codes:
-        low, high = (f"kv {kv} {offset:+.2f}" for offset in (-FAST_SWING, FAST_SWING))
-        volts = [fast_levels[low], fast_levels[f"band {MID_BAND}"], fast_levels[high]]
-        ratios = [frequencies[low] / rest, 1.0, frequencies[high] / rest]
-        fast_rows.append((kv, volts, ratios))
-        slope = (ratios[2] - ratios[0]) / (volts[2] - volts[0]) * rest
-        log(f"{temperature:g} C: band {MID_BAND} kv {kv:2d}: Kv {slope / 1e6:7.1f} MHz/V over "
-            f"{volts[0]:.3f} to {volts[2]:.3f} V")
+        labels = [f"kv {kv} {offset:+.2f}" for offset in fast_offsets(own)]
+        middle = len(labels) // 2
+        labels.insert(middle, "kv rest")
+        volts = [fast_levels[label] for label in labels]
+        ratios = [frequencies[label] / rest for label in labels]
+        measured[kv] = (volts, ratios)
+        chord = (ratios[-1] - ratios[0]) / (volts[-1] - volts[0]) * rest
+        inner = (ratios[middle + 1] - ratios[middle - 1]) / (volts[middle + 1] - volts[middle - 1]) * rest
+        log(f"{temperature:g} C: band {kv_band} kv {kv:2d}: Kv {chord / 1e6:7.1f} MHz/V over "
+            f"{volts[0]:.3f} to {volts[-1]:.3f} V, {inner / 1e6:7.1f} MHz/V over {volts[middle - 1]:.3f} to "
+            f"{volts[middle + 1]:.3f} V")
+    if own:
+        fast_rows = [(kv, *measured[kv]) for kv in kv_codes]
+    else:
+        fast_rows = scaled_fast_rows(shape[3], *measured[END_KV_CODE])
 
     # DAC end codes, counted in the same window as the settle window at mid code
     settle = schedule.windows[0]
@@ -454,7 +524,7 @@ def ring_tables(decks, temperature, vmid, own, shape=None):
         times = [0.5 * (after[k] + after[k + group]) for k in range(0, after.size - group, group)]
         values = [group / (after[k + group] - after[k]) for k in range(0, after.size - group, group)]
         try:
-            tau = fit_decay(times, values, step_at + 1e-9, rest)
+            tau = fit_decay(times, values, step_at + 1e-9, frequencies[f"band {MID_BAND}"])
         except ValueError as error:
             raise SystemExit(f"characterize: DAC step back to mid code at {temperature:g} C: {error}")
         pole = 1 / (2 * math.pi * tau)
@@ -472,7 +542,7 @@ def ring_tables(decks, temperature, vmid, own, shape=None):
     mid = code_frequency[MID_CODE]
     dac_rows = [(code, float(np.interp(currents[code][0], *law) / mid)) for code in DAC_TRANSFER_CODES]
     return {"temperature": temperature, "bands": bands, "fast": fast_rows, "dac": dac_rows, "pole": pole,
-            "currents": currents, "resistance": resistance}
+            "currents": currents, "resistance": resistance, "kv_band": kv_band}
 
 
 # DAC current and islow level at each code, and the DAC's output resistance, at operating points with the ring
@@ -621,7 +691,7 @@ wrdata pump_cycles.txt i(Vsense) v(vfast) v(ref) v(fb) v(up) v(dn)
     t_up, v_up = data["up"]
     up_rises = measure.crossings(t_up, v_up, vdd / 2, "rise")
     up_falls = measure.crossings(t_up, v_up, vdd / 2, "fall")
-    edge = ref_edges[3]
+    edge = ref_edges[1 + len(PUMP_POINTS) // 2]
     rise = up_rises[up_rises > edge][0]
     fall = up_falls[up_falls > rise][0]
     delay, pulse = rise - edge, fall - rise
@@ -945,7 +1015,7 @@ def characterize(env, folder):
     # Ring at the three temperatures, with the slow pole at the corner's own
     own = min(TEMPERATURES, key=lambda temperature: abs(temperature - env["temperature"]))
     first = ring_tables(decks, own, vmid, True)
-    shape = (first["currents"], first["resistance"], first["bands"])
+    shape = (first["currents"], first["resistance"], first["bands"], first["fast"], first["kv_band"])
     rings = [first if temperature == own else ring_tables(decks, temperature, vmid, False, shape)
              for temperature in TEMPERATURES]
     pole = first["pole"]

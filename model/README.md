@@ -9,16 +9,18 @@ Every number comes from block runs at the corner. `benches/characterize.py` writ
 | `corner.txt` | the corner's name |
 | `blocks.txt` | mid-rail, filter R and C2, slow pole, PFD delay and reset pulse, sampler offset and delay, window threshold and delay, divider delay, `fb` high time at N = 14 to 18, start-up settling time |
 | `pump.txt` | Up and Down currents and the net charge a cycle at zero offset, against `vfast` from 0.75 to 1.05 V |
-| `ring.txt` | at -40, 27 and 125 °C: every band at mid code, the DAC transfer as ratios to mid code, and the fast-node law for `kv` codes 0, 7 and 15 as ratios at `vfast` = `vmid` ± 0.15 V, ± 0.04 V and at rest (± 0.15 V and rest away from the corner's own temperature) |
+| `ring.txt` | at -40, 27 and 125 °C: every band at mid code, the DAC transfer as ratios to mid code, and the fast-node law for `kv` codes 0, 7 and 15 as ratios to the rest frequency at `vfast` = `vmid` ± 0.15 V, ± 0.04 V and at rest (± 0.15 V and rest away from the corner's own temperature) |
 | `drift.txt` | the ring's relative frequency change against time after the bias filters open |
 
-The ring runs are the costly part of the bench, so each one measures only what the tables hold. The DAC's current and output level come from operating points of the DAC with the ring on `islow`, and the ring's transient runs then take `islow` from a current source at that level with the DAC's measured output resistance beside it. This removes the DAC's 535 devices from every ring time step and halves the run time. The operating point is taken with the ring enabled and the ring is parked for 1 ns before it starts, because a ring parked through the operating point leaves the bias unloaded, and the bias then took over 100 ns to settle. The bands come from band 0 and each band bit alone, whose periods nearly add. Band 31 sets a pairwise term for what the sum misses, and band 21 is measured as a check that fails the bench above 0.5 %. Away from the corner's own temperature only bands 0, 16 and 31 run. Every other band keeps the share of the bank's period span from band 0 to band 31 that it has at the own temperature, and band 16 is the check there, with the same 0.5 % bound. The DAC runs only at codes 0, 2048 and 4095 and keeps the own temperature's shape in between, and the fast-node law is measured at `kv` codes 0 and 15.
+The ring runs are the costly part of the bench, so each one measures only what the tables hold. The DAC's current and output level come from operating points of the DAC with the ring on `islow`, and the ring's transient runs then take `islow` from a current source at that level with the DAC's measured output resistance beside it. This removes the DAC's 535 devices from every ring time step and halves the run time. The operating point is taken with the ring enabled and the ring is parked for 1 ns before it starts, because a ring parked through the operating point leaves the bias unloaded, and the bias then took over 100 ns to settle. The bands come from band 0 and each band bit alone, whose periods nearly add. Band 31 sets a pairwise term for what the sum misses, and band 21 is measured as a check that fails the bench above 0.5 %. Away from the corner's own temperature only bands 0, 16 and 31 run. Every other band keeps the share of the bank's period span from band 0 to band 31 that it has at the own temperature, and band 16 is the check there, with the same 0.5 % bound. The DAC runs only at codes 0, 2048 and 4095 and keeps the own temperature's shape in between. The fast-node law runs there at `kv` code 7 alone, and codes 0 and 15 keep the own temperature's ratio of their departure from the rest frequency to that of code 7 at each end of the swing (at tt the ratio of the chords of codes 15 and 0 moved by 1.5 % from 27 to 125 °C).
+
+The fast-node law is measured at the band nearest 16·f_ref at mid code, which the bands' own run at the corner's temperature finds first, because the ring's relative Kv falls as the band rises, by 3 % from band 16 to band 22 at tt, where the loop locks on band 22 (from 1.747 to 1.694 per volt at `kv` code 7 over ± 0.04 V). The DAC's end codes and the slow pole stay at band 16. The pump's currents come from DC sweeps, and its net charge a cycle from one reference cycle at each of 0.75, 0.9 and 1.05 V, and the DAC's operating points are taken at codes 0, 1024, 2047, 2048, 3072, 3584 and 4095. Code 512 was left out because its ratio lies within 2 ppm of the line through codes 0 and 1024 at every corner of the clean-clone run of 60898ca. Code 3584 stays, because at ss_cold it lies 640 ppm off the line through its neighbours.
 
 Every transient and operating-point deck runs with KLU and saves only the vectors that it reads. The filter's AC run and the `.noise` decks keep the default solver, because KLU gives wrong noise spectra. The ring runs take 20 ps steps, 50 a cycle at 1 GHz, and the charge-kick run takes 200 steps a cycle, because at 100 the mean of the impulse sensitivity, which sets how much flicker noise reaches the phase, came out 44 % lower.
 
 The ring law is separable. A band's rest frequency is multiplied by the DAC ratio and by the fast-node law, a cubic Hermite through the measured points whose slope at each point is that of the parabola through the point and its neighbours. Three points therefore give the parabola through them. Between the measured `kv` codes the law's departure from 1 is interpolated geometrically at each point. Temperature is interpolated through the three tables.
 
-The points at ± 0.04 V are there because the pair's gain falls towards the ends of the swing. At ff, a parabola through ± 0.15 V alone gave the ring 1537 MHz/V at `kv` code 6, against 1795 MHz/V from the lock bench's small steps about the rest point, and the model then corrected a 500 ps step 14 % more slowly than the transistor loop.
+The points at ± 0.04 V are there because the pair's gain falls towards the ends of the swing. At ff, a parabola through ± 0.15 V alone gave the ring 1537 MHz/V at `kv` code 6, against 1795 MHz/V from the lock bench's small steps about the rest point.
 
 ## Building and testing
 
@@ -42,7 +44,7 @@ The program starts the loop cold at N = 14 to 18, then ramps the locked loop fro
 | `bandwidth_min_mhz`, `bandwidth_max_mhz` | Kv·Icp·R/N/2π from the chosen band and `kv` code, least and greatest over N |
 | `kv_mhz_per_v_nN`, `chord_nN`, `kv_code_nN` | Kv at the chosen code, the gain state's chord count and the chosen `kv` code at each N |
 
-The jitter estimate in `benches/noise.py` then runs the ring open-loop at the band, `kv` code and DAC code that the model locked on at N = 16, which `loop.txt` carries. Twelve charge kicks into the first stage give the impulse sensitivity as a Fourier series of four harmonics, two small currents into the gate lines give the ring's gain to each against a run without them at the same time step, and `.noise` at five points of the cycle and at the bias point, three points a decade, gives the sources. The decks whose figures the DAC's devices do not enter take `islow` from the DAC's operating point in `dac_output.txt`. `build/model/recoda_jitter` closes the loop around the sources and prints each one's share in ps rms. It is an estimate from simulated sensitivities and device noise, not a simulation of random noise.
+The jitter estimate in `benches/noise.py` then runs the ring open-loop at the band, `kv` code and DAC code that the model locked on at N = 16, which `loop.txt` carries. Twelve charge kicks into the first stage give the impulse sensitivity as a Fourier series of four harmonics, two small currents into the gate lines give the ring's gain to each against a run without them at the same time step, and `.noise` at five points of the cycle and at the bias point, two points a decade from 3.16 kHz to 100 MHz, gives the sources. The decks whose figures the DAC's devices do not enter take `islow` from the DAC's operating point in `dac_output.txt`. `build/model/recoda_jitter` closes the loop around the sources and prints each one's share in ps rms. It is an estimate from simulated sensitivities and device noise, not a simulation of random noise.
 
 The kick and noise settings were cut from twenty kicks, seven harmonics, ten cycle points and six points a decade. Recomputed from the schematic runs of the earlier settings in one `model` bench run at tt, the jitter moves from 11.62 to 11.47 ps and the ring stages' share from 4.20 to 3.74 ps. The share depends on which kicks sample the cycle by about as much (3.39 to 4.42 ps over 12 to 20 kicks at five harmonics), so it is good to about 15 %.
 
@@ -90,4 +92,4 @@ A loop gain off by a factor of 2 changes every correction by that factor, so the
 
 ## Caveats
 
-The pump, PFD, sampler, window and divider are characterized at the corner's temperature only, so a temperature ramp moves the ring alone. The DAC ratio does not depend on `kv`, and the fast-node law does not depend on the band or DAC code. The preset start of the comparison leaves out the start-up settling and the drift after the filters open. The bandwidth rows are evaluated from the tables, not measured from the loop's phase transfer.
+The pump, PFD, sampler, window and divider are characterized at the corner's temperature only, so a temperature ramp moves the ring alone. The DAC ratio does not depend on `kv`, and the fast-node law does not depend on the DAC code. It is read at one band, so the bands that N = 14 and 18 lock on, a few bands away, take its relative Kv. The preset start of the comparison leaves out the start-up settling and the drift after the filters open. The bandwidth rows are evaluated from the tables, not measured from the loop's phase transfer.
