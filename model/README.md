@@ -46,7 +46,7 @@ The program starts the loop cold at N = 14 to 18, then ramps the locked loop fro
 
 The jitter estimate in `benches/noise.py` then runs the ring open-loop at the band, `kv` code and DAC code that the model locked on at N = 16, which `loop.txt` carries. Twelve charge kicks into the first stage give the impulse sensitivity as a Fourier series of four harmonics, two small currents into the gate lines give the ring's gain to each against a run without them at the same time step, and `.noise` at five points of the cycle and at the bias point, two points a decade from 3.16 kHz to 100 MHz, gives the sources. The decks whose figures the DAC's devices do not enter take `islow` from the DAC's operating point in `dac_output.txt`. `build/model/recoda_jitter` closes the loop around the sources and prints each one's share in ps rms. It is an estimate from simulated sensitivities and device noise, not a simulation of random noise.
 
-The kick and noise settings were cut from twenty kicks, seven harmonics, ten cycle points and six points a decade. Recomputed from the schematic runs of the earlier settings in one `model` bench run at tt, the jitter moves from 11.62 to 11.47 ps and the ring stages' share from 4.20 to 3.74 ps. The share depends on which kicks sample the cycle by about as much (3.39 to 4.42 ps over 12 to 20 kicks at five harmonics), so it is good to about 15 %.
+The kick and noise settings were cut from twenty kicks, seven harmonics, ten cycle points and six points a decade. Recomputed from the schematic runs of the earlier settings in one `model` bench run at tt, the jitter moves from 11.62 to 11.47 ps and the ring stages' share from 4.20 to 3.74 ps. The share depends on which kicks sample the cycle by about as much (3.39 to 4.42 ps over 12 to 20 kicks at five harmonics), so it is good to about 15 %. The `.noise` sweep was then cut from three points a decade from 5 kHz to two from 3.16 kHz. With the loop file of the later run, the schematic sources of two `model` bench runs at tt, one with each sweep and both locked on band 22 and `kv` code 8, give 10.40 and 10.47 ps, and the largest share, the ring's own mirrors, moves from 8.66 to 8.72 ps.
 
 ## Trial starts
 
@@ -87,6 +87,14 @@ The model starts at the same band, `kv`, gear and start state, at the DAC code w
 | `model_table_error_ppm` | the model's ring table at the transistor run's DAC code less `code_offset` against N·f_ref |
 | `model_start_code`, `model_start_code_shift` | the model's start code and its distance from the transistor's |
 | `model_anchor_ppm`, `model_start_error_ppm` | with `lock_code` only: the scale put on the model's ring, and its frequency at the start code against N·f_ref |
+
+The settling runs of the clean-clone run of 60898ca were compared again with the tables of later `model` bench runs at the same corners (schematic, commit 3cd0f13), once from their start files as written and once with `lock_code` added from the runs' mean locked code. The figure is `compare_error_pct`, with the phase and correction comparisons in parentheses.
+
+| Corner | Tables of the lock run, three-point law | New tables, start as written | New tables, with `lock_code` |
+|---|---|---|---|
+| tt | 13.9 % (4.0, 13.9) | 9.6 % (5.6, 9.6) | 9.1 % (5.3, 9.1) |
+| ss | 5.6 % (5.2, 5.6) | 6.6 % (4.2, 6.6) | 5.2 % (5.2, 5.2) |
+| ff | 27.2 % (17.9, 27.2) | 17.7 % (17.7, 13.4) | 10.9 % (10.4, 10.9) |
 
 A loop gain off by a factor of 2 changes every correction by that factor, so the correction alone reads it as about 100 %. `make -C model test` runs the model against trajectories of its own: the same tables read 0 %, and the pump table doubled or halved reads over 20 % from an acquire start with a 500 ps step and from a track start with a held pump and a 50 ps reference step. A start preset 40 codes above the lock code reads 0 % against its own trajectory and over 20 % when the model ignores the offset.
 
