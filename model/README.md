@@ -14,7 +14,7 @@ Every number comes from block runs at the corner. `benches/characterize.py` writ
 
 The ring runs are the costly part of the bench, so each one measures only what the tables hold. The DAC's current and output level come from operating points of the DAC with the ring on `islow`, and the ring's transient runs then take `islow` from a current source at that level with the DAC's measured output resistance beside it. This removes the DAC's 535 devices from every ring time step and halves the run time. The operating point is taken with the ring enabled and the ring is parked for 1 ns before it starts, because a ring parked through the operating point leaves the bias unloaded, and the bias then took over 100 ns to settle. The bands come from band 0 and each band bit alone, whose periods nearly add. Band 31 sets a pairwise term for what the sum misses, and band 21 is measured as a check that fails the bench above 0.5 %. Away from the corner's own temperature only bands 0, 16 and 31 run. Every other band keeps the share of the bank's period span from band 0 to band 31 that it has at the own temperature, and band 16 is the check there, with the same 0.5 % bound. The DAC runs only at codes 0, 2048 and 4095 and keeps the own temperature's shape in between. The fast-node law runs there at `kv` code 7 alone, and codes 0 and 15 keep the own temperature's ratio of their departure from the rest frequency to that of code 7 at each end of the swing (at tt the ratio of the chords of codes 15 and 0 moved by 1.5 % from 27 to 125 °C).
 
-The fast-node law is measured at the band nearest 16·f_ref at mid code, which the bands' own run at the corner's temperature finds first, because the ring's relative Kv falls as the band rises, by 3 % from band 16 to band 22 at tt, where the loop locks on band 22 (from 1.747 to 1.694 per volt at `kv` code 7 over ± 0.04 V). The DAC's end codes and the slow pole stay at band 16. The pump's currents come from DC sweeps, and its net charge a cycle from one reference cycle at each of 0.75, 0.9 and 1.05 V, and the DAC's operating points are taken at codes 0, 1024, 2047, 2048, 3072, 3584 and 4095. Code 512 was left out because its ratio lies within 2 ppm of the line through codes 0 and 1024 at every corner of the clean-clone run of 60898ca. Code 3584 stays, because at ss_cold it lies 640 ppm off the line through its neighbours.
+The fast-node law is measured at the band nearest 16·f_ref at mid code, which a run of the bands alone finds first at the corner's own temperature. The ring's relative Kv falls as the band rises, by 3 % from band 16 to band 22 at tt (from 1.747 to 1.694 per volt at `kv` code 7 over ± 0.04 V), and the loop locks on band 22 there. The DAC's end codes and the slow pole stay at band 16. The pump's currents come from DC sweeps, and its net charge a cycle from one reference cycle at each of 0.75, 0.9 and 1.05 V, and the DAC's operating points are taken at codes 0, 1024, 2047, 2048, 3072, 3584 and 4095. Code 512 was left out because its ratio lies within 2 ppm of the line through codes 0 and 1024 at every corner of the clean-clone run of 60898ca. Code 3584 stays, because at ss_cold it lies 640 ppm off the line through its neighbours.
 
 Every transient and operating-point deck runs with KLU and saves only the vectors that it reads. The filter's AC run and the `.noise` decks keep the default solver, because KLU gives wrong noise spectra. The ring runs take 20 ps steps, 50 a cycle at 1 GHz, and the charge-kick run takes 200 steps a cycle, because at 100 the mean of the impulse sensitivity, which sets how much flicker noise reaches the phase, came out 44 % lower.
 
@@ -100,4 +100,4 @@ A loop gain off by a factor of 2 changes every correction by that factor, so the
 
 ## Caveats
 
-The pump, PFD, sampler, window and divider are characterized at the corner's temperature only, so a temperature ramp moves the ring alone. The DAC ratio does not depend on `kv`, and the fast-node law does not depend on the DAC code. It is read at one band, so the bands that N = 14 and 18 lock on, a few bands away, take its relative Kv. The preset start of the comparison leaves out the start-up settling and the drift after the filters open. The bandwidth rows are evaluated from the tables, not measured from the loop's phase transfer.
+The pump, PFD, sampler, window and divider are characterized at the corner's temperature only, so a temperature ramp moves the ring alone. The DAC ratio does not depend on `kv`, and the fast-node law does not depend on the DAC code. It is read at one band, so the bands that N = 14 and 18 lock on, a few bands away, take its relative Kv. The preset start of the comparison leaves out the start-up settling and the drift after the filters open. The bandwidth rows are evaluated from the tables, not measured from the loop's phase transfer. The three transistor readings of Kv at rest disagree: at tt, band 22 and `kv` code 8, the law gives 1885 MHz/V in the `model` bench run of commit 3cd0f13, where the band bench's 20 mV steps gave 1738 MHz/V and the lock bench's fit 1645 MHz/V in the clean-clone run of 60898ca, so the bandwidth rows carry a spread of about 13 %.
