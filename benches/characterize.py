@@ -438,7 +438,8 @@ def ring_tables(decks, temperature, vmid, own, shape=None):
         kv_band = shape[4]
         schedule = band_schedule
 
-    # Alternate the order of the fast-node points, so that a new kv code starts where the last one ended
+    # Count the law's band at rest, then alternate the order of the fast-node points, so that a new kv code
+    # starts where the last one ended
     schedule.add("kv rest", BAND_SETTLE_NS + BAND_COUNT_NS, kv_band, BAND_KV, 0.0, BAND_SETTLE_NS)
     for index, kv in enumerate(kv_codes):
         for offset in fast_offsets(own)[::1 - 2 * (index % 2)]:
