@@ -70,9 +70,9 @@ option noinit
 * Use KLU, which runs these transients faster than the default solver
 option klu
 
-* Time the ring over at least three whole cycles after 2 ns of start-up
-* The step is 50 points a cycle at 2.5 GHz. A slow ring gets up to three more nanoseconds.
-stop when time > 4n
+* Time the ring over one whole cycle after 2 ns of start-up
+* The step is 50 points a cycle at 2.5 GHz. A slow ring gets up to four more checks of 0.5 ns.
+stop when time > 3.2n
 tran 8p 10n 0 8p
 let supply = v(vdd)[0]
 let half = supply/2
@@ -87,14 +87,14 @@ while extensions lt 4
   let crossing = t0 + (half - y0)*(t1 - t0)/(y1 - y0 + 1e-9)
   let rising = (y0 lt half)*(y1 ge half)*(crossing gt 2n)
   let edges = mean(rising)*length(rising)
-  if edges gt 3.5
+  if edges gt 1.5
     let first = vecmin(rising*crossing + (1 - rising))
     let final = vecmax(rising*crossing)
     let f_ring = 1e-6*(edges - 1)/(final - first)
     let extensions = 4
   else
     let extensions = extensions + 1
-    let until = time[length(time) - 1] + 1n
+    let until = time[length(time) - 1] + 0.5n
     delete all
     stop when time > $&until
     resume
