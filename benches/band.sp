@@ -59,35 +59,35 @@ Xkv3_buf kv3_reg 0 0 vdd vdd kv3 sky130_fd_sc_hd__buf_1
 Venable enable 0 {vdd}
 Vsettle settle 0 0
 
-* DAC code through kit buffers, held for a whole run
+* DAC code through 100 Ohm, held for a whole run
 Vreg_d0 d0_reg 0 0
-Xd0_buf d0_reg 0 0 vdd vdd d0 sky130_fd_sc_hd__buf_1
+Rd0 d0_reg d0 100
 Vreg_d1 d1_reg 0 0
-Xd1_buf d1_reg 0 0 vdd vdd d1 sky130_fd_sc_hd__buf_1
+Rd1 d1_reg d1 100
 Vreg_d2 d2_reg 0 0
-Xd2_buf d2_reg 0 0 vdd vdd d2 sky130_fd_sc_hd__buf_1
+Rd2 d2_reg d2 100
 Vreg_d3 d3_reg 0 0
-Xd3_buf d3_reg 0 0 vdd vdd d3 sky130_fd_sc_hd__buf_1
+Rd3 d3_reg d3 100
 Vreg_d4 d4_reg 0 0
-Xd4_buf d4_reg 0 0 vdd vdd d4 sky130_fd_sc_hd__buf_1
+Rd4 d4_reg d4 100
 Vreg_d5 d5_reg 0 0
-Xd5_buf d5_reg 0 0 vdd vdd d5 sky130_fd_sc_hd__buf_1
+Rd5 d5_reg d5 100
 Vreg_d6 d6_reg 0 0
-Xd6_buf d6_reg 0 0 vdd vdd d6 sky130_fd_sc_hd__buf_1
+Rd6 d6_reg d6 100
 Vreg_d7 d7_reg 0 0
-Xd7_buf d7_reg 0 0 vdd vdd d7 sky130_fd_sc_hd__buf_1
+Rd7 d7_reg d7 100
 Vreg_d8 d8_reg 0 0
-Xd8_buf d8_reg 0 0 vdd vdd d8 sky130_fd_sc_hd__buf_1
+Rd8 d8_reg d8 100
 Vreg_d9 d9_reg 0 0
-Xd9_buf d9_reg 0 0 vdd vdd d9 sky130_fd_sc_hd__buf_1
+Rd9 d9_reg d9 100
 Vreg_d10 d10_reg 0 0
-Xd10_buf d10_reg 0 0 vdd vdd d10 sky130_fd_sc_hd__buf_1
+Rd10 d10_reg d10 100
 Vreg_d11 d11_reg 0 0
-Xd11_buf d11_reg 0 0 vdd vdd d11 sky130_fd_sc_hd__buf_1
+Rd11 d11_reg d11 100
 
-* Enable the ring through a kit buffer
+* Enable the ring through 100 Ohm
 Vring_enable_reg ring_enable_reg 0 {vdd}
-Xring_enable_buf ring_enable_reg 0 0 vdd vdd ring_enable sky130_fd_sc_hd__buf_1
+Rring_enable ring_enable_reg ring_enable 100
 Cw_ring_enable ring_enable 0 5f
 
 * Start the ring with 2 fC into its first stage
@@ -188,26 +188,27 @@ foreach run 1 2 3 4 5 6 7 8 9
     let bit = bit + 1
   end
 
-  * Set the band of the run, or count it up every window in runs 1 to 4
-  * Each window holds a period and a half of the slowest band of its half at ss and -40 C,
-  * and each time step is a fiftieth of a period of the fastest band of its half at ff.
+  * Set the band of the run, or count it up in runs 1 to 4
+  * The first window of a sweep holds a period and a half of the slowest band of its half at ss
+  * and -40 C, and each time step is a fiftieth of a period of the fastest band of its half at ff.
+  * The later bands of a sweep are switched in as soon as their windows are timed, below.
   if $run < 5
     let sweep = $run - 1
     let upper = sweep % 2
     let band_window = sweep_window[sweep]
     let tran_step = sweep_step[sweep]
     echo band sweep at DAC code $&code, upper half $&upper, run $run of 9
-    let steps = 16
+    let steps = 1
     let index = 0
     while index < 16
       let sequence[index] = 16*upper + index
-      let switches[index] = band_start + index*band_window
-      let starts[index] = band_start + index*band_window + band_settle
-      let stops[index] = band_start + (index + 1)*band_window
       let index = index + 1
     end
+    let switches[0] = band_start
+    let starts[0] = band_start + band_settle
+    let stops[0] = band_start + band_window
     let windows = 16
-    let tran_stop = band_start + 16*band_window
+    let tran_stop = band_start + 32*band_window
   end
 
   * Step through band 0, the three likely bands and band 31 at mid code in run 5
@@ -333,7 +334,98 @@ foreach run 1 2 3 4 5 6 7 8 9
     let bit = bit + 1
   end
 
-  tran $&tran_step $&tran_stop 0 $&tran_step
+  * Clear the last sweep's pause, which would otherwise stop this run part way
+  delete all
+  if $run > 4
+    tran $&tran_step $&tran_stop 0 $&tran_step
+  else
+
+    * Pause the sweep at its first window's end, then once a window has two edges either way
+    * The first edge in the window and the last period give the time of the fourth. The window
+    * then closes, the next band follows 10 ps later, and the run resumes. A band that shows no
+    * such edges within 40 checks is left at zero, which fails its rows.
+    let until = stops[0]
+    let period_guess = band_window/1.5
+    stop when time > $&until
+    tran $&tran_step $&tran_stop 0 $&tran_step
+    let index = 0
+    let checks = 0
+    while index < 16
+      let now = time[length(time) - 1]
+      let last = length(time) - 2
+      let t0 = time[0,last]
+      let t1 = time[1,last+1]
+      let y0 = v(xring.stage3)[0,last]
+      let y1 = v(xring.stage3)[1,last+1]
+      let cross = t0 + (half - y0)*(t1 - t0)/(y1 - y0 + 1e-12)
+      let a = starts[index]
+      let rising = (y0 lt half)*(y1 ge half)*(cross ge a)
+      let falling = (y0 ge half)*(y1 lt half)*(cross ge a)
+      let rises = mean(rising)*length(rising)
+      let falls = mean(falling)*length(falling)
+      let timed = 0
+      if rises > 1.5
+        if falls > 1.5
+          let timed = 1
+        end
+      end
+      let checks = checks + 1
+      if checks > 40
+        let timed = 1
+      end
+      if timed = 1
+
+        * Close the window and keep the period for the next band's checks
+        if index > 0
+          let stops[index] = now
+        end
+        if rises > 1.5
+          let first = vecmin(rising*cross + (1 - rising))
+          let final = vecmax(rising*cross)
+          let period_guess = (final - first)/(rises - 1)
+        end
+        let index = index + 1
+        let checks = 0
+        if index < 16
+
+          * Switch to the next band
+          let switches[index] = now + 10p
+          let starts[index] = switches[index] + band_settle
+          let from_time = switches[index]
+          let to_time = from_time + edge
+          let bit = 0
+          while bit < 5
+            let level = supply*(floor(sequence[index - 1]/2^bit) % 2)
+            let next_level = supply*(floor(sequence[index]/2^bit) % 2)
+            alter vband_reg$&bit pwl = [ 0 $&level $&from_time $&level $&to_time $&next_level ]
+            let bit = bit + 1
+          end
+          let until = starts[index] + 0.6*period_guess
+          delete all
+          stop when time > $&until
+          resume
+        end
+      else
+        let until = now + 0.25*period_guess
+        let crossings = rises + falls
+        if crossings > 0.5
+          let either = rising + falling
+          let first = vecmin(either*cross + (1 - either))
+          let until = first + 1.53*period_guess
+          if crossings > 2.5
+            let latest = vecmax(either*cross)
+            let until = first + 1.53*2*(latest - first)/(crossings - 1)
+          end
+        end
+        if until < now + 0.05*period_guess
+          let until = now + 0.05*period_guess
+        end
+        delete all
+        stop when time > $&until
+        resume
+      end
+    end
+  end
 
   * Time the ring's third stage in each window and average the fast node over the same cycles
   * The stage node has the same period as clk, and its slower edges interpolate to well under
@@ -398,12 +490,13 @@ foreach run 1 2 3 4 5 6 7 8 9
       let index = index + 1
     end
   end
+  let end_time = time[length(time) - 1]
   if $run = 1
-    meas tran islow_average avg v(islow) from=20n to=$&tran_stop
+    meas tran islow_average avg v(islow) from=20n to=$&end_time
     let islow_zero = islow_average
   end
   if $run = 3
-    meas tran islow_average avg v(islow) from=20n to=$&tran_stop
+    meas tran islow_average avg v(islow) from=20n to=$&end_time
     let islow_full = islow_average
   end
   if $run = 4
