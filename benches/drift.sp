@@ -240,8 +240,8 @@ end
 destroy all
 
 * Time the chosen band at DAC zero, mid and full scale at -40, 27 and 125 C
-* Each run starts from its own operating point with one stage kicked and pauses as soon as two
-* rising clk edges follow the 3 ns start. The mid code at 27 C was timed in the search.
+* Each run starts from its own operating point with one stage kicked. The mid code at 27 C was
+* timed in the search.
 let bit = 0
 while bit < 5
   let level = supply*(floor(chosen/2^bit) % 2)
@@ -273,49 +273,31 @@ foreach point 0 1 2 3 4 5 6 7 8
       alter vd$&bit dc = $&level
       let bit = bit + 1
     end
-    let until = start + 0.6*period_guess
     delete all
-    stop when time > $&until
-    tran 20p 400n 0 20p
-    let checks = 0
-    let pending = 1
-    while pending = 1
-      let now = time[length(time) - 1]
-      let last = length(time) - 2
-      let t0 = time[0,last]
-      let t1 = time[1,last+1]
-      let y0 = v(clk)[0,last]
-      let y1 = v(clk)[1,last+1]
-      let cross = t0 + (half - y0)*(t1 - t0)/(y1 - y0 + 1e-12)
-      let rising = (y0 lt half)*(y1 ge half)*(cross ge start)
-      let rises = mean(rising)*length(rising)
-      let checks = checks + 1
-      if rises > 1.5
-        let first = vecmin(rising*cross + (1 - rising))
-        let final = vecmax(rising*cross)
-        let frequency = (rises - 1)/(final - first)/1e6
-        let period_guess = (final - first)/(rises - 1)
-        let pending = 0
-        echo frequency $&frequency MHz
-      else
-        if checks > 80
-          let frequency = 0
-          let pending = 0
-          echo no two rising edges, so the point reads 0 MHz
-        else
-          let until = now + 0.25*period_guess
-          if rises > 0.5
-            let until = vecmin(rising*cross + (1 - rising)) + 1.03*period_guess
-          end
-          if until < now + 0.05*period_guess
-            let until = now + 0.1*period_guess
-          end
-          delete all
-          stop when time > $&until
-          resume
-        end
-      end
+    tran 20p 7n 0 20p
+
+    * Time the clk edges from 3 ns on, rising or falling, whichever gives two
+    let last = length(time) - 2
+    let t0 = time[0,last]
+    let t1 = time[1,last+1]
+    let y0 = v(clk)[0,last]
+    let y1 = v(clk)[1,last+1]
+    let cross = t0 + (half - y0)*(t1 - t0)/(y1 - y0 + 1e-12)
+    let rising = (y0 lt half)*(y1 ge half)
+    let falling = (y0 ge half)*(y1 lt half)
+    let key = rising*cross + (1 - rising)
+    let count = mean((key ge 3n)*(key lt 7n))*length(key)
+    if count < 1.5
+      let key = falling*cross + (1 - falling)
+      let count = mean((key ge 3n)*(key lt 7n))*length(key)
     end
+    let first = vecmin(key + (key lt 3n))
+    let final = vecmax(key*(key lt 7n))
+    let frequency = 0
+    if count > 1.5
+      let frequency = (count - 1)/(final - first)/1e6
+    end
+    echo frequency $&frequency MHz
     destroy all
   end
   if $point % 3 = 0
