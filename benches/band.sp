@@ -59,35 +59,35 @@ Xkv3_buf kv3_reg 0 0 vdd vdd kv3 sky130_fd_sc_hd__buf_1
 Venable enable 0 {vdd}
 Vsettle settle 0 0
 
-* DAC code through 100 Ohm, held for a whole run
+* DAC code through kit buffers, held for a whole run
 Vreg_d0 d0_reg 0 0
-Rd0 d0_reg d0 100
+Xd0_buf d0_reg 0 0 vdd vdd d0 sky130_fd_sc_hd__buf_1
 Vreg_d1 d1_reg 0 0
-Rd1 d1_reg d1 100
+Xd1_buf d1_reg 0 0 vdd vdd d1 sky130_fd_sc_hd__buf_1
 Vreg_d2 d2_reg 0 0
-Rd2 d2_reg d2 100
+Xd2_buf d2_reg 0 0 vdd vdd d2 sky130_fd_sc_hd__buf_1
 Vreg_d3 d3_reg 0 0
-Rd3 d3_reg d3 100
+Xd3_buf d3_reg 0 0 vdd vdd d3 sky130_fd_sc_hd__buf_1
 Vreg_d4 d4_reg 0 0
-Rd4 d4_reg d4 100
+Xd4_buf d4_reg 0 0 vdd vdd d4 sky130_fd_sc_hd__buf_1
 Vreg_d5 d5_reg 0 0
-Rd5 d5_reg d5 100
+Xd5_buf d5_reg 0 0 vdd vdd d5 sky130_fd_sc_hd__buf_1
 Vreg_d6 d6_reg 0 0
-Rd6 d6_reg d6 100
+Xd6_buf d6_reg 0 0 vdd vdd d6 sky130_fd_sc_hd__buf_1
 Vreg_d7 d7_reg 0 0
-Rd7 d7_reg d7 100
+Xd7_buf d7_reg 0 0 vdd vdd d7 sky130_fd_sc_hd__buf_1
 Vreg_d8 d8_reg 0 0
-Rd8 d8_reg d8 100
+Xd8_buf d8_reg 0 0 vdd vdd d8 sky130_fd_sc_hd__buf_1
 Vreg_d9 d9_reg 0 0
-Rd9 d9_reg d9 100
+Xd9_buf d9_reg 0 0 vdd vdd d9 sky130_fd_sc_hd__buf_1
 Vreg_d10 d10_reg 0 0
-Rd10 d10_reg d10 100
+Xd10_buf d10_reg 0 0 vdd vdd d10 sky130_fd_sc_hd__buf_1
 Vreg_d11 d11_reg 0 0
-Rd11 d11_reg d11 100
+Xd11_buf d11_reg 0 0 vdd vdd d11 sky130_fd_sc_hd__buf_1
 
-* Enable the ring through 100 Ohm
+* Enable the ring through a kit buffer
 Vring_enable_reg ring_enable_reg 0 {vdd}
-Rring_enable ring_enable_reg ring_enable 100
+Xring_enable_buf ring_enable_reg 0 0 vdd vdd ring_enable sky130_fd_sc_hd__buf_1
 Cw_ring_enable ring_enable 0 5f
 
 * Start the ring with 2 fC into its first stage
