@@ -30,19 +30,12 @@ Cw_clk clk 0 10f
 Xbuffer_in clk 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_2
 Cw_clk_b clk_b 0 10f
 
-* Band registers through kit buffers, stepped by PWL sources written below
-Vband_reg0 band0_reg 0 PWL(0 0)
-Vband_reg1 band1_reg 0 PWL(0 0)
-Vband_reg2 band2_reg 0 PWL(0 0)
-Vband_reg3 band3_reg 0 PWL(0 0)
-Vband_reg4 band4_reg 0 PWL(0 0)
-Xband0_buf band0_reg 0 0 vdd vdd band0 sky130_fd_sc_hd__buf_1
-Xband1_buf band1_reg 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_1
-Xband2_buf band2_reg 0 0 vdd vdd band2 sky130_fd_sc_hd__buf_1
-Xband3_buf band3_reg 0 0 vdd vdd band3 sky130_fd_sc_hd__buf_1
-Xband4_buf band4_reg 0 0 vdd vdd band4 sky130_fd_sc_hd__buf_1
-
-* Kv registers at static levels
+* Band and kv registers at static levels
+Vband0 band0 0 0
+Vband1 band1 0 0
+Vband2 band2 0 0
+Vband3 band3 0 0
+Vband4 band4 0 0
 Vkv0 kv0 0 0
 Vkv1 kv1 0 0
 Vkv2 kv2 0 0
@@ -83,197 +76,73 @@ let temperatures[2] = 125
 let at_mid = vector(3)
 let at_zero = vector(3)
 let at_full = vector(3)
-let probe = vector(3)
-let timed = vector(32)*0
-let count_error = 100/64
-let start = 3n
-let band_settle = 0.5n
-let edge = 0.1n
-let period_guess = 1n
+let band = 16
+let code = 2048
 let frequency = 0
+let count_error = 100/64
+let timed = vector(32)*0
 let supply_level = @vdd[dc]
 set supply_value = "$&supply_level"
 let supply = $supply_value
 let half = supply/2
 
 * Search the band nearest 1 GHz at mid code and 27 C as the controller does, then time both neighbours
-* Requests 1 to 5 halve the step from 8 bands and 6 and 7 time the neighbours, all in one run
-* that pauses after each window and switches the band 10 ps later. A band timed before is not
-* run again.
-option temp = 27
-let bit = 0
-while bit < 12
-  let level = supply*(floor(2048/2^bit) % 2)
-  alter vd$&bit dc = $&level
-  let bit = bit + 1
-end
-let band = 16
-let current = 16
+* Runs 1 to 5 halve the step from 8 bands, 6 and 7 time the neighbours, and 8 to 16 time the
+* band at DAC zero, mid and full scale at -40, 27 and 125 C.
+let probe = vector(3)
 let step = 8
-let chosen = 16
-let best = 0
-let bit = 0
-while bit < 5
-  let level = supply*(floor(band/2^bit) % 2)
-  alter vband_reg$&bit pwl = [ 0 $&level ]
-  let bit = bit + 1
-end
-let a = start
-let request = 1
-let pending = 1
-let checks = 0
-echo request 1 of 7: band 16, DAC code 2048, 27 C
-let until = a + 0.6*period_guess
-delete all
-stop when time > $&until
-tran 20p 400n 0 20p
-while request < 8
-  if pending = 1
-
-    * Time two rising clk edges in the window
-    let now = time[length(time) - 1]
-    let last = length(time) - 2
-    let t0 = time[0,last]
-    let t1 = time[1,last+1]
-    let y0 = v(clk)[0,last]
-    let y1 = v(clk)[1,last+1]
-    let cross = t0 + (half - y0)*(t1 - t0)/(y1 - y0 + 1e-12)
-    let rising = (y0 lt half)*(y1 ge half)*(cross ge a)
-    let rises = mean(rising)*length(rising)
-    let checks = checks + 1
-    if rises > 1.5
-      let first = vecmin(rising*cross + (1 - rising))
-      let final = vecmax(rising*cross)
-      let frequency = (rises - 1)/(final - first)/1e6
-      let period_guess = (final - first)/(rises - 1)
-      let timed[band] = frequency
-      let pending = 0
-      echo frequency $&frequency MHz
-    else
-      if checks > 80
-        let frequency = 0
-        let pending = 0
-        echo band $&band gave no two rising edges, so it reads 0 MHz
-      else
-        let until = now + 0.25*period_guess
-        if rises > 0.5
-          let until = vecmin(rising*cross + (1 - rising)) + 1.03*period_guess
-        end
-        if until < now + 0.05*period_guess
-          let until = now + 0.1*period_guess
-        end
-        delete all
-        stop when time > $&until
-        resume
-      end
-    end
-  else
-
-    * Step toward 1 GHz in the search, and keep the nearer of the last two bands
-    if request < 6
-      if request = 1
-        let chosen = band
-        let best = frequency
-      end
-      if abs(frequency - 1000) < abs(best - 1000)
-        let chosen = band
-        let best = frequency
-      end
-      if frequency > 1000
-        let band = band - step
-      else
-        let band = band + step
-      end
-      let step = step/2
-    end
-    if request = 6
-      let probe[1] = frequency
-    end
-    if request = 7
-      let probe[2] = frequency
-    end
-
-    * Pick the band of the next request
-    let request = request + 1
-    if request = 6
-      let band = chosen - 1
-    end
-    if request = 7
-      let band = chosen + 1
-    end
-    if band < 0
-      let band = 0
-    end
-    if band > 31
-      let band = 31
-    end
-    if request < 8
-      echo request $&request of 7: band $&band, DAC code 2048, 27 C
-      if timed[band] > 0
-        let frequency = timed[band]
-        echo frequency $&frequency MHz, timed before
-      else
-
-        * Switch to the band 10 ps from now and resume
-        let now = time[length(time) - 1]
-        let from_time = now + 10p
-        let to_time = from_time + edge
-        let bit = 0
-        while bit < 5
-          let level = supply*(floor(current/2^bit) % 2)
-          let next_level = supply*(floor(band/2^bit) % 2)
-          alter vband_reg$&bit pwl = [ 0 $&level $&from_time $&level $&to_time $&next_level ]
-          let bit = bit + 1
-        end
-        let current = band
-        let a = from_time + band_settle
-        let pending = 1
-        let checks = 0
-        let until = a + 0.6*period_guess
-        delete all
-        stop when time > $&until
-        resume
-      end
+foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let temperature = 27
+  let code = 2048
+  if $run = 6
+    let band = chosen - 1
+  end
+  if $run = 7
+    let band = chosen + 1
+  end
+  if $run > 7
+    let band = chosen
+    let point = $run - 8
+    let temperature = temperatures[floor(point/3)]
+    let code = 2048*(point % 3)
+    if point % 3 = 2
+      let code = 4095
     end
   end
-end
-destroy all
-
-* Time the chosen band at DAC zero, mid and full scale at -40, 27 and 125 C
-* Each run starts from its own operating point with one stage kicked. The mid code at 27 C was
-* timed in the search.
-let bit = 0
-while bit < 5
-  let level = supply*(floor(chosen/2^bit) % 2)
-  alter vband_reg$&bit pwl = [ 0 $&level ]
-  let bit = bit + 1
-end
-foreach point 0 1 2 3 4 5 6 7 8
-  let slot = floor($point/3)
-  let temperature = temperatures[slot]
-  let code = 2048*($point % 3)
-  if $point % 3 = 2
-    let code = 4095
+  if band < 0
+    let band = 0
   end
-  echo point $point of 8: band $&chosen, DAC code $&code, $&temperature C
+  if band > 31
+    let band = 31
+  end
+  option temp = $&temperature
+  let bit = 0
+  while bit < 5
+    let level = supply*(floor(band/2^bit) % 2)
+    alter vband$&bit dc = $&level
+    let bit = bit + 1
+  end
+  let bit = 0
+  while bit < 12
+    let level = supply*(floor(code/2^bit) % 2)
+    alter vd$&bit dc = $&level
+    let bit = bit + 1
+  end
+  echo run $run of 16: band $&band, DAC code $&code, $&temperature C
+
+  * Reuse a band already timed at 27 C and mid code instead of simulating it again
   let known = 0
   if temperature = 27
     if code = 2048
-      let known = timed[chosen]
+      if timed[band] > 0
+        let known = timed[band]
+      end
     end
   end
   if known > 0
     let frequency = known
     echo frequency $&frequency MHz, timed before
   else
-    option temp = $&temperature
-    let bit = 0
-    while bit < 12
-      let level = supply*(floor(code/2^bit) % 2)
-      alter vd$&bit dc = $&level
-      let bit = bit + 1
-    end
-    delete all
     tran 20p 7n 0 20p
 
     * Time the clk edges from 3 ns on, rising or falling, whichever gives two
@@ -297,17 +166,53 @@ foreach point 0 1 2 3 4 5 6 7 8
     if count > 1.5
       let frequency = (count - 1)/(final - first)/1e6
     end
-    echo frequency $&frequency MHz
     destroy all
+    echo frequency $&frequency MHz
+    if temperature = 27
+      if code = 2048
+        let timed[band] = frequency
+      end
+    end
   end
-  if $point % 3 = 0
-    let at_zero[slot] = frequency
+
+  * Step toward 1 GHz in the search, and keep the nearer of the last two bands
+  if $run < 6
+    if $run = 1
+      let chosen = band
+      let best = frequency
+    end
+    if abs(frequency - 1000) < abs(best - 1000)
+      let chosen = band
+      let best = frequency
+    end
+    if frequency > 1000
+      let band = band - step
+    else
+      let band = band + step
+    end
+    let step = step/2
+    if $run = 5
+      let band = chosen
+    end
   end
-  if $point % 3 = 1
-    let at_mid[slot] = frequency
+  if $run = 6
+    let probe[1] = frequency
   end
-  if $point % 3 = 2
-    let at_full[slot] = frequency
+  if $run = 7
+    let probe[2] = frequency
+  end
+  if $run > 7
+    let point = $run - 8
+    let slot = floor(point/3)
+    if point % 3 = 0
+      let at_zero[slot] = frequency
+    end
+    if point % 3 = 1
+      let at_mid[slot] = frequency
+    end
+    if point % 3 = 2
+      let at_full[slot] = frequency
+    end
   end
 end
 
