@@ -81,10 +81,8 @@ let code = 2048
 let frequency = 0
 let count_error = 100/64
 let timed = vector(32)*0
-op
-let supply_level = v(vdd)
+let supply_level = @vdd[dc]
 set supply_value = "$&supply_level"
-destroy all
 let supply = $supply_value
 let half = supply/2
 
