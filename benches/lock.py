@@ -749,6 +749,7 @@ def settling_run(spice, env, fit, step_ps=STEP_PS, code_offset=0):
     inside = (t_fast >= cycle_edges[start + 1]) & (t_fast <= cycle_edges[end - 1] + T_REF)
     window_codes = codes[start + 1:end]
     figures["locked_preset"] = int(round(float(np.mean(window_codes)) * 256))
+    result["lock_code"] = float(np.mean(window_codes))
     _, v_mid = data["v(vmid)"]
     figures["fast_offset_v"] = window_mean(t_fast, v_fast - v_mid, cycle_edges[start + 1], cycle_edges[end - 1])
     print(f"settled_code = {np.mean(window_codes):.3f}")

@@ -101,6 +101,9 @@ def stage_lock(env):
     start = env["dir"] / "step_start.txt"
     lines = ["label = settling"] + [f"{key} = {result[key]}" for key in keys[:-1]]
     lines.append("offsets_ps = " + " ".join(f"{float(offset):.6g}" for offset in result["offsets_ps"]))
+    # Anchor the model's ring on the code where the transistor loop held lock
+    if "lock_code" in result:
+        lines.append(f"lock_code = {result['lock_code']:.6g}")
     start.write_text("\n".join(lines) + "\n")
     started = cpu_seconds()
     figures = run_model([tables, env["dir"], "--compare", start])
