@@ -72,20 +72,14 @@ set num_threads=1
 set noinit
 
 * Plan the segments
-* The run is cut in three segments, and each restarts from the node voltages where the one before
-* stopped, so each can take the step limit that its own ring frequency needs. The ramp holds 25 ps,
-* as the ring runs under 800 MHz until the supply is up. The settling segment holds 17 ps, which gives
-* 50 steps a cycle at the fastest ring of the five corners (1165 MHz at ff_hot). The last segment takes
-* 50 steps a cycle at 1.03 times the fastest window before it. Every window is checked for its 50 steps
-* a cycle, and a miss withholds the figures.
-* Restarts come only where the supply is flat and the ring swings rail to rail. A restart during the
-* ramp would begin from an operating point, and a ring that has not yet started could sit there.
-* A restart acts like a breakpoint. The trapezoid history is dropped and the first step is backward Euler.
-* A restart solves its operating point with every node held by .ic, which also sets the devices'
-* internal nodes. A restart with uic leaves those at zero and fails its first step.
-* The nodes that a bench source ties to another are not held, because wrnodev rounds each voltage
-* to six digits and two held nodes that disagree across a source keep the operating point from converging.
-* Values that outlive a segment are kept in the const plot and only written by index.
+* The run restarts twice, at 1.0 and 1.8 us, from the node voltages that wrnodev saved, so each segment
+* can take the step limit of its own ring: 25 ps on the ramp, where the ring stays under 800 MHz at every
+* corner, 17 ps while it settles (50 steps a cycle at 1165 MHz, ff_hot), and for the hold 50 steps a
+* cycle at 1.03 times the fastest window before it. A window with fewer than 50 steps a cycle withholds
+* every figure.
+* Restarts fall where the supply is flat and the ring swings rail to rail, because a ring that has not
+* started yet could sit at a restart's operating point.
+* Values that outlive a segment stay in the const plot and are written only by index.
 setplot const
 let windows = 43
 let frequency = vector(44)*0
@@ -131,6 +125,10 @@ while segment < 3
   let step = segment_step[segment]
 
   * Restart from the node voltages saved at the end of the last segment
+  * The operating point holds every node by .ic, so the devices' internal nodes are solved as well. With
+  * uic they would start at zero and the first step fails. Nodes that a bench source ties to another are
+  * not held, because wrnodev keeps six digits and two held nodes that disagree across a source stop the
+  * operating point from converging. The restart drops the trapezoid history, as a breakpoint does.
   if segment > 0
     source startup_segment.sp
     option method=trap
@@ -196,7 +194,7 @@ while segment < 3
   let crossing = time_before + (0.9 - level_before)*(time_after - time_before)/((level_after - level_before)*rising + 1 - rising)
 
   * Measure frequency over thirty cycles every 50 ns
-  * Thirty cycles keep one time step of edge error under 0.05 %, well below the 0.25 % of the hold row.
+  * Thirty cycles keep one time step of edge error under 0.07 %, well below the 0.25 % of the hold row.
   * A window that runs past the segment's end takes its last edges from the next segment.
   * Edges are picked from the crossing list rather than by meas, which would fail at a segment's end.
   let position = vector(length(rising)) + 1
