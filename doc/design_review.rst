@@ -663,10 +663,15 @@ carries each fix, and its own review added P3-1 to P3-5.
      - The fitted divider takes the N under test and is checked against the
        fb period. Either sign of step and a DAC preset offset are accepted and
        passed to the model.
-     - Pending: a lock bench that divides by the N under test and checks fb's
-       period was built, but its phase-integrating oscillator placed fb 30 to
-       60 ps off and its own check stopped every run, so it did not land. The
-       lock bench still runs N = 16 with fb late.
+     - Pending (row ``lock-bench-starts``). A lock bench with an XSPICE
+       ``d_fdiv`` dividing by the N under test into the counter's own output
+       flop, checked against fb's period, locked at tt outside CI from 700 ps
+       early at N = 14, 16 and 18 and from a DAC preset 150 codes above the
+       fitted code. The preset 150 codes below was stopped by the divider
+       check on one period of 16.07 ring cycles, and the one-run check read
+       1.4 to 2.9 ps a cycle of drift from run to run, so it did not land. A
+       planted divider at N + 1 stopped that bench. The lock bench in CI
+       still runs N = 16 with fb late.
    * - TR-8
      - high
      - ``model_agreement`` compared the model only with the settling run, on
@@ -674,10 +679,14 @@ carries each fix, and its own review added P3-1 to P3-5.
      - The model is compared with the settling run and with the transistor
        check run, each on the phase error and on the correction per cycle.
      - Partly: ``model_agreement`` is the worse of the phase and the
-       correction-per-cycle comparisons with the settling run. The comparison
-       with the check run waits for TR-7. Model test: a doubled pump table
-       reads 98.2 % from an acquire start and 87.9 % from a track start. The
-       correction reads 27.2 % at ff, so ``model_agreement`` is pending.
+       correction-per-cycle comparisons with the settling run, which now
+       hands the model the code where the transistor loop held lock. The
+       comparison with the check run waits for TR-7. Model test: a doubled
+       pump table reads 98.2 % from an acquire start and 87.9 % from a track
+       start. The fast-node law through every measured point took the stored
+       settling runs of 60898ca from 13.9, 5.6 and 27.2 % to 9.1, 5.2 and
+       10.9 % at tt, ss and ff (model, tables of the model bench at 3cd0f13),
+       and a copy of the ff tables with Kv 40 % low reads 35.5 %.
    * - TR-9
      - medium
      - The bandwidth rows evaluated Kv·Icp·R/N from the tables instead of

@@ -783,3 +783,48 @@ Start-up bench with the ring stopped
 Coarser steps without a saving
    A band sweep at 35 points a period instead of 50 took 28 % fewer time points
    and no less CPU, because each point took more iterations. It was reverted.
+
+Kv at rest read as a chord
+   The model's fast-node law was a parabola through the points at ±0.15 V,
+   so it read the chord (1537 MHz/V at ff) as Kv at rest, where the lock
+   bench's fit read 1795. The transistor curve is nearly straight to ±85 mV
+   and compresses beyond. The characterization now adds points at ±0.04 V at
+   the band nearest the target, and the law passes through every point.
+
+Comparison started across the major carry
+   At ff the settling run's preset 2048 had been extrapolated across the
+   DAC's major carry from the measured code 2037, so the transistor ring
+   started 275 ppm above the target while the model started 67 ppm below,
+   and their static offsets took opposite signs. The start file now gives
+   the code where the transistor loop held lock, and the model scales its
+   ring to the target there.
+
+Kv law from band 16 alone
+   The kv law was measured at band 16, while the loop locks on bands 14 to
+   31 across the corners. It is now measured at the band nearest the target.
+
+Fitted divider by the N under test
+   A ripple divider of toggle flops divides by a power of two only, and a
+   phase-integrating oscillator in a B-source placed fb 30 to 60 ps off
+   because the solver cannot see its edges coming. An XSPICE ``d_fdiv`` on
+   the ``d_osc`` edges holds the period within 0.01 ring cycles at N = 14,
+   16 and 18, once its first edges are placed at the ring's measured start
+   frequency rather than the fitted centre.
+
+Start-up bench restarts
+   Restarting a segment with ``uic`` started the devices' internal nodes at
+   0 V and failed with a time step too small, and an operating point with
+   every node held did not converge, because the saved voltages keep six
+   digits. Each segment now starts from an operating point with the nodes
+   held by ``.ic``, leaving out those tied by a bench source, and restarts
+   only where the supply is flat.
+
+Conditional blocks in a deck
+   A ``.if`` in the pump deck made ngspice evaluate parameters in order, and
+   the kit's resistor models then used ``rrdl`` before defining it. The deck
+   keeps the ring in its netlist, and a corner run works on a copy cut
+   without it.
+
+Device bypass in the band bench
+   ``.options bypass=1`` read band 0 at 1067 MHz against 417 at tt, and was
+   not used.
