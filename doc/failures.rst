@@ -811,13 +811,15 @@ Fitted divider by the N under test
    16 and 18, once its first edges are placed at the ring's measured start
    frequency rather than the fitted centre.
 
-Start-up bench restarts
-   Restarting a segment with ``uic`` started the devices' internal nodes at
-   0 V and failed with a time step too small, and an operating point with
+Start-up bench in segments
+   Running the start-up bench in three segments, each restarted from saved
+   node voltages with the step limit of its own ring frequency, took 19 to
+   23 % fewer time points with the same figures. Restarting with ``uic``
+   first failed with a time step too small, and an operating point with
    every node held did not converge, because the saved voltages keep six
-   digits. Each segment now starts from an operating point with the nodes
-   held by ``.ic``, leaving out those tied by a bench source, and restarts
-   only where the supply is flat.
+   digits. In a clean-clone CI run with eight benches at once the ff run of
+   that bench grew to 4.3 GB and was killed for lack of memory, so it was
+   reverted and the start-up bench runs in one transient again.
 
 Conditional blocks in a deck
    A ``.if`` in the pump deck made ngspice evaluate parameters in order, and
