@@ -748,11 +748,12 @@ def settling_run(spice, env, fit, step_ps=STEP_PS, code_offset=0):
     t_fast, v_fast = data["v(vfast)"]
     inside = (t_fast >= cycle_edges[start + 1]) & (t_fast <= cycle_edges[end - 1] + T_REF)
     window_codes = codes[start + 1:end]
-    figures["locked_preset"] = int(round(float(np.mean(window_codes)) * 256))
-    result["lock_code"] = float(np.mean(window_codes))
+    settled_code = float(np.mean(window_codes))
+    figures["locked_preset"] = int(round(settled_code * 256))
+    result["lock_code"] = settled_code
     _, v_mid = data["v(vmid)"]
     figures["fast_offset_v"] = window_mean(t_fast, v_fast - v_mid, cycle_edges[start + 1], cycle_edges[end - 1])
-    print(f"settled_code = {np.mean(window_codes):.3f}")
+    print(f"settled_code = {settled_code:.3f}")
     print(f"settled_fast_offset_mv = {figures['fast_offset_v'] * 1e3:.3f}")
     log(f"settling run: lock asserted at cycle {start + 1}, held for {HOLD_CYCLES} more")
     print(f"lock_cycle = {start + 1}")
