@@ -4,7 +4,7 @@ PYTHON ?= /usr/bin/python3
 CONFIG := signoff/recoda.toml
 BUILD := build
 SV := $(sort $(wildcard logic/*.sv))
-BENCHES := band drift dac pump sampler window divider buffer startup
+BENCHES := band drift dac pump sampler window divider buffer startup startup_bias
 
 .PHONY: all lock build model test test-measure test-logic test-model test-jitter logic-bench signoff benches crossings plots clean
 
@@ -53,8 +53,8 @@ benches:
 	done
 
 # Run the shortest block benches at the passive-against-transistor crossings
-CROSSING_BENCHES ?= sampler window dac drift divider pump startup
-CROSSINGS ?= ss_passive_low ff_passive_high
+CROSSING_BENCHES ?= sampler window dac drift divider pump startup startup_bias
+CROSSINGS ?= ss_passive_low ff_passive_high ff_cold_passive_high
 crossings: build
 	@mkdir -p $(BUILD)/crossings
 	for corner in $(CROSSINGS); do \

@@ -380,7 +380,7 @@ Second revision of the plan
      - The filters open without a step, and the own row on that drift holds
        0.25 %.
      - Own row ``startup_hold`` at five corners, pending at ss_cold
-       (0.34 %); model row ``lock_time``, pending at ss_cold, where N = 18
+       (0.27 %); model row ``lock_time``, pending at ss_cold, where N = 18
        never locks.
    * - PR-4
      - high
@@ -783,6 +783,30 @@ Third revision of the plan
        share was about 14 ps.
      - 4.7 times lower at the worst corner.
      - Pending: model ``jitter`` at five corners, next part.
+
+Bias start in the controller's order
+------------------------------------
+
+A fault found after the second transistor loop, outside a review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - BS-1
+     - high
+     - With ``bias_enable`` raised after the supply, as the controller does,
+       the bandgap oscillated at -40 °C (``vref`` 0.55 to 0.65 V at ss_cold,
+       0.58 to 0.71 V at tt and 1.89 V).
+     - Core amplifier's zero resistor 18 kΩ, Miller capacitor 7.5 pF: at
+       least 11 dB of gain margin.
+     - Start-up bias bench, rows ``startup_bias_level`` and
+       ``startup_bias_ripple`` at five corners and at -40 °C and 1.89 V.
 
 Mutations of the controller
 ---------------------------

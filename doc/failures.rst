@@ -830,3 +830,19 @@ Conditional blocks in a deck
 Device bypass in the band bench
    ``.options bypass=1`` read band 0 at 1067 MHz against 417 at tt, and was
    not used.
+
+Bandgap core oscillating when started after the supply
+   With ``bias_enable`` raised after the supply ramp, as the controller
+   does, the bandgap core settled at -40 °C into a 350 ns relaxation cycle
+   (``vref`` 0.55 to 0.65 V at ss_cold), or into a smaller oscillation at
+   1.89 V, while the start-up deck, which ties enable to the ramp, settled.
+   The core amplifier's zero resistor (30 kΩ) made a pole near 4.5 MHz with
+   the 1.2 pF at ``bg_first``, and opened at ``bgate`` the loop had 6.6 dB
+   of gain margin at tt and 27 °C and none at -40 °C, where the crossover
+   rose to 1.7 to 2.4 MHz; the start-up comparator then re-fired on each
+   undershoot. A lower comparator threshold alone, a
+   weaker injector alone and 2 pF on ``node_a`` each left other crossings
+   oscillating. The zero resistor is now 18 kΩ and the Miller capacitor
+   7.5 pF, which give at least 11 dB and 95 degrees over five process
+   corners, both supplies and three temperatures (open-loop AC runs outside
+   the benches), and the start-up bias bench holds the references.
