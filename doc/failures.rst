@@ -833,16 +833,26 @@ Device bypass in the band bench
 
 Bandgap core oscillating when started after the supply
    With ``bias_enable`` raised after the supply ramp, as the controller
-   does, the bandgap core settled at -40 °C into a 350 ns relaxation cycle
+   does, the bandgap core settles at -40 °C into a 350 ns relaxation cycle
    (``vref`` 0.55 to 0.65 V at ss_cold), or into a smaller oscillation at
-   1.89 V, while the start-up deck, which ties enable to the ramp, settled.
-   The core amplifier's zero resistor (30 kΩ) made a pole near 4.5 MHz with
-   the 1.2 pF at ``bg_first``, and opened at ``bgate`` the loop had 6.6 dB
-   of gain margin at tt and 27 °C and none at -40 °C, where the crossover
-   rose to 1.7 to 2.4 MHz; the start-up comparator then re-fired on each
-   undershoot. A lower comparator threshold alone, a
-   weaker injector alone and 2 pF on ``node_a`` each left other crossings
-   oscillating. The zero resistor is now 18 kΩ and the Miller capacitor
-   7.5 pF, which give at least 11 dB and 95 degrees over five process
-   corners, both supplies and three temperatures (open-loop AC runs outside
-   the benches), and the start-up bias bench holds the references.
+   1.89 V, while the start-up deck, which ties enable to the ramp, settles.
+   Opened at ``bgate`` (AC runs outside the benches), the core loop has
+   6.6 dB of gain margin at tt and 27 °C and none at -40 °C, where the
+   crossover rises to 1.7 to 2.4 MHz: the zero resistor (30 kΩ) makes a pole
+   near 4.5 MHz with the 1.2 pF at ``bg_first``, and the start-up comparator
+   re-fires on each undershoot. A lower comparator threshold alone, a weaker
+   injector alone and 2 pF on ``node_a`` each left other crossings
+   oscillating. A zero resistor of 18 kΩ with a 7.5 pF Miller capacitor gave
+   at least 11 dB and 95 degrees over five process corners, both supplies and
+   three temperatures, settled every start in the start-up bias bench and
+   kept ``startup_settle`` and ``startup_hold`` where they were met. In the
+   clean-clone CI run of that change, though, the drift bench read the ring
+   at 2598 MHz at band 16 at ff_hot, the model bench's characterization read
+   2015 MHz at DAC code 0 at 125 °C at tt, and a pump mismatch sample ended
+   in a numeric overflow, so the change was reverted. The drift run was
+   reproduced: ``vref``, ``vmid``, ``vfast``, the gate lines and ``islow``
+   matched the old bias's within 0.05 mV 6 ns into the run, while the ring
+   read 2598 against 1107 MHz, so the ring's start from its initial
+   condition in these short transients can fall into a wrong reading on a
+   small numerical change. That start is to be made sound before the
+   compensation change lands again.
