@@ -98,6 +98,34 @@ def bench_cells(env, folder):
     return path
 
 
+def guard_ring_start(control):
+    """After each transient of a deck with the ring, check the ring's operating point. ngspice's gmin stepping
+    can land on a false solution of the kit's xhigh_po strips, with pair tails at volts to megavolts, pbias
+    below ground or the foot off its switch, and the ring at twice its rate. Such a transient is taken again
+    once with a finer gmin step, and a deck still false stops with an error."""
+    lines = []
+    for line in control.split("\n"):
+        lines.append(line)
+        if line.startswith("tran "):
+            lines += ["let pbias_start = v(xring.pbias)[0]",
+                      "let foot_start = v(xring.foot)[0]",
+                      "if (pbias_start < 0.3) | (abs(foot_start) > 0.1)",
+                      "  echo false operating point: pbias $&pbias_start V and foot $&foot_start V, "
+                      "taken again with gmin steps of 4",
+                      "  destroy all",
+                      "  option gminfactor=4",
+                      "  " + line,
+                      "  option gminfactor=10",
+                      "  let pbias_start = v(xring.pbias)[0]",
+                      "  let foot_start = v(xring.foot)[0]",
+                      "  if (pbias_start < 0.3) | (abs(foot_start) > 0.1)",
+                      "    echo false operating point again: pbias $&pbias_start V and foot $&foot_start V",
+                      "    quit 1",
+                      "  end",
+                      "end"]
+    return "\n".join(lines)
+
+
 class Decks:
     """Writes and runs the characterization decks in one folder, one ngspice at a time."""
 
@@ -123,6 +151,9 @@ class Decks:
     def run(self, name, body, control, strict=True, save=None, klu=True):
         """save: the vectors that the control lines read, so that no other node is stored at each time point."""
         deck = self.folder / f"{name}.sp"
+        if "\nXring " in body:
+            control = guard_ring_start(control)
+            save = save + ["v(xring.pbias)", "v(xring.foot)"] if save else save
         options = "method=trap klu" if klu else "method=trap"
         saved = f"save {' '.join(save)}\n" if save else ""
         deck.write_text(body + f"\n.options {options}\n.control\nset num_threads=1\n" + saved + control

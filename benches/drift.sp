@@ -61,7 +61,7 @@ Vd11 d11 0 0
 .ic v(xring.stage1)=0
 * KLU runs this size of deck about a quarter faster than the default solver
 .options method=trap klu
-.save v(vdd) v(clk)
+.save v(vdd) v(clk) v(xring.pbias) v(xring.foot)
 
 .control
 set num_threads=1
@@ -81,6 +81,7 @@ let code = 2048
 let frequency = 0
 let count_error = 100/64
 let timed = vector(32)*0
+let false_runs = 0
 let supply_level = @vdd[dc]
 set supply_value = "$&supply_level"
 let supply = $supply_value
@@ -144,6 +145,25 @@ foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     echo frequency $&frequency MHz, timed before
   else
     tran 20p 7n 0 20p
+
+    * ngspice's gmin stepping can land on a false solution of the kit's xhigh_po strips, with pair tails at
+    * volts to megavolts, pbias below ground or the foot far off its switch, and the ring at twice its rate.
+    * Take such an operating point again with a finer gmin step, once; a run still false gives no figures.
+    let pbias_start = v(xring.pbias)[0]
+    let foot_start = v(xring.foot)[0]
+    if (pbias_start < 0.3) | (abs(foot_start) > 0.1)
+      echo false operating point: pbias $&pbias_start V, foot $&foot_start V, taken again with gmin steps of 4
+      destroy all
+      option gminfactor=4
+      tran 20p 7n 0 20p
+      option gminfactor=10
+      let pbias_start = v(xring.pbias)[0]
+      let foot_start = v(xring.foot)[0]
+      if (pbias_start < 0.3) | (abs(foot_start) > 0.1)
+        echo false operating point again: pbias $&pbias_start V, foot $&foot_start V
+        let false_runs = false_runs + 1
+      end
+    end
 
     * Time the clk edges from 3 ns on, rising or falling, whichever gives two
     let last = length(time) - 2
@@ -254,9 +274,13 @@ let margin = half_span - search_error - drift
 let below = probe[1]
 let above = probe[2]
 echo band $&chosen at mid code: $&best MHz at 27 C, neighbours $&below and $&above MHz
-echo "drift_pct = $&drift"
-echo "dac_half_span_pct = $&half_span"
-echo "search_error_pct = $&search_error"
-echo "margin_pct = $&margin"
+if false_runs = 0
+  echo "drift_pct = $&drift"
+  echo "dac_half_span_pct = $&half_span"
+  echo "search_error_pct = $&search_error"
+  echo "margin_pct = $&margin"
+else
+  echo drift: $&false_runs runs kept a false operating point, so no figures are given
+end
 .endc
 .end

@@ -152,9 +152,32 @@ if $mismatch_stages = 1
 * point of the ring and DAC once. Between stops the band and kv sources and the held level are altered.
 * Every stop is counted in ring cycles, and the step is 17.8 ps, 50 points a cycle at 1125 MHz.
 echo "pump: ring run"
-save v(clk)
+* Skip plain Newton (noopiter) from the ring run on: in some mismatch samples it overflows the kit's xhigh_po
+* strip expression, which ngspice reports as an error before it goes on to gmin stepping anyway.
+option noopiter
+save v(clk) v(xring.pbias) v(xring.foot)
 stop when time > 7n
 tran 17.8p 100n 0 17.8p
+* ngspice's gmin stepping can land on a false solution of the kit's xhigh_po strips, with pair
+* tails at volts to megavolts, pbias below ground or the foot off its switch, and the ring at twice its
+* rate. Take such an operating point again with a finer gmin step, once.
+let pbias_start = v(xring.pbias)[0]
+let foot_start = v(xring.foot)[0]
+if (pbias_start < 0.3) | (abs(foot_start) > 0.1)
+  echo false operating point: pbias $&pbias_start V and foot $&foot_start V, taken again with gmin steps of 4
+  delete all
+  destroy all
+  option gminfactor=4
+  stop when time > 7n
+  tran 17.8p 100n 0 17.8p
+  option gminfactor=10
+  let pbias_start = v(xring.pbias)[0]
+  let foot_start = v(xring.foot)[0]
+  if (pbias_start < 0.3) | (abs(foot_start) > 0.1)
+    echo false operating point again: pbias $&pbias_start V and foot $&foot_start V
+    quit 1
+  end
+end
 
 * Find the band nearest 1125 MHz
 * Each band is timed over cycles 2 to 4 after its switch, so one partial and one whole cycle pass first.
@@ -276,8 +299,26 @@ alter rdnbforce = 1e12
 alter vhold dc = 0.9
 echo "spur_start_ns = 41"
 echo "pump: fb offsets -40, -25, 25 and 40 ps"
-save v(vfast) i(Vsense) v(vdd) i(Vdd)
+save v(vfast) i(Vsense) v(vdd) i(Vdd) v(xring.pbias) v(xring.foot)
 tran 17.8p 153n 0 17.8p
+* ngspice's gmin stepping can land on a false solution of the kit's xhigh_po strips, with pair
+* tails at volts to megavolts, pbias below ground or the foot off its switch, and the ring at twice its
+* rate. Take such an operating point again with a finer gmin step, once.
+let pbias_start = v(xring.pbias)[0]
+let foot_start = v(xring.foot)[0]
+if (pbias_start < 0.3) | (abs(foot_start) > 0.1)
+  echo false operating point: pbias $&pbias_start V and foot $&foot_start V, taken again with gmin steps of 4
+  destroy all
+  option gminfactor=4
+  tran 17.8p 153n 0 17.8p
+  option gminfactor=10
+  let pbias_start = v(xring.pbias)[0]
+  let foot_start = v(xring.foot)[0]
+  if (pbias_start < 0.3) | (abs(foot_start) > 0.1)
+    echo false operating point again: pbias $&pbias_start V and foot $&foot_start V
+    quit 1
+  end
+end
 wrdata spur v(vfast) i(Vsense) v(vdd) i(Vdd)
 destroy all
 

@@ -88,11 +88,14 @@ Cw_bg_mirror bg_mirror vss 1f $ wire estimate
 Cw_bg_first bg_first vss 1f $ wire estimate
 
 * Core amplifier, second stage
+* Sized so that the core loop, opened at bgate, has at least 11 dB of gain margin and 95 degrees of phase
+* margin over tt, ss, ff, fs and sf at 1.71 and 1.89 V and -40, 27 and 125 C (open-loop AC runs outside
+* the benches; the start-up bias bench holds the start at the five corners).
 * XMbg_gain runs at the load's current density, so the first stage sits balanced and has no systematic offset.
 XMbg_source bgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units: 10 uA
 XMbg_gain bgate bg_first vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice XMbg_load for twice its current
-XCbg_miller bg_first bg_zero sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF Miller: the large source gates sit on bgate
-XRbg_zero bg_zero bgate vss sky130_fd_pr__res_xhigh_po_0p69 l=10 $ 30 kOhm moves the zero into the left half plane
+XCbg_miller bg_first bg_zero sky130_fd_pr__cap_mim_m3_1 w=61 l=61 $ 7.5 pF Miller: crossover at 0.35 to 1.4 MHz, below the poles of the core nodes, with the large source gates on bgate
+XRbg_zero bg_zero bgate vss sky130_fd_pr__res_xhigh_po_0p69 l=6 $ 18 kOhm: zero in the left half plane, and its pole with bg_first (1.2 pF) near 7 MHz, clear of the crossover
 
 * Clamp the zero node as the core
 * A node between a MIM plate and a strip has no junction at all.

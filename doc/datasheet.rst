@@ -276,15 +276,14 @@ sweep, against its 3.0 mW budget.
 
 Started in the controller's order, with ``bias_enable`` raised 1 µs after a
 1 µs or a 20 ns supply ramp, again after a power-down of 2 µs, or with enable
-tied to a 20 ns ramp, ``vref`` and ``vmid`` lie within 0.6 (tt), 5.6 (ss),
-2.8 (ff) and 1.6 mV (ff_hot) of 0.9 V over the fifth microsecond after
-``bias_enable`` rises, and move by at most 0.1, 1.3, 0.1 and 1.4 mV there.
-At ss_cold the bandgap oscillates instead (largest departure 349 mV, 104 mV
-peak to peak), and so it does at -40 °C and 1.89 V with the devices and
-passives of tt (319 mV, 142 mV) and ss (75 mV, 87 mV). (Start-up bias bench,
-schematic, ``signoff sim`` at each corner; rows ``startup_bias_level`` and
-``startup_bias_ripple``.) Where it settles, ``vref`` first comes within 1 %
-of its level 2.30 (tt), 3.02 (ss), 2.36 (ff) and 1.97 µs (ff_hot) after
+tied to a 20 ns ramp, ``vref`` and ``vmid`` lie within 0.6 (tt), 6.1 (ss),
+2.8 (ff), 5.9 (ss_cold) and 2.1 mV (ff_hot) of 0.9 V over the fifth
+microsecond after ``bias_enable`` rises, and move by at most 0.2, 1.6, 0.03,
+1.8 and 2.2 mV there. At -40 °C and 1.89 V with the devices and passives of
+tt and ss they lie within 3.3 and 5.2 mV and move by 0.2 and 1.5 mV. (Start-up
+bias bench, schematic, ``signoff sim`` at each corner; rows
+``startup_bias_level`` and ``startup_bias_ripple``.) In the same runs ``vref``
+first comes within 1 % of that level 2.35, 3.10, 1.76, 3.07 and 2.11 µs after
 ``bias_enable`` rises, mostly the time constant of about 0.4 µs of the
 bandgap's output filter, so it is still settling when the controller's 64
 settle cycles end.
@@ -458,13 +457,11 @@ Known limits
 * The DAC's dither error is 2.2 LSB at ss_cold, and each cell's error follows
   the skew of its code line.
 * The Kv code spans 4.62 times at ss_cold and 4.99 at ss.
-* The ring changes by 0.34 % after the bias filters open at ss_cold, where
+* The ring changes by 0.27 % after the bias filters open at ss_cold, where
   the bandgap's output filter is still settling.
-* When the controller raises ``bias_enable`` after the supply, the bandgap
-  oscillates at ss_cold and at -40 °C and 1.89 V (``vref`` 0.55 to 0.65 V at
-  ss_cold), and where it settles ``vref`` reaches 1 % of its level 2.0 to
-  3.0 µs later, after the 1 µs of settle, so the band search starts on a
-  reference that is still rising.
+* When the controller raises ``bias_enable`` after the supply, ``vref``
+  reaches 1 % of its level 1.8 to 3.1 µs later, after the 1 µs of settle,
+  so the band search starts on a reference that is still rising.
 * The PFD's reset pulse is 269 to 278 ps at ss and ss_cold and 156 ps at ff.
 * After a rail exit the loop can lock 0 to 5.5 % from the rail, so a later
   drift sends track back to search. This is a limit of preset starts.

@@ -380,7 +380,7 @@ Second revision of the plan
      - The filters open without a step, and the own row on that drift holds
        0.25 %.
      - Own row ``startup_hold`` at five corners, pending at ss_cold
-       (0.34 %); model row ``lock_time``, pending at ss_cold, where N = 18
+       (0.27 %); model row ``lock_time``, pending at ss_cold, where N = 18
        never locks.
    * - PR-4
      - high
@@ -803,11 +803,10 @@ A fault found after the second transistor loop, outside a review of the plan.
      - With ``bias_enable`` raised after the supply, as the controller does,
        the bandgap oscillated at -40 °C (``vref`` 0.55 to 0.65 V at ss_cold,
        0.58 to 0.71 V at tt and 1.89 V).
-     - Pending: more gain margin in the core amplifier (18 kΩ and 7.5 pF
-       settled every case but was not kept, see the failure notes).
+     - Core amplifier's zero resistor 18 kΩ, Miller capacitor 7.5 pF: at
+       least 11 dB of gain margin.
      - Start-up bias bench, rows ``startup_bias_level`` and
-       ``startup_bias_ripple`` at five corners and at -40 °C and 1.89 V,
-       pending at ss_cold and at -40 °C and 1.89 V.
+       ``startup_bias_ripple`` at five corners and at -40 °C and 1.89 V.
 
 Mutations of the controller
 ---------------------------

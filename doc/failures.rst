@@ -833,26 +833,37 @@ Device bypass in the band bench
 
 Bandgap core oscillating when started after the supply
    With ``bias_enable`` raised after the supply ramp, as the controller
-   does, the bandgap core settles at -40 °C into a 350 ns relaxation cycle
+   does, the bandgap core settled at -40 °C into a 350 ns relaxation cycle
    (``vref`` 0.55 to 0.65 V at ss_cold), or into a smaller oscillation at
-   1.89 V, while the start-up deck, which ties enable to the ramp, settles.
-   Opened at ``bgate`` (AC runs outside the benches), the core loop has
-   6.6 dB of gain margin at tt and 27 °C and none at -40 °C, where the
-   crossover rises to 1.7 to 2.4 MHz: the zero resistor (30 kΩ) makes a pole
-   near 4.5 MHz with the 1.2 pF at ``bg_first``, and the start-up comparator
-   re-fires on each undershoot. A lower comparator threshold alone, a weaker
-   injector alone and 2 pF on ``node_a`` each left other crossings
-   oscillating. A zero resistor of 18 kΩ with a 7.5 pF Miller capacitor gave
-   at least 11 dB and 95 degrees over five process corners, both supplies and
-   three temperatures, settled every start in the start-up bias bench and
-   kept ``startup_settle`` and ``startup_hold`` where they were met. In the
-   clean-clone CI run of that change, though, the drift bench read the ring
-   at 2598 MHz at band 16 at ff_hot, the model bench's characterization read
-   2015 MHz at DAC code 0 at 125 °C at tt, and a pump mismatch sample ended
-   in a numeric overflow, so the change was reverted. The drift run was
-   reproduced: ``vref``, ``vmid``, ``vfast``, the gate lines and ``islow``
-   matched the old bias's within 0.05 mV 6 ns into the run, while the ring
-   read 2598 against 1107 MHz, so the ring's start from its initial
-   condition in these short transients can fall into a wrong reading on a
-   small numerical change. That start is to be made sound before the
-   compensation change lands again.
+   1.89 V, while the start-up deck, which ties enable to the ramp, settled.
+   The core amplifier's zero resistor (30 kΩ) made a pole near 4.5 MHz with
+   the 1.2 pF at ``bg_first``, and opened at ``bgate`` the loop had 6.6 dB
+   of gain margin at tt and 27 °C and none at -40 °C, where the crossover
+   rose to 1.7 to 2.4 MHz; the start-up comparator then re-fired on each
+   undershoot. A lower comparator threshold alone, a
+   weaker injector alone and 2 pF on ``node_a`` each left other crossings
+   oscillating. The zero resistor is now 18 kΩ and the Miller capacitor
+   7.5 pF, which give at least 11 dB and 95 degrees over five process
+   corners, both supplies and three temperatures (open-loop AC runs outside
+   the benches), and the start-up bias bench holds the references. The
+   first clean-clone CI run of that change read the ring at 2598 MHz at
+   band 16 in the drift bench at ff_hot, 2015 MHz at DAC code 0 and 125 °C
+   in the model's characterization at tt, and a numeric overflow in a pump
+   mismatch sample, with the bias's outputs unchanged within 0.05 mV. The
+   drift run's initial operating point had the ring's ``foot`` at 6.5 V and
+   ``tail7`` at 134 MV: the false solutions of "The same false solutions in
+   the ring", reached by gmin stepping from the slightly changed bias, with
+   ``pbias`` at -0.31 V. An off PMOS drain on each of the 52 strip nodes of
+   the ring did not remove them: the drift bench at ss then started at
+   125 °C with ``tail0`` at 29 V beside its clamp, so the clamps were not
+   kept. Any gmin step factor but ngspice's 10 (3, 4, 5, 20 or 100) found
+   the true point in both decks. The drift, pump, buffer and divider decks
+   and the characterization's ring decks now check ``pbias`` and ``foot`` at
+   the start of each transient with the ring, take a false one again with a
+   gmin step factor of 4, and stop with an error if it is still false; the
+   drift bench at ff_hot and the characterization at 125 °C at tt took
+   theirs again and read band 16 at 1106.8 MHz and 629.8 MHz at DAC code 0.
+   The pump's overflow was plain Newton's: in mismatch sample 7 the strip
+   expression of ``XRfold_source`` overflowed, which ngspice reports as an
+   error before it goes on to gmin stepping, so the pump deck skips plain
+   Newton from its ring run on.
