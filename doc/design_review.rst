@@ -800,13 +800,10 @@ A fault found after the second transistor loop, outside a review of the plan.
      - Covered by
    * - BS-1
      - high
-     - With ``bias_enable`` raised after the supply, as the controller does,
-       the bandgap oscillated at -40 °C (``vref`` 0.55 to 0.65 V at ss_cold,
-       0.58 to 0.71 V at tt and 1.89 V).
-     - Core amplifier's zero resistor 18 kΩ, Miller capacitor 7.5 pF: at
-       least 11 dB of gain margin.
-     - Start-up bias bench, rows ``startup_bias_level`` and
-       ``startup_bias_ripple`` at five corners and at -40 °C and 1.89 V.
+     - Enabled after the supply, the bandgap oscillated at -40 °C
+       (``vref`` 0.55 to 0.65 V at ss_cold).
+     - Zero resistor 18 kΩ, Miller 7.5 pF: 11 dB gain margin.
+     - Start-up bias bench, five corners and -40 °C.
 
 Mutations of the controller
 ---------------------------
