@@ -81,7 +81,6 @@ let code = 2048
 let frequency = 0
 let count_error = 100/64
 let timed = vector(32)*0
-let false_runs = 0
 let supply_level = @vdd[dc]
 set supply_value = "$&supply_level"
 let supply = $supply_value
@@ -148,7 +147,7 @@ foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
 
     * ngspice's gmin stepping can land on a false solution of the kit's xhigh_po strips, with pair tails at
     * volts to megavolts, pbias below ground or the foot far off its switch, and the ring at twice its rate.
-    * Take such an operating point again with a finer gmin step, once; a run still false gives no figures.
+    * Take such an operating point again with a finer gmin step, once; a run still false stops the deck.
     let pbias_start = v(xring.pbias)[0]
     let foot_start = v(xring.foot)[0]
     if (pbias_start < 0.3) | (abs(foot_start) > 0.1)
@@ -161,7 +160,7 @@ foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
       let foot_start = v(xring.foot)[0]
       if (pbias_start < 0.3) | (abs(foot_start) > 0.1)
         echo false operating point again: pbias $&pbias_start V, foot $&foot_start V
-        let false_runs = false_runs + 1
+        quit 1
       end
     end
 
@@ -274,13 +273,9 @@ let margin = half_span - search_error - drift
 let below = probe[1]
 let above = probe[2]
 echo band $&chosen at mid code: $&best MHz at 27 C, neighbours $&below and $&above MHz
-if false_runs = 0
-  echo "drift_pct = $&drift"
-  echo "dac_half_span_pct = $&half_span"
-  echo "search_error_pct = $&search_error"
-  echo "margin_pct = $&margin"
-else
-  echo drift: $&false_runs runs kept a false operating point, so no figures are given
-end
+echo "drift_pct = $&drift"
+echo "dac_half_span_pct = $&half_span"
+echo "search_error_pct = $&search_error"
+echo "margin_pct = $&margin"
 .endc
 .end
