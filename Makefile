@@ -4,7 +4,7 @@ PYTHON ?= /usr/bin/python3
 CONFIG := signoff/recoda.toml
 BUILD := build
 SV := $(sort $(wildcard logic/*.sv))
-BENCHES := band drift dac pump sampler window divider buffer startup startup_bias
+BENCHES := band drift dac pump sampler window divider buffer buffer_top startup startup_bias
 
 .PHONY: all lock build model test test-measure test-logic test-model test-jitter logic-bench signoff benches crossings plots clean
 
