@@ -124,12 +124,13 @@ option klu
 * The step is 50 points a cycle at 1125 MHz, and the stop time is never reached.
 stop when time > 6n
 tran 17.8p 300n 0 17.8p
-* ngspice's gmin stepping can land on a false solution of the kit's xhigh_po strips, with pair
-* tails at volts to megavolts, pbias below ground or the foot off its switch, and the ring at twice its
-* rate. Take such an operating point again with a finer gmin step, once.
+* ngspice's gmin stepping can land on a false solution of the kit's xhigh_po strips: pair tails from
+* below ground to megavolts, pbias or the foot below ground, or the foot off its switch, with the
+* ring at twice its rate or nearly stopped. Take such an operating point again with a finer gmin
+* step, once.
 let pbias_start = v(xring.pbias)[0]
 let foot_start = v(xring.foot)[0]
-if (pbias_start < 0.3) | (abs(foot_start) > 0.1)
+if (pbias_start < 0.3) | (foot_start < 0) | (foot_start > 0.1)
   echo false operating point: pbias $&pbias_start V and foot $&foot_start V, taken again with gmin steps of 4
   delete all
   destroy all
@@ -139,7 +140,7 @@ if (pbias_start < 0.3) | (abs(foot_start) > 0.1)
   option gminfactor=10
   let pbias_start = v(xring.pbias)[0]
   let foot_start = v(xring.foot)[0]
-  if (pbias_start < 0.3) | (abs(foot_start) > 0.1)
+  if (pbias_start < 0.3) | (foot_start < 0) | (foot_start > 0.1)
     echo false operating point again: pbias $&pbias_start V and foot $&foot_start V
     quit 1
   end

@@ -122,19 +122,22 @@ option klu
 * Find the DAC code that sets 1125 MHz in band 31, as the loop does at the slow corners
 * Each round runs the ring afresh from its operating point at one code, skips its first 3 ns and
 * times the clock over the 15 ns after. The next code comes from the secant through the last two
-* rounds; the first step assumes 0.12 MHz a code. Three rounds bring the ring within 0.3 %.
+* rounds; the first step assumes 0.12 MHz a code. The search stops within 0.1 % of 1125 MHz, or
+* after five rounds; at ss and ss_cold it takes three.
 let supply = @vdd[dc]
 let half = supply/2
 let target = 1125e6
 let code = 3017
-let codes = vector(3)*0
-let rates = vector(3)*0
+let codes = vector(5)*0
+let rates = vector(5)*0
 let round = 0
 let duty = 0
 let clock_duty = 0
 let frequency = 0
 let mhz = 0
-while round lt 3
+let measured_code = 0
+let found = 0
+while (round lt 5) & (found eq 0)
   let bits = vector(12)*0
   let rest = code
   let bit = 0
@@ -169,12 +172,13 @@ while round lt 3
   alter vd11 dc = $&l11
   destroy all
   tran 17.8p 18n 0 17.8p
-  * ngspice's gmin stepping can land on a false solution of the kit's xhigh_po strips, with pair
-  * tails at volts to megavolts, pbias below ground or the foot off its switch, and the ring at twice
-  * its rate. Take such an operating point again with a finer gmin step, once.
+  * ngspice's gmin stepping can land on a false solution of the kit's xhigh_po strips: pair tails
+  * from below ground to megavolts, pbias or the foot below ground, or the foot off its switch, with
+  * the ring at twice its rate or nearly stopped. Take such an operating point again with a finer
+  * gmin step, once.
   let pbias_start = v(xring.pbias)[0]
   let foot_start = v(xring.foot)[0]
-  if (pbias_start < 0.3) | (abs(foot_start) > 0.1)
+  if (pbias_start < 0.3) | (foot_start < 0) | (foot_start > 0.1)
     echo false operating point: pbias $&pbias_start V and foot $&foot_start V, taken again with gmin steps of 4
     destroy all
     option gminfactor=4
@@ -182,7 +186,7 @@ while round lt 3
     option gminfactor=10
     let pbias_start = v(xring.pbias)[0]
     let foot_start = v(xring.foot)[0]
-    if (pbias_start < 0.3) | (abs(foot_start) > 0.1)
+    if (pbias_start < 0.3) | (foot_start < 0) | (foot_start > 0.1)
       echo false operating point again: pbias $&pbias_start V and foot $&foot_start V
       quit 1
     end
@@ -220,6 +224,10 @@ while round lt 3
   echo code $&code runs at $&mhz MHz with $&duty % duty at the load and $&clock_duty % at clk
   let codes[round] = code
   let rates[round] = frequency
+  let measured_code = code
+  if abs(frequency/target - 1) lt 0.001
+    let found = 1
+  end
 
   * Step the code by the secant, within the DAC's range
   let slope = 0.12e6
@@ -245,6 +253,7 @@ if miss lt 0.01
   echo "duty_pct = $&duty"
   echo "clk_duty_pct = $&clock_duty"
   echo "ring_mhz = $&mhz"
+  echo "dac_code = $&measured_code"
 else
   echo band 31 reaches $&mhz MHz at its nearest code, more than 1 % from 1125 MHz
   echo "duty_pct = nan"

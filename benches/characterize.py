@@ -100,16 +100,16 @@ def bench_cells(env, folder):
 
 def guard_ring_start(control):
     """After each transient of a deck with the ring, check the ring's operating point. ngspice's gmin stepping
-    can land on a false solution of the kit's xhigh_po strips, with pair tails at volts to megavolts, pbias
-    below ground or the foot off its switch, and the ring at twice its rate. Such a transient is taken again
-    once with a finer gmin step, and a deck still false stops with an error."""
+    can land on a false solution of the kit's xhigh_po strips: pair tails from below ground to megavolts, pbias
+    or the foot below ground, or the foot off its switch, with the ring at twice its rate or nearly stopped.
+    Such a transient is taken again once with a finer gmin step, and a deck still false stops with an error."""
     lines = []
     for line in control.split("\n"):
         lines.append(line)
         if line.startswith("tran "):
             lines += ["let pbias_start = v(xring.pbias)[0]",
                       "let foot_start = v(xring.foot)[0]",
-                      "if (pbias_start < 0.3) | (abs(foot_start) > 0.1)",
+                      "if (pbias_start < 0.3) | (foot_start < 0) | (foot_start > 0.1)",
                       "  echo false operating point: pbias $&pbias_start V and foot $&foot_start V, "
                       "taken again with gmin steps of 4",
                       "  destroy all",
@@ -118,7 +118,7 @@ def guard_ring_start(control):
                       "  option gminfactor=10",
                       "  let pbias_start = v(xring.pbias)[0]",
                       "  let foot_start = v(xring.foot)[0]",
-                      "  if (pbias_start < 0.3) | (abs(foot_start) > 0.1)",
+                      "  if (pbias_start < 0.3) | (foot_start < 0) | (foot_start > 0.1)",
                       "    echo false operating point again: pbias $&pbias_start V and foot $&foot_start V",
                       "    quit 1",
                       "  end",

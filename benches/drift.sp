@@ -145,12 +145,13 @@ foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   else
     tran 20p 7n 0 20p
 
-    * ngspice's gmin stepping can land on a false solution of the kit's xhigh_po strips, with pair tails at
-    * volts to megavolts, pbias below ground or the foot far off its switch, and the ring at twice its rate.
-    * Take such an operating point again with a finer gmin step, once; a run still false stops the deck.
+    * ngspice's gmin stepping can land on a false solution of the kit's xhigh_po strips: pair tails
+    * from below ground to megavolts, pbias or the foot below ground, or the foot off its switch,
+    * with the ring at twice its rate or nearly stopped. Take such an operating point again with a
+    * finer gmin step, once; a run still false stops the deck.
     let pbias_start = v(xring.pbias)[0]
     let foot_start = v(xring.foot)[0]
-    if (pbias_start < 0.3) | (abs(foot_start) > 0.1)
+    if (pbias_start < 0.3) | (foot_start < 0) | (foot_start > 0.1)
       echo false operating point: pbias $&pbias_start V, foot $&foot_start V, taken again with gmin steps of 4
       destroy all
       option gminfactor=4
@@ -158,7 +159,7 @@ foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
       option gminfactor=10
       let pbias_start = v(xring.pbias)[0]
       let foot_start = v(xring.foot)[0]
-      if (pbias_start < 0.3) | (abs(foot_start) > 0.1)
+      if (pbias_start < 0.3) | (foot_start < 0) | (foot_start > 0.1)
         echo false operating point again: pbias $&pbias_start V, foot $&foot_start V
         quit 1
       end

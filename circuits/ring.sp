@@ -337,9 +337,13 @@ XMband33 plate33 band3_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 mult=8
 XMband34 plate34 band4_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as stage 1
 
 * Restore full swing
-XMrestore_up restore stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light load on stage3
-XMrestore_down restore stage3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on stage3
-XMclk_up clk restore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the prescaler and buffer inputs
-XMclk_down clk restore vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the prescaler and buffer inputs
+* Stage 3 crosses mid-supply on slow, unequal edges: at 1125 MHz it is high for half the cycle
+* only when read at 0.53 to 0.57 of the supply over the corners. The restorer reads it there,
+* and its driver is sharp enough that the prescaler and buffer see one clean edge, so the duty
+* at clk follows the restorer's switching point alone and hardly the driver's or the buffer's.
+XMrestore_up restore stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ p/n of 2.3 puts the switching point above mid-supply; 4 um keeps its mismatch small
+XMrestore_down restore stage3 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ with the PMOS, a few fF more on stage3 than a minimum inverter
+XMclk_up clk restore vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ fanout 2 from the restorer: a sharp clk into the prescaler and buffer
+XMclk_down clk restore vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ p/n of 2 as the buffer's first stage
 Cw_restore restore vss 1f $ wire estimate
 .ends

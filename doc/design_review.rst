@@ -805,6 +805,27 @@ A fault found after the second transistor loop, outside a review of the plan.
      - Zero resistor 18 kΩ, Miller 7.5 pF: 11 dB gain margin.
      - Start-up bias bench, five corners and -40 °C.
 
+Duty at the top setting
+-----------------------
+
+A fault found after the second transistor loop, outside a review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DT-1
+     - medium
+     - 1125 MHz at ss_cold (band 31, DAC near 3000): duty 46.25 % under
+       mismatch.
+     - Restorer 4/1.75 µm, clock driver 8/4 µm: one sharp switching point.
+     - ``duty_cycle_top``, ss and ss_cold, ten samples each.
+
 Mutations of the controller
 ---------------------------
 

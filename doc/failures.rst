@@ -867,3 +867,34 @@ Bandgap core oscillating when started after the supply
    expression of ``XRfold_source`` overflowed, which ngspice reports as an
    error before it goes on to gmin stepping, so the pump deck skips plain
    Newton from its ring run on.
+
+Duty at the top setting
+-----------------------
+
+Duty at 1125 MHz at the slow corners
+   The buffer bench searched the bands with the DAC at mid code and drew its
+   mismatch samples at tt, so the 1125 MHz setting of the slow corners (band
+   31, DAC code near 3000 at ss_cold) was never measured. There the duty at
+   the load read 46.25 to 48.19 % over ten mismatch samples (47.60 nominal).
+   Stage 3 of the ring is high for half the cycle only when read at 0.525
+   (ss_cold) to 0.572 (ff_hot) of the supply, and its duty moves about 8 % for
+   0.1 of the supply there. The minimum restorer and the 4/2 µm clock driver
+   both had slow output edges, so each one's switching point and mismatch
+   counted, and together they read stage 3 too high at ss_cold. Phase
+   interpolation of stage 3 with an inverted stage 1 was tried first: the
+   mixed node followed the later of the two edges and read 46.6 % at
+   ss_cold, so it was dropped. The restorer is now 4/1.75 µm and the driver
+   8/4 µm, which makes clk sharp and leaves one switching point that counts;
+   a sweep of the two at five corners set the restorer's p/n of 2.3, which
+   centres the five corners on 50 %. The buffer bench at the top setting reads 49.7 to 50.7 %
+   nominal over the five corners and 48.87 to 50.11 % over ten samples at
+   ss_cold.
+
+A false start with the foot below ground
+   With the new restorer, buffer mismatch sample 19 at tt started with
+   ``tail7`` at -0.99 V, ``foot`` at -12 mV and ``pbias`` at 1.49 V, and the
+   ring ran with stage 3 between 0 and 0.24 V. The start check passed it,
+   since it looked only for ``pbias`` below 0.3 V and ``foot`` beyond 0.1 V.
+   The foot carries the sum of the tail currents, so it is above ground in
+   every true start; the check now also takes a foot below ground as false,
+   and a gmin step factor of 4 found the true point there.

@@ -14,9 +14,11 @@ printf '%-22s %-8s %-8s %8s  %s\n' slip bench result cpu_s rows
 for patch in "${patches[@]}"; do
     name=$(basename "$patch" .patch)
     bench=$(sed -n 's/^Bench: //p' "$patch")
+    corner=$(sed -n 's/^Corner: //p' "$patch")
+    corner=${corner:-tt}
     copy="$root/$name/tree"
     out="$PWD/$root/$name/run"
-    echo "$name: planting the slip in a copy and running the $bench bench at tt"
+    echo "$name: planting the slip in a copy and running the $bench bench at $corner"
 
     # Copy the tree and plant the slip
     rm -rf "$root/$name"
@@ -28,11 +30,13 @@ for patch in "${patches[@]}"; do
         continue
     fi
 
-    # Run the bench on the copy, two samples for rows drawn under mismatch
+    # Run the bench on the copy, with the samples that the patch asks for, or two for the buffer bench
     samples=()
     [ "$bench" = buffer ] && samples=(--samples 2)
+    count=$(sed -n 's/^Samples: //p' "$patch")
+    [ -n "$count" ] && samples=(--samples "$count")
     start=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
-    (cd "$copy" && signoff sim signoff/recoda.toml "$bench" --corner tt --out "$out" -j 1 "${samples[@]}") \
+    (cd "$copy" && signoff sim signoff/recoda.toml "$bench" --corner "$corner" --out "$out" -j 1 "${samples[@]}") \
         > "$root/$name/sim.log" 2>&1
     end=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
     cpu=$(awk -v ticks="$(getconf CLK_TCK)" -v start="$start" -v end="$end" 'BEGIN {printf "%.1f", (end - start) / ticks}')
