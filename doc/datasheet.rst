@@ -177,7 +177,7 @@ results table of the README. The block figures below are the ones that no row
 holds. They come from the schematic (transistors with junction areas and
 estimated wire loads) in the clean-clone sign-off run (``signoff run
 signoff/recoda.toml``) of this revision at each corner, except where a line
-says model or DC operating point. The DC lines come from ``signoff sim`` runs
+says model, DC operating point or an earlier run. The DC lines come from ``signoff sim`` runs
 of the bias and mid-rail alone.
 
 .. list-table::
@@ -191,32 +191,32 @@ of the bias and mid-rail alone.
      - ff_hot
      - Run
    * - Kv at the code nearest 1.61 GHz/V (GHz/V)
+     - 1.578
      - 1.564
-     - 1.552
-     - 1.676
-     - 1.599
-     - 1.583
+     - 1.690
+     - 1.580
+     - 1.570
      - band bench
    * - Kv at codes 0 and 15 (GHz/V)
-     - 0.727, 3.676
-     - 0.473, 2.349
-     - 0.963, 5.002
-     - 0.758, 3.500
-     - 0.415, 2.192
+     - 0.718, 3.745
+     - 0.471, 2.371
+     - 0.974, 5.064
+     - 0.748, 3.462
+     - 0.407, 2.167
      - band bench
    * - DAC step at the rest band (ppm of frequency)
-     - 150.4
-     - 123.0
-     - 174.3
-     - 132.1
+     - 150.2
+     - 122.9
+     - 174.1
+     - 132.0
      - 109.7
      - band bench
    * - Ring drift at a fixed band and code over -40 to 125 °C (%)
-     - 13.1
-     - 8.8
-     - 20.7
-     - 8.8
-     - 16.8
+     - 12.4
+     - 9.0
+     - 20.8
+     - 9.0
+     - 16.4
      - drift bench
    * - Bandgap ``vref`` (V)
      - 0.9006
@@ -238,14 +238,14 @@ of the bias and mid-rail alone.
      - 156, 157
      - 278, 272
      - 205, 203
-     - pump bench, nominal
+     - pump bench, nominal, every stage (earlier run)
    * - Pump's own net charge a cycle (fC)
      - 0.03
      - 1.08
      - 0.13
      - 0.17
      - 1.17
-     - pump bench, nominal
+     - pump bench, nominal, every stage (earlier run)
    * - Feedback high time over S = 0 to 4 (ns)
      - 8.06 to 9.20
      - 8.07 to 9.21
@@ -254,25 +254,33 @@ of the bias and mid-rail alone.
      - 8.03 to 9.17
      - divider bench
    * - Lock time, worst over N (µs)
-     - 17.41
-     - 17.92
-     - 17.09
-     - 17.55
-     - 17.49
+     - 17.28
+     - 17.98
+     - 16.74
+     - 17.31
+     - 17.07
      - model bench (model)
    * - Loop bandwidth over N (MHz)
-     - 1.98
-     - 2.05 to 2.28
-     - 1.90 to 2.12
-     - 1.96 to 2.19
-     - 1.78 to 1.98
+     - 2.32
+     - 2.20 to 2.46
+     - 2.47
+     - 2.42 to 2.70
+     - 2.14 to 2.40
      - model bench (model)
 
 The mid-rail holds ``vmid`` within 7.3 mV of ``vref`` at every corner 38 ns
 after it starts to sink or source 110 µA, and within -5.0 to +1.6 mV over 10
 mismatch samples at tt. The bias block draws 210 µW and the mid-rail 156 µW
-at tt. The ring draws 4.16 mW at tt, averaged over the band bench's Kv
+at tt. The ring draws 4.21 mW at tt, averaged over the band bench's Kv
 sweep, against its 3.0 mW budget.
+
+The duty cycle at the serializer load is 49.79 to 51.56 % over 20 mismatch
+samples at tt at 875, 1000 and 1125 MHz (buffer bench, row ``duty_cycle``),
+and 48.87 to 50.13 % at ss_cold and 48.90 to 50.07 % at ss over ten mismatch
+samples each at 1125 MHz in band 31, the setting the loop holds there with
+the DAC far above mid code (buffer bench at the top setting, row
+``duty_cycle_top``). Both come from the schematic in the clean-clone
+sign-off run of this revision.
 
 Started in the controller's order, with ``bias_enable`` raised 1 µs after a
 1 µs or a 20 ns supply ramp, again after a power-down of 2 µs, or with enable
@@ -308,63 +316,58 @@ from the model bench at each corner.
      - ff_hot
      - Budget
    * - Ring stages
-     - 4.3
-     - 4.2
-     - 4.5
-     - 6.6
-     - 2.2
+     - 3.8
+     - 3.6
+     - 5.4
+     - 4.9
+     - 1.9
      - 3.5 (ring devices)
    * - Ring's own mirrors
-     - 9.8
-     - 7.6
-     - 12.8
-     - 13.9
-     - 5.4
+     - 8.9
+     - 7.2
+     - 10.3
+     - 11.7
+     - 4.7
      -
    * - Fast node
      - 1.2
-     - 1.5
-     - 0.9
-     - 1.1
-     - 1.3
+     - 1.6
+     - 1.0
+     - 1.2
+     - 1.4
      - 2.0
    * - Bias and DAC current
-     - 4.7
-     - 3.8
-     - 6.2
-     - 5.5
-     - 3.1
+     - 4.4
+     - 3.6
+     - 4.9
+     - 4.3
+     - 2.4
      - 1.5
    * - Integral path
      - 0.7
      - 0.7
-     - 1.0
-     - 0.9
-     - 0.6
+     - 1.1
+     - 0.7
+     - 0.3
      - 1.5
    * - Reference, PFD and divider
      - 0.06
      - 0.07
-     - 0.05
-     - 0.05
      - 0.06
+     - 0.05
+     - 0.07
      - 1.5
    * - Total
-     - 11.7
-     - 9.6
-     - 15.0
-     - 16.4
-     - 6.8
+     - 10.7
+     - 9.0
+     - 12.7
+     - 13.5
+     - 5.8
      - 4.8
 
-Every column comes from the model bench at that corner with the controller
-of this revision (runs outside CI; the clean-clone CI run of this revision gave
-the same totals). The estimate now takes 12 charge kicks at 5 points of the
-cycle instead of 20 at 10. At tt the previous revision's decks read 11.47 ps
-with the new settings against 11.62 with the old. At ss_cold the ring stages'
-share is 6.6 ps against 5.0 in the previous revision's run, with both the new
-settings and a new lock code, and the two causes were not separated. The plot below is the tt estimate by source from
-the model bench of the clean-clone run of f4e1fcf, before these settings, drawn
+Every column comes from the model bench at that corner in the clean-clone
+sign-off run of this revision. The plot below is the tt estimate by source from
+the model bench of the clean-clone run of f4e1fcf, an earlier revision, drawn
 by ``tools/plot_noise.py``.
 
 .. image:: phase_noise.png
@@ -441,22 +444,22 @@ band bench at tt from the same run (schematic). Both were drawn by
 Known limits
 ------------
 
-* The jitter estimate is 11.7 ps at tt, 15.0 at ff and 16.4 at ss_cold
-  against 10 ps. The ring's own mirrors still give 5.4 to 13.9 ps of it, and
+* The jitter estimate is 10.7 ps at tt, 12.7 at ff and 13.5 at ss_cold
+  against 10 ps. The ring's own mirrors still give 4.7 to 11.7 ps of it, and
   the DAC current most of the rest.
-* The bands at mid code reach only 1064.7 MHz at ss and 1005.2 MHz at
-  ss_cold, and come down only to 962.1 MHz at ff_hot (band bench,
+* The bands at mid code reach only 1057.9 MHz at ss and 996.7 MHz at
+  ss_cold, and come down only to 958.0 MHz at ff_hot (band bench,
   schematic). The fine state moves the DAC from mid code, so the model still
   locks every N at every corner, but the DAC is then near a rail and has less
   room left for the temperature drift.
 * A reference step of 1.5 MHz in track drops ``lock`` and the loop searches
   again, because the quarter-step boost does not take it up before the window
   counts 24 flags in 32 (logic bench, listed misses).
-* The drift margin is negative at ff and ff_hot (about -3.3 %), because the
-  ring's gain on the slow current halves from -40 to 125 °C.
+* The drift margin is negative at ff and ff_hot (-3.4 and -3.0 %),
+  because the ring's gain on the slow current halves from -40 to 125 °C.
 * The DAC's dither error is 2.2 LSB at ss_cold, and each cell's error follows
   the skew of its code line.
-* The Kv code spans 4.62 times at ss_cold and 4.99 at ss.
+* The Kv code spans 4.63 times at ss_cold.
 * The ring changes by 0.27 % after the bias filters open at ss_cold, where
   the bandgap's output filter is still settling.
 * When the controller raises ``bias_enable`` after the supply, ``vref``

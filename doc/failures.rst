@@ -886,9 +886,9 @@ Duty at 1125 MHz at the slow corners
    ss_cold, so it was dropped. The restorer is now 4/1.75 µm and the driver
    8/4 µm, which makes clk sharp and leaves one switching point that counts;
    a sweep of the two at five corners set the restorer's p/n of 2.3, which
-   centres the five corners on 50 %. The buffer bench at the top setting reads 49.7 to 50.7 %
-   nominal over the five corners and 48.87 to 50.11 % over ten samples at
-   ss_cold.
+   centres the five corners on 50 %. The buffer bench at the top setting
+   reads 49.7 to 50.7 % nominal over the five corners (``signoff sim``), and
+   48.87 to 50.13 % over ten samples at ss_cold in the clean-clone CI.
 
 A false start with the foot below ground
    With the new restorer, buffer mismatch sample 19 at tt started with
@@ -897,4 +897,16 @@ A false start with the foot below ground
    since it looked only for ``pbias`` below 0.3 V and ``foot`` beyond 0.1 V.
    The foot carries the sum of the tail currents, so it is above ground in
    every true start; the check now also takes a foot below ground as false,
-   and a gmin step factor of 4 found the true point there.
+   and a gmin step factor of 4 found the true point there. Pump mismatch
+   sample 9 at tt had the same start (``pbias`` 1.52 V, ``foot`` -9.8 mV),
+   and its reference spur of -71.3 dBc in earlier runs came from it; taken
+   again it reads -43.7 dBc, beside the other samples.
+
+Lock bench past its time-out
+   The clean-clone CI of the restorer change failed: the lock bench had not
+   finished after its 100 minutes at tt, ss or ff. Its settling run, which
+   has the fitted oscillator and no ring, took 1787 to 2161 CPU s against
+   1239 to 1672 in the CI before, and its probe runs 29 to 82 % more, on
+   the same shared machine; the bench already took about 80 minutes a
+   corner there. Not mended yet: the lock bench's cost is the pending item
+   ``ci-cpu-budget``.
