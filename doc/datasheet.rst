@@ -177,8 +177,8 @@ results table of the README. The block figures below are the ones that no row
 holds. They come from the schematic (transistors with junction areas and
 estimated wire loads) in the clean-clone sign-off run (``signoff run
 signoff/recoda.toml``) of this revision at each corner, except where a line
-says model, DC operating point or an earlier run. The DC lines come from ``signoff sim`` runs
-of the bias and mid-rail alone.
+says model, DC operating point or an earlier run. The DC lines come from
+``signoff sim`` runs of the bias and mid-rail alone.
 
 .. list-table::
    :header-rows: 1
