@@ -57,6 +57,17 @@ PROBE_NS, PROBE_WINDOW_NS = 40.0, 20.0
 PROBE_ROUNDS = 2
 PROBE_CLOSE_CODES = 1.0
 RELEASE_NS = 6.0
+# The ring's operating point, read at the start of every deck with the ring: ngspice's gmin stepping can land on a
+# false solution of the kit's xhigh_po strips, with pbias or the foot below ground or the foot off its switch, and
+# the ring at a third of its rate, twice it or nearly stopped. At ss the check run's deck started so, with the foot
+# at -8.7 mV and the ring at 318 MHz, while the probes' decks, which differ only in the controller's preset,
+# started true. A false start ends the stage's process with FALSE_START_EXIT, the stage runs once more in a new
+# process with gmin steps of 4, and a start still false stops the bench.
+FALSE_START_EXIT = 3
+RETRY_GMIN_FACTOR = 4
+START_CHECK_S = 1e-12
+PBIAS_MIN_V, FOOT_MAX_V = 0.3, 0.1
+gmin_factor = None
 ACQUIRE, TRACK = 1, 2
 
 CONTROLS = (["bias_enable", "settle", "pump_enable", "ring_enable", "counter_reset", "force_up", "force_dn",
@@ -321,6 +332,32 @@ def window_mean(t, v, start, stop):
 
 
 # Ring fit: one transistor run of the ring with its bias, DAC, fast node and loads
+def deck_options():
+    """The decks' options line, with the finer gmin step when a start is taken again."""
+    factor = f" gminfactor={gmin_factor}" if gmin_factor else ""
+    return f".options method=trap{factor}\n"
+
+
+def false_start(pbias, foot):
+    """A ring operating point off the true one: pbias too low, or the foot below ground or off its switch."""
+    return pbias < PBIAS_MIN_V or not 0 <= foot <= FOOT_MAX_V
+
+
+def check_start(spice, name, ring):
+    """Read the ring's operating point at the start of the loaded deck; a false one ends the process."""
+    spice.run_until(START_CHECK_S, name)
+    nodes = [f"v({ring}.pbias)", f"v({ring}.foot)"]
+    data = spice.write(f"{name}_start.txt", nodes)
+    pbias, foot = (float(data[node][1][0]) for node in nodes)
+    if not false_start(pbias, foot):
+        return
+    log(f"{name}: false operating point, pbias {pbias:.3f} V and foot {foot * 1e3:+.1f} mV")
+    if gmin_factor:
+        raise SystemExit(f"lock: the {name} run's operating point is false again with gmin steps of {gmin_factor}")
+    sys.stdout.flush()
+    os._exit(FALSE_START_EXIT)
+
+
 def fit_deck(env, band, code, kv, title):
     vdd = env["vdd"]
     names = ["bias_enable", "settle", "pump_enable", "ring_enable"] + [f"band{bit}" for bit in range(5)] \
@@ -370,8 +407,8 @@ Ikick 0 vfast dc 0
         body += (f"Vc_{name} c_{name} 0 {vdd}\n"
                  f"Xout_{name} c_{name} 0 0 vbench vbench {name} sky130_fd_sc_hd__inv_1\n"
                  f"Xout_{name}b {name} 0 0 vbench vbench {name}b sky130_fd_sc_hd__inv_1\n")
-    body += ".ic v(xring.stage1)=0\n.options method=trap\n"
-    body += f".save {' '.join(FIT_VECTORS)}\n.tran 5p 2u 0 20p\n.end\n"
+    body += ".ic v(xring.stage1)=0\n" + deck_options()
+    body += f".save {' '.join(FIT_VECTORS)} v(xring.pbias) v(xring.foot)\n.tran 5p 2u 0 20p\n.end\n"
     deck = env["dir"] / f"{title}.sp"
     deck.write_text(body)
     return deck, names
@@ -389,6 +426,7 @@ class RingFit:
         self.band, self.code, self.kv = band, code, kv
         deck, self.names = fit_deck(env, self.band, self.code, self.kv, name)
         spice.load(deck, name)
+        check_start(spice, name, "xring")
 
     def set(self, band=None, code=None, kv=None, kick=None):
         self.band = self.band if band is None else band
@@ -805,8 +843,8 @@ Cw_out out 0 200f
 """ + controller_cells(True, loop_wires()) + reference_source(vdd, source_delay) \
         + controller_bridge(vvp, vdd, levels(band, code, kv))
     body += initial_levels(levels(band, code, kv), vdd)
-    body += ".ic v(xpll.xring.stage1)=0\n.options method=trap\n"
-    body += f".save {' '.join(CHECK_VECTORS)}\n.tran 5p 1u 0 20p\n.end\n"
+    body += ".ic v(xpll.xring.stage1)=0\n" + deck_options()
+    body += f".save {' '.join(CHECK_VECTORS)} v(xpll.xring.pbias) v(xpll.xring.foot)\n.tran 5p 1u 0 20p\n.end\n"
     deck = env["dir"] / f"{name}.sp"
     deck.write_text(body)
     return deck
@@ -832,6 +870,7 @@ def probe_round(spice, env, fit, figures, trials, source_delay=2.0):
                            cap=LIVE_CYCLES + 2 * CHECK_CYCLES + 4, preset=preset, hold=True)
     deck = check_deck(env, name, vvp, band, code, kv, source_delay)
     spice.load(deck, name)
+    check_start(spice, name, "xpll.xring")
 
     # Measure the ring from the operating point of the code
     stop = PROBE_NS * 1e-9
@@ -895,6 +934,7 @@ def check_run(spice, env, fit, figures, probes):
                            cap=LIVE_CYCLES + 2 * CHECK_CYCLES + 4, preset=preset, hold=True)
     deck = check_deck(env, "check", vvp, band, code, kv, source_delay)
     spice.load(deck, "check")
+    check_start(spice, "check", "xpll.xring")
 
     # Settle the ring with the pump held and the DAC dithering about the preset, stopping in a low half of the
     # reference, and measure the reference driver on the edges so far
@@ -1078,6 +1118,9 @@ def run_stages(env, tables, names, step_ps=STEP_PS, code_offset=0):
         command = [sys.executable, str(Path(__file__).resolve()), "--stage", name, "--tables", str(tables),
                    "--step-ps", str(step_ps), "--code-offset", str(code_offset)]
         result = subprocess.run(command, env=variables(env, work))
+        if result.returncode == FALSE_START_EXIT:
+            log(f"{name} run: taken again with gmin steps of {RETRY_GMIN_FACTOR}")
+            result = subprocess.run(command + ["--gmin-factor", str(RETRY_GMIN_FACTOR)], env=variables(env, work))
         cpu = child_cpu_seconds() - started
         label = name
         if name == "probe":
@@ -1120,7 +1163,10 @@ def main():
     parser.add_argument("--tables", type=Path, required=True, help="characterization folder at this corner")
     parser.add_argument("--step-ps", type=float, default=STEP_PS, help="phase step of the settling run, fb late")
     parser.add_argument("--code-offset", type=int, default=0, help="DAC preset away from the fitted code")
+    parser.add_argument("--gmin-factor", type=int, help="gmin step of the decks with the ring, after a false start")
     arguments = parser.parse_args()
+    global gmin_factor
+    gmin_factor = arguments.gmin_factor
     env = environment()
     if arguments.stage:
         stage(arguments.stage, env, arguments.tables.resolve(), arguments.step_ps, arguments.code_offset)

@@ -908,5 +908,24 @@ Lock bench past its time-out
    has the fitted oscillator and no ring, took 1787 to 2161 CPU s against
    1239 to 1672 in the CI before, and its probe runs 29 to 82 % more, on
    the same shared machine; the bench already took about 80 minutes a
-   corner there. Not mended yet: the lock bench's cost is the pending item
+   corner there. A second clean-clone CI of the same circuits was still in
+   the check runs after 80 minutes. The time-out is now 130 minutes, so
+   that the bench's rows are judged; its cost stays the pending item
    ``ci-cpu-budget``.
+
+A false start in the loop's check run at ss
+   Both clean-clone CIs of the restorer change read the lock bench's check
+   run at ss wrongly: the feedback period with the pump held was 22.0 ns,
+   the retry moved the preset 2108 codes up to the top of the DAC, and the
+   second run read the ring 21 % fast. The check's deck (band 29, kv 11,
+   preset 1959.8 codes) had started on the false solution of "A false start
+   with the foot below ground": ``pbias`` at 1.290 V, ``foot`` at -8.7 mV,
+   and the ring at 318 MHz. The probes' decks differ from it only in the
+   controller's preset and started true in the same run, and the CI before
+   the restorer change started the check true at ss. The lock bench's decks
+   with the ring (fit, probes and check) had no start check; now each reads
+   ``pbias`` and ``foot`` at the start, and a false start runs the stage
+   again in a new process with gmin steps of 4. Run again from the CI's
+   saved state at ss, the check's deck was caught, started true with gmin
+   steps of 4, and read the held ring +763.6 ppm from the target at 158 ns,
+   as the CI before the change did (+834.7 ppm).
