@@ -378,9 +378,10 @@ Lock bench
 The lock bench's runs are described in the README. The settling run has the
 fitted oscillator and divider in place of the ring, prescaler and counter, and
 every other block on transistors. The table gives its figures at the three
-corners from the clean-clone CI run of this revision, in which the bench took
-characterization 3.3 to 4.7 CPU minutes, fit 5.0 to 6.1 and settling 21.6 to 26.1 a
-corner before the check, against its 100-minute limit.
+corners from the clean-clone CI run of f05b107 (schematic), in which the bench
+took characterization 3.5 to 5.1 CPU minutes, fit 4.5 to 6.1 and settling 17.4
+to 21.8 a corner before the check, and 69 to 80 minutes a corner in all,
+against its 130-minute time-out.
 
 .. list-table::
    :header-rows: 1
@@ -390,51 +391,53 @@ corner before the check, against its 100-minute limit.
      - ss
      - ff
    * - Lock asserted at cycle
-     - 242
-     - 284
-     - 214
+     - 262
+     - 299
+     - 208
    * - Lock error over the 100 cycles after lock (ps)
-     - 7.47
-     - 12.42
-     - 7.09
+     - 8.66
+     - 12.77
+     - 6.05
    * - Static phase error (ps)
-     - 4.62
-     - 8.70
-     - 1.53
+     - 4.61
+     - 8.72
+     - 2.37
    * - Fast node (V)
      - 0.899 to 0.901
      - 0.895 to 0.897
-     - 0.896 to 0.900
+     - 0.896 to 0.899
    * - Model minus transistor, phase over the step (%)
-     - 4.03
-     - 5.18
-     - 17.88
+     - 4.34
+     - 4.90
+     - 5.28
    * - Model minus transistor, correction per cycle (%)
-     - 13.93
-     - 5.56
-     - 27.17
+     - 6.77
+     - 7.60
+     - 11.09
 
 The check run settles the ring for 158 ns with the pump held, starts again
 from the held ring's error when that is over 60 ppm, aligns the reference
 three cycles before the pump comes on, runs four cycles at the settled offset
-and then ten cycles early and ten late, all on transistors. In the clean-clone
-CI run of f4e1fcf at tt, ss and ff (schematic, one restart at each) it counted
-16 ring cycles in every feedback period, judged no cycle with the wrong sign
-(13, 17 and 14 judged), drifted 0.42, 2.06 and 1.15 ps a cycle and drew 6.90,
-6.14 and 8.02 mW. The drift at ss is the transistor loop resting near
--18.5 ps against the -8.9 ps of the settling run, from which the drift fit takes its rest point; the held ring there ran within 7 ppm of
-the target.
+and then ten cycles early and ten late, all on transistors. Each of its decks
+with the ring, and the fit's, reads the ring's operating point at the start and
+takes a false one again with gmin steps of 4. In the clean-clone CI run of
+f05b107 at tt, ss and ff (schematic, one restart at each, and at ss the check's
+deck taken again after a false start) it counted 16 ring cycles in every
+feedback period, judged no cycle with the wrong sign (13, 16 and 13 judged),
+drifted 0.22, 1.47 and 1.81 ps a cycle and drew 6.88, 6.19 and 8.09 mW. The
+drift at ss is the transistor loop resting near -15.5 ps against the -8.7 ps of
+the settling run, from which the drift fit takes its rest point; the held ring
+there ran within 34 ppm of the target.
 
-The model starts its comparison at the code where its own ring table gives the
-target, as the transistor run starts at the code where its fitted ring does.
-At the transistor's code the table reads -0.35 % (tt), -1.32 % (ss) and
-+0.24 % (ff) from the target, so the model starts 27, 78 and -11 codes away.
-Started at the transistor's code instead, the model's proportional path held
-some 300 ps of offset at tt until its integral path had walked the DAC to its
-own code (60 % of the step in the previous revision's run).
+The model starts its comparison at the transistor run's code, with its ring
+table moved so that the code where the transistor loop held lock gives the
+target. Unmoved, the table reads -0.65 % (tt), -1.13 % (ss) and +0.15 % (ff)
+from the target at the transistor's code. In an earlier revision's run without
+the move, the model's proportional path held some 300 ps of offset at tt until
+its integral path had walked the DAC to its own code.
 
-The plots below are the settling run at tt from the same sign-off run and the
-band bench at tt from the same run (schematic). Both were drawn by
+The plots below are the settling run at tt and the band bench at tt from the
+same clean-clone CI run of f05b107 (schematic). Both were drawn by
 ``tools/plots.py`` (``make plots``).
 
 .. image:: lock_transient.png
@@ -473,6 +476,6 @@ Known limits
 * With the pump held the transistor ring speeds up by several hundred ppm in
   the first 150 ns after its operating point, likely from the floating plates
   of the unused band capacitors, so the lock bench's check run restarts from
-  the held ring's error. At ss the transistor loop then rests about 9.6 ps
+  the held ring's error. At ss the transistor loop then rests about 6.8 ps
   from the settling run's offset, which the check's drift row reads as a
-  drift of 2.06 ps a cycle against 2.
+  drift of 1.47 ps a cycle against 2 (clean-clone CI of f05b107).

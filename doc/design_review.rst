@@ -234,7 +234,9 @@ First transistor loop
        ones, and the run starts again from a corrected preset when the held
        ring is over 60 ppm from the target after settling.
      - Own rows ``lock_check_count``, ``lock_check_sign`` and
-       ``lock_check_drift`` at tt, ss and ff, count and sign met at tt, ss and ff in the sign-off run, drift pending at ss (2.06 ps a cycle); measurement tests.
+       ``lock_check_drift`` at tt, ss and ff, all three met there in the
+       clean-clone CI of f05b107 (drift at most 1.81 ps a cycle, at ff);
+       measurement tests.
    * - RV-4
      - medium
      - The fitted oscillator took Kv from a parabola through the pump's full
@@ -279,8 +281,8 @@ First transistor loop
        because it holds the DAC span left after the worst search against the
        drift, which is what decides whether the loop stays locked.
      - Row ``drift_margin`` at every corner, pending at ff and ff_hot (about
-       -3.3 %); model row ``temperature_ramp``, pending at ss, ff and
-       ss_cold.
+       -3.3 %); model row ``temperature_ramp``, met at every corner in the
+       clean-clone CI of f05b107.
    * - RV-9
      - medium
      - The kit scales mismatch by ``mult``, so every ``m=`` drew one finger's

@@ -910,8 +910,9 @@ Lock bench past its time-out
    the same shared machine; the bench already took about 80 minutes a
    corner there. A second clean-clone CI of the same circuits was still in
    the check runs after 80 minutes. The time-out is now 130 minutes, so
-   that the bench's rows are judged; its cost stays the pending item
-   ``ci-cpu-budget``.
+   that the bench's rows are judged; in the clean-clone CI of f05b107 the
+   bench took 69 to 80 minutes a corner and the whole CI 100 minutes. Its
+   cost stays the pending item ``ci-cpu-budget``.
 
 A false start in the loop's check run at ss
    Both clean-clone CIs of the restorer change read the lock bench's check
